@@ -1,0 +1,40 @@
+# kudriftclock
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard dco/*.sch tdc/*.sch div/*.sch clkbuf/*.sch bias/*.sch pll/*.sch)
+NETLISTS := $(addprefix build/xschem/,$(notdir $(SCHEMATICS:.sch=.spice)))
+RTL := $(sort $(wildcard rtl/*.sv))
+
+vpath %.sch dco tdc div clkbuf bias pll
+
+.PHONY: all netlists rtl test signoff typ clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a plain subcircuit; xschem comments out the top's own .subckt lines.
+build/xschem/%.spice: %.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem -N $*.raw $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' build/xschem/$*.raw > $@
+	@rm -f build/xschem/$*.raw
+
+rtl: build/rtl/kdc_cosim.vvp
+
+build/rtl/kdc_cosim.vvp: $(RTL) pll/kdc_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s kdc_cosim -o $@ pll/kdc_cosim.sv $(RTL)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+
+typ: all
+	signoff sim signoff/kudriftclock.toml loop --corner typ
+
+clean:
+	rm -rf build

@@ -1,0 +1,83 @@
+"""DCO tuning measurements"""
+
+import numpy as np
+
+
+def crossing_times(time, signal, level=0.0):
+    """Times of rising crossings of a level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
+        raise ValueError("time and signal must be equal 1-D arrays of 3 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("waveform holds a value that is not finite")
+    below, above = signal[:-1], signal[1:]
+    index = np.nonzero((below < 0.0) & (above >= 0.0))[0]
+    fraction = -below[index] / (above[index] - below[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, start, stop, least_cycles=8):
+    """Mean frequency of the rising crossings between start and stop."""
+    crossings = crossing_times(time, signal)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < least_cycles + 1:
+        raise ValueError(f"only {crossings.size} crossings between {start:g} and {stop:g} s")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def peak(time, signal, start, stop):
+    """Half the peak-to-peak value between start and stop."""
+    time = np.asarray(time, dtype=float)
+    inside = np.asarray(signal, dtype=float)[(time >= start) & (time <= stop)]
+    if inside.size < 2:
+        raise ValueError("no samples in the window")
+    return 0.5 * (inside.max() - inside.min())
+
+
+def mean(time, signal, start, stop):
+    """Time average between start and stop (trapezoidal, for uneven steps)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no samples in the window")
+    return np.trapezoid(signal[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def coarse_bands(f_base, f_bits, bank_span):
+    """Band edges of every coarse code from per-bit measurements.
+
+    f_base: frequency at coarse 0 with the other banks empty.
+    f_bits: frequency with coarse bit k alone set, for each bit.
+    bank_span: (at code 0, at the top code) added 1/f^2 of the full acquisition and tracking banks.
+    Capacitance adds in 1/f^2, so each band's edges follow from sums there.
+    """
+    f_bits = np.asarray(f_bits, dtype=float)
+    if f_base <= 0 or np.any(f_bits <= 0):
+        raise ValueError("frequencies must be positive")
+    base = 1.0 / f_base ** 2
+    steps = 1.0 / f_bits ** 2 - base
+    codes = np.arange(2 ** f_bits.size)
+    bits = (codes[:, None] >> np.arange(f_bits.size)[None, :]) & 1
+    top = base + bits @ steps
+    share = codes / codes[-1]
+    bottom = top + bank_span[0] + share * (bank_span[1] - bank_span[0])
+    return 1.0 / np.sqrt(top), 1.0 / np.sqrt(bottom)
+
+
+def least_overlap(f_high, f_low):
+    """Least overlap of adjacent bands in percent of the local coarse step, and its lower code.
+
+    Code c+1 lies below code c; the overlap is f_high[c+1] - f_low[c].
+    """
+    f_high = np.asarray(f_high, dtype=float)
+    f_low = np.asarray(f_low, dtype=float)
+    if f_high.size < 2 or f_high.shape != f_low.shape:
+        raise ValueError("need two bands or more with both edges")
+    step = f_high[:-1] - f_high[1:]
+    if np.any(step <= 0):
+        raise ValueError("coarse code does not lower the frequency monotonically")
+    overlap = 100.0 * (f_high[1:] - f_low[:-1]) / step
+    worst = int(np.argmin(overlap))
+    return float(overlap[worst]), worst

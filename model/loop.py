@@ -1,0 +1,404 @@
+"""Closed-loop bench on the corner's transistors"""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import kit_cells, spice_io
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+N_DIV = 30
+F_TARGET = N_DIV * F_REF
+
+# Loop gain per cycle, sized in the z-domain for two cycles of latency
+G_PROP = 0.056
+G_INT = 6.6e-4
+
+COARSE_BITS, ACQ_UNITS, FINE_BITS = 5, 48, 7
+THERM = 20
+
+# Run timing, in reference cycles
+FIRST_EDGE = 2e-9
+RESET_RELEASE = 3e-9
+SETTLE_CYCLES = 120
+HOLD_CYCLES = 40
+CHECK_CYCLES = 10
+START_ERROR = 90e-12
+
+KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2"]
+
+
+def simulate(deck, workdir, name):
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    return spice_io.run(path, workdir)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+# Deck pieces
+
+def bank_ports():
+    return ([f"c_coarse{i}" for i in range(COARSE_BITS)] + [f"c_acq{i}" for i in range(ACQ_UNITS)]
+            + [f"c_fine{i}" for i in range(FINE_BITS)] + ["c_div_rst_n"])
+
+
+def pll_instance(subckt):
+    outputs = [f"q_therm{i}" for i in range(THERM)] + ["q_sign", "q_done", "q_up", "q_dn"]
+    return f"xpll ref_in clk_adc {' '.join(bank_ports())}\n+ {' '.join(outputs)} vdd vss {subckt}"
+
+
+def preamble(run, title, behavioural=False):
+    netlist = Path(run["netlist"]).read_text(errors="replace")
+    kit = Path(run["workdir"]) / "kit_cells.spice"
+    kit.write_text(kit_cells.subcircuits(KIT_CELLS, netlist))
+    files = ["pll/kdc_pll.spice"] + ["pll/kdc_pll_behav.spice"] * behavioural
+    return "\n".join([
+        f"* {title}",
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{kit}"',
+        *(f'.include "{Path(run["root"]) / name}"' for name in files),
+        ".options method=trap",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "cadc clk_adc 0 150f",
+        ".ic v(xpll.outp)={0.5*vdd+0.1} v(xpll.outn)={0.5*vdd-0.1}" * (not behavioural),
+    ])
+
+
+def static_codes(coarse, acq, fine, div_release):
+    """Ideal bench sources for a fixed logic word; the loop deck's kit buffers drive the banks."""
+    levels = ([(coarse >> i) & 1 for i in range(COARSE_BITS)] + [int(i < acq) for i in range(ACQ_UNITS)]
+              + [(fine >> i) & 1 for i in range(FINE_BITS)] + [int(div_release)])
+    return "\n".join(f"v{port} {port} 0 {{{level}*vdd}}" for port, level in zip(bank_ports(), levels))
+
+
+def reference(edges, vdd):
+    """A 125 MHz reference with 30 ps edges at the given rising times, through 50 ohm."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 30e-12:.6e} {vdd}",
+                   f"{edge + T_REF / 2:.6e} {vdd}", f"{edge + T_REF / 2 + 30e-12:.6e} 0"]
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50"
+
+
+def logic(run, presets):
+    """The loop logic in Icarus, between bridges. Its clock is the reference pin."""
+    vvp = Path(run["root"]) / "build/rtl/kdc_cosim.vvp"
+    if not vvp.exists():
+        raise spice_io.SpiceError("build/rtl/kdc_cosim.vvp is missing; run make rtl")
+    # ngspice lowers the case of sim_args, so the compiled logic is linked under a lower-case name.
+    link = Path(run["workdir"]) / "kdc_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    args = " ".join(f'"+{name}={value}"' for name, value in presets.items())
+    inputs = ["ref_in", "rst"] + ["q_sign", "q_done"] + [f"q_therm{i}" for i in reversed(range(THERM))]
+    digital_in = ["d_" + name for name in inputs]
+    e_bits = [f"qe{i}" for i in reversed(range(7))]
+    outputs = (e_bits + ["qdiv"] + [f"qc{i}" for i in reversed(range(COARSE_BITS))]
+               + [f"qf{i}" for i in reversed(range(FINE_BITS))] + [f"qa{i}" for i in reversed(range(ACQ_UNITS))])
+    analog = ([f"e{i}" for i in reversed(range(7))] + ["c_div_rst_n"] + [f"c_coarse{i}" for i in reversed(range(COARSE_BITS))]
+              + [f"c_fine{i}" for i in reversed(range(FINE_BITS))] + [f"c_acq{i}" for i in reversed(range(ACQ_UNITS))])
+    return "\n".join([
+        f"vrst rst 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {run['vdd']})",
+        f"abits [{' '.join(inputs)}] [{' '.join(digital_in)}] tobits",
+        ".model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)",
+        f"alogic [{' '.join(digital_in)}] [{' '.join(outputs)}] control",
+        f'.model control d_cosim simulation="ivlng" sim_args=["kdc_cosim.vvp" {args}] delay=1e-12',
+        f"awords [{' '.join(outputs)}] [{' '.join(analog)}] tovolts",
+        ".model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        *(f"re{i} e{i} 0 1meg" for i in range(7)),
+    ])
+
+
+# DCO gain at the corner
+
+def dco_frequency(run, coarse, acq, fine, name):
+    """The oscillator, tank, bias, clock buffer and held divider, with the bank word from bench sources."""
+    levels = ([(coarse >> i) & 1 for i in range(COARSE_BITS)] + [int(i < acq) for i in range(ACQ_UNITS)]
+              + [(fine >> i) & 1 for i in range(FINE_BITS)])
+    bits = [f"coarse{i}" for i in range(COARSE_BITS)] + [f"acq{i}" for i in range(ACQ_UNITS)] + [f"fine{i}" for i in range(FINE_BITS)]
+    deck = "\n".join([
+        f"* kdc DCO frequency",
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        ".options method=trap",
+        "vdd vdd 0 {vdd}",
+        *(f"v{bit} {bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
+        f"xdco outp outn ibias {' '.join(bits)} vdd 0 kdc_dco",
+        "xcoil outp outn 0 kdc_coil",
+        "xbias ibias vdd 0 kdc_bias",
+        "xbuf outp outn clk_adc clk_div vdd 0 kdc_clkbuf",
+        "xdiv clk_div 0 div vdd 0 kdc_div",
+        "cadc clk_adc 0 150f",
+        "cwire_p outp 0 8f",
+        "cwire_n outn 0 8f",
+        ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1}",
+        ".tran 5p 15n 0 5p",
+        ".control",
+        "run",
+        "meas tran t_first when v(clk_adc)={0.5*vdd} rise=1 td=7n",
+        "meas tran t_last when v(clk_adc)={0.5*vdd} rise=25 td=7n",
+        "let f_osc = 24/(t_last - t_first)",
+        "print f_osc",
+        ".endc",
+        ".end",
+    ])
+    text = simulate(deck, run["workdir"], name)
+    return spice_io.read_values(text, ["f_osc"])["f_osc"]
+
+
+def presets_for_target(run):
+    """Codes that put the DCO nearest 3.75 GHz, and the bank gains there."""
+    f_mid = dco_frequency(run, 16, 24, 64, "dco_mid")
+    k_coarse = dco_frequency(run, 17, 24, 64, "dco_coarse") - f_mid
+    if k_coarse >= 0:
+        raise spice_io.SpiceError(f"the coarse bank raises the frequency ({k_coarse / 1e6:.1f} MHz a step)")
+    coarse = int(np.clip(round(16 + (F_TARGET - f_mid) / k_coarse), 0, 31))
+    log(f"f = {f_mid / 1e9:.4f} GHz at mid codes, coarse step {k_coarse / 1e6:.2f} MHz, coarse code {coarse}")
+
+    f_coarse = dco_frequency(run, coarse, 24, 64, "dco_band")
+    k_acq = (dco_frequency(run, coarse, 32, 64, "dco_acq") - f_coarse) / 8
+    acq = int(np.clip(round(24 + (F_TARGET - f_coarse) / k_acq), 0, ACQ_UNITS))
+    log(f"acquisition unit {k_acq / 1e6:.3f} MHz, acquisition code {acq}")
+
+    f_low = dco_frequency(run, coarse, acq, 0, "dco_fine0")
+    f_high = dco_frequency(run, coarse, acq, 127, "dco_fine127")
+    k_fine = (f_high - f_low) / 127
+    fine = int(np.clip(round((F_TARGET - f_low) / k_fine), 0, 127))
+    f_preset = f_low + k_fine * fine
+    log(f"tracking step {k_fine / 1e3:.1f} kHz, tracking code {fine}, f = {f_preset / 1e9:.5f} GHz")
+    return {"coarse": coarse, "acq": acq, "fine": fine, "f_preset": f_preset, "f_mid": f_mid,
+            "k_coarse": k_coarse, "k_acq": k_acq, "k_fine": k_fine}
+
+
+# TDC step at the corner
+
+def tdc_step(run):
+    """The mean TDC step from conversions at known offsets, through the loop deck's own edges."""
+    offsets = np.arange(-100e-12, 101e-12, 20e-12)
+    first = 20e-9
+    edges = [first + k * T_REF for k in range(len(offsets))]
+    div_points = ["0 0"]
+    for edge, offset in zip(edges, offsets):
+        rise = edge + offset
+        div_points += [f"{rise:.6e} 0", f"{rise + 30e-12:.6e} {run['vdd']}", f"{rise + T_REF / 2:.6e} {run['vdd']}",
+                       f"{rise + T_REF / 2 + 30e-12:.6e} 0"]
+    sample = [edge + T_REF / 2 + 0.2e-9 for edge in edges]
+    names = [f"s{k}" for k in range(len(edges))]
+    measures = []
+    for name, at in zip(names, sample):
+        measures += [f"meas tran {name}_n find v(count) at={at:.6e}", f"meas tran {name}_s find v(sign) at={at:.6e}",
+                     f"meas tran {name}_d find v(done) at={at:.6e}"]
+    count = " + ".join(f"v(therm{i})" for i in range(THERM))
+    deck = "\n".join([
+        "* kdc TDC step",
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{Path(run["workdir"]) / "kit_cells.spice"}"',
+        ".options method=trap",
+        "vdd vdd 0 {vdd}",
+        reference(edges, run["vdd"]),
+        f"vdiv div_src 0 pwl({' '.join(div_points)})",
+        "rdiv div_src div_in 50",
+        "xr1 ref_a ref_in vdd 0 sg13g2_inv_2",
+        "xr2 ref_t ref_a vdd 0 sg13g2_inv_2",
+        "xd1 div_a div_in vdd 0 sg13g2_inv_1",
+        "xd2 div_t div_a vdd 0 sg13g2_inv_2",
+        f"xtdc ref_t div_t {' '.join(f'therm{i}' for i in range(THERM))} sign done up dn vdd 0 kdc_tdc",
+        *(f"xq{i} q{i} therm{i} vdd 0 sg13g2_buf_1" for i in range(THERM)),
+        "xqs qs sign vdd 0 sg13g2_buf_1",
+        "xqd qd done vdd 0 sg13g2_buf_1",
+        f"bcount count 0 v = ({count})/v(vdd)",
+        f".tran 5p {edges[-1] + T_REF:.6e}",
+        ".control",
+        "run",
+        *measures,
+        ".endc",
+        ".end",
+    ])
+    (Path(run["workdir"]) / "kit_cells.spice").write_text(
+        kit_cells.subcircuits(KIT_CELLS, Path(run["netlist"]).read_text(errors="replace")))
+    text = simulate(deck, run["workdir"], "tdc_step")
+    found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
+    vdd = run["vdd"]
+    codes = []
+    for name in names:
+        if found[f"{name}_d"] < 0.5 * vdd:
+            raise spice_io.SpiceError(f"the TDC had not finished the in-range conversion {name}")
+        sign = 1 if found[f"{name}_s"] > 0.5 * vdd else -1
+        codes.append(sign * (round(found[f"{name}_n"]) + 0.5))
+    slope = np.polyfit(offsets, np.array(codes), 1)[0]
+    if slope <= 0:
+        raise spice_io.SpiceError("the TDC code falls as the divider lags more")
+    return 1 / slope
+
+
+# Closed loop
+
+def loop_gains(step, k_fine):
+    """Proportional and integral gains in tracking steps per TDC step, as the logic's fixed-point words."""
+    scale = F_TARGET * step / (abs(k_fine) * T_REF)
+    alpha = int(np.clip(round(G_PROP * scale * 16), 1, 255))
+    beta = int(np.clip(round(G_INT * scale * 1024), 1, 1023))
+    return alpha, beta
+
+
+def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
+    """Run the loop from reset; reference edges from the first compared one on move by shift."""
+    edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 5)]
+    compared = next(k for k, edge in enumerate(edges) if edge > RESET_RELEASE) + 2
+    edges = [edge + shift * (k >= compared) for k, edge in enumerate(edges)]
+    stop = edges[compared] + (cycles + 0.5) * T_REF
+    words = {"enable": int(enable), "coarse": presets["coarse"], "acq": presets["acq"], "fine": presets["fine"],
+             "alpha": presets["alpha"], "beta": presets["beta"]}
+    subckt = "kdc_pll"
+    if behavioural:
+        subckt = ("kdc_pll_behav params: " + " ".join(f"{key}={value:.9g}" for key, value in fitted.items()))
+    saved = ["v(xpll.ref_t)", "v(xpll.div_t)", "v(xpll.clk_div)", "v(e6)", "v(e5)", "v(e4)", "v(e3)", "v(e2)",
+             "v(e1)", "v(e0)"] + [f"v(c_fine{i})" for i in range(FINE_BITS)]
+    if behavioural:
+        saved[2] = "v(xpll.div)"
+    deck = "\n".join([
+        preamble(run, f"kdc loop {name}", behavioural),
+        reference(edges, run["vdd"]),
+        pll_instance(subckt),
+        logic(run, words),
+        f".tran 5p {stop:.6e} 0 {20e-12 if behavioural else 5e-12:.3e}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat {' '.join(saved)}",
+        "let supply = -i(vdd)",
+        f"meas tran i_avg avg supply from={stop - 5 * T_REF:.6e} to={stop:.6e}",
+        ".endc",
+        ".end",
+    ])
+    cpu = cpu_seconds()
+    text = simulate(deck, run["workdir"], name)
+    cpu = cpu_seconds() - cpu
+    data = spice_io.read_table(Path(run["workdir"]) / f"{name}.dat", ["time"] + saved, min_rows=100)
+    data = np.column_stack([data[key] for key in ["time"] + saved])
+    return {"data": data, "compared": edges[compared], "stop": stop, "cpu": cpu,
+            "i_avg": spice_io.read_values(text, ["i_avg"])["i_avg"], "vdd": run["vdd"]}
+
+
+def rising_edges(time, voltage, level):
+    """Times at which a waveform rises through level, interpolated."""
+    above = voltage >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_errors(result):
+    """Divider edge minus reference edge at the TDC, for each compared reference edge."""
+    data, level = result["data"], 0.5 * result["vdd"]
+    time = data[:, 0]
+    ref = rising_edges(time, data[:, 1], level)
+    div = rising_edges(time, data[:, 2], level)
+    ref = ref[ref >= result["compared"] - 1e-12]
+    errors = []
+    for edge in ref:
+        nearest = div[np.argmin(np.abs(div - edge))] if len(div) else np.inf
+        errors.append(nearest - edge)
+    errors = np.array(errors)
+    if len(errors) < 3 or not np.all(np.abs(errors) < T_REF / 2):
+        raise spice_io.SpiceError("the divider edges do not pair with the reference edges")
+    return ref, errors
+
+
+def logic_errors(result, ref):
+    """The logic's decoded error for each compared edge, read one cycle after its capture."""
+    data, level = result["data"], 0.5 * result["vdd"]
+    time = data[:, 0]
+    bits = data[:, 4:11] > level
+    weights = np.array([-64, 32, 16, 8, 4, 2, 1])
+    codes = bits.astype(int) @ weights
+    values = []
+    for edge in ref:
+        at = edge + T_REF + 2e-9
+        values.append(codes[min(np.searchsorted(time, at), len(time) - 1)] / 2 if at < time[-1] else np.nan)
+    return np.array(values)
+
+
+def cycle_counts(result):
+    """DCO cycles in each divider period of a transistor run."""
+    data, level = result["data"], 0.5 * result["vdd"]
+    time = data[:, 0]
+    clock = rising_edges(time, data[:, 3], level)
+    div = rising_edges(time, data[:, 2], level)
+    div = div[div >= result["compared"] - T_REF]
+    return np.array([np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(div[:-1], div[1:])])
+
+
+def sign_errors(errors, decoded, step):
+    """Cycles whose decoded error has the other sign than the edges, beyond one TDC step."""
+    judged = np.isfinite(decoded) & (np.abs(errors) > step)
+    return int(np.count_nonzero(np.sign(decoded[judged]) != np.sign(errors[judged])))
+
+
+# The bench
+
+def run(header, netlist, workdir, corner, vdd, temp, root):
+    context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "root": root}
+    figures = {}
+
+    # Measure the DCO and the TDC
+    log(f"measuring the DCO gains at {corner}")
+    presets = presets_for_target(context)
+    log("measuring the TDC step")
+    step = tdc_step(context)
+    presets["alpha"], presets["beta"] = loop_gains(step, presets["k_fine"])
+    log(f"TDC step {step * 1e12:.2f} ps, alpha {presets['alpha']}/16, beta {presets['beta']}/1024")
+    figures.update({"f_preset_ghz": presets["f_preset"] / 1e9, "kfine_khz": presets["k_fine"] / 1e3,
+                    "kacq_mhz": presets["k_acq"] / 1e6, "kcoarse_mhz": presets["k_coarse"] / 1e6,
+                    "tdc_step_ps": step * 1e12, "alpha": presets["alpha"] / 16, "beta": presets["beta"] / 1024,
+                    "coarse_code": presets["coarse"], "acq_code": presets["acq"], "fine_code": presets["fine"]})
+
+    # Find the natural start phase on transistors
+    log("finding the start phase on transistors")
+    probe = closed_loop(context, presets, 2, 0.0, "start_phase", enable=False)
+    _, natural = phase_errors(probe)
+
+    # Check ten cycles on transistors, started in lock
+    log("running ten reference cycles on transistors, started in lock")
+    check = closed_loop(context, presets, CHECK_CYCLES, natural[0], "transistors")
+    ref, errors = phase_errors(check)
+    decoded = logic_errors(check, ref)
+    counts = cycle_counts(check)
+    figures["count_errors"] = int(np.count_nonzero(counts != N_DIV))
+    figures["sign_errors"] = sign_errors(errors, decoded, step)
+    figures["check_error_ps"] = float(np.max(np.abs(errors))) * 1e12
+    figures["power_mw"] = check["i_avg"] * vdd * 1e3
+    figures["cpu_s_per_ns"] = check["cpu"] / (check["stop"] * 1e9)
+    settle_ns = (SETTLE_CYCLES * T_REF + check["compared"]) * 1e9
+    figures["projected_settle_min"] = figures["cpu_s_per_ns"] * settle_ns / 60
+
+    # Settle from a phase error with the oscillator and divider fitted to this corner
+    log("running the settling loop with the fitted oscillator and divider")
+    fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
+              "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
+              "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
+    settle = closed_loop(context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
+    ref, errors = phase_errors(settle)
+    decoded = logic_errors(settle, ref)
+    hold = errors[-HOLD_CYCLES:]
+    figures["start_error_ps"] = abs(errors[0]) * 1e12
+    figures["hold_error_ps"] = float(np.max(np.abs(hold))) * 1e12
+    figures["hold_pp_ps"] = float(np.ptp(hold)) * 1e12
+    figures["settle_sign_errors"] = sign_errors(errors, decoded, step)
+    figures["settle_cpu_s"] = settle["cpu"]
+    return figures

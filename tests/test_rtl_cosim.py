@@ -1,0 +1,38 @@
+"""Loop control inside ngspice through d_cosim"""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_cosim_demo_responds_with_the_right_sign():
+    print("building build/rtl/kdc_cosim.vvp")
+    subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
+    print("running benches/cosim_demo.sp")
+    # Stop a hung run: ngspice hangs, rather than failing, on a missing file or a port over 32 bits
+    result = subprocess.run(["ngspice", "-b", "benches/cosim_demo.sp"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "failed" not in result.stdout
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    print(figures)
+
+    # Check the error +3.5 steps then -3.5 steps against alpha 28/16 and beta 20/1024
+    # Each update moves the integrator by 20/1024 * 3.5 = 0.068 and the proportional term is
+    # 28/16 * 3.5 = 6.125. First update: 63.93 - 6.125 rounds to 58. At 200 ns, after 19
+    # updates: 62.70 - 6.125 rounds to 57. The flip follows 21 late updates (62.56); one
+    # early update gives 62.63 + 6.125, which rounds to 69, and 23 give 64.14 + 6.125 = 70.26.
+    assert figures["fine_preset"] == 64
+    assert figures["fine_first"] == 58
+    assert figures["fine_late"] == 57
+    assert figures["e_late"] == 7
+    assert figures["fine_flip"] == 69
+    assert figures["fine_early"] == 70
+    assert figures["e_early"] == -7
+
+    # Check the divider release and the acquisition thermometer at code 24
+    assert abs(figures["div_release"] - 17e-9) < 0.1e-9
+    assert figures["acq_mid"] == 1.2
+    assert figures["acq_above"] == 0
