@@ -94,9 +94,11 @@ def measure(run, amplitude):
         "div_clock_duty_pct": 100 * clock_edges.duty_cycle(t, divclock[window], vdd / 2),
     }
 
-    # Check that the ADC clock swings rail to rail
-    if adc[window].min() > 0.1 * vdd or adc[window].max() < 0.9 * vdd:
-        raise SystemExit(f"clkbuf bench: clk_adc swings only {adc[window].min():.2f} to {adc[window].max():.2f} V")
+    # Check that both clocks swing rail to rail
+    for label, clock in (("clk_adc", adc), ("clk_div", divclock)):
+        low, high = clock[window].min(), clock[window].max()
+        if low > 0.1 * vdd or high < 0.9 * vdd:
+            raise SystemExit(f"clkbuf bench: {label} swings only {low:.2f} to {high:.2f} V")
 
     # Supply power over whole cycles
     figures["power_mw"] = 1e3 * vdd * -np.trapezoid(supply[window], t) / (t[-1] - t[0])

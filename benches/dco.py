@@ -11,33 +11,29 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import dco_tuning  # noqa: E402
 
-# Code windows: (coarse, acquisition units, tracking code)
-MID = (16, 24, 64)
+# Code windows: name, (coarse, acquisition units, tracking code), length and settling in ns.
+# Coarse bits only turn on, because a bit that turns off settles over about 10 ns through its weak pull-ups.
+MID = (15, 24, 64)
 WINDOWS = [
-    ("start", MID),
-    ("all_min", (0, 0, 0)),
-    ("bit0", (1, 0, 0)),
-    ("bit1", (2, 0, 0)),
-    ("bit2", (4, 0, 0)),
-    ("bit3", (8, 0, 0)),
-    ("bit4", (16, 0, 0)),
-    ("low_0", (0, 48, 127)),
-    ("top_31", (31, 0, 0)),
-    ("all_max", (31, 48, 127)),
-    ("mid", MID),
-    ("acq_up", (16, 32, 64)),
-    ("fine_min", (16, 24, 0)),
-    ("fine_max", (16, 24, 127)),
-    ("fine_63", (16, 24, 63)),
-    ("low_15", (15, 48, 127)),
+    ("low_0", (0, 48, 127), 14.0, 10.0),
+    ("all_min", (0, 0, 0), 5.0, 2.0),
+    ("code1", (1, 0, 0), 6.0, 2.5),
+    ("code3", (3, 0, 0), 6.0, 2.5),
+    ("code7", (7, 0, 0), 6.0, 2.5),
+    ("code15", (15, 0, 0), 6.0, 2.5),
+    ("mid", MID, 7.0, 3.5),
+    ("acq_up", (15, 32, 64), 5.0, 1.5),
+    ("fine_max", (15, 24, 127), 5.0, 1.5),
+    ("fine_min", (15, 24, 0), 5.0, 1.5),
+    ("low_15", (15, 48, 127), 5.0, 1.5),
+    ("top_31", (31, 0, 0), 6.0, 2.5),
+    ("all_max", (31, 48, 127), 5.0, 1.5),
 ]
-START_NS = 14.0
-WINDOW_NS = 8.0
-SETTLE_NS = 3.0
 EDGE_PS = 50.0
 STAGGER_PS = 5.0
-STEP_PS = 4.5
-LOAD_FF = 25.0
+STEP_PS = 5.0
+ADC_LOAD_FF = 150.0
+DIVIDER_LOAD_FF = 20.0
 F_DESIGN = 3.75e9
 
 
@@ -67,22 +63,25 @@ def levels(code):
 
 def window_edges():
     edges, time = [], 0.0
-    for index in range(len(WINDOWS)):
-        length = START_NS if index == 0 else WINDOW_NS
+    for _, _, length, _ in WINDOWS:
         edges.append((time, time + length))
         time += length
     return edges
 
 
-def dut_lines():
-    ports = " ".join(["outp", "outn", "ibias"] + [f"c_{name}" for name in bank_inputs()] + ["vdd", "vss"])
+def dut_lines(nodes=None):
+    nodes = nodes or {name: f"c_{name}" for name in bank_inputs()}
+    ports = " ".join(["outp", "outn", "ibias"] + [nodes[name] for name in bank_inputs()] + ["vdd", "vss"])
     return [
-        "* oscillator, coil, bias and clock-buffer inputs",
+        "* oscillator, coil and bias",
         f"xdco {ports} kdc_dco",
         "xcoil outp outn vss kdc_coil",
         "xbias ibias vdd vss kdc_bias",
-        f"cload_p outp vss {LOAD_FF}f",
-        f"cload_n outn vss {LOAD_FF}f",
+        "",
+        "* clock buffer with the ADC clock pin and the divider's clock input",
+        "xbuffer outp outn clk_adc clk_div vdd vss kdc_clkbuf",
+        f"cload_adc clk_adc vss {ADC_LOAD_FF}f",
+        f"cload_div clk_div vss {DIVIDER_LOAD_FF}f",
     ]
 
 
@@ -94,18 +93,24 @@ def supply_lines(run):
 def transient_deck(run):
     edges = window_edges()
     vdd = run["vdd"]
-    lines = ["* dco tuning transient"] + supply_lines(run) + dut_lines() + ["", "* bank bits through kit buffers"]
-    codes = [levels(code) for _, code in WINDOWS]
+    lines = ["* dco tuning transient"] + supply_lines(run)
+    lines += ["* bank bits through kit buffers, one for each group of bits that always switch together"]
+    codes = [levels(code) for _, code, _, _ in WINDOWS]
+    groups, nodes = {}, {}
     for position, name in enumerate(bank_inputs()):
-        points = [(0.0, codes[0][position])]
-        for index in range(1, len(WINDOWS)):
-            before, after = codes[index - 1][position], codes[index][position]
-            if before != after:
-                start = edges[index][0] + STAGGER_PS * position / 1000
-                points += [(start, before), (start + EDGE_PS / 1000, after)]
+        groups.setdefault(tuple(column[position] for column in codes), []).append(name)
+    for index, (sequence, names) in enumerate(groups.items()):
+        points = [(0.0, sequence[0])]
+        for window in range(1, len(WINDOWS)):
+            if sequence[window - 1] != sequence[window]:
+                start = edges[window][0] + STAGGER_PS * index / 1000
+                points += [(start, sequence[window - 1]), (start + EDGE_PS / 1000, sequence[window])]
         pwl = " ".join(f"{t:.4f}n {vdd * level:g}" for t, level in points)
-        lines.append(f"vs_{name} s_{name} 0 pwl({pwl})")
-        lines.append(f"xb_{name} c_{name} s_{name} vdd vss sg13g2_buf_1")
+        lines.append(f"vs_group{index} s_group{index} 0 pwl({pwl})")
+        strength = 1 if len(names) <= 4 else 4
+        lines.append(f"xb_group{index} d_group{index} s_group{index} vdd vss sg13g2_buf_{strength}")
+        nodes.update({name: f"d_group{index}" for name in names})
+    lines += [""] + dut_lines(nodes)
     stop = edges[-1][1]
     lines += ["", ".ic v(outp)=0.55 v(outn)=0.35", ".options method=gear",
               ".control", "set wr_singlescale", "save v(outp) v(outn) v(xdco.xcore.tail)",
@@ -114,7 +119,7 @@ def transient_deck(run):
     return "\n".join(lines) + "\n"
 
 
-def small_signal_decks(run):
+def tank_deck(run):
     vdd = run["vdd"]
     bits = levels(MID)
 
@@ -142,6 +147,31 @@ def core_deck(run, common_mode):
     return "\n".join(lines) + "\n"
 
 
+CARRY_CODES = (0, 63, 64, 127)
+
+
+def carry_deck(run, common_mode=0.5):
+    vdd = run["vdd"]
+    lines = ["* tracking bank carry"] + supply_lines(run)
+    for code in CARRY_CODES:
+        lines.append(f"* tracking code {code} through kit buffers")
+        gates = []
+        for bit in range(7):
+            level = vdd * ((code >> bit) & 1)
+            lines.append(f"vs{code}_{bit} s{code}_{bit} 0 {level:g}")
+            lines.append(f"xb{code}_{bit} g{code}_{bit} s{code}_{bit} vdd vss sg13g2_buf_1")
+            gates.append(f"g{code}_{bit}")
+        lines.append(f"xfine{code} {' '.join(gates)} p{code} n{code} vss kdc_dco_fine_bank")
+        lines.append(f"vp{code} p{code} 0 dc {common_mode} ac 0.5")
+        lines.append(f"vn{code} n{code} 0 dc {common_mode} ac -0.5")
+    lines += ["", ".control", f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}"]
+    for code in CARRY_CODES:
+        lines.append(f"let c{code} = imag((-i(vp{code}) + i(vn{code})) / 2) / {2 * np.pi * F_DESIGN:.6e}")
+        lines.append(f"print c{code}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def simulate(workdir, name, text):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
@@ -149,7 +179,8 @@ def simulate(workdir, name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "too small" in line or "aborted" in line]
     if result.returncode != 0 or bad:
         raise SystemExit(f"dco bench: {name} failed: {(bad or [log[-300:]])[0]}")
     return log
@@ -176,45 +207,59 @@ def main():
     time, differential, tail = data[:, 0], data[:, 1] - data[:, 2], data[:, 3]
     edges = window_edges()
     measured = {}
-    for (name, _), (start, stop) in zip(WINDOWS, edges):
-        begin = (start + (10.0 if name == "start" else SETTLE_NS)) * 1e-9
-        measured[name] = dco_tuning.frequency(time, differential, begin, stop * 1e-9)
+    for (name, _, _, settle), (start, stop) in zip(WINDOWS, edges):
+        begin = (start + settle) * 1e-9
+        try:
+            measured[name] = dco_tuning.frequency(time, differential, begin, stop * 1e-9)
+        except ValueError as problem:
+            raise SystemExit(f"dco bench: window {name}: {problem}") from None
         print(f"window {name}: {measured[name] / 1e9:.5f} GHz", flush=True)
 
     # Measure amplitude and tail at mid code
-    start, stop = edges[WINDOWS.index(("mid", MID))]
-    window = ((start + SETTLE_NS) * 1e-9, stop * 1e-9)
+    start, stop = edges[[name for name, _, _, _ in WINDOWS].index("mid")]
+    window = ((start + 3.5) * 1e-9, stop * 1e-9)
     figures["amplitude_v"] = dco_tuning.peak(time, differential, *window)
     figures["tail_vsd_v"] = run["vdd"] - dco_tuning.mean(time, tail, *window)
     figures["tail_vsd_min_v"] = run["vdd"] - float(np.max(tail[(time >= window[0]) & (time <= window[1])]))
     figures["f_mid_ghz"] = measured["mid"] / 1e9
-    figures["repeat_khz"] = abs(measured["mid"] - measured["start"]) / 1e3
 
-    # Build the bands from per-bit steps
+    # Build the bands from the cumulative coarse codes
     inverse = {name: 1.0 / value ** 2 for name, value in measured.items()}
-    span = (inverse["low_0"] - inverse["all_min"], inverse["all_max"] - inverse["top_31"])
-    f_bits = [measured[f"bit{k}"] for k in range(5)]
-    f_high, f_low = dco_tuning.coarse_bands(measured["all_min"], f_bits, span)
-    overlap, worst = dco_tuning.least_overlap(f_high, f_low)
-    direct = 100.0 * (measured["bit4"] - measured["low_15"]) / (f_high[15] - f_high[16])
+    span_codes = [0, 15, 31]
+    span_values = [inverse["low_0"] - inverse["all_min"], inverse["low_15"] - inverse["code15"],
+                   inverse["all_max"] - inverse["top_31"]]
+    f_cumulative = [measured[f"code{2 ** (k + 1) - 1}"] for k in range(4)] + [measured["top_31"]]
+    try:
+        f_high, f_low = dco_tuning.coarse_bands(measured["all_min"], f_cumulative, span_codes, span_values)
+        overlap, worst = dco_tuning.least_overlap(f_high, f_low)
+    except ValueError as problem:
+        raise SystemExit(f"dco bench: {problem}") from None
     figures["fmin_ghz"] = min(measured["all_max"], float(f_low.min())) / 1e9
     figures["fmax_ghz"] = measured["all_min"] / 1e9
-    figures["overlap_pct"] = min(overlap, direct)
-    figures["overlap_worst_code"] = worst if overlap <= direct else 15
-    figures["fit_error_mhz"] = max(abs(f_high[31] - measured["top_31"]), abs(f_low[31] - measured["all_max"])) / 1e6
+    figures["overlap_pct"] = overlap
+    figures["overlap_worst_code"] = worst
 
     # Convert the bank steps to gains near the design frequency
     scale = F_DESIGN ** 3 / 2.0
-    figures["coarse_mhz"] = scale * (inverse["bit0"] - inverse["all_min"]) / 1e6
-    figures["coarse_mid_mhz"] = (f_high[:-1] - f_high[1:]).mean() / 1e6
+    figures["coarse_mhz"] = scale * (inverse["code1"] - inverse["all_min"]) / 1e6
+    figures["coarse_mean_mhz"] = scale * (inverse["top_31"] - inverse["all_min"]) / 31 / 1e6
     figures["acq_mhz"] = (measured["mid"] - measured["acq_up"]) / 8 / 1e6
-    figures["acq_range_mhz"] = (measured["all_min"] - measured["low_0"]) / 1e6
+    figures["bank_range_mhz"] = (measured["code15"] - measured["low_15"]) / 1e6
     figures["fine_khz"] = (measured["fine_min"] - measured["fine_max"]) / 127 / 1e3
-    figures["fine_carry_khz"] = abs((measured["fine_63"] - measured["mid"]) - figures["fine_khz"] * 1e3) / 1e3
+
+    # Compare the tracking bank's code 63 with code 64 by capacitance
+    log = simulate(workdir, "carry", carry_deck(run))
+    capacitance = {code: number(log, f"c{code}") for code in CARRY_CODES}
+    least = (capacitance[127] - capacitance[0]) / 127
+    if least <= 0:
+        raise SystemExit("dco bench: tracking bank capacitance does not rise with its code")
+    error = (capacitance[64] - capacitance[63] - least) / least
+    figures["fine_carry_lsb"] = abs(error)
+    figures["fine_carry_khz"] = abs(error) * figures["fine_khz"]
     figures["kdco_fine_hz"] = figures["fine_khz"] * 1e3
 
     # Compare pair conductance with the loaded tank at the design frequency
-    log = simulate(workdir, "tank", small_signal_decks(run))
+    log = simulate(workdir, "tank", tank_deck(run))
     common_mode = 0.5 * (number(log, "v(outp)") + number(log, "v(outn)"))
     total = number(log, "real(ydiff)")
     log = simulate(workdir, "core", core_deck(run, common_mode))

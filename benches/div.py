@@ -12,7 +12,8 @@ from model import clock_edges, kit_cells  # noqa: E402
 
 RATIO = 30
 NOMINAL_GHZ = 3.75
-FLOOR_GHZ = [3.0, 4.5]
+FLOOR_GHZ = 3.0
+ROW_GHZ = 4.5
 TOP_GHZ = 8.0
 FINE_STEP_GHZ = 0.1
 RELEASE_PHASES = 4
@@ -104,12 +105,15 @@ def divides(run, frequency_ghz):
     output = clock_edges.crossings(time, dividers[0][1], half)
     if output.size < 3:
         return False, swing
-    counts = clock_edges.edges_between(clock_edges.crossings(time, clock, half), output)
-    return bool(np.all(counts == RATIO)), swing
+    try:
+        ratios = clock_edges.period_ratios(clock_edges.crossings(time, clock, half), output)
+    except clock_edges.WaveformError:
+        return False, swing
+    return bool(np.all(ratios == RATIO)), swing
 
 
 def highest_frequency(run):
-    """Highest input frequency that divides by 30, by bisection above the floor."""
+    """Highest input frequency that divides by 30, by bisection between the floor and the top."""
 
     def attempt(frequency):
         ok, swing = divides(run, frequency)
@@ -117,14 +121,17 @@ def highest_frequency(run):
               f"clock {swing[0]:.2f} to {swing[1]:.2f} V", file=sys.stderr, flush=True)
         return ok
 
-    # Check the floor and the top of the sweep
-    for frequency in FLOOR_GHZ:
-        if not attempt(frequency):
-            return frequency - FINE_STEP_GHZ
-    low, high = FLOOR_GHZ[-1], TOP_GHZ
-    if attempt(high):
+    # Check the floor, 4.5 GHz and the top of the sweep
+    if not attempt(FLOOR_GHZ):
+        raise SystemExit(f"div bench: the divider fails at {FLOOR_GHZ} GHz, the lowest frequency tried")
+    low, high = FLOOR_GHZ, TOP_GHZ
+    if attempt(ROW_GHZ):
+        low = ROW_GHZ
+    else:
+        high = ROW_GHZ
+    if high == TOP_GHZ and attempt(TOP_GHZ):
         print("div: no failure up to the top of the sweep", file=sys.stderr)
-        return high
+        return TOP_GHZ
 
     # Bisect the edge between pass and fail
     while high - low > FINE_STEP_GHZ + 1e-9:
@@ -149,10 +156,13 @@ def nominal(run):
     stop = first + (RATIO * 3 + 6) * period
     time, clock, current, dividers = simulate(run, "nominal", frequency, [first], stop)
     output = clock_edges.crossings(time, dividers[0][1], half)
-    counts = clock_edges.edges_between(clock_edges.crossings(time, clock, half), output)
-    if counts.size < 3:
+    if output.size < 4:
         raise SystemExit("div bench: fewer than four output edges at 3.75 GHz")
-    worst = counts[np.argmax(np.abs(counts - RATIO))]
+    try:
+        ratios = clock_edges.period_ratios(clock_edges.crossings(time, clock, half), output)
+    except clock_edges.WaveformError as error:
+        raise SystemExit(f"div bench: at 3.75 GHz, {error}") from None
+    worst = ratios[np.argmax(np.abs(ratios - RATIO))]
     window = (time >= output[-3]) & (time <= output[-1])
     power = -np.trapezoid(current[window], time[window]) / (output[-1] - output[-3]) * run["vdd"]
 

@@ -1,10 +1,165 @@
-import os, shutil
-d = "/tmp/kdc/tdc/probe"
-os.makedirs(d, exist_ok=True)
-with open(d + "/env.txt", "w") as f:
-    for k, v in sorted(os.environ.items()):
-        if k.startswith("SIGNOFF") or k.startswith("SPICE") or k in ("PDK", "PDK_ROOT", "HOME"):
-            f.write(f"{k}={v}\n")
-for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-    shutil.copy(os.environ[k], d + "/" + k)
-print("step_ps = 1")
+"""TDC transfer bench."""
+
+import os
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.tdc_measure import TdcOutputError, check_log, crossings, figures, read_raw, sample_conversions  # noqa: E402
+
+STAGES = 20
+PERIOD = 8e-9
+FIRST_EDGE = 2e-9
+EDGE = 40e-12
+DIV_HIGH = 2e-9
+WARMUP_PS = [30.25, -30.25]
+RAMP_OFFSET_PS = 0.25
+CHUNK = 120
+SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
+OPTIONS = "method=trap trtol=1"
+TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
+
+
+def log(message):
+    print(f"[tdc] {message}", file=sys.stderr, flush=True)
+
+
+def pwl(points):
+    return " ".join(f"{t:.7e} {v:.4g}" for t, v in points)
+
+
+# Build one deck
+
+def write_deck(folder, name, dt_list, vdd, probes=()):
+    ref = [(0.0, 0.0)]
+    div = [(0.0, 0.0)]
+    for k, dt in enumerate(dt_list):
+        rise = FIRST_EDGE + k * PERIOD
+        div_rise = rise + dt * 1e-12
+        ref += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+        div += [(div_rise, 0.0), (div_rise + EDGE, vdd), (div_rise + DIV_HIGH, vdd), (div_rise + DIV_HIGH + EDGE, 0.0)]
+    stop = FIRST_EDGE + (len(dt_list) - 1) * PERIOD + PERIOD / 2 + 1e-9
+
+    therm = [f"therm{k}" for k in range(STAGES)]
+    outputs = therm + ["sign", "done", "up", "dn"]
+    loads = "\n".join(f"cload_{net} {net} 0 3f" for net in outputs)
+    vectors = ["ref", "div", "sign", "done"] + therm + list(probes)
+    replace = {
+        "HEADER": os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "REF_PWL": pwl(ref),
+        "DIV_PWL": pwl(div),
+        "THERM": " ".join(therm),
+        "LOADS": loads,
+        "OPTIONS": OPTIONS,
+        "STOP": f"{stop:.7e}",
+        "MAXSTEP": "1n",
+        "RAW": f"{name}.raw",
+        "SAVE": " ".join(f"v({v})" for v in vectors),
+    }
+    text = open(TEMPLATE).read()
+    for key, value in replace.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text:
+        raise TdcOutputError("deck template has an unfilled field")
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    return {v: f"v({v})" for v in vectors}
+
+
+# Run one deck
+
+def run_deck(folder, name):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0:
+        raise TdcOutputError(f"ngspice exited with {result.returncode} on {name}")
+    check_log(text)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def simulate(folder, name, dt_list, vdd, probes=()):
+    columns = write_deck(folder, name, dt_list, vdd, probes)
+    seconds = run_deck(folder, name)
+    raw = read_raw(os.path.join(folder, f"{name}.raw"), list(columns.values()))
+    waves = {"time": raw["time"]}
+    waves.update({key: raw[column] for key, column in columns.items()})
+    return waves, seconds
+
+
+# Estimate full scale from the line delays
+
+def scout(folder, vdd):
+    probes = ["xdut.start1", "xdut.start20", "xdut.stop1", "xdut.stop20"]
+    waves, seconds = simulate(folder, "scout", WARMUP_PS + [60.25], vdd, probes)
+    time_axis = waves["time"]
+    last = FIRST_EDGE + 2 * PERIOD
+
+    def edge(name):
+        found = crossings(time_axis, waves[name], vdd / 2, True)
+        found = found[found > last]
+        if found.size == 0:
+            raise TdcOutputError(f"no edge on {name} in the scout run")
+        return found[0]
+
+    start_line = edge("xdut.start20") - edge("xdut.start1")
+    stop_line = edge("xdut.stop20") - edge("xdut.stop1")
+    step = (start_line - stop_line) / (STAGES - 1) * 1e12
+    if not step > 0:
+        raise TdcOutputError(f"the START line is not slower than the STOP line ({step:.2f} ps a stage)")
+    log(f"scout: stage delays {start_line / 19 * 1e12:.1f} and {stop_line / 19 * 1e12:.1f} ps, step about {step:.2f} ps, {seconds:.1f} s CPU")
+    return step, seconds
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}, vdd {vdd}")
+    wall = time.time()
+
+    # Choose the ramp to pass full scale on both sides
+    step, cpu = scout(folder, vdd)
+    reach = int(np.ceil(1.15 * STAGES * step + 20))
+    ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach)]
+    outside = [p for p in SIGN_POINTS_PS if p > reach + 10]
+    points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + [-(reach + 10) - RAMP_OFFSET_PS]
+    points += ramp + [reach + 10 + RAMP_OFFSET_PS] + [p + RAMP_OFFSET_PS for p in outside]
+    log(f"ramp {-reach} to {reach} ps in 1 ps steps, {len(points)} conversions")
+
+    # Convert in chunks, each after its own warm-up
+    columns = {"dt_ps": [], "count": [], "sign": [], "done": [], "conversion_ns": []}
+    for index, first in enumerate(range(0, len(points), CHUNK)):
+        chunk = points[first:first + CHUNK]
+        waves, seconds = simulate(folder, f"sweep{index}", WARMUP_PS + chunk, vdd)
+        cpu += seconds
+        sampled = sample_conversions(waves, vdd, STAGES, len(WARMUP_PS) + len(chunk))
+        for key in columns:
+            columns[key].append(sampled[key][len(WARMUP_PS):])
+        log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
+    data = {key: np.concatenate(value) for key, value in columns.items()}
+    np.savez(os.path.join(folder, "transfer.npz"), **data)
+
+    # Measure
+    result = figures(data["dt_ps"], data["count"], data["sign"], data["done"], STAGES, data["conversion_ns"])
+    log(f"{len(points)} conversions, {cpu:.1f} s CPU, {cpu / len(points):.2f} s a conversion, {time.time() - wall:.0f} s wall")
+    for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns"):
+        value = result[key]
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TdcOutputError, KeyError, ValueError, OSError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -26,6 +26,7 @@ xdut ref div @THERM@ sign done up dn vdd vss kdc_tdc
 
 .control
 set filetype=binary
+save @SAVE@
 run
 write @RAW@ @SAVE@
 .endc

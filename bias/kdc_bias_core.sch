@@ -4,36 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=y}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {mirror, 50 uA at about 0.2 V overdrive} 30 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror, long for output resistance and low flicker noise} 30 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=y}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=y}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vdd}
-T {mirror, 50 uA at about 0.2 V overdrive} 290 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror, long for output resistance and low flicker noise} 290 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=x}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=x}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {unit device, 50 uA at about 0.2 V overdrive, long for matching} 550 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit device, 50 uA at about 0.2 V overdrive, long because its noise reaches the DCO tail} 550 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=2u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=y}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=s}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
 T {four units, so the resistor sees half the unit overdrive} 810 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l17 lab=ibias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=x}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vss}
-T {two units give 100 uA, saturated down to 0.25 V at ibias} 1070 -60 0 0 0.2 0.2 {}
+T {two units give 100 uA, saturated down to about 0.25 V at ibias} 1070 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=R1 w=1u l=76u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l21 lab=s}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l22 lab=r1}

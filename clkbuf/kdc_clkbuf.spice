@@ -16,6 +16,7 @@ xinput inp inn outp outn vdd vss kdc_clkbuf_input
 xdriver outp clk_adc vdd vss kdc_clkbuf_driver
 xtap outn clk_div vdd vss kdc_clkbuf_tap
 
-* wire estimate to the ADC clock pin
+* wire estimate to the ADC clock pin and the divider
 cwireadc clk_adc vss 5f
+cwirediv clk_div vss 3f
 .ends kdc_clkbuf

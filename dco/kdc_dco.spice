@@ -14,8 +14,15 @@
 * oscillator core
 xcore outp outn ibias vdd vss kdc_dco_core
 
+* coarse bank drivers, one size up per bit for the switch gates
+xcoarse_driver0 coarse_gate0 coarse0 vdd vss sg13g2_buf_1
+xcoarse_driver1 coarse_gate1 coarse1 vdd vss sg13g2_buf_2
+xcoarse_driver2 coarse_gate2 coarse2 vdd vss sg13g2_buf_4
+xcoarse_driver3 coarse_gate3 coarse3 vdd vss sg13g2_buf_8
+xcoarse_driver4 coarse_gate4 coarse4 vdd vss sg13g2_buf_16
+
 * coarse bank
-xcoarse coarse0 coarse1 coarse2 coarse3 coarse4 outp outn vdd vss kdc_dco_coarse_bank
+xcoarse coarse_gate0 coarse_gate1 coarse_gate2 coarse_gate3 coarse_gate4 outp outn vdd vss kdc_dco_coarse_bank
 
 * acquisition bank
 xacq0 acq0 outp outn vss kdc_dco_acq_unit
@@ -71,8 +78,8 @@ xacq47 acq47 outp outn vss kdc_dco_acq_unit
 xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 outp outn vss kdc_dco_fine_bank
 
 * fixed tank capacitance
-xfixed_p outp vss cap_cmim w=29.5e-6 l=29.5e-6 m=1 $ sets the band centre
-xfixed_n outn vss cap_cmim w=29.5e-6 l=29.5e-6 m=1
+xfixed_p outp vss cap_cmim w=19.8e-6 l=19.8e-6 m=1 $ sets the band centre
+xfixed_n outn vss cap_cmim w=19.8e-6 l=19.8e-6 m=1 $ matches xfixed_p
 
 * bank and core wiring, wire estimate
 cwire_p outp vss 15f

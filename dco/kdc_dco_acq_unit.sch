@@ -15,6 +15,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ctrl}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
+T {matches M1} 260 60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=ctrl}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=outp}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=outn}

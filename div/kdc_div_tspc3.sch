@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 540 190 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l34 lab=b1}
 C {devices/lab_pin.sym} 540 250 0 1 {name=l35 lab=q1}
 C {devices/lab_pin.sym} 540 220 0 1 {name=l36 lab=vdd}
-T {output pull-up, drives the divide-by-5 clocks} 550 160 0 0 0.2 0.2 {}
+T {output pull-up, drives a kit buffer and local gates} 550 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 190 0 1 {name=l37 lab=q1}
 C {devices/lab_pin.sym} 760 220 0 0 {name=l38 lab=clk}
@@ -76,18 +76,18 @@ C {devices/lab_pin.sym} 1280 220 0 0 {name=l46 lab=rst}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1320 220 0 1 {name=l48 lab=vss}
 T {reset pull-down, clk is held low meanwhile} 1330 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=q1}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=q1b}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=vdd}
-T {static inverter, has a whole cycle} 30 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {static inverter, q1 to a2 must settle within one clock period} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 410 0 1 {name=l53 lab=q1b}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l54 lab=q1}
 C {devices/lab_pin.sym} 280 470 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 280 440 0 1 {name=l56 lab=vss}
-T {static inverter, has a whole cycle} 290 380 0 0 0.2 0.2 {}
+T {static inverter, q1 to a2 must settle within one clock period} 290 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 410 0 1 {name=l57 lab=p3}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 lab=clk}
@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 760 440 0 0 {name=l62 lab=q1b}
 C {devices/lab_pin.sym} 800 470 0 1 {name=l63 lab=p3}
 C {devices/lab_pin.sym} 800 440 0 1 {name=l64 lab=vdd}
 T {data pull-up, 2-high stack} 810 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=M17 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 410 0 1 {name=l65 lab=a2}
 C {devices/lab_pin.sym} 1020 440 0 0 {name=l66 lab=q1b}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1060 440 0 1 {name=l68 lab=vss}
-T {data pull-down} 1070 380 0 0 0.2 0.2 {}
+T {data pull-down, q1 to a2 must settle within one clock period} 1070 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=M18 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 410 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=l70 lab=clk}

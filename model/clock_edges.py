@@ -33,14 +33,23 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def edges_between(clock_edges, output_edges):
-    """Clock edges counted in each interval between consecutive output edges."""
+def period_ratios(clock_edges, output_edges, tolerance=0.25):
+    """Each output period in whole clock periods, from the median clock period.
+
+    The first output edge after a reset can lag by a fraction of a clock period, so
+    counting clock edges between output edges could lose one; the rounded ratio cannot.
+    """
     clock_edges = np.asarray(clock_edges, float)
     output_edges = np.asarray(output_edges, float)
     if output_edges.size < 2:
         raise WaveformError("fewer than two output edges")
-    counts = np.searchsorted(clock_edges, output_edges[1:]) - np.searchsorted(clock_edges, output_edges[:-1])
-    return counts.astype(int)
+    if clock_edges.size < 3:
+        raise WaveformError("fewer than three clock edges")
+    ratios = np.diff(output_edges) / np.median(np.diff(clock_edges))
+    whole = np.rint(ratios)
+    if np.any(np.abs(ratios - whole) > tolerance):
+        raise WaveformError(f"output periods are not whole clock periods: {np.round(ratios, 2)}")
+    return whole.astype(int)
 
 
 def duty_cycle(time, value, level):

@@ -45,24 +45,25 @@ def mean(time, signal, start, stop):
     return np.trapezoid(signal[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def coarse_bands(f_base, f_bits, bank_span):
-    """Band edges of every coarse code from per-bit measurements.
+def coarse_bands(f_base, f_cumulative, span_codes, span_values):
+    """Band edges of every coarse code from cumulative bit measurements.
 
-    f_base: frequency at coarse 0 with the other banks empty.
-    f_bits: frequency with coarse bit k alone set, for each bit.
-    bank_span: (at code 0, at the top code) added 1/f^2 of the full acquisition and tracking banks.
+    f_base: frequency at coarse code 0 with the other banks empty.
+    f_cumulative: frequency at coarse code 2^(k+1) - 1 for each bit k, the other banks empty.
+    span_codes, span_values: added 1/f^2 of the full acquisition and tracking banks at a few
+    coarse codes, interpolated in between.
     Capacitance adds in 1/f^2, so each band's edges follow from sums there.
     """
-    f_bits = np.asarray(f_bits, dtype=float)
-    if f_base <= 0 or np.any(f_bits <= 0):
+    f_cumulative = np.asarray(f_cumulative, dtype=float)
+    if f_base <= 0 or np.any(f_cumulative <= 0):
         raise ValueError("frequencies must be positive")
     base = 1.0 / f_base ** 2
-    steps = 1.0 / f_bits ** 2 - base
-    codes = np.arange(2 ** f_bits.size)
-    bits = (codes[:, None] >> np.arange(f_bits.size)[None, :]) & 1
+    levels = np.concatenate(([base], 1.0 / f_cumulative ** 2))
+    steps = np.diff(levels)
+    codes = np.arange(2 ** f_cumulative.size)
+    bits = (codes[:, None] >> np.arange(f_cumulative.size)[None, :]) & 1
     top = base + bits @ steps
-    share = codes / codes[-1]
-    bottom = top + bank_span[0] + share * (bank_span[1] - bank_span[0])
+    bottom = top + np.interp(codes, span_codes, span_values)
     return 1.0 / np.sqrt(top), 1.0 / np.sqrt(bottom)
 
 

@@ -58,10 +58,16 @@ def pll_instance(subckt):
     return f"xpll ref_in clk_adc {' '.join(bank_ports())}\n+ {' '.join(outputs)} vdd vss {subckt}"
 
 
-def preamble(run, title, behavioural=False):
-    netlist = Path(run["netlist"]).read_text(errors="replace")
+def kit_file(run):
+    """The kit cells that the loop level adds, written once into the run folder."""
     kit = Path(run["workdir"]) / "kit_cells.spice"
-    kit.write_text(kit_cells.subcircuits(KIT_CELLS, netlist))
+    if not kit.exists():
+        kit.write_text(kit_cells.subcircuits(KIT_CELLS, Path(run["netlist"]).read_text(errors="replace")))
+    return kit
+
+
+def preamble(run, title, behavioural=False):
+    kit = kit_file(run)
     files = ["pll/kdc_pll.spice"] + ["pll/kdc_pll_behav.spice"] * behavioural
     return "\n".join([
         f"* {title}",
@@ -130,12 +136,14 @@ def dco_frequency(run, coarse, acq, fine, name):
               + [(fine >> i) & 1 for i in range(FINE_BITS)])
     bits = [f"coarse{i}" for i in range(COARSE_BITS)] + [f"acq{i}" for i in range(ACQ_UNITS)] + [f"fine{i}" for i in range(FINE_BITS)]
     deck = "\n".join([
-        f"* kdc DCO frequency",
+        "* kdc DCO frequency",
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
+        f'.include "{kit_file(run)}"',
         ".options method=trap",
         "vdd vdd 0 {vdd}",
-        *(f"v{bit} {bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
+        *(f"v{bit} c_{bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
+        *(f"xd_{bit} {bit} c_{bit} vdd 0 sg13g2_buf_1" for bit in bits),
         f"xdco outp outn ibias {' '.join(bits)} vdd 0 kdc_dco",
         "xcoil outp outn 0 kdc_coil",
         "xbias ibias vdd 0 kdc_bias",
@@ -206,7 +214,7 @@ def tdc_step(run):
         "* kdc TDC step",
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
-        f'.include "{Path(run["workdir"]) / "kit_cells.spice"}"',
+        f'.include "{kit_file(run)}"',
         ".options method=trap",
         "vdd vdd 0 {vdd}",
         reference(edges, run["vdd"]),
@@ -228,8 +236,6 @@ def tdc_step(run):
         ".endc",
         ".end",
     ])
-    (Path(run["workdir"]) / "kit_cells.spice").write_text(
-        kit_cells.subcircuits(KIT_CELLS, Path(run["netlist"]).read_text(errors="replace")))
     text = simulate(deck, run["workdir"], "tdc_step")
     found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
     vdd = run["vdd"]
@@ -370,7 +376,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
 
     # Find the natural start phase on transistors
     log("finding the start phase on transistors")
-    probe = closed_loop(context, presets, 2, 0.0, "start_phase", enable=False)
+    probe = closed_loop(context, presets, 0, 0.0, "start_phase", enable=False)
     _, natural = phase_errors(probe)
 
     # Check ten cycles on transistors, started in lock

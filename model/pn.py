@@ -80,6 +80,10 @@ def fourier_fit(phase, value, harmonics=4):
     phase = np.asarray(phase, dtype=float)
     if len(phase) < 2 * harmonics + 2:
         raise ExtractionError(f"{len(phase)} samples cannot fit {harmonics} harmonics")
+    ordered = np.sort(np.mod(phase, 2 * math.pi))
+    gap = np.max(np.diff(np.concatenate((ordered, [ordered[0] + 2 * math.pi]))))
+    if gap > math.pi / harmonics:
+        raise ExtractionError(f"the samples leave a gap of {gap:.2f} rad in the cycle, too wide for {harmonics} harmonics")
     return np.linalg.lstsq(fourier_matrix(phase, harmonics), np.asarray(value, dtype=float), rcond=None)[0]
 
 

@@ -1,5 +1,6 @@
 """Pair-width sweep of the DCO"""
 
+import json
 import math
 import os
 import re
@@ -14,26 +15,31 @@ from model import kit_cells, pn, spice_io, widthfit
 TARGET_HZ = 3.75e9
 OFFSET_HZ = 1e6
 PAIR = ("XM1", "XM2", "XM3", "XM4")
-SCALES = (0.4, 0.63, 1.0, 1.6, 2.5)
+SCALES = (0.25, 0.35, 0.5, 0.7, 1.0)
 PHASES = 16
-KICKS = 24
-KICK_CHARGE = 20e-15
+KICKS = 20
+KICK_CHARGE = 30e-15
 KICK_HALF_WIDTH = 15e-12
 KICK_SPACING = 3.6e-9
+KICK_STRIDE = 0.21
 SETTLE = 2.5e-9
 START = 12e-9
 STEPS_PER_CYCLE = 100
-TUNE_STOP = 8e-9
+TUNE_STOP = 12e-9
 HARMONICS = 3
 WORKERS = 2
 COARSE_UNITS = 8
 ACQ_UNITS = 48
 TRIM_PER_INDEX = 6e-15
-TRIM_INDICES = 120
+TRIM_INDICES = 400
 
 
 class SweepError(RuntimeError):
     """A sweep that cannot give its figures."""
+
+
+class NoOscillation(SweepError):
+    """A width at which the oscillator does not start."""
 
 
 def log(message):
@@ -233,8 +239,14 @@ def kit_cells_for(netlist_text):
 
 
 def kick_times(period):
-    spread = (math.sqrt(5) - 1) / 2
-    return [START + 1e-9 + k * KICK_SPACING + ((k // 2) * spread % 1.0) * period for k in range(KICKS)]
+    """Kick instants a whole number of cycles apart plus a share of a cycle that grows by KICK_STRIDE on each node.
+
+    outn's kicks sit half a stride and half a cycle after outp's, so that with outn's sensitivity
+    taken as outp's half a cycle later the two sets interleave. The stride overshoots a tenth of a
+    cycle, so the kicks still cover the cycle when the period guess is off and the phases drift.
+    """
+    cycles = round(KICK_SPACING / period)
+    return [START + 1e-9 + (k * cycles + ((k // 2) * KICK_STRIDE + (k % 2) * (KICK_STRIDE / 2 + 0.5)) % 1.0) * period for k in range(KICKS)]
 
 
 def pwl(times):
@@ -340,7 +352,7 @@ def frequency_at(header, netlist, cells, code, folder, name):
     crossings = pn.rising_crossings(table["time"], table["v(outp)"] - table["v(outn)"])
     crossings = crossings[crossings > stop - 4e-9]
     if len(crossings) < 5:
-        raise SweepError(f"{folder.name}: no steady oscillation at tuning index {code} within {stop * 1e9:.0f} ns")
+        raise NoOscillation(f"{folder.name}: no steady oscillation at tuning index {code} within {stop * 1e9:.0f} ns")
     return (len(crossings) - 1) / (crossings[-1] - crossings[0]), cpu
 
 
@@ -405,11 +417,15 @@ def measure(point, header, dco, cells, code, vdd, temperature):
     point.frequency = 1 / period
     point.amplitude = float(np.max(differential[table["time"] > START]))
 
-    # Read the sensitivity of each node and their difference
-    sensitivity_p = pn.fourier_fit(kick_phase[0::2], phase_step[0::2] / KICK_CHARGE, HARMONICS)
-    sensitivity_n = pn.fourier_fit(kick_phase[1::2], phase_step[1::2] / KICK_CHARGE, HARMONICS)
+    # Read the node sensitivities, outn's being outp's half a cycle later, and their difference
+    phases = np.concatenate((kick_phase[0::2], kick_phase[1::2] + math.pi))
+    values = phase_step / KICK_CHARGE
+    values = np.concatenate((values[0::2], values[1::2]))
+    sensitivity_p = pn.fourier_fit(phases, values, HARMONICS)
     grid = 2 * math.pi * np.arange(PHASES) / PHASES
-    point.sensitivity = pn.fourier_eval(sensitivity_p, grid) - pn.fourier_eval(sensitivity_n, grid)
+    point.sensitivity = pn.fourier_eval(sensitivity_p, grid) - pn.fourier_eval(sensitivity_p, grid + math.pi)
+    residual = values - pn.fourier_eval(sensitivity_p, phases)
+    point.isf_residual = float(np.sqrt(np.mean(residual ** 2)) / np.sqrt(np.mean(values ** 2)))
     point.kicks = (kick_phase, phase_step)
 
     # Take the bias points from the cycles before the first kick
@@ -452,7 +468,21 @@ def measure(point, header, dco, cells, code, vdd, temperature):
             flicker[index - 1, phase] = max(squares[prefix] - others, 0.0) / magnitude ** 2
     point.white, point.flicker = white, flicker
 
-    # Measure the pair's negative conductance against the tank's loss
+    startup(point, header, dco, cells, code)
+
+    # Combine into phase noise at the offset
+    white_part, flicker_part = pn.pair_phase_noise(OFFSET_HZ, point.sensitivity, list(white), list(flicker))
+    retune = (TARGET_HZ / point.frequency) ** 2
+    point.pair_noise = (white_part + flicker_part) * retune
+    point.white_part, point.flicker_part = white_part * retune, flicker_part * retune
+    point.tank_noise = pn.tank_phase_noise(OFFSET_HZ, point.sensitivity, point.loss, temperature) * retune
+    return point
+
+
+def startup(point, header, dco, cells, code):
+    """The pair's negative conductance over the tank's loss at the balanced operating point."""
+    folder = point.folder
+    netlist = folder / "dco.spice"
     log_text, cpu = run_deck(balance_deck(header, netlist, cells, code), folder, "balance")
     point.cpu += cpu
     common = spice_io.read_values(log_text, ["v(outp)"])["v(outp)"]
@@ -469,14 +499,6 @@ def measure(point, header, dco, cells, code, vdd, temperature):
     point.loss = loss
     point.startup_ratio = (loss - whole) / loss
 
-    # Combine into phase noise at the offset
-    white_part, flicker_part = pn.pair_phase_noise(OFFSET_HZ, point.sensitivity, list(white), list(flicker))
-    retune = (TARGET_HZ / point.frequency) ** 2
-    point.pair_noise = (white_part + flicker_part) * retune
-    point.white_part, point.flicker_part = white_part * retune, flicker_part * retune
-    point.tank_noise = pn.tank_phase_noise(OFFSET_HZ, point.sensitivity, loss, temperature) * retune
-    return point
-
 
 def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature):
     folder = Path(workdir) / f"width_{scale:g}"
@@ -484,7 +506,14 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     point = Point(scale, folder)
     netlist = folder / "dco.spice"
     netlist.write_text(dco.scaled(scale))
-    code, frequency, slope, cpu = tune(header, netlist, cells, folder, guess, slope)
+    try:
+        code, frequency, slope, cpu = tune(header, netlist, cells, folder, guess, slope)
+    except NoOscillation as error:
+        startup(point, header, dco, cells, int(round(guess)))
+        point.oscillates = False
+        log(f"x{scale:g}: {error}; start-up ratio {point.startup_ratio:.2f}")
+        return point
+    point.oscillates = True
     point.cpu += cpu
     point.code, point.frequency, point.slope = code, frequency, slope
     point.trim = trim_capacitance(code)
@@ -492,7 +521,7 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     measure(point, header, dco, cells, code, vdd, temperature)
     log(f"x{scale:g}: W = {dco.width * scale * 1e6:.4g} um, pair {pn.to_dbc(point.pair_noise):.2f} dBc/Hz "
         f"(white {pn.to_dbc(point.white_part):.2f}, flicker {pn.to_dbc(point.flicker_part):.2f}), "
-        f"tank {pn.to_dbc(point.tank_noise):.2f}, start-up ratio {point.startup_ratio:.2f}, ngspice {point.cpu:.0f} s wall")
+        f"tank {pn.to_dbc(point.tank_noise):.2f}, ISF fit residual {100 * point.isf_residual:.1f} %, start-up ratio {point.startup_ratio:.2f}, ngspice {point.cpu:.0f} s wall")
     return point
 
 
@@ -519,41 +548,62 @@ def run(header, netlist, workdir, corner, vdd, temp, scales=SCALES, **unused):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         points = list(pool.map(lambda scale: run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temp), others))
     points = sorted(([first] if first else []) + points, key=lambda point: point.scale)
+    silent = [point for point in points if not point.oscillates]
+    points = [point for point in points if point.oscillates]
+    if first is None or not first.oscillates or len(points) < 3:
+        raise SweepError("fewer than three widths oscillate, or the design width does not")
 
     # Fit the pair's curve and find the optimum
     widths = np.array([dco.width * point.scale for point in points]) * 1e6
     noise = np.array([point.pair_noise for point in points])
     white, flicker = widthfit.fit(widths, noise)
-    best = widthfit.optimum(white, flicker)
-    target, starts = widthfit.design_target(best, widths, [point.startup_ratio for point in points])
     design = dco.width * 1e6
-    at_design = [point for point in points if point.scale == 1.0]
-    if not at_design:
-        raise SweepError("the sweep must include the design width (scale 1)")
-    design_point = at_design[0]
+    design_point = first
     cpu_after = os.times()
     cpu = (cpu_after.children_user - cpu_before.children_user) + (cpu_after.children_system - cpu_before.children_system)
-    log(f"W* = {best:.4g} um ({'starts' if starts else 'fails start-up; target ' + format(target, '.4g') + ' um'}), "
-        f"N = {white:.4g}, R = {flicker:.4g}, CPU {cpu:.0f} s in ngspice, {time.time() - started:.0f} s wall")
-
     figures = {
         "pn_1mhz_dbc": pn.to_dbc(design_point.pair_noise + design_point.tank_noise),
         "pn_pair_1mhz_dbc": pn.to_dbc(design_point.pair_noise),
+        "pn_tank_1mhz_dbc": pn.to_dbc(design_point.tank_noise),
         "fit_error_db": widthfit.fit_error_db(widths, noise, white, flicker),
-        "wopt_margin_pct": widthfit.margin_pct(best, widths),
-        "width_rule_pct": widthfit.width_rule_pct(design, target),
-        "wopt_um": best,
-        "wtarget_um": target,
-        "wdesign_um": design,
         "fit_n": white,
         "fit_r": flicker,
+        "wdesign_um": design,
         "startup_design": design_point.startup_ratio,
-        "sweep_cpu_s": cpu,
     }
+    try:
+        best = widthfit.optimum(white, flicker)
+    except widthfit.FitError as error:
+        # Leave the optimum's figures out, so that their rows fail as missing
+        log(f"{error}: wopt_um, wopt_margin_pct and width_rule_pct are not printed")
+    else:
+        target, starts = widthfit.design_target(best, widths, [point.startup_ratio for point in points])
+        log(f"W* = {best:.4g} um ({'starts' if starts else 'fails start-up; target ' + format(target, '.4g') + ' um'})")
+        figures.update({
+            "wopt_um": best,
+            "wopt_margin_pct": widthfit.margin_pct(best, widths),
+            "wtarget_um": target,
+            "width_rule_pct": widthfit.width_rule_pct(design, target),
+        })
+    log(f"N = {white:.4g}, R = {flicker:.4g}, {cpu:.0f} CPU s in ngspice, {time.time() - started:.0f} s wall")
+    figures["sweep_cpu_s"] = cpu
+
+    # List every point
     for number, point in enumerate(points, start=1):
         figures[f"pn_w{number}_dbc"] = pn.to_dbc(point.pair_noise)
         figures[f"w{number}_um"] = dco.width * point.scale * 1e6
         figures[f"startup_w{number}"] = point.startup_ratio
         figures[f"f_w{number}_ghz"] = point.frequency / 1e9
         figures[f"trim_w{number}_ff"] = point.trim * 1e15
+        figures[f"isf_residual_w{number}_pct"] = 100 * point.isf_residual
+    for point in silent:
+        log(f"x{point.scale:g} ({dco.width * point.scale * 1e6:.4g} um) does not oscillate, start-up ratio {point.startup_ratio:.2f}; left out of the fit")
+    figures["silent_widths"] = len(silent)
+    record = [{"scale": point.scale, "width_um": dco.width * point.scale * 1e6, "oscillates": point.oscillates,
+               "startup_ratio": point.startup_ratio,
+               **({"frequency_hz": point.frequency, "trim_f": point.trim, "pair": point.pair_noise, "white": point.white_part,
+                   "flicker": point.flicker_part, "tank": point.tank_noise, "amplitude_v": point.amplitude,
+                   "isf_residual": point.isf_residual} if point.oscillates else {})}
+              for point in sorted(points + silent, key=lambda point: point.scale)]
+    (workdir / "points.json").write_text(json.dumps(record, indent=1) + "\n")
     return figures

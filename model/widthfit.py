@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import nnls
 
 
 class FitError(ValueError):
@@ -12,8 +13,8 @@ class FitError(ValueError):
 def fit(widths, noise):
     """Fit N and R to phase noise given as linear power ratios.
 
-    Residuals are taken relative to each point, so every width weighs the same in dB.
-    Returns (N, R).
+    Residuals are taken relative to each point, so every width weighs the same in dB. N and R are
+    held at or above zero; a zero means the points show no minimum. Returns (N, R).
     """
     widths = np.asarray(widths, dtype=float)
     noise = np.asarray(noise, dtype=float)
@@ -22,10 +23,8 @@ def fit(widths, noise):
     if np.any(widths <= 0) or np.any(~np.isfinite(noise)) or np.any(noise <= 0):
         raise FitError("widths and phase-noise points must be positive and finite")
     matrix = np.column_stack((np.sqrt(widths), 1 / widths)) / noise[:, None]
-    white, flicker = np.linalg.lstsq(matrix, np.ones_like(noise), rcond=None)[0]
-    if white <= 0 or flicker <= 0:
-        raise FitError(f"the fit has no minimum (N = {white:.3g}, R = {flicker:.3g})")
-    return white, flicker
+    white, flicker = nnls(matrix, np.ones_like(noise))[0]
+    return float(white), float(flicker)
 
 
 def curve(widths, white, flicker):
@@ -35,6 +34,8 @@ def curve(widths, white, flicker):
 
 def optimum(white, flicker):
     """W* = (2R/N)^(2/3), where dPN/dW = 0."""
+    if not (white > 0 and flicker > 0):
+        raise FitError(f"the fitted curve has no minimum (N = {white:.3g}, R = {flicker:.3g})")
     return (2 * flicker / white) ** (2 / 3)
 
 

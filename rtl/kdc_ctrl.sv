@@ -37,9 +37,9 @@ module kdc_ctrl (
     logic [47:0] acq_q;
     logic [47:0] acq_preset_therm;
     logic [6:0]  fine_code;
-    logic [19:0] therm_retimed;
+    logic [11:0] groups_retimed;
     logic        sign_retimed;
-    logic        done_retimed;
+    logic [5:0]  magnitude;
 
     // Mark the first rising edge after reset
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -74,34 +74,32 @@ module kdc_ctrl (
 
     // Capture, retime and decode the TDC result
     kdc_capture capture (
-        .clk_ref       (clk_ref),
-        .rst_n         (rst_n),
-        .therm         (therm),
-        .sign          (sign),
-        .done          (done),
-        .valid         (measure_valid),
-        .therm_retimed (therm_retimed),
-        .sign_retimed  (sign_retimed),
-        .done_retimed  (done_retimed),
-        .valid_retimed (e_valid)
+        .clk_ref        (clk_ref),
+        .rst_n          (rst_n),
+        .therm          (therm),
+        .sign           (sign),
+        .done           (done),
+        .valid          (measure_valid),
+        .groups_retimed (groups_retimed),
+        .sign_retimed   (sign_retimed),
+        .valid_retimed  (e_valid)
     );
 
     kdc_tdc_decode decode (
-        .therm     (therm_retimed),
+        .groups    (groups_retimed),
         .sign      (sign_retimed),
-        .done      (done_retimed),
+        .magnitude (magnitude),
         .e         (e)
     );
 
     // Filter onto the tracking bank
-    // A conversion still running at capture counts as every stage passed.
     kdc_loop_filter filter (
         .clk_ref   (clk_ref),
         .rst_n     (rst_n),
         .load      (!started || !loop_enable),
         .valid     (e_valid),
         .late      (sign_retimed),
-        .stages    (therm_retimed | {20{!done_retimed}}),
+        .magnitude (magnitude),
         .alpha     (alpha),
         .beta      (beta),
         .preset    (fine_preset),

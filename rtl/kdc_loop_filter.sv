@@ -6,7 +6,7 @@ module kdc_loop_filter (
     input  logic        load,
     input  logic        valid,
     input  logic        late,
-    input  logic [19:0] stages,
+    input  logic [5:0]  magnitude,
     input  logic [7:0]  alpha,
     input  logic [9:0]  beta,
     input  logic [6:0]  preset,
@@ -14,51 +14,45 @@ module kdc_loop_filter (
     output logic [17:0] integral
 );
 
-    // The error e = (late ? 1 : -1) * (2 * ones(stages) + 1) half steps arrives in unary form,
-    // so the stage count and both gain products fold into one adder tree each. A popcount
-    // followed by two multipliers misses the reference period in the slow library.
-    // The integrator and the sum carry 11 fractional bits: one from e, ten from beta.
+    // The error is (late ? 1 : -1) * magnitude half steps. The integrator and the sum carry
+    // 11 fractional bits: one from the error, ten from beta.
     localparam int Fraction = 11;
-    localparam logic signed [22:0] Top = 23'sd127 <<< Fraction;
-    localparam logic signed [22:0] Half = 23'sd1 <<< (Fraction - 1);
+    localparam logic [18:0] Top = 19'(127) << Fraction;
+    localparam logic [18:0] Half = 19'(1) << (Fraction - 1);
 
-    logic signed [22:0] beta_unit;
-    logic signed [22:0] gain_unit;
-    logic signed [22:0] integral_raw;
+    logic [14:0] gain_sum;
+    logic [15:0] integral_step;
+    logic [20:0] total_step;
+    logic [18:0] integral_raw;
+    logic [18:0] integral_rounded;
     logic signed [22:0] sum;
-    logic        [17:0] integral_next;
-    logic        [6:0]  code_next;
+    logic [17:0] integral_next;
+    logic [6:0]  code_next;
 
-    // Choose the signed gain per half step
-    // A late DCO gives a positive error, which lowers the code for a higher frequency.
+    // Scale the error magnitude by both gains
     // alpha has four fractional bits, so it sits six bits above beta.
-    always_comb begin
-        beta_unit = late ? -$signed(23'(beta)) : $signed(23'(beta));
-        gain_unit = late ? -$signed(23'({alpha, 6'd0}) + 23'(beta))
-                         : $signed(23'({alpha, 6'd0}) + 23'(beta));
-    end
+    assign gain_sum      = {alpha, 6'd0} + 15'(beta);
+    assign integral_step = beta * magnitude;
+    assign total_step    = gain_sum * magnitude;
 
-    // Sum the integrator step and the whole filter output
-    always_comb begin
-        integral_raw = $signed(23'(integral)) + beta_unit;
-        sum          = $signed(23'(integral)) + Half + gain_unit;
-        for (int i = 0; i < 20; i++) begin
-            integral_raw = integral_raw + (stages[i] ? (beta_unit <<< 1) : 23'sd0);
-            sum          = sum + (stages[i] ? (gain_unit <<< 1) : 23'sd0);
-        end
-    end
+    // Integrate and clamp without wind-up
+    // A late DCO gives a positive error, which lowers the code for a higher frequency.
+    assign integral_raw = late ? 19'(integral) - 19'(integral_step) : 19'(integral) + 19'(integral_step);
 
-    // Clamp the integrator without wind-up
     always_comb
-        if (integral_raw < 0)
+        if (late && 18'(integral_step) > integral)
             integral_next = '0;
-        else if (integral_raw > Top)
+        else if (!late && integral_raw > Top)
             integral_next = 18'(Top);
         else
             integral_next = 18'(integral_raw);
 
-    // Round and clamp the tracking code
+    // Add the proportional term and round to a tracking code
     // A clamped integrator already puts the sum past the same end, so the code needs no clamp flag.
+    assign integral_rounded = 19'(integral) + Half;
+    assign sum = late ? $signed(23'(integral_rounded)) - $signed(23'(total_step))
+                      : $signed(23'(integral_rounded)) + $signed(23'(total_step));
+
     always_comb
         if (sum < 0)
             code_next = 7'd0;

@@ -25,29 +25,17 @@ module kdc_ctrl_tb;
     logic              e_valid;
     logic [17:0]       integral;
 
-    logic [19:0]       decode_therm;
-    logic              decode_sign;
-    logic              decode_done;
-    logic signed [6:0] decode_e;
-
     int  checks = 0;
     int  failures = 0;
     int  edges = 0;
     int  applied [0:4095];
     real model_integral;
     int  model_code;
-    int  expected_e;
     integer seed = 20261;
+    int     spread = 7;
     integer draw;
 
     kdc_ctrl dut (.*);
-
-    kdc_tdc_decode decode (
-        .therm (decode_therm),
-        .sign  (decode_sign),
-        .done  (decode_done),
-        .e     (decode_e)
-    );
 
     always #(Period / 2) clk_ref = ~clk_ref;
 
@@ -74,11 +62,11 @@ module kdc_ctrl_tb;
     end
 
     // Build a TDC word with count ones, spread over the stages
-    function automatic logic [19:0] pattern(input int count, input int spread);
+    function automatic logic [19:0] pattern(input int count, input int stride);
         logic [19:0] word = '0;
         int placed = 0;
         for (int i = 0; i < 20 && placed < count; i++) begin
-            int position = (i * spread) % 20;
+            int position = (i * stride) % 20;
             if (!word[position]) begin
                 word[position] = 1'b1;
                 placed++;
@@ -129,7 +117,7 @@ module kdc_ctrl_tb;
         if (edges >= 2)
             check(e == 7'(applied[edges - 1]), $sformatf("e %0d after edge %0d, expected %0d", e, edges, applied[edges - 1]));
         #900;
-        therm = pattern(count, 7);
+        therm = pattern(count, spread);
         sign = s;
         done = d;
         applied[edges] = half_steps(count, s, d);
@@ -163,31 +151,6 @@ module kdc_ctrl_tb;
         bit s, d;
         int first_code;
 
-        // Decode every count with both signs
-        $display("decode: counts 0 to 20, both signs, done and not done");
-        for (int c = 0; c <= 20; c++)
-            for (int spread = 1; spread <= 7; spread += 6)
-                for (int k = 0; k < 4; k++) begin
-                    decode_therm = pattern(c, spread);
-                    decode_sign = k[0];
-                    decode_done = !k[1];
-                    #10;
-                    expected_e = half_steps(c, k[0], !k[1]);
-                    check(decode_e == 7'(expected_e),
-                          $sformatf("decode count %0d sign %0d done %0d gave %0d", c, k[0], !k[1], decode_e));
-                end
-        decode_therm = '0;
-        decode_done = 1'b1;
-        decode_sign = 1'b0;
-        #10 check(decode_e == -7'sd1, "count 0, sign 0 reads -0.5");
-        decode_sign = 1'b1;
-        #10 check(decode_e == 7'sd1, "count 0, sign 1 reads +0.5");
-        decode_therm = '1;
-        decode_done = 1'b0;
-        #10 check(decode_e == 7'sd41, "not done, sign 1 reads +20.5");
-        decode_sign = 1'b0;
-        #10 check(decode_e == -7'sd41, "not done, sign 0 reads -20.5");
-
         // Hold reset and check the outputs show the presets
         $display("reset: presets during reset, divider release");
         #(3 * Period);
@@ -213,6 +176,25 @@ module kdc_ctrl_tb;
         coarse_preset = 5'd16;
         @(posedge clk_ref);
         #100 check(coarse == 5'd16, "coarse follows its preset");
+
+        // Decode every count with both signs through the capture
+        $display("decode: counts 0 to 20, both signs, done and not done");
+        restart(64, 1'b0);
+        for (int c = 0; c <= 20; c++)
+            for (int k = 0; k < 4; k++) begin
+                spread = (c % 2) ? 1 : 7;
+                cycle(c, k[0], !k[1]);
+            end
+        spread = 7;
+        cycle(0, 1'b0, 1'b1);
+        cycle(0, 1'b1, 1'b1);
+        check(e == -7'sd1, "count 0, sign 0 reads -0.5");
+        cycle(13, 1'b1, 1'b0);
+        check(e == 7'sd1, "count 0, sign 1 reads +0.5");
+        cycle(2, 1'b0, 1'b0);
+        check(e == 7'sd41, "not done, sign 1 reads +20.5");
+        cycle(0, 1'b0, 1'b1);
+        check(e == -7'sd41, "not done, sign 0 reads -20.5");
 
         // Capture on the falling edge only
         $display("capture: falling edge");

@@ -9,13 +9,13 @@
 .subckt kdc_tdc ref div therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 sign done up dn vdd vss
 
 * Phase detector and flags
-xpfd ref div up dn start stop vdd vss kdc_tdc_pfd
-xpulse start window_n vdd vss kdc_tdc_pulse
-xmutex up dn window_n sign vdd vss kdc_tdc_mutex
-xdone start20 stop20 window_n done vdd vss kdc_tdc_done
+xpfd ref div up dn start stop vdd vss kdc_tdc_pfd $ one PFD, START and STOP
+xpulse start window_n vdd vss kdc_tdc_pulse $ one window for sign and done
+xmutex up dn window_n sign vdd vss kdc_tdc_mutex $ sign from the same up and dn as START and STOP
+xdone start20 stop20 window_n done vdd vss kdc_tdc_done $ ends both lines like a further stage
 
 * Vernier lines
-xstage0 start stop start1 stop1 therm0 vdd vss kdc_tdc_stage
+xstage0 start stop start1 stop1 therm0 vdd vss kdc_tdc_stage $ 20 equal stages give the range
 xstage1 start1 stop1 start2 stop2 therm1 vdd vss kdc_tdc_stage
 xstage2 start2 stop2 start3 stop3 therm2 vdd vss kdc_tdc_stage
 xstage3 start3 stop3 start4 stop4 therm3 vdd vss kdc_tdc_stage

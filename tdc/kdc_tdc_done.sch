@@ -15,6 +15,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l5 lab=start_term}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=start_end}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+T {1.5x the NMOS for equal edges} 380 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=set_n}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=stop_end}
@@ -26,6 +27,7 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=set_n}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=stop_end}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
+T {1.5x the NMOS for equal edges} 1180 60 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 0 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 1540 -20 0 0 {name=l17 lab=set_n}
 C {devices/lab_pin.sym} 1540 20 0 0 {name=l18 lab=flag_n}
@@ -39,6 +41,7 @@ T {cleared by START} 1980 60 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 300 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 300 0 0 {name=l23 lab=flag_n}
 C {devices/lab_pin.sym} 40 300 0 0 {name=l24 lab=done}
+T {output buffer} -20 360 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=start_end}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=stop_end}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=window_n}

@@ -24,19 +24,25 @@ def test_crossings_find_rising_and_falling_edges():
     assert clock_edges.crossings(time, value, 0.25, rising=False) == pytest.approx([2.75])
 
 
-def test_divider_count_is_exact():
-    print("thirty clock edges between output edges")
+def test_divider_ratio_is_exact():
+    print("thirty clock periods between output edges, with a late first edge")
     clock = np.arange(200) * 1.0 + 0.3
-    output = np.array([5.0, 35.0, 65.0, 95.0])
-    assert list(clock_edges.edges_between(clock, output)) == [30, 30, 30]
+    output = np.array([5.13, 35.0, 65.0, 95.0])
+    assert list(clock_edges.period_ratios(clock, output)) == [30, 30, 30]
     output = np.array([5.0, 35.0, 64.0, 95.0])
-    assert list(clock_edges.edges_between(clock, output)) == [30, 29, 31]
+    assert list(clock_edges.period_ratios(clock, output)) == [30, 29, 31]
 
 
-def test_divider_count_needs_two_edges():
+def test_divider_ratio_needs_whole_periods():
+    print("an output period of 29.5 clock periods fails")
+    with pytest.raises(clock_edges.WaveformError):
+        clock_edges.period_ratios(np.arange(100.0), np.array([3.0, 32.5]))
+
+
+def test_divider_ratio_needs_two_edges():
     print("one output edge cannot give a ratio")
     with pytest.raises(clock_edges.WaveformError):
-        clock_edges.edges_between(np.arange(10.0), np.array([3.0]))
+        clock_edges.period_ratios(np.arange(10.0), np.array([3.0]))
 
 
 @pytest.mark.parametrize("duty", [0.3, 0.55])

@@ -54,13 +54,29 @@ def test_bands_from_ideal_capacitor_steps():
     def tuned(capacitance):
         return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
 
-    f_bits = [tuned(base + unit * 2 ** k) for k in range(5)]
+    f_cumulative = [tuned(base + unit * (2 ** (k + 1) - 1)) for k in range(5)]
     added = 4 * np.pi ** 2 * inductance * span
-    f_high, f_low = dco_tuning.coarse_bands(tuned(base), f_bits, (added, added))
+    f_high, f_low = dco_tuning.coarse_bands(tuned(base), f_cumulative, [0, 31], [added, added])
     assert f_high[13] == pytest.approx(tuned(base + 13 * unit), rel=1e-9)
     assert f_low[13] == pytest.approx(tuned(base + 13 * unit + span), rel=1e-9)
     overlap, _ = dco_tuning.least_overlap(f_high, f_low)
     assert 100 * (span - unit) / unit * 0.9 < overlap < 100 * (span - unit) / unit * 1.1
+
+
+def test_bands_follow_a_short_bit():
+    print("checking that a short bit 3 shows as the least overlap at the major carry")
+    inductance, base, unit, span = 1e-9, 1.4e-12, 23e-15, 40e-15
+
+    def tuned(capacitance):
+        return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+    weights = np.array([1, 2, 4, 7.5, 16])
+    f_cumulative = [tuned(base + unit * weights[: k + 1].sum()) for k in range(5)]
+    added = 4 * np.pi ** 2 * inductance * span
+    f_high, f_low = dco_tuning.coarse_bands(tuned(base), f_cumulative, [0, 31], [added, added])
+    overlap, worst = dco_tuning.least_overlap(f_high, f_low)
+    assert worst == 15
+    assert 10 < overlap < 22
 
 
 def test_least_overlap_picks_the_worst_pair_in_either_order():

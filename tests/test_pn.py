@@ -76,6 +76,8 @@ def test_fourier_fit_returns_known_coefficients():
     coefficients = pn.fourier_fit(phase, value, 3)
     assert np.allclose(coefficients, [0.2, 1.5, -0.7, 0, 0, 0.3, 0], atol=1e-12)
     assert pn.fourier_eval(coefficients, [0.0])[0] == pytest.approx(2.0)
+    with pytest.raises(pn.ExtractionError, match="gap"):
+        pn.fourier_fit(np.linspace(2.7, 3.3, 12), value, 3)
 
 
 def test_pair_noise_of_constant_sources_uses_a_plus_b_over_two():
@@ -146,6 +148,18 @@ def test_logs_with_errors_or_failed_measures_raise():
         spice_io.read_values(good, ["v(tail)"])
     with pytest.raises(spice_io.SpiceError, match="nan"):
         spice_io.read_values("v(outp) = nan\n", ["v(outp)"])
+
+
+@pytest.mark.parametrize("error", [-3e-3, 0.0, 3e-3])
+def test_kicks_cover_the_cycle_when_the_period_guess_is_off(error):
+    print(f"spreading kicks with a period guess off by {error:+.1e}")
+    period = 1 / FREQUENCY
+    times = np.array(sweep.kick_times(period))
+    phase = 2 * math.pi * np.mod((times - sweep.START) / (period * (1 + error)), 1.0)
+    joined = np.mod(np.concatenate((phase[0::2], phase[1::2] + math.pi)), 2 * math.pi)
+    ordered = np.sort(joined)
+    gap = np.max(np.diff(np.concatenate((ordered, [ordered[0] + 2 * math.pi]))))
+    assert gap < math.pi / sweep.HARMONICS
 
 
 def test_netlist_pair_is_found_and_scaled():

@@ -36,10 +36,11 @@ def test_yosys_synthesises(tmp_path):
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", statistics, re.M))
     print(f"kdc_ctrl: {cells[1]} cells, {flops} flip-flops")
 
-    # Expect the capture, retiming, bank and filter registers and four for the divider release
+    # Expect the capture, retiming (four group counts, sign, valid), bank and filter
+    # registers and four for the divider release
     # The start flag and the first release flop are the same flop after merging.
     assert int(cells[1]) > 200
-    assert flops == 23 + 23 + 5 + 48 + 7 + 18 + 4
+    assert flops == 23 + 14 + 5 + 48 + 7 + 18 + 4
 
 
 def test_wrapper_reads_plusargs(tmp_path):

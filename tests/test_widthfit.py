@@ -77,8 +77,10 @@ def test_width_rule():
 def test_bad_points_raise():
     print("rejecting points with no optimum")
     widths = np.geomspace(10, 100, 5)
+    white, flicker = widthfit.fit(widths, 1e-12 * widths)
+    assert flicker == 0 and white > 0
     with pytest.raises(widthfit.FitError):
-        widthfit.fit(widths, 1e-12 * np.sqrt(widths))
+        widthfit.optimum(white, flicker)
     with pytest.raises(widthfit.FitError):
         widthfit.fit(widths, [1.0, 2.0, float("nan"), 1.0, 1.0])
     with pytest.raises(widthfit.FitError):
