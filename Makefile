@@ -1,6 +1,8 @@
 # kudriftclock
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
@@ -10,7 +12,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl test signoff typ clean
+.PHONY: all netlists rtl test typ plots clean
 
 all: netlists rtl
 
@@ -35,6 +37,10 @@ test: all
 
 typ: all
 	signoff sim signoff/kudriftclock.toml loop --corner typ
+
+# Redraw the lock transient from the last typical loop run
+plots:
+	$(PYTHON) -m model.plots build/signoff/kudriftclock.sim.loop/spec/loop/typ doc/lock_typ.png
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ FIRST_EDGE = 2e-9
 EDGE = 40e-12
 DIV_HIGH = 2e-9
 WARMUP_PS = [30.25, -30.25]
+HISTORY_PS = 40.0
 RAMP_OFFSET_PS = 0.25
 CHUNK = 120
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
@@ -135,15 +136,19 @@ def main():
     points += ramp + [reach + 10 + RAMP_OFFSET_PS] + [p + RAMP_OFFSET_PS for p in outside]
     log(f"ramp {-reach} to {reach} ps in 1 ps steps, {len(points)} conversions")
 
-    # Convert in chunks, each after its own warm-up
+    # Convert in chunks
+    # A sampler near its threshold keeps the state of the conversion before, so each chunk first
+    # settles every sampler from a clearly lower input and then repeats the last two inputs
+    # of the chunk before. The sampled history is then that of one continuous ramp.
     columns = {"dt_ps": [], "count": [], "sign": [], "done": [], "conversion_ns": []}
     for index, first in enumerate(range(0, len(points), CHUNK)):
         chunk = points[first:first + CHUNK]
-        waves, seconds = simulate(folder, f"sweep{index}", WARMUP_PS + chunk, vdd)
+        warmup = WARMUP_PS if first == 0 else [points[first - 2] - HISTORY_PS] + points[first - 2:first]
+        waves, seconds = simulate(folder, f"sweep{index}", warmup + chunk, vdd)
         cpu += seconds
-        sampled = sample_conversions(waves, vdd, STAGES, len(WARMUP_PS) + len(chunk))
+        sampled = sample_conversions(waves, vdd, STAGES, len(warmup) + len(chunk))
         for key in columns:
-            columns[key].append(sampled[key][len(WARMUP_PS):])
+            columns[key].append(sampled[key][len(warmup):])
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
     data = {key: np.concatenate(value) for key, value in columns.items()}
     np.savez(os.path.join(folder, "transfer.npz"), **data)

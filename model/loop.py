@@ -278,6 +278,7 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
         saved[2] = "v(xpll.div)"
     deck = "\n".join([
         preamble(run, f"kdc loop {name}", behavioural),
+        f"* compared {edges[compared]:.9e}",
         reference(edges, run["vdd"]),
         pll_instance(subckt),
         logic(run, words),
@@ -324,6 +325,18 @@ def phase_errors(result):
     if len(errors) < 3 or not np.all(np.abs(errors) < T_REF / 2):
         raise spice_io.SpiceError("the divider edges do not pair with the reference edges")
     return ref, errors
+
+
+def start_phase(result):
+    """The first compared phase error, and the oscillator frequency from the divider's first period."""
+    data, level = result["data"], 0.5 * result["vdd"]
+    time = data[:, 0]
+    ref = rising_edges(time, data[:, 1], level)
+    div = rising_edges(time, data[:, 2], level)
+    edge = ref[np.argmin(np.abs(ref - result["compared"]))]
+    if len(div) < 2 or abs(div[-1] - edge) > T_REF / 2:
+        raise spice_io.SpiceError("the divider gave no edge near the first compared reference edge")
+    return div[-1] - edge, N_DIV / (div[-1] - div[-2])
 
 
 def logic_errors(result, ref):
@@ -374,14 +387,22 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
                     "tdc_step_ps": step * 1e12, "alpha": presets["alpha"] / 16, "beta": presets["beta"] / 1024,
                     "coarse_code": presets["coarse"], "acq_code": presets["acq"], "fine_code": presets["fine"]})
 
-    # Find the natural start phase on transistors
+    # Find the natural start phase and the settled frequency on transistors
     log("finding the start phase on transistors")
     probe = closed_loop(context, presets, 0, 0.0, "start_phase", enable=False)
-    _, natural = phase_errors(probe)
+    natural, f_loop = start_phase(probe)
+    shift = round((F_TARGET - f_loop) / presets["k_fine"])
+    fine = int(np.clip(presets["fine"] + shift, 0, 127))
+    # The new tracking code acts from time zero, so the divider edge moves in proportion to its time.
+    presets["f_preset"] = f_loop + presets["k_fine"] * (fine - presets["fine"])
+    natural += (probe["compared"] + natural) * (f_loop / presets["f_preset"] - 1)
+    presets["fine"] = fine
+    log(f"start phase {natural * 1e12:.1f} ps, {f_loop / 1e9:.5f} GHz in the loop, tracking code now {fine}")
+    figures.update({"f_loop_ghz": f_loop / 1e9, "fine_code": fine, "start_phase_ps": natural * 1e12})
 
     # Check ten cycles on transistors, started in lock
     log("running ten reference cycles on transistors, started in lock")
-    check = closed_loop(context, presets, CHECK_CYCLES, natural[0], "transistors")
+    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors")
     ref, errors = phase_errors(check)
     decoded = logic_errors(check, ref)
     counts = cycle_counts(check)

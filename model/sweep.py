@@ -15,14 +15,14 @@ from model import kit_cells, pn, spice_io, widthfit
 TARGET_HZ = 3.75e9
 OFFSET_HZ = 1e6
 PAIR = ("XM1", "XM2", "XM3", "XM4")
-SCALES = (0.25, 0.35, 0.5, 0.7, 1.0)
+SCALES = (0.55, 0.7, 0.85, 1.0, 1.25)
 PHASES = 16
 KICKS = 20
-KICK_CHARGE = 30e-15
+KICK_CHARGE = 100e-15
 KICK_HALF_WIDTH = 15e-12
 KICK_SPACING = 3.6e-9
 KICK_STRIDE = 0.21
-SETTLE = 2.5e-9
+SETTLE = 1.2e-9
 START = 12e-9
 STEPS_PER_CYCLE = 100
 TUNE_STOP = 12e-9
@@ -331,7 +331,7 @@ class Point:
     def __init__(self, scale, folder):
         self.scale = scale
         self.folder = Path(folder)
-        self.cpu = 0.0
+        self.seconds = 0.0
 
 
 def run_deck(text, folder, name):
@@ -347,25 +347,25 @@ def frequency_at(header, netlist, cells, code, folder, name):
     """Oscillation frequency at a tuning index, from a short transient."""
     stop = TUNE_STOP
     text = transient_deck(header, netlist, cells, code, stop, [], ["outp", "outn"], "tune.txt")
-    _, cpu = run_deck(text, folder, name)
+    _, seconds = run_deck(text, folder, name)
     table = spice_io.read_table(folder / "tune.txt", ["time", "v(outp)", "v(outn)"], min_rows=100)
     crossings = pn.rising_crossings(table["time"], table["v(outp)"] - table["v(outn)"])
     crossings = crossings[crossings > stop - 4e-9]
     if len(crossings) < 5:
         raise NoOscillation(f"{folder.name}: no steady oscillation at tuning index {code} within {stop * 1e9:.0f} ns")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), cpu
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), seconds
 
 
 def tune(header, netlist, cells, folder, guess, slope):
     """Tuning index that brings the oscillator nearest 3.75 GHz, taking 1/f^2 as linear in the index.
 
-    Returns (index, frequency at it, slope of 1/f^2 per index, CPU seconds).
+    Returns (index, frequency at it, slope of 1/f^2 per index, seconds spent in ngspice).
     """
     low, high = code_range()
-    cpu = 0.0
+    seconds = 0.0
     code = int(min(high, max(low, round(guess))))
     frequency, spent = frequency_at(header, netlist, cells, code, folder, "tune0")
-    cpu += spent
+    seconds += spent
     tried = {code: frequency}
     for attempt in range(1, 4):
         wanted = code + (TARGET_HZ ** -2 - frequency ** -2) / slope
@@ -375,14 +375,14 @@ def tune(header, netlist, cells, folder, guess, slope):
         code_before, frequency_before = code, frequency
         code = following
         frequency, spent = frequency_at(header, netlist, cells, code, folder, f"tune{attempt}")
-        cpu += spent
+        seconds += spent
         tried[code] = frequency
         if code != code_before:
             measured = (frequency ** -2 - frequency_before ** -2) / (code - code_before)
             if measured > 0:
                 slope = measured
     best = min(tried, key=lambda key: abs(tried[key] - TARGET_HZ))
-    return best, tried[best], slope, cpu
+    return best, tried[best], slope, seconds
 
 
 def phase_average(table, crossings, period, name, count=4):
@@ -409,8 +409,8 @@ def measure(point, header, dco, cells, code, vdd, temperature):
     kicks = kick_times(period_guess)
     stop = kicks[-1] + KICK_SPACING
     text = transient_deck(header, netlist, cells, code, stop, kicks, saves, "kicks.txt")
-    _, cpu = run_deck(text, folder, "kicks")
-    point.cpu += cpu
+    _, seconds = run_deck(text, folder, "kicks")
+    point.seconds += seconds
     table = spice_io.read_table(folder / "kicks.txt", ["time"] + [f"v({name})" for name in saves], min_rows=1000)
     differential = table["v(outp)"] - table["v(outn)"]
     period, kick_phase, phase_step = pn.kick_response(table["time"], differential, kicks, SETTLE, START, KICK_HALF_WIDTH)
@@ -447,8 +447,8 @@ def measure(point, header, dco, cells, code, vdd, temperature):
 
     # Run the device noise at every bias point
     text = noise_deck(header, cells, devices, point.scale, biases, "noise")
-    _, cpu = run_deck(text, folder, "noise")
-    point.cpu += cpu
+    _, seconds = run_deck(text, folder, "noise")
+    point.seconds += seconds
     white = np.zeros((len(devices), PHASES))
     flicker = np.zeros((len(devices), PHASES))
     for phase in range(PHASES):
@@ -483,16 +483,16 @@ def startup(point, header, dco, cells, code):
     """The pair's negative conductance over the tank's loss at the balanced operating point."""
     folder = point.folder
     netlist = folder / "dco.spice"
-    log_text, cpu = run_deck(balance_deck(header, netlist, cells, code), folder, "balance")
-    point.cpu += cpu
+    log_text, seconds = run_deck(balance_deck(header, netlist, cells, code), folder, "balance")
+    point.seconds += seconds
     common = spice_io.read_values(log_text, ["v(outp)"])["v(outp)"]
-    log_text, cpu = run_deck(admittance_deck(header, netlist, cells, code, common), folder, "admittance")
-    point.cpu += cpu
+    log_text, seconds = run_deck(admittance_deck(header, netlist, cells, code, common), folder, "admittance")
+    point.seconds += seconds
     whole = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
     bare = folder / "bare.spice"
     bare.write_text(dco.without_pair())
-    log_text, cpu = run_deck(admittance_deck(header, bare, cells, code, common), folder, "loss")
-    point.cpu += cpu
+    log_text, seconds = run_deck(admittance_deck(header, bare, cells, code, common), folder, "loss")
+    point.seconds += seconds
     loss = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
     if not loss > 0:
         raise SweepError(f"the tank without the pair shows no loss ({loss:.3g} S)")
@@ -507,21 +507,21 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     netlist = folder / "dco.spice"
     netlist.write_text(dco.scaled(scale))
     try:
-        code, frequency, slope, cpu = tune(header, netlist, cells, folder, guess, slope)
+        code, frequency, slope, seconds = tune(header, netlist, cells, folder, guess, slope)
     except NoOscillation as error:
         startup(point, header, dco, cells, int(round(guess)))
         point.oscillates = False
         log(f"x{scale:g}: {error}; start-up ratio {point.startup_ratio:.2f}")
         return point
     point.oscillates = True
-    point.cpu += cpu
+    point.seconds += seconds
     point.code, point.frequency, point.slope = code, frequency, slope
     point.trim = trim_capacitance(code)
     log(f"x{scale:g}: tuning index {code}, bench trim {point.trim * 1e15:.0f} fF a side, {frequency / 1e9:.4f} GHz")
     measure(point, header, dco, cells, code, vdd, temperature)
     log(f"x{scale:g}: W = {dco.width * scale * 1e6:.4g} um, pair {pn.to_dbc(point.pair_noise):.2f} dBc/Hz "
         f"(white {pn.to_dbc(point.white_part):.2f}, flicker {pn.to_dbc(point.flicker_part):.2f}), "
-        f"tank {pn.to_dbc(point.tank_noise):.2f}, ISF fit residual {100 * point.isf_residual:.1f} %, start-up ratio {point.startup_ratio:.2f}, ngspice {point.cpu:.0f} s wall")
+        f"tank {pn.to_dbc(point.tank_noise):.2f}, ISF fit residual {100 * point.isf_residual:.1f} %, start-up ratio {point.startup_ratio:.2f}, ngspice {point.seconds:.0f} s wall")
     return point
 
 
@@ -575,7 +575,12 @@ def run(header, netlist, workdir, corner, vdd, temp, scales=SCALES, **unused):
         best = widthfit.optimum(white, flicker)
     except widthfit.FitError as error:
         # Leave the optimum's figures out, so that their rows fail as missing
-        log(f"{error}: wopt_um, wopt_margin_pct and width_rule_pct are not printed")
+        log(f"{error}: wopt_um and wopt_margin_pct are not printed")
+        if white > 0:
+            # A curve that only rises with width has its optimum below every width that starts
+            target = widthfit.startup_width(widths, [point.startup_ratio for point in points])
+            log(f"the fitted curve rises with width, so the start-up rule sets the width: {target:.4g} um")
+            figures.update({"wtarget_um": target, "width_rule_pct": widthfit.width_rule_pct(design, target)})
     else:
         target, starts = widthfit.design_target(best, widths, [point.startup_ratio for point in points])
         log(f"W* = {best:.4g} um ({'starts' if starts else 'fails start-up; target ' + format(target, '.4g') + ' um'})")

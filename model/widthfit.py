@@ -13,8 +13,8 @@ class FitError(ValueError):
 def fit(widths, noise):
     """Fit N and R to phase noise given as linear power ratios.
 
-    Residuals are taken relative to each point, so every width weighs the same in dB. N and R are
-    held at or above zero; a zero means the points show no minimum. Returns (N, R).
+    The residuals are plain differences of power ratios, so the noisier widths weigh most. N and R
+    are held at or above zero; a zero means the points show no minimum. Returns (N, R).
     """
     widths = np.asarray(widths, dtype=float)
     noise = np.asarray(noise, dtype=float)
@@ -22,8 +22,9 @@ def fit(widths, noise):
         raise FitError("give at least three widths, each with one phase-noise point")
     if np.any(widths <= 0) or np.any(~np.isfinite(noise)) or np.any(noise <= 0):
         raise FitError("widths and phase-noise points must be positive and finite")
-    matrix = np.column_stack((np.sqrt(widths), 1 / widths)) / noise[:, None]
-    white, flicker = nnls(matrix, np.ones_like(noise))[0]
+    matrix = np.column_stack((np.sqrt(widths), 1 / widths))
+    scale = np.max(noise)
+    white, flicker = nnls(matrix, noise / scale)[0] * scale
     return float(white), float(flicker)
 
 
@@ -64,15 +65,24 @@ def design_target(optimum_width, widths, startup_ratio, required=2.0):
     at_optimum = np.interp(math.log(optimum_width), np.log(widths), ratio)
     if at_optimum >= required:
         return optimum_width, True
+    return startup_width(widths, ratio, required), False
+
+
+def startup_width(widths, startup_ratio, required=2.0):
+    """The smallest width whose start-up ratio reaches the required one, interpolated in log width."""
+    widths = np.asarray(widths, dtype=float)
+    ratio = np.asarray(startup_ratio, dtype=float)
+    order = np.argsort(widths)
+    widths, ratio = widths[order], ratio[order]
     above = np.nonzero(ratio >= required)[0]
     if len(above) == 0:
         raise FitError(f"no swept width starts with a ratio of {required}")
     first = above[0]
     if first == 0:
-        return widths[0], False
+        return widths[0]
     low, high = first - 1, first
     share = (required - ratio[low]) / (ratio[high] - ratio[low])
-    return math.exp(math.log(widths[low]) + share * math.log(widths[high] / widths[low])), False
+    return math.exp(math.log(widths[low]) + share * math.log(widths[high] / widths[low]))
 
 
 def width_rule_pct(design_width, target):

@@ -67,6 +67,7 @@ def test_design_target_falls_back_to_start_up():
     assert starts and target == 60.0
     with pytest.raises(widthfit.FitError):
         widthfit.design_target(30.0, widths, [0.5, 0.6, 0.7, 0.8])
+    assert widthfit.startup_width(widths[::-1], ratio[::-1]) == pytest.approx(math.sqrt(20 * 40))
 
 
 def test_width_rule():
