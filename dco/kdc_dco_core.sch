@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {NMOS pair, moderate inversion for headroom at 1.14 V; PMOS pair is 2x wider for equal gm} -40 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=200u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, width from the channel-width rule: the fitted optimum fails start-up, so the smallest width with start-up ratio 2 at slow -40 C; PMOS pair is 2x wider for equal gm} -40 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=outp}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {matches M1} 260 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=0.13u w=352u ng=88 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=outn}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 lab=tail}
 T {PMOS pair, body on tail to keep |Vt| low for headroom} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=352u ng=88 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=outn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=outp}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=tail}

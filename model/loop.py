@@ -23,10 +23,10 @@ THERM = 20
 # Run timing, in reference cycles
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 3e-9
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 160
 HOLD_CYCLES = 40
 CHECK_CYCLES = 10
-START_ERROR = 90e-12
+START_ERROR = 60e-12
 
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2"]
 
@@ -195,7 +195,7 @@ def presets_for_target(run):
 
 def tdc_step(run):
     """The mean TDC step from conversions at known offsets, through the loop deck's own edges."""
-    offsets = np.arange(-100e-12, 101e-12, 20e-12)
+    offsets = np.arange(-140e-12, 141e-12, 10e-12)
     first = 20e-9
     edges = [first + k * T_REF for k in range(len(offsets))]
     div_points = ["0 0"]
@@ -239,16 +239,27 @@ def tdc_step(run):
     text = simulate(deck, run["workdir"], "tdc_step")
     found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
     vdd = run["vdd"]
-    codes = []
+    counts, signs = [], []
     for name in names:
         if found[f"{name}_d"] < 0.5 * vdd:
             raise spice_io.SpiceError(f"the TDC had not finished the in-range conversion {name}")
-        sign = 1 if found[f"{name}_s"] > 0.5 * vdd else -1
-        codes.append(sign * (round(found[f"{name}_n"]) + 0.5))
-    slope = np.polyfit(offsets, np.array(codes), 1)[0]
-    if slope <= 0:
-        raise spice_io.SpiceError("the TDC code falls as the divider lags more")
-    return 1 / slope
+        counts.append(round(found[f"{name}_n"]))
+        signs.append(1 if found[f"{name}_s"] > 0.5 * vdd else -1)
+    return linear_step(offsets, np.array(counts), np.array(signs))
+
+
+def linear_step(offsets, counts, signs, stages=THERM):
+    """The mean step over each side's linear range, away from the zero codes and full scale."""
+    steps = []
+    for side in (1, -1):
+        mask = (signs == side) & (counts >= 2) & (counts <= stages - 2)
+        if np.count_nonzero(mask) < 3:
+            raise spice_io.SpiceError("fewer than three conversions in the linear range on one side")
+        slope = np.polyfit(offsets[mask], counts[mask], 1)[0] * side
+        if slope <= 0:
+            raise spice_io.SpiceError("the TDC count does not grow with the input on one side")
+        steps.append(1 / slope)
+    return float(np.mean(steps))
 
 
 # Closed loop

@@ -28,6 +28,7 @@ STEPS_PER_CYCLE = 100
 TUNE_STOP = 12e-9
 HARMONICS = 3
 WORKERS = 2
+TEMPERATURE_ENDS = (-40.0, 105.0)
 COARSE_UNITS = 8
 ACQ_UNITS = 48
 TRIM_PER_INDEX = 6e-15
@@ -223,7 +224,8 @@ def dco_frame(header, netlist, code, force=None, coil=True):
     lines.append("Xd outp outn ibias " + " ".join(bank_ports()) + " vdd vss kdc_dco")
     if coil:
         lines.append("Xcoil outp outn vss kdc_coil")
-    lines += ["* Clock buffer input, wire estimate included", "Cloadp outp vss 25f", "Cloadn outn vss 25f"]
+    lines += ["* Clock buffer on the tank, with the ADC input and the divider's clock input as its loads",
+              "Xbuffer outp outn clk_adc clk_div vdd vss kdc_clkbuf", "Cadc clk_adc vss 150f", "Cdivider clk_div vss 20f"]
     if trim_capacitance(code) > 0:
         lines += ["* Bench trim where the banks cannot reach 3.75 GHz",
                   f"Ctrimp outp vss {trim_capacitance(code):.4e}", f"Ctrimn outn vss {trim_capacitance(code):.4e}"]
@@ -307,18 +309,18 @@ def noise_deck(header, cells, devices, scale, biases, output_stem):
 NOISE_PARTS = ("idid", "ididedge", "igig", "igs", "igd", "ibs", "ibd", "rgate", "rdrain", "rsource", "rbulk", "rjund", "rjuns", "rwell")
 
 
-def admittance_deck(header, netlist, cells, code, common):
+def admittance_deck(header, netlist, cells, code, common, temperature):
     """Differential admittance of the DCO and coil at the oscillation frequency, tank nodes held at a common voltage."""
     force = [f"Vforcep outp 0 dc {common:.6f} ac 0.5", f"Vforcen outn 0 dc {common:.6f} ac 0.5 180"]
-    lines = ["* tank admittance", *dco_frame(header, netlist, code, force=force), f".include {cells}",
+    lines = ["* tank admittance", *dco_frame(header, netlist, code, force=force), f".include {cells}", f".temp {temperature:g}",
              ".control", "set num_threads=1", f"ac lin 1 {TARGET_HZ:g} {TARGET_HZ:g}",
              "let id = (i(vforcen) - i(vforcep)) / 2",
              "print real(id) imag(id)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def balance_deck(header, netlist, cells, code):
-    lines = ["* balanced operating point", *dco_frame(header, netlist, code), f".include {cells}",
+def balance_deck(header, netlist, cells, code, temperature):
+    lines = ["* balanced operating point", *dco_frame(header, netlist, code), f".include {cells}", f".temp {temperature:g}",
              ".control", "set num_threads=1", "op", "print v(outp) v(outn)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -468,7 +470,7 @@ def measure(point, header, dco, cells, code, vdd, temperature):
             flicker[index - 1, phase] = max(squares[prefix] - others, 0.0) / magnitude ** 2
     point.white, point.flicker = white, flicker
 
-    startup(point, header, dco, cells, code)
+    startup(point, header, dco, cells, code, temperature)
 
     # Combine into phase noise at the offset
     white_part, flicker_part = pn.pair_phase_noise(OFFSET_HZ, point.sensitivity, list(white), list(flicker))
@@ -479,25 +481,34 @@ def measure(point, header, dco, cells, code, vdd, temperature):
     return point
 
 
-def startup(point, header, dco, cells, code):
-    """The pair's negative conductance over the tank's loss at the balanced operating point."""
+def startup(point, header, dco, cells, code, temperature):
+    """The pair's negative conductance over the tank's loss at the balanced operating point.
+
+    It is taken at the corner's temperature and at both ends of the range, and the least ratio counts.
+    The loss at the corner's temperature also gives the tank's noise.
+    """
     folder = point.folder
     netlist = folder / "dco.spice"
-    log_text, seconds = run_deck(balance_deck(header, netlist, cells, code), folder, "balance")
-    point.seconds += seconds
-    common = spice_io.read_values(log_text, ["v(outp)"])["v(outp)"]
-    log_text, seconds = run_deck(admittance_deck(header, netlist, cells, code, common), folder, "admittance")
-    point.seconds += seconds
-    whole = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
     bare = folder / "bare.spice"
     bare.write_text(dco.without_pair())
-    log_text, seconds = run_deck(admittance_deck(header, bare, cells, code, common), folder, "loss")
-    point.seconds += seconds
-    loss = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
-    if not loss > 0:
-        raise SweepError(f"the tank without the pair shows no loss ({loss:.3g} S)")
-    point.loss = loss
-    point.startup_ratio = (loss - whole) / loss
+    point.startup_ratios = {}
+    for celsius in sorted({temperature, *TEMPERATURE_ENDS}):
+        name = f"{celsius:g}".replace("-", "m")
+        log_text, seconds = run_deck(balance_deck(header, netlist, cells, code, celsius), folder, f"balance_{name}")
+        point.seconds += seconds
+        common = spice_io.read_values(log_text, ["v(outp)"])["v(outp)"]
+        log_text, seconds = run_deck(admittance_deck(header, netlist, cells, code, common, celsius), folder, f"admittance_{name}")
+        point.seconds += seconds
+        whole = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
+        log_text, seconds = run_deck(admittance_deck(header, bare, cells, code, common, celsius), folder, f"loss_{name}")
+        point.seconds += seconds
+        loss = spice_io.read_values(log_text, ["real(id)"])["real(id)"]
+        if not loss > 0:
+            raise SweepError(f"the tank without the pair shows no loss ({loss:.3g} S) at {celsius:g} C")
+        point.startup_ratios[celsius] = (loss - whole) / loss
+        if celsius == temperature:
+            point.loss = loss
+    point.startup_ratio = min(point.startup_ratios.values())
 
 
 def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature):
@@ -509,7 +520,7 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     try:
         code, frequency, slope, seconds = tune(header, netlist, cells, folder, guess, slope)
     except NoOscillation as error:
-        startup(point, header, dco, cells, int(round(guess)))
+        startup(point, header, dco, cells, int(round(guess)), temperature)
         point.oscillates = False
         log(f"x{scale:g}: {error}; start-up ratio {point.startup_ratio:.2f}")
         return point
@@ -521,7 +532,8 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     measure(point, header, dco, cells, code, vdd, temperature)
     log(f"x{scale:g}: W = {dco.width * scale * 1e6:.4g} um, pair {pn.to_dbc(point.pair_noise):.2f} dBc/Hz "
         f"(white {pn.to_dbc(point.white_part):.2f}, flicker {pn.to_dbc(point.flicker_part):.2f}), "
-        f"tank {pn.to_dbc(point.tank_noise):.2f}, ISF fit residual {100 * point.isf_residual:.1f} %, start-up ratio {point.startup_ratio:.2f}, ngspice {point.seconds:.0f} s wall")
+        f"tank {pn.to_dbc(point.tank_noise):.2f}, ISF fit residual {100 * point.isf_residual:.1f} %, start-up ratio "
+        f"{', '.join(f'{ratio:.2f} at {celsius:g} C' for celsius, ratio in sorted(point.startup_ratios.items()))}, ngspice {point.seconds:.0f} s wall")
     return point
 
 
@@ -578,18 +590,22 @@ def run(header, netlist, workdir, corner, vdd, temp, scales=SCALES, **unused):
         log(f"{error}: wopt_um and wopt_margin_pct are not printed")
         if white > 0:
             # A curve that only rises with width has its optimum below every width that starts
-            target = widthfit.startup_width(widths, [point.startup_ratio for point in points])
-            log(f"the fitted curve rises with width, so the start-up rule sets the width: {target:.4g} um")
-            figures.update({"wtarget_um": target, "width_rule_pct": widthfit.width_rule_pct(design, target)})
+            try:
+                target = widthfit.startup_width(widths, [point.startup_ratio for point in points])
+            except widthfit.FitError as reason:
+                log(f"{reason}: width_rule_pct is not printed")
+            else:
+                log(f"the fitted curve rises with width, so the start-up rule sets the width: {target:.4g} um")
+                figures.update({"wtarget_um": target, "width_rule_pct": widthfit.width_rule_pct(design, target)})
     else:
-        target, starts = widthfit.design_target(best, widths, [point.startup_ratio for point in points])
-        log(f"W* = {best:.4g} um ({'starts' if starts else 'fails start-up; target ' + format(target, '.4g') + ' um'})")
-        figures.update({
-            "wopt_um": best,
-            "wopt_margin_pct": widthfit.margin_pct(best, widths),
-            "wtarget_um": target,
-            "width_rule_pct": widthfit.width_rule_pct(design, target),
-        })
+        figures.update({"wopt_um": best, "wopt_margin_pct": widthfit.margin_pct(best, widths)})
+        try:
+            target, starts = widthfit.design_target(best, widths, [point.startup_ratio for point in points])
+        except widthfit.FitError as reason:
+            log(f"W* = {best:.4g} um; {reason}: width_rule_pct is not printed")
+        else:
+            log(f"W* = {best:.4g} um ({'starts' if starts else 'fails start-up; target ' + format(target, '.4g') + ' um'})")
+            figures.update({"wtarget_um": target, "width_rule_pct": widthfit.width_rule_pct(design, target)})
     log(f"N = {white:.4g}, R = {flicker:.4g}, {cpu:.0f} CPU s in ngspice, {time.time() - started:.0f} s wall")
     figures["sweep_cpu_s"] = cpu
 
@@ -605,7 +621,7 @@ def run(header, netlist, workdir, corner, vdd, temp, scales=SCALES, **unused):
         log(f"x{point.scale:g} ({dco.width * point.scale * 1e6:.4g} um) does not oscillate, start-up ratio {point.startup_ratio:.2f}; left out of the fit")
     figures["silent_widths"] = len(silent)
     record = [{"scale": point.scale, "width_um": dco.width * point.scale * 1e6, "oscillates": point.oscillates,
-               "startup_ratio": point.startup_ratio,
+               "startup_ratio": point.startup_ratio, "startup_by_temperature": {f"{key:g}": value for key, value in point.startup_ratios.items()},
                **({"frequency_hz": point.frequency, "trim_f": point.trim, "pair": point.pair_noise, "white": point.white_part,
                    "flicker": point.flicker_part, "tank": point.tank_noise, "amplitude_v": point.amplitude,
                    "isf_residual": point.isf_residual} if point.oscillates else {})}

@@ -62,6 +62,8 @@ def design_target(optimum_width, widths, startup_ratio, required=2.0):
     ratio = np.asarray(startup_ratio, dtype=float)
     order = np.argsort(widths)
     widths, ratio = widths[order], ratio[order]
+    if optimum_width < widths[0] and ratio[0] >= required:
+        raise FitError("W* lies below the sweep, where the start-up ratio was not measured")
     at_optimum = np.interp(math.log(optimum_width), np.log(widths), ratio)
     if at_optimum >= required:
         return optimum_width, True
@@ -79,7 +81,7 @@ def startup_width(widths, startup_ratio, required=2.0):
         raise FitError(f"no swept width starts with a ratio of {required}")
     first = above[0]
     if first == 0:
-        return widths[0]
+        raise FitError(f"the smallest swept width already starts with a ratio of {ratio[0]:.3g}, so the start-up width lies below the sweep")
     low, high = first - 1, first
     share = (required - ratio[low]) / (ratio[high] - ratio[low])
     return math.exp(math.log(widths[low]) + share * math.log(widths[high] / widths[low]))

@@ -220,3 +220,18 @@ def test_bench_exits_nonzero_on_garbled_output(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "step_ps" not in result.stdout
+
+
+# Recorded transistor run
+
+def test_recorded_typical_run():
+    print("typical corner transfer recorded from the tdc bench")
+    table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
+    result = figures(table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int),
+                     STAGES, table["conversion_ns"])
+    assert result["step_ps"] == pytest.approx(8.711, abs=0.01)
+    assert result["range_ps"] == pytest.approx(192.4, abs=0.1)
+    assert result["missing_codes"] == 0
+    assert result["sign_errors"] == 0
+    assert result["skew_ps"] == pytest.approx(-28.86, abs=0.05)
+    assert result["conversion_ns"] == pytest.approx(1.961, abs=0.005)

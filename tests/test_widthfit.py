@@ -68,6 +68,11 @@ def test_design_target_falls_back_to_start_up():
     with pytest.raises(widthfit.FitError):
         widthfit.design_target(30.0, widths, [0.5, 0.6, 0.7, 0.8])
     assert widthfit.startup_width(widths[::-1], ratio[::-1]) == pytest.approx(math.sqrt(20 * 40))
+    with pytest.raises(widthfit.FitError, match="below the sweep"):
+        widthfit.startup_width(widths, [2.1, 2.5, 3.0, 3.5])
+    with pytest.raises(widthfit.FitError, match="below the sweep"):
+        widthfit.design_target(5.0, widths, [2.1, 2.5, 3.0, 3.5])
+    assert widthfit.design_target(5.0, widths, ratio) == (pytest.approx(math.sqrt(20 * 40)), False)
 
 
 def test_width_rule():
