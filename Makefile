@@ -38,9 +38,10 @@ test: all
 typ: all
 	signoff sim signoff/kudriftclock.toml loop --corner typ
 
-# Redraw the lock transient from the last typical loop run
+# Redraw the datasheet plots from the last loop run at typical and model run at slow
 plots:
-	$(PYTHON) -m model.plots build/signoff/kudriftclock.sim.loop/spec/loop/typ doc/lock_typ.png
+	$(PYTHON) -m model.plots lock build/signoff/kudriftclock.sim.loop/spec/loop/typ doc/lock_typ.png
+	$(PYTHON) -m model.plots noise build/signoff/kudriftclock.sim.model/spec/model/slow doc/noise_width_slow.png
 
 clean:
 	rm -rf build

@@ -35,10 +35,32 @@ def lock_transient(folder, out):
     print(f"plots: wrote {out}")
 
 
+def noise_by_source(folder, out):
+    """Phase noise at 1 MHz of each swept width, by source, with the fitted curve."""
+    import json
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    points = [point for point in json.loads((Path(folder) / "points.json").read_text()) if point["oscillates"]]
+    if len(points) < 3:
+        raise SystemExit(f"plots: {folder} holds fewer than three oscillating widths")
+    widths = np.array([point["width_um"] for point in points])
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for key, label in (("pair", "pair, total"), ("white", "pair, white"), ("flicker", "pair, flicker"), ("tank", "tank loss")):
+        axes.plot(widths, 10 * np.log10([point[key] for point in points]), "o-", markersize=3, linewidth=0.8, label=label)
+    axes.set_xlabel("NMOS pair width (um), PMOS twice as wide")
+    axes.set_ylabel("phase noise at 1 MHz (dBc/Hz)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plots: wrote {out}")
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m model.plots LOOP_RUN_FOLDER OUT.png")
-    lock_transient(argv[1], argv[2])
+    if len(argv) != 4 or argv[1] not in ("lock", "noise"):
+        raise SystemExit("usage: python3 -m model.plots lock|noise RUN_FOLDER OUT.png")
+    (lock_transient if argv[1] == "lock" else noise_by_source)(argv[2], argv[3])
 
 
 if __name__ == "__main__":

@@ -130,13 +130,13 @@ C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=stop_out}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l84 lab=vdd}
 T {as MRP} 780 960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 900 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1140 880 0 0 {name=l85 lab=high_n}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 900 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1140 880 0 0 {name=l85 lab=clear}
 C {devices/lab_pin.sym} 1140 920 0 0 {name=l86 lab=hold_n}
 C {devices/lab_pin.sym} 1260 900 0 0 {name=l87 lab=hold}
-T {holds until the next STOP edge} 1180 960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1600 900 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1540 880 0 0 {name=l88 lab=low_n}
+T {NOR latch: holds until the next STOP edge} 1180 960 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1600 900 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 1540 880 0 0 {name=l88 lab=set}
 C {devices/lab_pin.sym} 1540 920 0 0 {name=l89 lab=hold}
 C {devices/lab_pin.sym} 1660 900 0 0 {name=l90 lab=hold_n}
 T {other half of the hold latch} 1580 960 0 0 0.2 0.2 {}
@@ -144,6 +144,14 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 900 0 0 {name=x3 VDD=vdd VSS=vss prefi
 C {devices/lab_pin.sym} 1960 900 0 0 {name=l91 lab=hold_n}
 C {devices/lab_pin.sym} 2040 900 0 0 {name=l92 lab=therm}
 T {isolates the latch from the output load} 1980 960 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} -40 1200 0 0 {name=l93 lab=high_n}
+C {devices/lab_pin.sym} 40 1200 0 0 {name=l94 lab=set}
+T {isolates the amplifier from the latch state, which otherwise biases a slow decision} -20 1260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 360 1200 0 0 {name=l95 lab=low_n}
+C {devices/lab_pin.sym} 440 1200 0 0 {name=l96 lab=clear}
+T {same as x4} 380 1260 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=start_in}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=stop_in}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=start_out}
