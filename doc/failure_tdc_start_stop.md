@@ -2,4 +2,6 @@
 
 START is up OR dn and STOP is up AND dn. A kit OR2 or AND2 places its two inputs at different places in a series stack, so up and dn would see different delays and the zero code would move with the sign. The gates are therefore transistor NOR/NAND gates with both stack orders in parallel, and the PFD outputs are buffered (`sg13g2_buf_4`) so that their edges are sharp. At typ the START and STOP delays then agree within 1 ps for either sign. An early run with kit gates showed zero-code edges 30 ps apart for the two signs, but its samplers had memory (see the sampler notes), so that figure is not a measure of the kit gates.
 
-A second effect remains. When up and dn rise within about 30 ps of each other, the later edge also speeds up the NOR that makes START, so the START/STOP interval changes by much less than the input. The zero codes are therefore two to four steps wide (26 and 37 ps at typ, 25 and 51 ps at slow), and the START delay is set so that the count is zero on both sides of the sign flip rather than one. The bench prints this as `skew_ps` and `lin_max_lsb`.
+A second effect remained. When up and dn rise within a rise time of each other, the later edge still acts on both gates: it adds pull-down current to the NOR that makes START and, through the charged inner node of one stack, delays the NAND that makes STOP. Both widen the START/STOP interval, by 14.6 ps at zero input at typ (START 8.7 ps earlier, STOP 5.9 ps later) with `buf_4` drivers and a current-limiting foot in the NOR, and the zero codes were two to four steps wide (`skew_ps` -28.9 at typ).
+
+The width of this window is set by the edge rate of up and dn, not by the gates. The PFD now drives up and dn with `sg13g2_buf_16`, the NOR has 2 um pull-downs without a foot and the NAND 2 um stacks, both with narrow pull-ups. The excess is then 9.5 ps at zero and 3 ps one step out, and `skew_ps` is -3.1 ps at typ. A mutual-exclusion element of kit NAND gates in place of the NOR is worse: its metastable delay is 116 ps at zero and 16 ps at 9 ps input.
