@@ -27,6 +27,7 @@ SETTLE_CYCLES = 160
 HOLD_CYCLES = 40
 CHECK_CYCLES = 10
 START_ERROR = 60e-12
+FINE_MARGIN = 16
 
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2"]
 
@@ -402,14 +403,19 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     log("finding the start phase on transistors")
     probe = closed_loop(context, presets, 0, 0.0, "start_phase", enable=False)
     natural, f_loop = start_phase(probe)
-    shift = round((F_TARGET - f_loop) / presets["k_fine"])
-    fine = int(np.clip(presets["fine"] + shift, 0, 127))
-    # The new tracking code acts from time zero, so the divider edge moves in proportion to its time.
-    presets["f_preset"] = f_loop + presets["k_fine"] * (fine - presets["fine"])
+    error = F_TARGET - f_loop
+    acq, fine = presets["acq"], presets["fine"] + round(error / presets["k_fine"])
+    # Move the acquisition bank where the tracking bank alone would end near its limits
+    if not FINE_MARGIN <= fine <= 127 - FINE_MARGIN:
+        acq = int(np.clip(acq + round((error - presets["k_fine"] * (64 - presets["fine"])) / presets["k_acq"]), 0, ACQ_UNITS))
+        fine = presets["fine"] + round((error - presets["k_acq"] * (acq - presets["acq"])) / presets["k_fine"])
+    fine = int(np.clip(fine, 0, 127))
+    # The new codes act from time zero, so the divider edge moves in proportion to its time.
+    presets["f_preset"] = f_loop + presets["k_acq"] * (acq - presets["acq"]) + presets["k_fine"] * (fine - presets["fine"])
     natural += (probe["compared"] + natural) * (f_loop / presets["f_preset"] - 1)
-    presets["fine"] = fine
-    log(f"start phase {natural * 1e12:.1f} ps, {f_loop / 1e9:.5f} GHz in the loop, tracking code now {fine}")
-    figures.update({"f_loop_ghz": f_loop / 1e9, "fine_code": fine, "start_phase_ps": natural * 1e12})
+    presets["acq"], presets["fine"] = acq, fine
+    log(f"start phase {natural * 1e12:.1f} ps, {f_loop / 1e9:.5f} GHz in the loop, codes now {acq} and {fine}")
+    figures.update({"f_loop_ghz": f_loop / 1e9, "acq_code": acq, "fine_code": fine, "start_phase_ps": natural * 1e12})
 
     # Check ten cycles on transistors, started in lock
     log("running ten reference cycles on transistors, started in lock")

@@ -15,7 +15,38 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
                                                                        kdc_coil (pi model)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet), from the `signoff run` of `.ci/run` at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C) corners. The DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met.
+
+| Figure | Specification | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | met |
+| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | met |
+| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.9 dBc/Hz | slow | `model` | met |
+| PN(W) fit error | ≤ 1.5 dB | 4.05 dB | typ | `model` | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | missed |
+| Design width against the rule | ≤ 10 % | 8.9 % | slow | `model` | met |
+| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | met |
+| TDC missing codes | 0 | 2 | slow | `tdc` | missed |
+| TDC range | ≥ 80 ps | 135 ps | fast | `tdc` | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | met |
+| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 14.02 ps | slow | `tdc` | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 6 of 10 samples) | slow | `tdc` | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | met |
+| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | met |
+| Lock, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.7 ps / SLOW_HOLD / 2.4 ps | typ / slow / fast | `loop` | typ and fast met, SLOW_HOLD_STATUS |
+| Start error of the settling run | ≥ 50 ps | 65.3 ps / SLOW_START / 61.5 ps | typ / slow / fast | `loop` | typ and fast met, SLOW_START_STATUS |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.8 mW | typ | `loop` | met |
+| Model against transistors on a phase step | ≤ 20 % | not built | | `loop` | open |
+
+The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench sets its gains from the measured step, so the loop's bandwidth does not depend on it, but the tracking quantisation is about three times the plan's. The loop's bandwidth, peaking, jitter and temperature ramp are not judged yet, because the phase-domain model is not built, and neither the logic bench nor the flow exists yet.
 
 ## Running it
 
@@ -33,13 +64,13 @@ Run the tests (the Python and logic tests, then `signoff run` on every configura
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last.
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. On 8 cores it took 52 minutes, most of it in the ten TDC mismatch samples at the slow corner (15 to 18 CPU-minutes each) and the three loop runs (about 30 minutes each).
 
 ## How the loop is signed off
 
 The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps) and TDC step on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice.
 
-The whole transistor deck costs CPU_PER_NS CPU-seconds per simulated nanosecond at the typical corner, so a settling run of 160 reference cycles would take about PROJECTED minutes. That is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
+The whole transistor deck costs 4.3 CPU-seconds per simulated nanosecond at the typical corner (3.1 at slow, 5.2 at fast, measured by the transistor check of the `.ci/run` loop runs), so a settling run of 160 reference cycles would take about 95 minutes. That is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
 
 | Run | What is on transistors | Length | Figures |
 |---|---|---|---|
