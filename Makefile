@@ -38,10 +38,11 @@ test: all
 typ: all
 	signoff sim signoff/kudriftclock.toml loop --corner typ
 
-# Redraw the datasheet plots from the last loop run at typical and model run at slow
+# Redraw the datasheet plots from the last signoff run
+RUN := build/signoff/kudriftclock/spec
 plots:
-	$(PYTHON) -m model.plots lock build/signoff/kudriftclock.sim.loop/spec/loop/typ doc/lock_typ.png
-	$(PYTHON) -m model.plots noise build/signoff/kudriftclock.sim.model/spec/model/slow doc/noise_width_slow.png
+	$(PYTHON) -m model.plots lock $(RUN)/loop/typ doc/lock_typ.png
+	$(PYTHON) -m model.plots noise $(RUN)/model/slow doc/noise_width_slow.png
 
 clean:
 	rm -rf build

@@ -106,4 +106,5 @@ Second review
      - breaks ``loop_bw`` and ``loop_peaking``
      - Take both rows from a time-domain run of the quantised loop with a 1 ps input, and weight
        the two ±½ codes down from that result.
-     - Not built yet (model).
+     - Not built yet (model). The typical-corner settling run of the ``loop`` bench shows the
+       case: after its first 45 cycles the logic reads e = ±½ in nearly every cycle.
