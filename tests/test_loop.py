@@ -22,22 +22,12 @@ def square(times, edges, vdd=1.2, width=4e-9, rise=20e-12):
     return wave * vdd
 
 
-def test_linear_step_returns_the_step():
+@pytest.mark.parametrize("step, zero_extra, tolerance", [(8e-12, 0.0, 0.06), (8e-12, 20e-12, 0.08), (4e-12, 0.0, 0.06)])
+def test_linear_step_returns_the_step(step, zero_extra, tolerance):
+    # A 4 ps TDC must read half the 8 ps one, and wide zero codes must not widen the step
     offsets = np.arange(-140e-12, 141e-12, 10e-12)
-    counts, signs = ideal_tdc(offsets, 8e-12)
-    assert loop.linear_step(offsets, counts, signs) == pytest.approx(8e-12, rel=0.06)
-
-
-def test_linear_step_ignores_wide_zero_codes():
-    offsets = np.arange(-140e-12, 141e-12, 10e-12)
-    counts, signs = ideal_tdc(offsets, 8e-12, zero_extra=20e-12)
-    assert loop.linear_step(offsets, counts, signs) == pytest.approx(8e-12, rel=0.08)
-
-
-def test_linear_step_tells_a_factor_of_two():
-    offsets = np.arange(-140e-12, 141e-12, 10e-12)
-    counts, signs = ideal_tdc(offsets, 4e-12)
-    assert loop.linear_step(offsets, counts, signs) == pytest.approx(4e-12, rel=0.06)
+    counts, signs = ideal_tdc(offsets, step, zero_extra)
+    assert loop.linear_step(offsets, counts, signs) == pytest.approx(step, rel=tolerance)
 
 
 def test_linear_step_refuses_a_swapped_sign():
