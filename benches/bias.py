@@ -1,6 +1,5 @@
 """Bias current bench"""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,21 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import clock_edges  # noqa: E402
+from model.bench import environment  # noqa: E402
 
 TEMPERATURES = [-40, 25, 105]
 RAMP = 1e-6
 STOP = 3e-6
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "workdir": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"bias bench: {missing.args[0]} is not set") from None
 
 
 def deck(run, name, temperature):
@@ -54,7 +43,7 @@ def deck(run, name, temperature):
 
 
 def main():
-    run = environment()
+    run = environment("bias bench")
     run["workdir"].mkdir(parents=True, exist_ok=True)
     currents = []
     for temperature in TEMPERATURES:

@@ -1,6 +1,5 @@
 """Clock buffer bench"""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import clock_edges, kit_cells  # noqa: E402
+from model.bench import environment  # noqa: E402
 
 FREQUENCY = 3.75e9
 AMPLITUDES = [0.4, 0.6]
@@ -18,18 +18,6 @@ CYCLES = 30
 MEASURED_CYCLES = 16
 STEP = 1e-12
 BENCH_CELLS = ["sg13g2_inv_1"]
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "workdir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"clkbuf bench: {missing.args[0]} is not set; run it through signoff") from None
 
 
 def deck(run, name, amplitude):
@@ -112,7 +100,7 @@ def measure(run, amplitude):
 
 
 def main():
-    run = environment()
+    run = environment("clkbuf bench")
     run["workdir"].mkdir(parents=True, exist_ok=True)
     kitcells = run["workdir"] / "bench_cells.spice"
     kitcells.write_text(kit_cells.subcircuits(BENCH_CELLS, Path(run["netlist"]).read_text()))

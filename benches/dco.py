@@ -1,6 +1,5 @@
 """DCO tuning bench"""
 
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import dco_tuning  # noqa: E402
+from model.bench import environment  # noqa: E402
 
 # Code windows: name, (coarse, acquisition units, tracking code), length and settling in ns.
 # Coarse bits only turn on, because a bit that turns off settles over about 10 ns through its weak pull-ups.
@@ -35,18 +35,6 @@ STEP_PS = 5.0
 ADC_LOAD_FF = 150.0
 DIVIDER_LOAD_FF = 20.0
 F_DESIGN = 3.75e9
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "workdir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"dco bench: {missing.args[0]} is not set") from None
 
 
 def bank_inputs():
@@ -194,7 +182,7 @@ def number(log, name):
 
 
 def main():
-    run = environment()
+    run = environment("dco bench")
     workdir = run["workdir"]
     workdir.mkdir(parents=True, exist_ok=True)
     figures = {}

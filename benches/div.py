@@ -1,6 +1,5 @@
 """Divider bench"""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import clock_edges, kit_cells  # noqa: E402
+from model.bench import environment  # noqa: E402
 
 RATIO = 30
 NOMINAL_GHZ = 3.75
@@ -19,18 +19,6 @@ FINE_STEP_GHZ = 0.1
 RELEASE_PHASES = 4
 STEPS_PER_CYCLE = 50
 BENCH_CELLS = ["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_inv_8", "sg13g2_dfrbp_1"]
-
-
-def environment():
-    try:
-        return {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "workdir": Path(os.environ["SIGNOFF_DIR"]),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"div bench: {missing.args[0]} is not set; run it through signoff") from None
 
 
 def deck(run, name, frequency, releases, stop):
@@ -181,7 +169,7 @@ def nominal(run):
 
 
 def main():
-    run = environment()
+    run = environment("div bench")
     run["workdir"].mkdir(parents=True, exist_ok=True)
     netlist_text = Path(run["netlist"]).read_text()
     kitcells = run["workdir"] / "bench_cells.spice"

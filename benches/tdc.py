@@ -9,7 +9,8 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.tdc_measure import TdcOutputError, check_log, crossings, figures, read_raw, sample_conversions  # noqa: E402
+from model.tdc_measure import (TdcOutputError, check_log, crossings, figures, fine_inputs, read_raw,  # noqa: E402
+                               refine_intervals, sample_conversions)
 
 STAGES = 20
 PERIOD = 8e-9
@@ -20,8 +21,9 @@ WARMUP_PS = [30.25, -30.25]
 HISTORY_PS = 40.0
 RAMP_OFFSET_PS = 0.25
 CHUNK = 120
+STRIDE_PS = 6
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
-OPTIONS = "method=trap trtol=1"
+OPTIONS = "method=trap trtol=1 klu"
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
 
 
@@ -130,17 +132,19 @@ def main():
     # Choose the ramp to pass full scale on both sides
     step, cpu = scout(folder, vdd)
     reach = int(np.ceil(1.15 * STAGES * step + 20))
-    ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach)]
+    reach = STRIDE_PS * int(np.ceil(reach / STRIDE_PS))
+    ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, STRIDE_PS)]
     outside = [p for p in SIGN_POINTS_PS if p > reach + 10]
     points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + [-(reach + 10) - RAMP_OFFSET_PS]
     points += ramp + [reach + 10 + RAMP_OFFSET_PS] + [p + RAMP_OFFSET_PS for p in outside]
-    log(f"ramp {-reach} to {reach} ps in 1 ps steps, {len(points)} conversions")
+    log(f"ramp {-reach} to {reach} ps, every {STRIDE_PS} ps first, {len(points)} conversions")
 
-    # Convert in chunks
+    # Convert the coarse ramp in chunks
     # A sampler near its threshold keeps the state of the conversion before, so each chunk first
     # settles every sampler from a clearly lower input and then repeats the last two inputs
     # of the chunk before. The sampled history is then that of one continuous ramp.
     columns = {"dt_ps": [], "count": [], "sign": [], "done": [], "conversion_ns": []}
+    coarse = {key: [] for key in ("count", "sign", "done")}
     for index, first in enumerate(range(0, len(points), CHUNK)):
         chunk = points[first:first + CHUNK]
         warmup = WARMUP_PS if first == 0 else [points[first - 2] - HISTORY_PS] + points[first - 2:first]
@@ -149,13 +153,47 @@ def main():
         sampled = sample_conversions(waves, vdd, STAGES, len(warmup) + len(chunk))
         for key in columns:
             columns[key].append(sampled[key][len(warmup):])
+        for key in coarse:
+            coarse[key].append(sampled[key][len(warmup):])
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
+
+    # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
+    # Each interval is preceded by a clearly lower input and the two 1 ps inputs before it, as a
+    # stretch of the same 1 ps ramp would be.
+    coarse = {key: np.concatenate(value) for key, value in coarse.items()}
+    inside = np.array([p in ramp for p in points])
+    intervals = refine_intervals(np.array(points)[inside], coarse["count"][inside], coarse["sign"][inside],
+                                 coarse["done"][inside], STAGES)
+    runs = [([low - 1 - HISTORY_PS, low - 1, low], fine_inputs(low, high)) for low, high in intervals]
+    decks, current = [], []
+    for run in runs:
+        if current and sum(len(a) + len(b) for a, b in current) + len(run[0]) + len(run[1]) > CHUNK:
+            decks.append(current)
+            current = []
+        current.append(run)
+    if current:
+        decks.append(current)
+    fine_count = 0
+    for index, deck in enumerate(decks):
+        inputs, keep = [], []
+        for warmup, fine in deck:
+            keep += list(range(len(inputs) + len(warmup), len(inputs) + len(warmup) + len(fine)))
+            inputs += warmup + fine
+        waves, seconds = simulate(folder, f"fine{index}", inputs, vdd)
+        cpu += seconds
+        sampled = sample_conversions(waves, vdd, STAGES, len(inputs))
+        for key in columns:
+            columns[key].append(sampled[key][keep])
+        fine_count += len(inputs)
+        log(f"fine {index}: {len(deck)} intervals, {len(inputs)} conversions, {seconds:.1f} s CPU")
+    log(f"{len(intervals)} intervals at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
     data = {key: np.concatenate(value) for key, value in columns.items()}
     np.savez(os.path.join(folder, "transfer.npz"), **data)
+    conversions = len(points) + fine_count
 
     # Measure
     result = figures(data["dt_ps"], data["count"], data["sign"], data["done"], STAGES, data["conversion_ns"])
-    log(f"{len(points)} conversions, {cpu:.1f} s CPU, {cpu / len(points):.2f} s a conversion, {time.time() - wall:.0f} s wall")
+    log(f"{conversions} conversions, {cpu:.1f} s CPU, {cpu / conversions:.2f} s a conversion, {time.time() - wall:.0f} s wall")
     for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns"):
         value = result[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")

@@ -5,12 +5,12 @@ import sys
 from pathlib import Path
 
 
-def environment():
+def environment(bench="bench"):
     """The sign-off run's corner and files, from its environment."""
     try:
         return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
             "workdir": Path(os.environ["SIGNOFF_DIR"]),
             "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -18,13 +18,13 @@ def environment():
             "root": Path.cwd(),
         }
     except KeyError as missing:
-        raise SystemExit(f"bench: {missing.args[0]} is not set; run it through signoff") from None
+        raise SystemExit(f"{bench}: {missing.args[0]} is not set; run it through signoff") from None
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
         raise SystemExit("usage: python3 -m model.bench model|loop")
-    run = environment()
+    run = environment(f"{argv[1]} bench")
 
     # Run the chosen bench
     if argv[1] == "model":

@@ -21,10 +21,18 @@ def load_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def crossings(time, value, level, rising=True):
-    """Interpolated times where value crosses level in one direction."""
+def crossings(time, value, level=0.0, rising=True):
+    """Interpolated times where value crosses level in one direction.
+
+    A rising crossing goes from below the level to at or above it, a falling one from above to at
+    or below it.
+    """
     time = np.asarray(time, float)
     value = np.asarray(value, float) - level
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("a waveform value is not finite")
     if rising:
         index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
     else:

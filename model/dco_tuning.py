@@ -2,28 +2,16 @@
 
 import numpy as np
 
-
-def crossing_times(time, signal, level=0.0):
-    """Times of rising crossings of a level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float) - level
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise ValueError("time and signal must be equal 1-D arrays of 3 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("waveform holds a value that is not finite")
-    below, above = signal[:-1], signal[1:]
-    index = np.nonzero((below < 0.0) & (above >= 0.0))[0]
-    fraction = -below[index] / (above[index] - below[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+from model import clock_edges
 
 
 def frequency(time, signal, start, stop, least_cycles=8):
     """Mean frequency of the rising crossings between start and stop."""
-    crossings = crossing_times(time, signal)
-    crossings = crossings[(crossings >= start) & (crossings <= stop)]
-    if crossings.size < least_cycles + 1:
-        raise ValueError(f"only {crossings.size} crossings between {start:g} and {stop:g} s")
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    edges = clock_edges.crossings(time, signal)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least_cycles + 1:
+        raise ValueError(f"only {edges.size} crossings between {start:g} and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def peak(time, signal, start, stop):

@@ -1,12 +1,13 @@
 """Closed-loop bench on the corner's transistors"""
 
-import resource
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from model import kit_cells, spice_io
+from model import clock_edges, kit_cells, spice_io
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -36,11 +37,6 @@ def simulate(deck, workdir, name):
     path = Path(workdir) / f"{name}.sp"
     path.write_text(deck)
     return spice_io.run(path, workdir)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def log(message):
@@ -76,7 +72,7 @@ def preamble(run, title, behavioural=False):
         f'.include "{run["netlist"]}"',
         f'.include "{kit}"',
         *(f'.include "{Path(run["root"]) / name}"' for name in files),
-        ".options method=trap",
+        ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "cadc clk_adc 0 150f",
@@ -141,7 +137,7 @@ def dco_frequency(run, coarse, acq, fine, name):
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{kit_file(run)}"',
-        ".options method=trap",
+        ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         *(f"v{bit} c_{bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
         *(f"xd_{bit} {bit} c_{bit} vdd 0 sg13g2_buf_1" for bit in bits),
@@ -168,22 +164,28 @@ def dco_frequency(run, coarse, acq, fine, name):
     return spice_io.read_values(text, ["f_osc"])["f_osc"]
 
 
+def both(run, first, second):
+    """Two oscillator runs side by side, one ngspice process each."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(dco_frequency, run, *codes) for codes in (first, second)]
+        return tuple(job.result() for job in runs)
+
+
 def presets_for_target(run):
     """Codes that put the DCO nearest 3.75 GHz, and the bank gains there."""
-    f_mid = dco_frequency(run, 16, 24, 64, "dco_mid")
-    k_coarse = dco_frequency(run, 17, 24, 64, "dco_coarse") - f_mid
+    f_mid, f_next = both(run, (16, 24, 64, "dco_mid"), (17, 24, 64, "dco_coarse"))
+    k_coarse = f_next - f_mid
     if k_coarse >= 0:
         raise spice_io.SpiceError(f"the coarse bank raises the frequency ({k_coarse / 1e6:.1f} MHz a step)")
     coarse = int(np.clip(round(16 + (F_TARGET - f_mid) / k_coarse), 0, 31))
     log(f"f = {f_mid / 1e9:.4f} GHz at mid codes, coarse step {k_coarse / 1e6:.2f} MHz, coarse code {coarse}")
 
-    f_coarse = dco_frequency(run, coarse, 24, 64, "dco_band")
-    k_acq = (dco_frequency(run, coarse, 32, 64, "dco_acq") - f_coarse) / 8
+    f_coarse, f_acq = both(run, (coarse, 24, 64, "dco_band"), (coarse, 32, 64, "dco_acq"))
+    k_acq = (f_acq - f_coarse) / 8
     acq = int(np.clip(round(24 + (F_TARGET - f_coarse) / k_acq), 0, ACQ_UNITS))
     log(f"acquisition unit {k_acq / 1e6:.3f} MHz, acquisition code {acq}")
 
-    f_low = dco_frequency(run, coarse, acq, 0, "dco_fine0")
-    f_high = dco_frequency(run, coarse, acq, 127, "dco_fine127")
+    f_low, f_high = both(run, (coarse, acq, 0, "dco_fine0"), (coarse, acq, 127, "dco_fine127"))
     k_fine = (f_high - f_low) / 127
     fine = int(np.clip(round((F_TARGET - f_low) / k_fine), 0, 127))
     f_preset = f_low + k_fine * fine
@@ -211,12 +213,14 @@ def tdc_step(run):
         measures += [f"meas tran {name}_n find v(count) at={at:.6e}", f"meas tran {name}_s find v(sign) at={at:.6e}",
                      f"meas tran {name}_d find v(done) at={at:.6e}"]
     count = " + ".join(f"v(therm{i})" for i in range(THERM))
+    # The time-step settings are the tdc bench's (trtol=1, at most 1 ns between the edges), so that
+    # both benches measure the same converter; a fixed 5 ps step made this deck the slowest of the bench.
     deck = "\n".join([
         "* kdc TDC step",
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{kit_file(run)}"',
-        ".options method=trap",
+        ".options method=trap klu trtol=1",
         "vdd vdd 0 {vdd}",
         reference(edges, run["vdd"]),
         f"vdiv div_src 0 pwl({' '.join(div_points)})",
@@ -230,7 +234,7 @@ def tdc_step(run):
         "xqs qs sign vdd 0 sg13g2_buf_1",
         "xqd qd done vdd 0 sg13g2_buf_1",
         f"bcount count 0 v = ({count})/v(vdd)",
-        f".tran 5p {edges[-1] + T_REF:.6e}",
+        f".tran 5p {edges[-1] + T_REF:.6e} 0 1n",
         ".control",
         "run",
         *measures,
@@ -297,6 +301,7 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
         f".tran 5p {stop:.6e} 0 {20e-12 if behavioural else 5e-12:.3e}",
         ".control",
         "run",
+        "rusage time",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.dat {' '.join(saved)}",
@@ -305,29 +310,24 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
         ".endc",
         ".end",
     ])
-    cpu = cpu_seconds()
     text = simulate(deck, run["workdir"], name)
-    cpu = cpu_seconds() - cpu
+    # The run's own analysis time, since another run may share this process's children
+    spent = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not spent:
+        raise spice_io.SpiceError(f"{name}: ngspice printed no analysis time")
+    cpu = float(spent.group(1))
     data = spice_io.read_table(Path(run["workdir"]) / f"{name}.dat", ["time"] + saved, min_rows=100)
     data = np.column_stack([data[key] for key in ["time"] + saved])
     return {"data": data, "compared": edges[compared], "stop": stop, "cpu": cpu,
             "i_avg": spice_io.read_values(text, ["i_avg"])["i_avg"], "vdd": run["vdd"]}
 
 
-def rising_edges(time, voltage, level):
-    """Times at which a waveform rises through level, interpolated."""
-    above = voltage >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def phase_errors(result):
     """Divider edge minus reference edge at the TDC, for each compared reference edge."""
     data, level = result["data"], 0.5 * result["vdd"]
     time = data[:, 0]
-    ref = rising_edges(time, data[:, 1], level)
-    div = rising_edges(time, data[:, 2], level)
+    ref = clock_edges.crossings(time, data[:, 1], level)
+    div = clock_edges.crossings(time, data[:, 2], level)
     ref = ref[ref >= result["compared"] - 1e-12]
     errors = []
     for edge in ref:
@@ -343,8 +343,8 @@ def start_phase(result):
     """The first compared phase error, and the oscillator frequency from the divider's first period."""
     data, level = result["data"], 0.5 * result["vdd"]
     time = data[:, 0]
-    ref = rising_edges(time, data[:, 1], level)
-    div = rising_edges(time, data[:, 2], level)
+    ref = clock_edges.crossings(time, data[:, 1], level)
+    div = clock_edges.crossings(time, data[:, 2], level)
     edge = ref[np.argmin(np.abs(ref - result["compared"]))]
     if len(div) < 2 or abs(div[-1] - edge) > T_REF / 2:
         raise spice_io.SpiceError("the divider gave no edge near the first compared reference edge")
@@ -369,8 +369,8 @@ def cycle_counts(result):
     """DCO cycles in each divider period of a transistor run."""
     data, level = result["data"], 0.5 * result["vdd"]
     time = data[:, 0]
-    clock = rising_edges(time, data[:, 3], level)
-    div = rising_edges(time, data[:, 2], level)
+    clock = clock_edges.crossings(time, data[:, 3], level)
+    div = clock_edges.crossings(time, data[:, 2], level)
     div = div[div >= result["compared"] - T_REF]
     return np.array([np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(div[:-1], div[1:])])
 
@@ -410,33 +410,43 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
         acq = int(np.clip(acq + round((error - presets["k_fine"] * (64 - presets["fine"])) / presets["k_acq"]), 0, ACQ_UNITS))
         fine = presets["fine"] + round((error - presets["k_acq"] * (acq - presets["acq"])) / presets["k_fine"])
     fine = int(np.clip(fine, 0, 127))
-    # The new codes act from time zero, so the divider edge moves in proportion to its time.
-    presets["f_preset"] = f_loop + presets["k_acq"] * (acq - presets["acq"]) + presets["k_fine"] * (fine - presets["fine"])
-    natural += (probe["compared"] + natural) * (f_loop / presets["f_preset"] - 1)
-    presets["acq"], presets["fine"] = acq, fine
-    log(f"start phase {natural * 1e12:.1f} ps, {f_loop / 1e9:.5f} GHz in the loop, codes now {acq} and {fine}")
-    figures.update({"f_loop_ghz": f_loop / 1e9, "acq_code": acq, "fine_code": fine, "start_phase_ps": natural * 1e12})
+    log(f"{f_loop / 1e9:.5f} GHz in the loop at the preset codes; codes now {acq} and {fine}")
+    # Measure the start phase and the frequency again at the new codes, rather than predict them
+    if acq == presets["acq"]:
+        # A few tracking steps act from time zero, so the divider edge moves in proportion to its time
+        presets["f_preset"] = f_loop + presets["k_fine"] * (fine - presets["fine"])
+        natural += (probe["compared"] + natural) * (f_loop / presets["f_preset"] - 1)
+        presets["fine"] = fine
+    else:
+        # After an acquisition move that prediction missed by hundreds of ps, so measure again
+        presets["acq"], presets["fine"] = acq, fine
+        probe = closed_loop(context, presets, 0, 0.0, "start_phase_codes", enable=False)
+        natural, presets["f_preset"] = start_phase(probe)
+    log(f"start phase {natural * 1e12:.1f} ps, {presets['f_preset'] / 1e9:.5f} GHz in the loop at the new codes")
+    figures.update({"f_loop_ghz": presets["f_preset"] / 1e9, "acq_code": acq, "fine_code": fine, "start_phase_ps": natural * 1e12})
 
-    # Check ten cycles on transistors, started in lock
-    log("running ten reference cycles on transistors, started in lock")
-    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors")
+    # Check ten cycles on transistors, started in lock, and settle from a phase error with the
+    # oscillator and divider fitted to this corner; the two runs are independent, so they run side by side
+    log("running ten reference cycles on transistors, started in lock, and the settling loop with the fitted oscillator and divider")
+    fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
+              "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
+              "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        check_job = pool.submit(closed_loop, context, presets, CHECK_CYCLES, natural, "transistors")
+        settle_job = pool.submit(closed_loop, context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
+        check, settle = check_job.result(), settle_job.result()
     ref, errors = phase_errors(check)
     decoded = logic_errors(check, ref)
     counts = cycle_counts(check)
     figures["count_errors"] = int(np.count_nonzero(counts != N_DIV))
     figures["sign_errors"] = sign_errors(errors, decoded, step)
     figures["check_error_ps"] = float(np.max(np.abs(errors))) * 1e12
+    figures["check_start_ps"] = float(abs(errors[0])) * 1e12
     figures["power_mw"] = check["i_avg"] * vdd * 1e3
     figures["cpu_s_per_ns"] = check["cpu"] / (check["stop"] * 1e9)
     settle_ns = (SETTLE_CYCLES * T_REF + check["compared"]) * 1e9
     figures["projected_settle_min"] = figures["cpu_s_per_ns"] * settle_ns / 60
 
-    # Settle from a phase error with the oscillator and divider fitted to this corner
-    log("running the settling loop with the fitted oscillator and divider")
-    fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
-              "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
-              "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
-    settle = closed_loop(context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
     ref, errors = phase_errors(settle)
     decoded = logic_errors(settle, ref)
     hold = errors[-HOLD_CYCLES:]

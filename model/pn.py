@@ -4,20 +4,13 @@ import math
 
 import numpy as np
 
+from model.clock_edges import crossings as level_crossings
+
 BOLTZMANN = 1.380649e-23
 
 
 class ExtractionError(ValueError):
     """A waveform from which no trustworthy sensitivity can be read."""
-
-
-def rising_crossings(time, voltage):
-    """Times at which voltage rises through zero, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    index = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
-    fraction = -voltage[index] / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def kick_response(time, voltage, kicks, settle, start, width=0.0):
@@ -29,7 +22,7 @@ def kick_response(time, voltage, kicks, settle, start, width=0.0):
     Returns (period, kick_phase, phase_step) with phases in radians and a positive step an advance.
     """
     kicks = np.asarray(kicks, dtype=float)
-    crossings = rising_crossings(time, voltage)
+    crossings = level_crossings(time, voltage)
     crossings = crossings[crossings >= start]
     if len(crossings) < 8:
         raise ExtractionError(f"only {len(crossings)} rising crossings after {start:.3g} s: the oscillator is not running")

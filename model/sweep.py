@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import kit_cells, pn, spice_io, widthfit
+from model import clock_edges, kit_cells, pn, spice_io, widthfit
 
 TARGET_HZ = 3.75e9
 OFFSET_HZ = 1e6
@@ -27,7 +27,7 @@ START = 12e-9
 STEPS_PER_CYCLE = 100
 TUNE_STOP = 12e-9
 HARMONICS = 3
-WORKERS = 2
+WORKERS = 4
 TEMPERATURE_ENDS = (-40.0, 105.0)
 COARSE_UNITS = 8
 ACQ_UNITS = 48
@@ -210,17 +210,18 @@ def trim_capacitance(code):
 
 
 def dco_frame(header, netlist, code, force=None, coil=True):
-    """Supplies, bias, bank drivers and the DCO with its coil and load, as deck lines."""
+    """Supplies, bias, bank levels and the DCO with its coil and load, as deck lines."""
     bits, _, _ = code_bits(code)
     lines = [f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              "* Tail reference held constant across the sweep",
-             "Ibias ibias vss 100u",
-             "Vhigh high 0 {vdd}", "Vlow low 0 0"]
+             "Ibias ibias vss 100u"]
 
-    # Drive each bank bit through a kit buffer
+    # Hold each bank bit at its level. The bits are static here; kit buffers as drivers took half the
+    # kick transient's time and moved the frequency by 0.2 MHz and the impulse sensitivity by about
+    # 1 % (one width at the typical corner), so bench sources stand in for them in this sweep.
     for port in bank_ports():
-        lines.append(f"Xdrive_{port} {port} {'high' if bits[port] else 'low'} vdd vss sg13g2_buf_1")
+        lines.append(f"Vbit_{port} {port} 0 {{{'vdd' if bits[port] else 0}}}")
     lines.append("Xd outp outn ibias " + " ".join(bank_ports()) + " vdd vss kdc_dco")
     if coil:
         lines.append("Xcoil outp outn vss kdc_coil")
@@ -267,7 +268,7 @@ def transient_deck(header, netlist, cells, code, stop, kicks, saves, output):
              "Istart vss outp pwl(0 0 0.1n 0 0.12n 1m 0.17n 1m 0.19n 0)"]
     if kicks:
         lines += [f"Ikickp vss outp {pwl(kicks[0::2])}", f"Ikickn vss outn {pwl(kicks[1::2])}"]
-    lines += [".options method=trap",
+    lines += [".options method=trap klu",
               f".tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               "save " + " ".join(f"v({name})" for name in saves),
@@ -351,7 +352,7 @@ def frequency_at(header, netlist, cells, code, folder, name):
     text = transient_deck(header, netlist, cells, code, stop, [], ["outp", "outn"], "tune.txt")
     _, seconds = run_deck(text, folder, name)
     table = spice_io.read_table(folder / "tune.txt", ["time", "v(outp)", "v(outn)"], min_rows=100)
-    crossings = pn.rising_crossings(table["time"], table["v(outp)"] - table["v(outn)"])
+    crossings = clock_edges.crossings(table["time"], table["v(outp)"] - table["v(outn)"])
     crossings = crossings[crossings > stop - 4e-9]
     if len(crossings) < 5:
         raise NoOscillation(f"{folder.name}: no steady oscillation at tuning index {code} within {stop * 1e9:.0f} ns")
@@ -431,7 +432,7 @@ def measure(point, header, dco, cells, code, vdd, temperature):
     point.kicks = (kick_phase, phase_step)
 
     # Take the bias points from the cycles before the first kick
-    crossings = pn.rising_crossings(table["time"], differential)
+    crossings = clock_edges.crossings(table["time"], differential)
     crossings = crossings[(crossings > START - 4 * period) & (crossings < kicks[0] - period)]
     voltage = {name: phase_average(table, crossings, period, f"v({name})") for name in saves}
     supplies = {"vdd": vdd, "vss": 0.0}

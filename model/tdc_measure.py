@@ -5,6 +5,8 @@ import re
 
 import numpy as np
 
+from model.clock_edges import crossings
+
 
 class TdcOutputError(RuntimeError):
     """Simulator output that cannot be measured."""
@@ -73,17 +75,6 @@ def check_log(text):
 
 # Sample the converter
 
-def crossings(time, wave, level, rising=True):
-    """Interpolated times at which wave crosses level in one direction."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    slope = (wave[index + 1] - wave[index]) / (time[index + 1] - time[index])
-    return time[index] + (level - wave[index]) / slope
-
-
 def sample_conversions(waves, vdd, stages, conversions):
     """Read every conversion at its capture edge, the falling reference edge.
 
@@ -129,6 +120,49 @@ def decode(count, sign, done, stages):
     polarity = np.where(np.asarray(sign) > 0, 1.0, -1.0)
     magnitude = np.where(np.asarray(done) > 0, count + 0.5, stages + 0.5)
     return polarity * magnitude
+
+
+def refine_intervals(dt, count, sign, done, stages):
+    """Neighbouring coarse ramp inputs between which the 1 ps inputs must be simulated.
+
+    dt holds the coarse inputs of one ascending ramp, in ps. An interval is taken where its two ends
+    differ by two codes or more (a code could lie between them unseen), where the sign changes, and
+    where it holds the first or the last code edge of either side, since these set the step, the
+    range and the skew. Between two neighbours that differ by at most one code, every code that
+    lies between them was produced. Returns (low, high) pairs of inputs, in ascending order.
+    """
+    dt = np.asarray(dt, dtype=float)
+    count = np.asarray(count, dtype=int)
+    sign = np.asarray(sign, dtype=int)
+    done = np.asarray(done, dtype=int)
+    if not (dt.shape == count.shape == sign.shape == done.shape) or dt.size < 2:
+        raise TdcOutputError("the coarse ramp needs at least two points of equal length")
+    if np.any(np.diff(dt) <= 0):
+        raise TdcOutputError("the coarse ramp must ascend")
+    code = decode(count, sign, done, stages)
+    level = np.where(done > 0, count, stages)
+    wanted = set(np.nonzero((np.abs(np.diff(code)) >= 2) | (np.diff(sign) != 0))[0].tolist())
+    flips = np.nonzero(np.diff(sign) != 0)[0]
+    if flips.size == 0:
+        raise TdcOutputError("sign never changes over the coarse ramp")
+    flip = flips[0]
+    for edge in (1, stages):
+        above = np.nonzero(level[flip + 1:] >= edge)[0]
+        below = np.nonzero(level[:flip + 1][::-1] >= edge)[0]
+        if above.size == 0 or below.size == 0:
+            raise TdcOutputError(f"the coarse ramp never reaches count {edge} on both sides")
+        wanted.add(flip + above[0])
+        wanted.add(flip - below[0])
+    wanted = sorted(index for index in wanted if 0 <= index < dt.size - 1)
+    return [(float(dt[index]), float(dt[index + 1])) for index in wanted]
+
+
+def fine_inputs(low, high, pitch=1.0):
+    """The inputs of a ramp of the given pitch strictly between low and high."""
+    steps = int(round((high - low) / pitch))
+    if steps < 1 or abs(low + steps * pitch - high) > 1e-6:
+        raise TdcOutputError(f"{low} and {high} are not on one {pitch} ps grid")
+    return [low + k * pitch for k in range(1, steps)]
 
 
 def _first_at_least(dt, count, level):

@@ -37,7 +37,7 @@ def test_garbled_waveform_fails():
     with pytest.raises(ValueError):
         dco_tuning.frequency(time, signal, 2e-9, 18e-9)
     with pytest.raises(ValueError):
-        dco_tuning.crossing_times(time[:-1], signal)
+        dco_tuning.frequency(time[:-1], signal, 2e-9, 18e-9)
 
 
 def test_peak_and_mean():

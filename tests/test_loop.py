@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import loop, spice_io
+from model import clock_edges, loop, spice_io
 
 
 def ideal_tdc(offsets, step, zero_extra=0.0):
@@ -45,10 +45,10 @@ def test_loop_gains_follow_the_z_domain_sizing():
     assert loop.loop_gains(16e-12, -120e3)[0] == pytest.approx(2 * alpha, abs=1)
 
 
-def test_rising_edges_are_interpolated():
+def test_edges_are_interpolated():
     times = np.linspace(0, 10e-9, 10001)
     wave = square(times, [2e-9, 6e-9], width=2e-9)
-    edges = loop.rising_edges(times, wave, 0.6)
+    edges = clock_edges.crossings(times, wave, 0.6)
     assert edges == pytest.approx([2e-9 + 10e-12, 6e-9 + 10e-12], abs=0.2e-12)
 
 

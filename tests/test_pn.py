@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import pn, spice_io, sweep
+from model import clock_edges, pn, spice_io, sweep
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 3.75e9
@@ -31,7 +31,7 @@ def test_rising_crossings_of_a_sine():
     print("finding rising crossings")
     time = np.arange(0, 5e-9, 1e-12)
     delay = 37e-12
-    crossings = pn.rising_crossings(time, np.sin(2 * math.pi * FREQUENCY * (time - delay)))
+    crossings = clock_edges.crossings(time, np.sin(2 * math.pi * FREQUENCY * (time - delay)))
     period = 1 / FREQUENCY
     assert crossings[0] == pytest.approx(delay, abs=2e-15)
     assert np.allclose(np.diff(crossings), period, atol=2e-15)

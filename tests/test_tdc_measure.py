@@ -11,8 +11,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.tdc_measure import (TdcOutputError, check_log, decode, figures, read_raw,  # noqa: E402
-                               sample_conversions)
+from model.tdc_measure import (TdcOutputError, check_log, decode, figures, fine_inputs, read_raw,  # noqa: E402
+                               refine_intervals, sample_conversions)
 
 STAGES = 20
 
@@ -235,3 +235,58 @@ def test_recorded_typical_run():
     assert result["sign_errors"] == 0
     assert result["skew_ps"] == pytest.approx(-28.86, abs=0.05)
     assert result["conversion_ns"] == pytest.approx(1.961, abs=0.005)
+
+
+# Coarse ramp filled in at 1 ps where it matters
+
+def _fill(intended, count, sign, done, stride):
+    """The rows that the bench keeps: every stride-th 1 ps input, then the 1 ps inputs of each refined interval."""
+    coarse = np.arange(0, intended.size, stride)
+    keep = set(coarse.tolist())
+    for low, high in refine_intervals(intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES):
+        for value in fine_inputs(low, high):
+            keep.add(int(np.argmin(np.abs(intended - value))))
+    return np.array(sorted(keep))
+
+
+def test_fill_gives_the_full_ramps_figures_on_a_recorded_run():
+    print("recorded 1 ps ramp against its own 6 ps points with the fill")
+    table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
+    dt, count, sign, done = (table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int))
+    ramp = np.nonzero(np.abs(dt) < 235)[0]
+    assert np.all(np.diff(ramp) == 1)
+    intended = -232.75 + np.arange(ramp.size)
+    rows = np.concatenate([np.nonzero(np.abs(dt) >= 235)[0], ramp[_fill(intended, count[ramp], sign[ramp], done[ramp], 6)]])
+    assert rows.size < 0.4 * dt.size
+    full = figures(dt, count, sign, done, STAGES)
+    part = figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)
+    for key in ("step_ps", "range_ps", "missing_codes", "sign_errors", "skew_ps"):
+        assert part[key] == full[key], key
+
+
+@pytest.mark.parametrize("width, missing", [(2.0, 0), (0.0, 1)])
+def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing):
+    print(f"code 7 {width} ps wide on the positive side, between two 6 ps points")
+    dt, count, sign, done = ideal(9.0, span=260)
+    ramp = np.nonzero(np.abs(dt) < 261)[0]
+    count = count.copy()
+    low, high = 67 - width / 2, 67 + width / 2
+    count[(dt > 63) & (dt < low)] = 6
+    count[(dt >= high) & (dt < 72)] = 8
+    coarse_only = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[::6]])
+    rows = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6)]])
+    assert figures(dt, count, sign, done, STAGES)["missing_codes"] == missing
+    assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["missing_codes"] == missing
+    if width == 2.0:
+        assert figures(dt[coarse_only], count[coarse_only], sign[coarse_only], done[coarse_only], STAGES)["missing_codes"] >= 1
+
+
+def test_fill_needs_an_ascending_ramp_with_a_sign_change():
+    dt, count, sign, done = ideal(9.0)
+    ramp = np.abs(dt) < 261
+    with pytest.raises(TdcOutputError, match="ascend"):
+        refine_intervals(dt[ramp][::-1], count[ramp], sign[ramp], done[ramp], STAGES)
+    with pytest.raises(TdcOutputError, match="sign never changes"):
+        refine_intervals(dt[ramp], count[ramp], np.ones_like(sign[ramp]), done[ramp], STAGES)
+    with pytest.raises(TdcOutputError, match="grid"):
+        fine_inputs(0.25, 6.75)

@@ -79,11 +79,15 @@ The whole transistor deck costs 4.3 CPU-seconds per simulated nanosecond at the 
 | transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `power_mw`, `cpu_s_per_ns` |
 | settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 160 reference cycles from a phase error | `start_error_ps`, `hold_error_ps`, `hold_pp_ps` |
 
-The transistor check starts in lock: a first short run finds the loop's own frequency from the divider's first period and the phase of the first compared edge, the tracking code is corrected, and the reference edges are moved by that phase. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge.
+The transistor check starts in lock: a first short run finds the loop's own frequency from the divider's first period and the phase of the first compared edge, the tracking code is corrected, and the reference edges are moved by that phase. Where the correction needs the acquisition bank, a second short run measures the phase and frequency again at the new codes, since a prediction missed by hundreds of picoseconds there. `check_start_ps` is the phase error at the check's first compared edge. The check and the settling run are independent and run side by side. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge.
+
+## How the TDC is measured
+
+The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two 6 ps points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the 6 ps points.
 
 ## The pair width
 
-The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
+The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
 Slow corner (ss, 1.14 V, 105 °C), schematic, from `signoff sim signoff/kudriftclock.toml model --corner slow` with the committed width:
 
