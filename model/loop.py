@@ -96,13 +96,14 @@ def reference(edges, vdd):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50"
 
 
-def logic(run, presets):
+def logic(run, presets, name):
     """The loop logic in Icarus, between bridges. Its clock is the reference pin."""
     vvp = Path(run["root"]) / "build/rtl/kdc_cosim.vvp"
     if not vvp.exists():
         raise spice_io.SpiceError("build/rtl/kdc_cosim.vvp is missing; run make rtl")
-    # ngspice lowers the case of sim_args, so the compiled logic is linked under a lower-case name.
-    link = Path(run["workdir"]) / "kdc_cosim.vvp"
+    # ngspice lowers the case of sim_args, so the compiled logic is linked under a lower-case name,
+    # one for each run, since two runs may start side by side.
+    link = Path(run["workdir"]) / f"kdc_cosim_{name}.vvp".lower()
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     args = " ".join(f'"+{name}={value}"' for name, value in presets.items())
@@ -118,7 +119,7 @@ def logic(run, presets):
         f"abits [{' '.join(inputs)}] [{' '.join(digital_in)}] tobits",
         ".model tobits adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{' '.join(digital_in)}] [{' '.join(outputs)}] control",
-        f'.model control d_cosim simulation="ivlng" sim_args=["kdc_cosim.vvp" {args}] delay=1e-12',
+        f'.model control d_cosim simulation="ivlng" sim_args=["{link.name}" {args}] delay=1e-12',
         f"awords [{' '.join(outputs)}] [{' '.join(analog)}] tovolts",
         ".model tovolts dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
         *(f"re{i} e{i} 0 1meg" for i in range(7)),
@@ -297,7 +298,7 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
         f"* compared {edges[compared]:.9e}",
         reference(edges, run["vdd"]),
         pll_instance(subckt),
-        logic(run, words),
+        logic(run, words, name),
         f".tran 5p {stop:.6e} 0 {20e-12 if behavioural else 5e-12:.3e}",
         ".control",
         "run",

@@ -79,3 +79,18 @@ def test_cycle_counts_find_a_missing_cycle():
     data = np.column_stack([times, np.zeros_like(times), square(times, div_edges, width=2e-9), clock])
     counts = loop.cycle_counts({"data": data, "vdd": 1.2, "compared": div_edges[0] + loop.T_REF})
     assert list(counts) == [30, 29]
+
+
+def test_runs_side_by_side_link_the_logic_apart(tmp_path):
+    print("two runs of the loop deck started together, each with its own link to the logic")
+    from concurrent.futures import ThreadPoolExecutor
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "kdc_cosim.vvp").write_text("logic")
+    run = {"root": tmp_path, "workdir": tmp_path, "vdd": 1.2}
+    words = {"enable": 1, "coarse": 16, "acq": 24, "fine": 64, "alpha": 12, "beta": 9}
+    for _ in range(20):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            decks = list(pool.map(lambda name: loop.logic(run, words, name), ["transistors", "settling"]))
+    assert 'sim_args=["kdc_cosim_transistors.vvp"' in decks[0]
+    assert 'sim_args=["kdc_cosim_settling.vvp"' in decks[1]
+    assert (tmp_path / "kdc_cosim_settling.vvp").read_text() == "logic"

@@ -83,7 +83,7 @@ The transistor check starts in lock: a first short run finds the loop's own freq
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two 6 ps points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the 6 ps points.
+The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two 6 ps points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the 6 ps points. At the typical corner the bench was run both ways on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one.
 
 ## The pair width
 
