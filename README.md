@@ -26,7 +26,7 @@ Every figure below comes from transistor-level schematics in ngspice (no block i
 | Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | met |
 | Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | met |
 | DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.9 dBc/Hz | slow | `model` | met |
-| PN(W) fit error | ≤ 1.5 dB | 4.05 dB | typ | `model` | missed |
+| PN(W) fit error | ≤ 1.5 dB | 3.95 dB | typ | `model` | missed |
 | Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | missed |
 | Design width against the rule | ≤ 10 % | 8.9 % | slow | `model` | met |
 | TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | met |
@@ -39,14 +39,16 @@ Every figure below comes from transistor-level schematics in ngspice (no block i
 | Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | met |
 | ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | met |
 | ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | met |
-| Lock, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.7 ps / 3.8 ps / 2.4 ps | typ / slow / fast | `loop` | met |
-| Start error of the settling run | ≥ 50 ps | 65.3 ps / 71.7 ps / 61.5 ps | typ / slow / fast | `loop` | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.2 ps | typ | `loop` | met |
+| Lock at every corner, same figure | ≤ 20 ps | 12.2 ps / 3584 ps / 2.0 ps | typ / slow / fast | `loop` | missed at slow |
+| Start error of the settling run | ≥ 50 ps | 65.2 ps / 116.7 ps / 61.5 ps | typ / slow / fast | `loop` | met |
 | Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | met |
 | Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | met |
 | Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.8 mW | typ | `loop` | met |
+| Phase error at the transistor check's first compared edge | printed | 4.1 ps / 0.07 ps / 2.2 ps | typ / slow / fast | `loop` | printed |
 | Model against transistors on a phase step | ≤ 20 % | not built | | `loop` | open |
 
-The slow-corner loop figures come from `signoff sim signoff/kudriftclock.toml loop --corner slow` after one change to the bench: in the `.ci/run` of the same design the loop's own frequency at slow was 31 MHz above the short deck's, the tracking bank saturated and the settling run slipped cycles, so the bench now moves the acquisition bank when the tracking code would leave 16 to 111. That path is not taken at typ and fast, whose figures are from `.ci/run`. At slow the transistor check then started 486 ps from lock instead of near it (its predicted start phase is off after an acquisition move), so its count and sign figures at slow come from a run that was not started in lock.
+Every figure in the table comes from the `.ci/run` of this revision. At the slow corner the loop's own frequency at the preset codes is 31 MHz above the short decks', so the bench moves the acquisition bank. It then measures the start phase and frequency again at the new codes, and these show the move landed 21 MHz low (3.72884 GHz), beyond the tracking bank. The transistor check started 0.07 ps from lock and drifted to 492 ps within its ten cycles. Its count and sign figures are still 0 and 0. The settling run, fitted to the measured frequency, slipped cycles (3584 ps), so `lock` is missed at slow. The cause and the planned fix (a secant correction of the acquisition code, measured again) are in `doc/failure_loop_acquisition_move.md`. An earlier run that took the predicted frequency as the fitted one held lock at slow, because the prediction hid the error. Typ and fast need no acquisition move.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench sets its gains from the measured step, so the loop's bandwidth does not depend on it, but the tracking quantisation is about three times the plan's. The loop's bandwidth, peaking, jitter and temperature ramp are not judged yet, because the phase-domain model is not built, and neither the logic bench nor the flow exists yet.
 
@@ -66,13 +68,13 @@ Run the tests (the Python and logic tests, then `signoff run` on every configura
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. On 8 cores it took 52 minutes, most of it in the ten TDC mismatch samples at the slow corner (15 to 18 CPU-minutes each) and the three loop runs (about 30 minutes each).
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. On 8 cores the run of this revision took 111 minutes (708 CPU-minutes), against the plan's 45 minutes, because ngspice ran about four times slower than when the plan's budget was measured (`doc/failure_ci_bench_time.md`; a pure Python loop of 10^7 additions took 1.05 CPU-seconds on that machine, as a yardstick). Each TDC run cost 20 to 27 CPU-minutes (147 to 193 conversions at about 8 CPU-seconds each), each width sweep about 20, and each loop run 64 to 70 minutes of wall time, of which the settling run alone took 45 CPU-minutes at typ. The loop runs start last, after the TDC runs, so they set the end of the run.
 
 ## How the loop is signed off
 
 The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps) and TDC step on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice.
 
-The whole transistor deck costs 4.3 CPU-seconds per simulated nanosecond at the typical corner (3.1 at slow, 5.2 at fast, measured by the transistor check of the `.ci/run` loop runs), so a settling run of 160 reference cycles would take about 95 minutes. That is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
+The whole transistor deck costs 18.9 CPU-seconds per simulated nanosecond at the typical corner (measured by the transistor check of this revision's `.ci/run`; an earlier session measured 4.3), so a settling run of 160 reference cycles on transistors would take about seven hours. That is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
 
 | Run | What is on transistors | Length | Figures |
 |---|---|---|---|
@@ -89,17 +91,17 @@ The `tdc` bench feeds the converter through kit inverters with an ascending ramp
 
 The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
-Slow corner (ss, 1.14 V, 105 °C), schematic, from `signoff sim signoff/kudriftclock.toml model --corner slow` with the committed width:
+Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in the `.ci/run` of this revision:
 
 | NMOS width (µm) | 96.8 | 123.2 | 149.6 | 176 | 220 |
 |---|---|---|---|---|---|
-| pair phase noise (dBc/Hz) | −120.67 | −119.54 | −118.11 | −116.70 | −114.78 |
-| white part (dBc/Hz) | −121.03 | −120.28 | −119.31 | −118.23 | −116.50 |
-| flicker part (dBc/Hz) | −131.65 | −127.61 | −124.30 | −121.98 | −119.63 |
+| pair phase noise (dBc/Hz) | −120.60 | −119.50 | −118.11 | −116.76 | −114.85 |
+| white part (dBc/Hz) | −121.03 | −120.27 | −119.30 | −118.26 | −116.54 |
+| flicker part (dBc/Hz) | −130.90 | −127.38 | −124.30 | −122.11 | −119.77 |
 | start-up ratio at −40 °C | 1.35 | 1.62 | 1.88 | 2.13 | 2.49 |
 | start-up ratio at 105 °C | 1.78 | 2.06 | 2.33 | 2.57 | 2.90 |
 
-The fit gives N = 1.53e-13 per √µm and R = 0, with a largest error of 2.45 dB. In this design the flicker upconversion rises with width instead of falling as R/W, so the fitted curve has its minimum below every width that starts, and W* = (2R/N)^(2/3) lies below the sweep (`doc/failure_model_width_fit.md` records the sweeps that were tried). The rule then takes the smallest width whose negative conductance is at least twice the tank loss at every corner. That width is 161.7 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 8.9 % above the rule's width. The DCO's phase noise at that width is −115.9 dBc/Hz at 1 MHz (pair and tank loss), against the specification's −104 dBc/Hz.
+The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.35 dB. In this design the flicker upconversion rises with width instead of falling as R/W, so the fitted curve has its minimum below every width that starts, and W* = (2R/N)^(2/3) lies below the sweep (`doc/failure_model_width_fit.md` records the sweeps that were tried). The rule then takes the smallest width whose negative conductance is at least twice the tank loss at every corner. That width is 161.7 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 8.9 % above the rule's width. The DCO's phase noise at that width is −115.9 dBc/Hz at 1 MHz (pair and tank loss), against the specification's −104 dBc/Hz.
 
 ## Blocks
 
