@@ -144,7 +144,6 @@ def main():
     # settles every sampler from a clearly lower input and then repeats the last two inputs
     # of the chunk before. The sampled history is then that of one continuous ramp.
     columns = {"dt_ps": [], "count": [], "sign": [], "done": [], "conversion_ns": []}
-    coarse = {key: [] for key in ("count", "sign", "done")}
     for index, first in enumerate(range(0, len(points), CHUNK)):
         chunk = points[first:first + CHUNK]
         warmup = WARMUP_PS if first == 0 else [points[first - 2] - HISTORY_PS] + points[first - 2:first]
@@ -153,17 +152,14 @@ def main():
         sampled = sample_conversions(waves, vdd, STAGES, len(warmup) + len(chunk))
         for key in columns:
             columns[key].append(sampled[key][len(warmup):])
-        for key in coarse:
-            coarse[key].append(sampled[key][len(warmup):])
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
 
     # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
     # Each interval is preceded by a clearly lower input and the two 1 ps inputs before it, as a
     # stretch of the same 1 ps ramp would be.
-    coarse = {key: np.concatenate(value) for key, value in coarse.items()}
-    inside = np.array([p in ramp for p in points])
-    intervals = refine_intervals(np.array(points)[inside], coarse["count"][inside], coarse["sign"][inside],
-                                 coarse["done"][inside], STAGES)
+    inside = slice(len(outside) + 1, len(outside) + 1 + len(ramp))
+    coarse = {key: np.concatenate(columns[key])[inside] for key in ("count", "sign", "done")}
+    intervals = refine_intervals(np.array(points[inside]), coarse["count"], coarse["sign"], coarse["done"], STAGES)
     runs = [([low - 1 - HISTORY_PS, low - 1, low], fine_inputs(low, high)) for low, high in intervals]
     decks, current = [], []
     for run in runs:

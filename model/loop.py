@@ -412,7 +412,6 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
         fine = presets["fine"] + round((error - presets["k_acq"] * (acq - presets["acq"])) / presets["k_fine"])
     fine = int(np.clip(fine, 0, 127))
     log(f"{f_loop / 1e9:.5f} GHz in the loop at the preset codes; codes now {acq} and {fine}")
-    # Measure the start phase and the frequency again at the new codes, rather than predict them
     if acq == presets["acq"]:
         # A few tracking steps act from time zero, so the divider edge moves in proportion to its time
         presets["f_preset"] = f_loop + presets["k_fine"] * (fine - presets["fine"])
