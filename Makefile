@@ -8,11 +8,12 @@ PYTHON ?= python3
 
 SCHEMATICS := $(wildcard dco/*.sch tdc/*.sch div/*.sch clkbuf/*.sch bias/*.sch pll/*.sch)
 NETLISTS := $(addprefix build/xschem/,$(notdir $(SCHEMATICS:.sch=.spice)))
-RTL := $(sort $(wildcard rtl/*.sv))
+# The register package goes first, because the modules import it
+RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl test typ plots clean
+.PHONY: all netlists rtl test typ logic regs width-sweep plots clean
 
 all: netlists rtl
 
@@ -31,12 +32,30 @@ build/rtl/kdc_cosim.vvp: $(RTL) pll/kdc_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s kdc_cosim -o $@ pll/kdc_cosim.sv $(RTL)
 
+# Start every bench run of a configuration at once (35 runs), so that they share the cores
+# signoff dispatches runs in the order of the locked rows, which puts the loop bench, the longest
+# run, last; with one run a core the loop runs had not started 60 minutes into a whole run.
+SIGNOFF_JOBS ?= 36
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 typ: all
 	signoff sim signoff/kudriftclock.toml loop --corner typ
+
+# Run the logic bench around the plant, and regenerate the register map from its table
+logic: rtl
+	signoff sim signoff/kudriftclock.toml logic --corner typ
+
+regs:
+	tclsh regs/gen_regs.tcl
+
+# Sweep the pair width down to the start-up limit, outside CI; the points land in the run's points.json
+WIDE_SCALES := 0.27 0.3 0.34 0.39 0.45 0.55 0.7 0.85 1 1.25
+CORNER ?= slow
+width-sweep: all
+	MODEL_WIDTH_SCALES="$(WIDE_SCALES)" signoff sim signoff/kudriftclock.toml model --corner $(CORNER)
 
 # Redraw the datasheet plots from the last signoff run
 RUN := build/signoff/kudriftclock/spec

@@ -22,7 +22,9 @@ HISTORY_PS = 40.0
 RAMP_OFFSET_PS = 0.25
 CHUNK = 120
 STRIDE_PS = 6
+STRIDE_SHARE = 0.75
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
+SAMPLE_SIGN_POINTS_PS = [500, 1500, 3900]
 OPTIONS = "method=trap trtol=1 klu"
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
 
@@ -132,12 +134,19 @@ def main():
     # Choose the ramp to pass full scale on both sides
     step, cpu = scout(folder, vdd)
     reach = int(np.ceil(1.15 * STAGES * step + 20))
-    reach = STRIDE_PS * int(np.ceil(reach / STRIDE_PS))
-    ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, STRIDE_PS)]
-    outside = [p for p in SIGN_POINTS_PS if p > reach + 10]
+    # Space the coarse points by three quarters of a step, at least 6 ps
+    # Neighbours then differ by at most one code wherever every code is at least that wide, and the
+    # 1 ps fill below still covers any narrower or missing code.
+    stride = max(STRIDE_PS, int(STRIDE_SHARE * step))
+    reach = stride * int(np.ceil(reach / stride))
+    ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, stride)]
+    # Keep three sign points a side in a mismatch sample
+    # The sample rows judge only the step and the missing codes; the sign rows hold at the corners.
+    sign_points = SAMPLE_SIGN_POINTS_PS if os.environ.get("SIGNOFF_SEED") else SIGN_POINTS_PS
+    outside = [p for p in sign_points if p > reach + 10]
     points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + [-(reach + 10) - RAMP_OFFSET_PS]
     points += ramp + [reach + 10 + RAMP_OFFSET_PS] + [p + RAMP_OFFSET_PS for p in outside]
-    log(f"ramp {-reach} to {reach} ps, every {STRIDE_PS} ps first, {len(points)} conversions")
+    log(f"ramp {-reach} to {reach} ps, every {stride} ps first, {len(points)} conversions")
 
     # Convert the coarse ramp in chunks
     # A sampler near its threshold keeps the state of the conversion before, so each chunk first

@@ -1,8 +1,11 @@
 """kudriftclock model and loop benches"""
 
 import os
+import re
 import sys
 from pathlib import Path
+
+TEMPERATURE_ENDS = (-40.0, 105.0)
 
 
 def environment(bench="bench"):
@@ -21,6 +24,43 @@ def environment(bench="bench"):
         raise SystemExit(f"{bench}: {missing.args[0]} is not set; run it through signoff") from None
 
 
+def heating_drift(context, presets, temperature):
+    """Hz per degree at the mid codes, from the corner's temperature and the far end of the range."""
+    from model import loop
+
+    other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - temperature))
+    header = Path(context["workdir"]) / "header_drift.spice"
+    text = Path(context["header"]).read_text()
+    if not re.search(r"(?im)^\.temp\s", text):
+        raise SystemExit("model bench: the corner header sets no .temp")
+    header.write_text(re.sub(r"(?im)^\.temp\s.*$", f".temp {other:g}", text))
+    f_other = loop.dco_frequency(dict(context, header=str(header)), 16, 24, 64, "dco_drift")
+    return (f_other - presets["f_mid"]) / (other - temperature), other
+
+
+def loop_model(run, pn_1mhz_dbc):
+    """The loop model's figures, from DCO and TDC measurements at this corner."""
+    from model import loop, pll_figures
+
+    context = {key: run[key] for key in ("header", "netlist", "workdir", "vdd", "root")}
+    before = os.times()
+    print("model: measuring the DCO gains, the TDC step and the heating drift for the loop model", flush=True)
+    presets = loop.presets_for_target(context)
+    step = loop.tdc_step(context)
+    drift, other = heating_drift(context, presets, run["temp"])
+    after = os.times()
+    spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    print(f"model: K_fine {presets['k_fine'] / 1e3:.1f} kHz, K_acq {presets['k_acq'] / 1e6:.3f} MHz, "
+          f"K_coarse {presets['k_coarse'] / 1e6:.2f} MHz, TDC step {step * 1e12:.2f} ps, "
+          f"drift {drift / 1e3:.1f} kHz/C (against {other:g} C), {spent:.0f} CPU s in ngspice", flush=True)
+    corner = pll_figures.corner_from_measurements(run["corner"], run["temp"], presets, step, drift, pn_1mhz_dbc)
+    figures = {"loop_kfine_khz": presets["k_fine"] / 1e3, "loop_kacq_mhz": presets["k_acq"] / 1e6,
+               "loop_kcoarse_mhz": presets["k_coarse"] / 1e6, "loop_tdc_step_ps": step * 1e12,
+               "drift_khz_per_c": drift / 1e3, "loop_params_cpu_s": spent}
+    figures.update(pll_figures.figures(corner))
+    return figures
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
         raise SystemExit("usage: python3 -m model.bench model|loop")
@@ -30,11 +70,20 @@ def main(argv):
     if argv[1] == "model":
         from model import sweep
         figures = sweep.run(**run)
+        show(figures)
+
+        # Run the loop model; its rows fail as missing figures if it cannot run, and the sweep's stand
+        try:
+            show(loop_model(run, figures["pn_1mhz_dbc"]))
+        except (ValueError, RuntimeError, OSError, KeyError) as problem:
+            print(f"model: the loop model did not run: {type(problem).__name__}: {problem}", file=sys.stderr, flush=True)
+            raise SystemExit(1) from None
     else:
         from model import loop
-        figures = loop.run(**run)
+        show(loop.run(**run))
 
-    # Print the figures
+
+def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

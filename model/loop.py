@@ -2,7 +2,6 @@
 
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,11 +23,17 @@ THERM = 20
 # Run timing, in reference cycles
 FIRST_EDGE = 2e-9
 RESET_RELEASE = 3e-9
-SETTLE_CYCLES = 160
+SETTLE_CYCLES = 100
 HOLD_CYCLES = 40
 CHECK_CYCLES = 10
 START_ERROR = 60e-12
 FINE_MARGIN = 16
+ACQ_MOVES = 3
+
+# ngspice lowers trtol to 1 in any deck that holds XSPICE devices, which halves the transistor
+# deck's time step; that deck sets it back to the default 7. The settling run keeps 1, because its
+# phase errors moved by up to 3 ps at 7 (doc/failure_loop_bench_cost.md).
+XTRTOL = 7
 
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2"]
 
@@ -102,7 +107,7 @@ def logic(run, presets, name):
     if not vvp.exists():
         raise spice_io.SpiceError("build/rtl/kdc_cosim.vvp is missing; run make rtl")
     # ngspice lowers the case of sim_args, so the compiled logic is linked under a lower-case name,
-    # one for each run, since two runs may start side by side.
+    # one for each run, which keeps a hand-run deck of the folder independent of the others.
     link = Path(run["workdir"]) / f"kdc_cosim_{name}.vvp".lower()
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
@@ -166,10 +171,8 @@ def dco_frequency(run, coarse, acq, fine, name):
 
 
 def both(run, first, second):
-    """Two oscillator runs side by side, one ngspice process each."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(dco_frequency, run, *codes) for codes in (first, second)]
-        return tuple(job.result() for job in runs)
+    """Two oscillator runs, one after the other, since the bench has one core."""
+    return tuple(dco_frequency(run, *codes) for codes in (first, second))
 
 
 def presets_for_target(run):
@@ -199,6 +202,11 @@ def presets_for_target(run):
 
 def tdc_step(run):
     """The mean TDC step from conversions at known offsets, through the loop deck's own edges."""
+    return tdc_transfer(run)[0]
+
+
+def tdc_transfer(run):
+    """The mean TDC step and the phase error at the TDC's pins that reads as zero."""
     offsets = np.arange(-140e-12, 141e-12, 10e-12)
     first = 20e-9
     edges = [first + k * T_REF for k in range(len(offsets))]
@@ -239,10 +247,14 @@ def tdc_step(run):
         ".control",
         "run",
         *measures,
+        f"meas tran t_ref_pin when v(ref_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
+        f"meas tran t_div_pin when v(div_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
         ".endc",
         ".end",
     ])
     text = simulate(deck, run["workdir"], "tdc_step")
+    pins = spice_io.read_values(text, ["t_ref_pin", "t_div_pin"])
+    pin_skew = pins["t_div_pin"] - pins["t_ref_pin"] - offsets[0]
     found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
     vdd = run["vdd"]
     counts, signs = [], []
@@ -251,7 +263,23 @@ def tdc_step(run):
             raise spice_io.SpiceError(f"the TDC had not finished the in-range conversion {name}")
         counts.append(round(found[f"{name}_n"]))
         signs.append(1 if found[f"{name}_s"] > 0.5 * vdd else -1)
-    return linear_step(offsets, np.array(counts), np.array(signs))
+    counts, signs = np.array(counts), np.array(signs)
+    step = linear_step(offsets, counts, signs)
+    return step, zero_offset(offsets + pin_skew, counts, signs, step)
+
+
+def zero_offset(errors, counts, signs, step, stages=THERM):
+    """The input that reads as zero, from the linear codes of both sides of a mid-rise transfer."""
+    errors, counts, signs = (np.asarray(value, dtype=float) for value in (errors, counts, signs))
+    if not errors.shape == counts.shape == signs.shape or not step > 0:
+        raise spice_io.SpiceError("the TDC transfer has unequal columns or no step")
+    estimates = []
+    for side in (1, -1):
+        mask = (signs == side) & (counts >= 2) & (counts <= stages - 2)
+        if not np.any(mask):
+            raise spice_io.SpiceError("no conversion in the linear range on one side")
+        estimates.append(np.mean(errors[mask] - side * (counts[mask] + 0.5) * step))
+    return float(np.mean(estimates))
 
 
 def linear_step(offsets, counts, signs, stages=THERM):
@@ -278,11 +306,16 @@ def loop_gains(step, k_fine):
     return alpha, beta
 
 
-def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
-    """Run the loop from reset; reference edges from the first compared one on move by shift."""
+def reference_edges(cycles, shift):
+    """Rising reference edges, and the index of the first compared one, from which on they move by shift."""
     edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 5)]
     compared = next(k for k, edge in enumerate(edges) if edge > RESET_RELEASE) + 2
-    edges = [edge + shift * (k >= compared) for k, edge in enumerate(edges)]
+    return [edge + shift * (k >= compared) for k, edge in enumerate(edges)], compared
+
+
+def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
+    """Run the loop from reset; reference edges from the first compared one on move by shift."""
+    edges, compared = reference_edges(cycles, shift)
     stop = edges[compared] + (cycles + 0.5) * T_REF
     words = {"enable": int(enable), "coarse": presets["coarse"], "acq": presets["acq"], "fine": presets["fine"],
              "alpha": presets["alpha"], "beta": presets["beta"]}
@@ -301,6 +334,8 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
         logic(run, words, name),
         f".tran 5p {stop:.6e} 0 {20e-12 if behavioural else 5e-12:.3e}",
         ".control",
+        f"set xtrtol={XTRTOL}" if not behavioural else "* trtol as ngspice sets it",
+        f"save {' '.join(saved)} vdd#branch",
         "run",
         "rusage time",
         "set wr_singlescale",
@@ -376,10 +411,76 @@ def cycle_counts(result):
     return np.array([np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(div[:-1], div[1:])])
 
 
+def settled_cycle(errors, step):
+    """The first compared cycle from which the phase error stays within two TDC steps."""
+    outside = np.nonzero(np.abs(errors) > 2 * step)[0]
+    return int(outside[-1] + 1) if len(outside) else 0
+
+
 def sign_errors(errors, decoded, step):
     """Cycles whose decoded error has the other sign than the edges, beyond one TDC step."""
     judged = np.isfinite(decoded) & (np.abs(errors) > step)
     return int(np.count_nonzero(np.sign(decoded[judged]) != np.sign(errors[judged])))
+
+
+# Acquisition correction
+
+def acquisition_search(presets, measure, moves=ACQ_MOVES):
+    """Measured (acq, fine, start phase, frequency) points until the tracking bank can reach the target.
+
+    measure(acq, fine, number) runs the loop deck at those codes and returns the start phase and the
+    frequency. Returns the points and the tracking code that the last one needs.
+    """
+    k_fine, unit = presets["k_fine"], presets["k_acq"]
+    points = [(presets["acq"], presets["fine"], *measure(presets["acq"], presets["fine"], 0))]
+    for move in range(moves + 1):
+        acq, fine, _, f_loop = points[-1]
+        error = F_TARGET - f_loop
+        wanted = fine + round(error / k_fine)
+        if FINE_MARGIN <= wanted <= 127 - FINE_MARGIN:
+            return points, wanted
+        if move == moves:
+            break
+
+        # Take the unit from the last two measured points, since the short decks' unit can miss badly in the loop deck
+        if len(points) > 1:
+            last_acq, last_fine, _, last_f = points[-2]
+            unit = (f_loop - last_f - k_fine * (fine - last_fine)) / (acq - last_acq)
+            if unit * presets["k_acq"] <= 0:
+                raise spice_io.SpiceError(f"the acquisition bank moved the loop the wrong way ({unit / 1e6:.2f} MHz a unit)")
+
+        # Aim the tracking bank at mid code
+        new_acq = int(np.clip(acq + round((error - k_fine * (64 - fine)) / unit), 0, ACQ_UNITS))
+        if new_acq == acq:
+            raise spice_io.SpiceError(f"the acquisition bank is at its end ({acq}) with the tracking code at {wanted}")
+        new_fine = int(np.clip(fine + round((error - unit * (new_acq - acq)) / k_fine), 0, 127))
+        log(f"tracking code {wanted} is beyond {FINE_MARGIN}..{127 - FINE_MARGIN}; moving the acquisition bank "
+            f"to {new_acq} with {unit / 1e6:.3f} MHz a unit")
+        points.append((new_acq, new_fine, *measure(new_acq, new_fine, len(points))))
+    raise spice_io.SpiceError(f"the tracking code is {wanted}, beyond {FINE_MARGIN}..{127 - FINE_MARGIN}, "
+                              f"after {moves} measured moves of the acquisition bank")
+
+
+# Model comparison
+
+def model_step(presets, temperature, step, tdc_zero, start_error, cycles):
+    """The loop model's phase error at every compared edge, from the settling run's codes and gains."""
+    from model import pll_figures
+
+    corner = pll_figures.corner_from_measurements("loop", temperature, presets, step, 0.0, -116.0)
+    corner = corner.with_(tdc_offset=tdc_zero)
+    return pll_figures.step_response(corner, presets["alpha"], presets["beta"], start_error, cycles,
+                                     codes=(presets["coarse"], presets["acq"], presets["fine"]))
+
+
+def agreement(measured, modelled):
+    """Largest gap between two step responses, as a share of the first one's start, in percent."""
+    measured, modelled = np.asarray(measured, dtype=float), np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size < 2 or not np.all(np.isfinite(modelled)):
+        raise spice_io.SpiceError("the model and the settling run do not pair edge for edge")
+    if measured[0] == 0:
+        raise spice_io.SpiceError("the settling run starts from no phase error")
+    return float(np.max(np.abs(modelled - measured)) / abs(measured[0]) * 100)
 
 
 # The bench
@@ -392,7 +493,9 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     log(f"measuring the DCO gains at {corner}")
     presets = presets_for_target(context)
     log("measuring the TDC step")
-    step = tdc_step(context)
+    step, tdc_zero = tdc_transfer(context)
+    log(f"the TDC reads zero at {tdc_zero * 1e12:.2f} ps at its pins")
+    figures["tdc_zero_ps"] = tdc_zero * 1e12
     presets["alpha"], presets["beta"] = loop_gains(step, presets["k_fine"])
     log(f"TDC step {step * 1e12:.2f} ps, alpha {presets['alpha']}/16, beta {presets['beta']}/1024")
     figures.update({"f_preset_ghz": presets["f_preset"] / 1e9, "kfine_khz": presets["k_fine"] / 1e3,
@@ -400,41 +503,38 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
                     "tdc_step_ps": step * 1e12, "alpha": presets["alpha"] / 16, "beta": presets["beta"] / 1024,
                     "coarse_code": presets["coarse"], "acq_code": presets["acq"], "fine_code": presets["fine"]})
 
-    # Find the natural start phase and the settled frequency on transistors
-    log("finding the start phase on transistors")
-    probe = closed_loop(context, presets, 0, 0.0, "start_phase", enable=False)
-    natural, f_loop = start_phase(probe)
-    error = F_TARGET - f_loop
-    acq, fine = presets["acq"], presets["fine"] + round(error / presets["k_fine"])
-    # Move the acquisition bank where the tracking bank alone would end near its limits
-    if not FINE_MARGIN <= fine <= 127 - FINE_MARGIN:
-        acq = int(np.clip(acq + round((error - presets["k_fine"] * (64 - presets["fine"])) / presets["k_acq"]), 0, ACQ_UNITS))
-        fine = presets["fine"] + round((error - presets["k_acq"] * (acq - presets["acq"])) / presets["k_fine"])
-    fine = int(np.clip(fine, 0, 127))
-    log(f"{f_loop / 1e9:.5f} GHz in the loop at the preset codes; codes now {acq} and {fine}")
-    if acq == presets["acq"]:
-        # A few tracking steps act from time zero, so the divider edge moves in proportion to its time
-        presets["f_preset"] = f_loop + presets["k_fine"] * (fine - presets["fine"])
-        natural += (probe["compared"] + natural) * (f_loop / presets["f_preset"] - 1)
-        presets["fine"] = fine
-    else:
-        # After an acquisition move that prediction missed by hundreds of ps, so measure again
-        presets["acq"], presets["fine"] = acq, fine
-        probe = closed_loop(context, presets, 0, 0.0, "start_phase_codes", enable=False)
-        natural, presets["f_preset"] = start_phase(probe)
-    log(f"start phase {natural * 1e12:.1f} ps, {presets['f_preset'] / 1e9:.5f} GHz in the loop at the new codes")
-    figures.update({"f_loop_ghz": presets["f_preset"] / 1e9, "acq_code": acq, "fine_code": fine, "start_phase_ps": natural * 1e12})
+    # Find the start phase and the loop's own frequency on transistors, moving the acquisition bank while needed
+    def measure(acq, fine, number):
+        trial = dict(presets, acq=acq, fine=fine)
+        name = f"start_phase_{number}" if number else "start_phase"
+        natural, f_loop = start_phase(closed_loop(context, trial, 0, 0.0, name, enable=False))
+        log(f"{f_loop / 1e9:.5f} GHz and start phase {natural * 1e12:.1f} ps in the loop at codes {acq} and {fine}")
+        return natural, f_loop
 
-    # Check ten cycles on transistors, started in lock, and settle from a phase error with the
-    # oscillator and divider fitted to this corner; the two runs are independent, so they run side by side
-    log("running ten reference cycles on transistors, started in lock, and the settling loop with the fitted oscillator and divider")
+    log("finding the start phase on transistors")
+    points, fine = acquisition_search(presets, measure)
+    acq, measured_fine, natural, f_loop = points[-1]
+
+    # Predict the tracking correction; its steps act from time zero, so the divider edge moves in proportion to its time
+    edges, compared = reference_edges(0, 0.0)
+    presets["f_preset"] = f_loop + presets["k_fine"] * (fine - measured_fine)
+    natural += (edges[compared] + natural) * (f_loop / presets["f_preset"] - 1)
+    presets["acq"], presets["fine"] = acq, fine
+    log(f"start phase {natural * 1e12:.1f} ps, {presets['f_preset'] / 1e9:.5f} GHz in the loop at codes {acq} and {fine}")
+    figures.update({"f_loop_ghz": presets["f_preset"] / 1e9, "acq_code": acq, "fine_code": fine,
+                    "start_phase_ps": natural * 1e12, "acq_moves": len(points) - 1})
+
+    # Settle from a phase error with the oscillator and divider fitted to this corner
+    log("running the settling loop with the fitted oscillator and divider")
     fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
               "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
               "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        check_job = pool.submit(closed_loop, context, presets, CHECK_CYCLES, natural, "transistors")
-        settle_job = pool.submit(closed_loop, context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
-        check, settle = check_job.result(), settle_job.result()
+    settle = closed_loop(context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
+
+    # Check ten cycles on transistors, started in lock
+    log("running ten reference cycles on transistors, started in lock")
+    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors")
+
     ref, errors = phase_errors(check)
     decoded = logic_errors(check, ref)
     counts = cycle_counts(check)
@@ -446,6 +546,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["cpu_s_per_ns"] = check["cpu"] / (check["stop"] * 1e9)
     settle_ns = (SETTLE_CYCLES * T_REF + check["compared"]) * 1e9
     figures["projected_settle_min"] = figures["cpu_s_per_ns"] * settle_ns / 60
+    figures["check_cpu_s"] = check["cpu"]
 
     ref, errors = phase_errors(settle)
     decoded = logic_errors(settle, ref)
@@ -454,5 +555,15 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["hold_error_ps"] = float(np.max(np.abs(hold))) * 1e12
     figures["hold_pp_ps"] = float(np.ptp(hold)) * 1e12
     figures["settle_sign_errors"] = sign_errors(errors, decoded, step)
+    figures["settled_cycle"] = settled_cycle(errors, step)
     figures["settle_cpu_s"] = settle["cpu"]
+
+    # Compare the loop model on the same phase step
+    model_errors = model_step(presets, temp, step, tdc_zero, errors[0], len(errors) - 1)
+    figures["agree_pct"] = agreement(errors, model_errors)
+    figures["model_hold_error_ps"] = float(np.max(np.abs(model_errors[-HOLD_CYCLES:]))) * 1e12
+    log(f"model against the settling run: largest gap {figures['agree_pct']:.1f} % of the step")
+    if figures["settled_cycle"] > SETTLE_CYCLES - HOLD_CYCLES:
+        log(f"the settling run entered two TDC steps of lock only at cycle {figures['settled_cycle']}, "
+            f"inside the last {HOLD_CYCLES} cycles")
     return figures

@@ -40,6 +40,10 @@ module kdc_cosim (
     logic signed [6:0] e;
     logic        e_valid;
     logic [17:0] integral;
+    logic [15:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic        lock;
     int          value;
 
     // Read presets and gains
@@ -61,22 +65,33 @@ module kdc_cosim (
                  loop_enable, coarse_preset, acq_preset, fine_preset, alpha, beta);
     end
 
+    // Run the logic in preset mode with the bus idle
     kdc_ctrl control (
         .clk_ref       (din[23]),
         .rst_n         (din[22]),
+        .psel          (1'b0),
+        .penable       (1'b0),
+        .pwrite        (1'b0),
+        .paddr         (6'd0),
+        .pwdata        (16'd0),
+        .prdata        (prdata),
+        .pready        (pready),
+        .pslverr       (pslverr),
         .therm         (din[19:0]),
         .sign          (din[21]),
         .done          (din[20]),
-        .loop_enable   (loop_enable),
-        .coarse_preset (coarse_preset),
-        .acq_preset    (acq_preset),
-        .fine_preset   (fine_preset),
-        .alpha         (alpha),
-        .beta          (beta),
+        .preset_mode   (1'b1),
+        .preset_enable (loop_enable),
+        .preset_coarse (coarse_preset),
+        .preset_acq    (acq_preset),
+        .preset_fine   (fine_preset),
+        .preset_alpha  (alpha),
+        .preset_beta   (beta),
         .coarse        (coarse),
         .acq           (acq),
         .fine          (fine),
         .div_rst_n     (div_rst_n),
+        .lock          (lock),
         .e             (e),
         .e_valid       (e_valid),
         .integral      (integral)

@@ -4,6 +4,7 @@ module kdc_tdc_decode (
     input  logic [11:0]       groups,
     input  logic              sign,
     output logic [5:0]        magnitude,
+    output logic              half_step,
     output logic signed [6:0] e
 );
 
@@ -16,5 +17,9 @@ module kdc_tdc_decode (
     // A conversion still running at capture arrives as 20 stages, so it reads 20.5 steps.
     assign magnitude = {count, 1'b1};
     assign e = sign ? $signed({1'b0, magnitude}) : -$signed({1'b0, magnitude});
+
+    // Flag a ±½ reading straight from the group counts
+    // The filter selects its gains with this flag, so it must not wait for the count's adders.
+    assign half_step = (groups == '0);
 
 endmodule

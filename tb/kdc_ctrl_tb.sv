@@ -29,13 +29,27 @@ module kdc_ctrl_tb;
     int  failures = 0;
     int  edges = 0;
     int  applied [0:4095];
-    real model_integral;
+    int  model_integral;
+    int  model_residue;
     int  model_code;
     integer seed = 20261;
     int     spread = 7;
     integer draw;
 
-    kdc_ctrl dut (.*);
+    logic [15:0]       prdata;
+    logic              pready;
+    logic              pslverr;
+    logic              lock;
+
+    kdc_ctrl dut (
+        .clk_ref, .rst_n,
+        .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (6'd0), .pwdata (16'd0),
+        .prdata, .pready, .pslverr,
+        .therm, .sign, .done,
+        .preset_mode (1'b1), .preset_enable (loop_enable), .preset_coarse (coarse_preset),
+        .preset_acq (acq_preset), .preset_fine (fine_preset), .preset_alpha (alpha), .preset_beta (beta),
+        .coarse, .acq, .fine, .div_rst_n, .lock, .e, .e_valid, .integral
+    );
 
     always #(Period / 2) clk_ref = ~clk_ref;
 
@@ -86,20 +100,31 @@ module kdc_ctrl_tb;
     endfunction
 
     // Step the reference model by one rising edge
+    // The model counts in 2^-11 tracking steps. A ±½ reading takes the reset steps of BANG.
     function automatic void model_edge(input int m);
         if (m <= 1 || !loop_enable) begin
-            model_integral = fine_preset;
+            model_integral = fine_preset * 2048;
+            model_residue = 0;
             model_code = fine_preset;
         end else if (m >= 6) begin
-            real error = applied[m - 2];
-            real sum;
-            model_integral = model_integral - beta * error / 2048.0;
-            if (model_integral < 0.0) model_integral = 0.0;
-            if (model_integral > 127.0) model_integral = 127.0;
-            sum = model_integral - alpha * error / 32.0;
-            model_code = int'($floor(sum + 0.5));
-            if (model_code < 0) model_code = 0;
-            if (model_code > 127) model_code = 127;
+            int error = applied[m - 2];
+            int magnitude = error < 0 ? -error : error;
+            int integral_step = magnitude == 1 ? 2 : beta * magnitude;
+            int total_step = magnitude == 1 ? 150 : (alpha * 64 + beta) * magnitude;
+            int sum = model_integral + model_residue + (error > 0 ? -total_step : total_step);
+            model_integral = model_integral + (error > 0 ? -integral_step : integral_step);
+            if (model_integral < 0) model_integral = 0;
+            if (model_integral > 127 * 2048) model_integral = 127 * 2048;
+            if (sum < 0) begin
+                model_code = 0;
+                model_residue = 0;
+            end else if (sum >= 128 * 2048) begin
+                model_code = 127;
+                model_residue = 0;
+            end else begin
+                model_code = sum / 2048;
+                model_residue = sum % 2048;
+            end
         end
     endfunction
 
@@ -113,6 +138,8 @@ module kdc_ctrl_tb;
         model_edge(edges);
         #100;
         check(fine == 7'(model_code), $sformatf("fine %0d after edge %0d, expected %0d", fine, edges, model_code));
+        check(integral == 18'(model_integral),
+              $sformatf("integral %0d after edge %0d, expected %0d", integral, edges, model_integral));
         check(e_valid == (edges >= 5), $sformatf("e_valid %0b after edge %0d", e_valid, edges));
         if (edges >= 2)
             check(e == 7'(applied[edges - 1]), $sformatf("e %0d after edge %0d, expected %0d", e, edges, applied[edges - 1]));
@@ -139,7 +166,8 @@ module kdc_ctrl_tb;
         #(Period / 2 - 2000);
         rst_n = 1'b1;
         edges = 0;
-        model_integral = fine_start;
+        model_integral = fine_start * 2048;
+        model_residue = 0;
         model_code = fine_start;
     endtask
 
@@ -226,7 +254,7 @@ module kdc_ctrl_tb;
             if (edges == 35)
                 check(fine == 7'd56, $sformatf("fine %0d after 30 updates, expected 56", fine));
         end
-        check(first_code == 58, $sformatf("first update %0d, expected 58", first_code));
+        check(first_code == 57, $sformatf("first update %0d, expected 57", first_code));
         check(integral == 18'd131072 - 18'd35 * 18'd140, "integral after 35 updates");
 
         // Step response to an early DCO
@@ -256,22 +284,34 @@ module kdc_ctrl_tb;
         for (int i = 0; i < 30; i++)
             cycle(20, 1'b1, 1'b0);
         check(integral == 18'd0 && fine == 7'd0, "integrator and code clamped at 0");
+        cycle(1, 1'b0, 1'b1);
+        cycle(1, 1'b0, 1'b1);
+        cycle(1, 1'b0, 1'b1);
+        check(integral == 18'd3069, $sformatf("integral %0d one update after saturation, expected 3069", integral));
+        check(fine == 7'd4, $sformatf("fine %0d one update after saturation, expected 4", fine));
+
+        // Half-step readings take the BANG steps whatever the gains
+        $display("half-step readings: BANG steps with beta 1023");
         cycle(0, 1'b0, 1'b1);
         cycle(0, 1'b0, 1'b1);
-        cycle(0, 1'b0, 1'b1);
-        check(integral == 18'd1023, $sformatf("integral %0d one update after saturation, expected 1023", integral));
-        check(fine == 7'd1, $sformatf("fine %0d one update after saturation, expected 1", fine));
+        check(integral == 18'd3 * 18'd3069, "integral after three updates at -1.5 steps");
+        cycle(0, 1'b1, 1'b1);
+        check(integral == 18'd3 * 18'd3069 + 18'd2, "a -0.5 step reading adds 2 to the integrator");
+        cycle(0, 1'b1, 1'b1);
+        check(integral == 18'd3 * 18'd3069 + 18'd4, "a second -0.5 step reading adds 2 more");
+        cycle(0, 1'b1, 1'b1);
+        check(integral == 18'd3 * 18'd3069 + 18'd2, "a +0.5 step reading takes 2 off");
 
         // Saturate high and come back at once
         restart(64, 1'b1);
         for (int i = 0; i < 30; i++)
             cycle(20, 1'b0, 1'b0);
         check(integral == 18'd127 * 18'd2048 && fine == 7'd127, "integrator and code clamped at 127");
-        cycle(0, 1'b1, 1'b1);
-        cycle(0, 1'b1, 1'b1);
-        cycle(0, 1'b1, 1'b1);
-        check(integral == 18'd127 * 18'd2048 - 18'd1023, "integral one update after high saturation");
-        check(fine == 7'd126, $sformatf("fine %0d one update after high saturation, expected 126", fine));
+        cycle(1, 1'b1, 1'b1);
+        cycle(1, 1'b1, 1'b1);
+        cycle(1, 1'b1, 1'b1);
+        check(integral == 18'd127 * 18'd2048 - 18'd3069, "integral one update after high saturation");
+        check(fine == 7'd122, $sformatf("fine %0d one update after high saturation, expected 122", fine));
         beta = 10'd20;
 
         // Hold the preset while the loop is off

@@ -94,3 +94,103 @@ def test_runs_side_by_side_link_the_logic_apart(tmp_path):
     assert 'sim_args=["kdc_cosim_transistors.vvp"' in decks[0]
     assert 'sim_args=["kdc_cosim_settling.vvp"' in decks[1]
     assert (tmp_path / "kdc_cosim_settling.vvp").read_text() == "logic"
+
+
+def loop_dco(unit, f_start=3781.26e6, acq_start=27, k_fine=-0.286e6, fine_start=64):
+    """A loop oscillator whose acquisition unit differs from the short decks' one, with a record of its runs."""
+    runs = []
+
+    def measure(acq, fine, number):
+        assert 0 <= acq <= loop.ACQ_UNITS and 0 <= fine <= 127
+        runs.append((acq, fine))
+        return 5e-12 * number, f_start + unit * (acq - acq_start) + k_fine * (fine - fine_start)
+    return measure, runs
+
+
+SLOW_PRESETS = {"acq": 27, "fine": 64, "k_acq": -3.418e6, "k_fine": -0.286e6}
+
+
+def test_acquisition_search_corrects_a_move_that_lands_low():
+    print("a move of nine units that lands 21 MHz low is corrected by a secant step")
+    measure, runs = loop_dco(-5.8e6)
+    points, fine = loop.acquisition_search(SLOW_PRESETS, measure)
+    assert runs == [(27, 64), (36, 66), (32, 72)]
+    assert fine == 72
+    assert [point[3] for point in points] == pytest.approx([3781.26e6, 3728.488e6, 3749.972e6], abs=1e3)
+
+
+def test_acquisition_search_keeps_the_codes_when_tracking_reaches():
+    print("a loop 7 MHz high needs only the tracking bank")
+    measure, runs = loop_dco(-5.8e6, f_start=3757e6)
+    points, fine = loop.acquisition_search(SLOW_PRESETS, measure)
+    assert runs == [(27, 64)]
+    assert fine == 64 + round(-7e6 / -0.286e6)
+    measure, runs = loop_dco(-5.8e6, f_start=3743e6)
+    assert loop.acquisition_search(SLOW_PRESETS, measure)[1] == 64 - round(7e6 / 0.286e6)
+
+
+def test_acquisition_search_moves_once_when_the_unit_holds():
+    print("a loop 31 MHz low with the short decks' unit lands in one move")
+    measure, runs = loop_dco(-3.418e6, f_start=3719e6)
+    points, fine = loop.acquisition_search(SLOW_PRESETS, measure)
+    assert runs == [(27, 64), (18, 63)]
+    assert 16 <= fine <= 111
+
+
+@pytest.mark.parametrize("unit, acq, moves, reason", [(0.0, 27, 3, "wrong way"), (3.4e6, 27, 3, "wrong way"),
+                                                      (-3.418e6, 48, 3, "at its end"), (-5.8e6, 27, 1, "after 1 measured")])
+def test_acquisition_search_fails_loudly(unit, acq, moves, reason):
+    print("a dead bank, a bank of the wrong sign, a bank at its end and too few moves must fail")
+    measure, _ = loop_dco(unit, acq_start=acq)
+    with pytest.raises(spice_io.SpiceError, match=reason):
+        loop.acquisition_search(dict(SLOW_PRESETS, acq=acq), measure, moves=moves)
+
+
+def test_settled_cycle_is_the_last_entry_into_two_steps():
+    print("a loop that enters two TDC steps, leaves and enters again settles at the second entry")
+    errors = np.array([60, 40, 15, 5, -20, -10, 3, -4, 9]) * 1e-12
+    assert loop.settled_cycle(errors, 8e-12) == 5
+    assert loop.settled_cycle(-errors, 8e-12) == 5
+    assert loop.settled_cycle(errors, 4e-12) == 9
+    assert loop.settled_cycle(errors[5:], 8e-12) == 0
+
+
+def mid_rise(errors, zero, step, stages=20):
+    """Counts and signs of an ideal mid-rise converter whose zero sits at zero."""
+    x = np.asarray(errors) - zero
+    return np.minimum(np.floor(np.abs(x) / step), stages).astype(int), np.where(x > 0, 1, -1)
+
+
+@pytest.mark.parametrize("zero", [13e-12, -3e-12, 0.0])
+def test_zero_offset_finds_the_converter_zero(zero):
+    errors = np.arange(-140e-12, 141e-12, 10e-12)
+    counts, signs = mid_rise(errors, zero, 9e-12)
+    assert loop.zero_offset(errors, counts, signs, 9e-12) == pytest.approx(zero, abs=1.5e-12)
+
+
+def test_zero_offset_sees_a_swapped_sign():
+    errors = np.arange(-140e-12, 141e-12, 10e-12)
+    counts, signs = mid_rise(errors, 10e-12, 9e-12)
+    assert abs(loop.zero_offset(errors, counts, -signs, 9e-12) - 10e-12) > 5e-12
+
+
+def test_zero_offset_refuses_garbled_columns():
+    with pytest.raises(spice_io.SpiceError):
+        loop.zero_offset([1e-12, 2e-12], [3], [1, -1], 9e-12)
+    with pytest.raises(spice_io.SpiceError):
+        loop.zero_offset([50e-12, 60e-12], [5, 6], [1, 1], 9e-12)
+
+
+def test_agreement_is_the_largest_gap_over_the_step():
+    measured = np.array([60e-12, 30e-12, 10e-12, 0.0])
+    assert loop.agreement(measured, measured + np.array([0, 6e-12, -3e-12, 0])) == pytest.approx(10.0)
+    assert loop.agreement(-measured, -measured + np.array([0, 0, 0, 12e-12])) == pytest.approx(20.0)
+
+
+def test_agreement_refuses_unpaired_or_empty_runs():
+    with pytest.raises(spice_io.SpiceError):
+        loop.agreement([60e-12, 0.0], [60e-12])
+    with pytest.raises(spice_io.SpiceError):
+        loop.agreement([60e-12, 0.0], [60e-12, np.nan])
+    with pytest.raises(spice_io.SpiceError):
+        loop.agreement([0.0, 1e-12], [0.0, 1e-12])

@@ -177,3 +177,32 @@ def test_netlist_pair_is_found_and_scaled():
     assert not any(line.startswith("XM1") for line in dco.without_pair().splitlines())
     with pytest.raises(sweep.SweepError, match="XM4"):
         sweep.Dco(dco.text.replace("XM4", "XM9"))
+
+
+def test_width_scales_from_the_environment():
+    print("reading the sweep's widths from MODEL_WIDTH_SCALES")
+    assert sweep.scales_from({}, sweep.SCALES) == sweep.SCALES
+    assert sweep.scales_from({"MODEL_WIDTH_SCALES": "1.25 0.3, 1"}, sweep.SCALES) == (0.3, 1.0, 1.25)
+    for garbled in ("0.3 x 1", "0.3 0.5", "0 1", "-0.5 1"):
+        with pytest.raises(sweep.SweepError, match="MODEL_WIDTH_SCALES"):
+            sweep.scales_from({"MODEL_WIDTH_SCALES": garbled}, sweep.SCALES)
+
+
+class Tuned:
+    def __init__(self, scale, code, slope):
+        self.scale, self.code, self.slope = scale, code, slope
+
+
+def test_index_guess_extrapolates_from_the_nearest_widths():
+    print("guessing a tuning index from the widths already tuned")
+    assert sweep.index_guess(0.8, [], 150, 2e-23) == (150, 2e-23)
+    assert sweep.index_guess(0.8, [Tuned(1.0, 186, 3e-23)], 150, 2e-23) == (186, 3e-23)
+    # A wider pair needs a lower index: 40 indices per 0.15 of scale, in both orders of the list
+    points = [Tuned(1.0, 186, 3e-23), Tuned(0.85, 226, 4e-23), Tuned(0.3, 350, 5e-23)]
+    for listed in (points, points[::-1]):
+        guess, slope = sweep.index_guess(0.7, listed, 150, 2e-23)
+        assert guess == pytest.approx(266)
+        assert slope == 4e-23
+        guess, slope = sweep.index_guess(1.25, listed, 150, 2e-23)
+        assert guess == pytest.approx(186 - 40 / 0.15 * 0.25)
+        assert slope == 3e-23

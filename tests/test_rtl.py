@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+RTL = [str(ROOT / "rtl" / "kdc_regs_pkg.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")
+                                                     if path.name != "kdc_regs_pkg.sv")
 
 
 def run(command, cwd):
@@ -33,14 +34,14 @@ def test_yosys_synthesises(tmp_path):
     statistics = output.split("=== kdc_ctrl ===")[-1]
     cells = re.search(r"^\s+(\d+) cells$", statistics, re.M)
     assert cells, "no cell count in the Yosys log"
-    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", statistics, re.M))
-    print(f"kdc_ctrl: {cells[1]} cells, {flops} flip-flops")
+    flops = {kind: int(count) for count, kind in re.findall(r"^\s+(\d+)\s+(\$_DFF\w*)$", statistics, re.M)}
+    print(f"kdc_ctrl: {cells[1]} cells, {sum(flops.values())} flip-flops {flops}")
 
-    # Expect the capture, retiming (four group counts, sign, valid), bank and filter
-    # registers and four for the divider release
-    # The start flag and the first release flop are the same flop after merging.
-    assert int(cells[1]) > 200
-    assert flops == 23 + 14 + 5 + 48 + 7 + 18 + 4
+    # Expect exactly the capture flops on the falling edge (20 stages, sign, done, valid)
+    falling = sum(count for kind, count in flops.items() if re.match(r"\$_DFFE?_N", kind))
+    assert falling == flops.get("$_DFF_NN0_", 0) == 23
+    assert int(cells[1]) > 1000
+    assert "error" not in output.lower().replace("0 errors", "")
 
 
 def test_wrapper_reads_plusargs(tmp_path):

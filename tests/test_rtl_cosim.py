@@ -21,12 +21,13 @@ def test_cosim_demo_responds_with_the_right_sign():
 
     # Check the error +3.5 steps then -3.5 steps against alpha 28/16 and beta 20/1024
     # Each update moves the integrator by 20/1024 * 3.5 = 0.068 and the proportional term is
-    # 28/16 * 3.5 = 6.125. First update: 63.93 - 6.125 rounds to 58. At 200 ns, after 19
-    # updates: 62.70 - 6.125 rounds to 57. The flip follows 21 late updates (62.56); one
-    # early update gives 62.63 + 6.125, which rounds to 69, and 23 give 64.14 + 6.125 = 70.26.
+    # 28/16 * 3.5 = 6.125. The code is the sum's integer part, with the dropped fraction carried
+    # to the next update. First update: 63.93 - 6.125 = 57.81 gives 57. At 200 ns, after 19
+    # updates, the integrator is at 62.70 and the code 56. One early update after 21 late ones
+    # gives 69, and 23 early updates give 70.
     assert figures["fine_preset"] == 64
-    assert figures["fine_first"] == 58
-    assert figures["fine_late"] == 57
+    assert figures["fine_first"] == 57
+    assert figures["fine_late"] == 56
     assert figures["e_late"] == 7
     assert figures["fine_flip"] == 69
     assert figures["fine_early"] == 70

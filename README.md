@@ -1,12 +1,12 @@
 # kudriftclock
 
-kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 125 MHz reference by 30 to give the 3.75 GHz sampling clock of a high-speed ADC. A complementary LC DCO is tuned by three capacitor banks, a vernier TDC behind a phase-frequency detector measures the phase error once a reference cycle, and SystemVerilog logic at 125 MHz filters the error onto the banks. The pair width of the DCO is set by channel-width optimisation: phase noise is fitted as N·√W + R/W over a width sweep, and the width takes the fitted minimum W* = (2R/N)^(2/3) unless start-up needs more ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", sections III and IV).
+kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 125 MHz reference by 30 to give the 3.75 GHz sampling clock of a high-speed ADC. A complementary LC DCO is tuned by three capacitor banks, a vernier TDC behind a phase-frequency detector measures the phase error once a reference cycle, and SystemVerilog logic at 125 MHz searches the band, acquires, calibrates its own loop gain, filters the error onto the banks and follows the die temperature. A NumPy/SciPy phase-domain model of the loop, bit-true to the logic's filter, gives the bandwidth, jitter and temperature-ramp figures from each corner's transistor measurements. The pair width of the DCO is set by channel-width optimisation: phase noise is fitted as N·√W + R/W over a width sweep, and the width takes the fitted minimum W* = (2R/N)^(2/3) unless start-up needs more ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", sections III and IV).
 
 ```
  ref 125 MHz ──►┌──────────┐ therm[19:0]       ┌──────────────────────────┐ coarse[4:0]
                 │ kdc_tdc  ├─sign,done────────►│ kdc_ctrl (SV, clk_ref)   ├─acq[47:0]─┐
-           ┌───►│ PFD+vern.│                   │ capture, decode, PI      │ fine[6:0] │
-           │    └──────────┘                   │ filter, presets          ├─div_rst_n │
+           ┌───►│ PFD+vern.│                   │ filter seq band drift    │ fine[6:0] │
+           │    └──────────┘          APB ◄───►│ gaincal lockdet regs     ├─div_rst_n │
        div │                                   └──────────────────────────┘     │     ▼
            │ ┌─────────┐                      ┌───────────┐ outp/outn ┌─────────────┐
            └─┤ kdc_div ├◄──────── clk_div ────┤kdc_clkbuf ├◄──────────┤ kdc_dco     │◄─ ibias ─ kdc_bias
@@ -17,40 +17,55 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 
 ## Results
 
-Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet), from the `signoff run` of `.ci/run` at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C) corners. The DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met.
+Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
-| Figure | Specification | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | met |
-| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | met |
-| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | met |
-| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | met |
-| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.9 dBc/Hz | slow | `model` | met |
-| PN(W) fit error | ≤ 1.5 dB | 3.95 dB | typ | `model` | missed |
-| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | missed |
-| Design width against the rule | ≤ 10 % | 8.9 % | slow | `model` | met |
-| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | met |
-| TDC missing codes | 0 | 2 | slow | `tdc` | missed |
-| TDC range | ≥ 80 ps | 135 ps | fast | `tdc` | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | met |
-| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 14.02 ps | slow | `tdc` | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 6 of 10 samples) | slow | `tdc` | missed |
-| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | met |
-| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | met |
-| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.2 ps | typ | `loop` | met |
-| Lock at every corner, same figure | ≤ 20 ps | 12.2 ps / 3584 ps / 2.0 ps | typ / slow / fast | `loop` | missed at slow |
-| Start error of the settling run | ≥ 50 ps | 65.2 ps / 116.7 ps / 61.5 ps | typ / slow / fast | `loop` | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.8 mW | typ | `loop` | met |
-| Phase error at the transistor check's first compared edge | printed | 4.1 ps / 0.07 ps / 2.2 ps | typ / slow / fast | `loop` | printed |
-| Model against transistors on a phase step | ≤ 20 % | not built | | `loop` | open |
+- A: the whole `signoff run` of revision 167a14b on a clean clone, stopped after the `dco`, `model` and nominal `tdc` runs had ended (its loop runs had not started after 60 minutes; see "Running it").
+- B: `signoff sim` of this revision, `loop` and `spur` at all three corners and `logic`, on a clean clone.
+- C: the `.ci/run` of revision a4ea077. The `div` and `clkbuf` blocks and benches have not changed since, and the mismatch samples of the `tdc` bench were not rerun with the wider coarse spacing at slow.
 
-Every figure in the table comes from the `.ci/run` of this revision. At the slow corner the loop's own frequency at the preset codes is 31 MHz above the short decks', so the bench moves the acquisition bank. It then measures the start phase and frequency again at the new codes, and these show the move landed 21 MHz low (3.72884 GHz), beyond the tracking bank. The transistor check started 0.07 ps from lock and drifted to 492 ps within its ten cycles. Its count and sign figures are still 0 and 0. The settling run, fitted to the measured frequency, slipped cycles (3584 ps), so `lock` is missed at slow. The cause and the planned fix (a secant correction of the acquisition code, measured again) are in `doc/failure_loop_acquisition_move.md`. An earlier run that took the predicted frequency as the fitted one held lock at slow, because the prediction hid the error. Typ and fast need no acquisition move.
+| Figure | Specification | Worst | Where | Bench | Run | Status |
+|---|---|---|---|---|---|---|
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | A | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | A | met |
+| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | A | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | A | met |
+| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | A | met |
+| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (2.57 at slow, 3.69 at fast) | typ | `model` | A | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | A | missed |
+| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | A | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.40 / 1.33 / 1.40 MHz | typ / slow / fast | `model` | A | met |
+| Loop peaking (model) | ≤ 2 dB | 1.18 dB | slow | `model` | A | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.27 ps | fast | `model` | A | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | A | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 13.1 ps | slow | `model` | A | met |
+| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs | typ | `model` | A | missed, gates nothing |
+| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | A | met |
+| TDC missing codes | 0 | 2 | slow | `tdc` | A | missed |
+| TDC range | ≥ 80 ps | 135.1 ps | fast | `tdc` | A | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | A | met |
+| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | A | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 14.02 ps | slow | `tdc` | C | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 6 of 10 samples) | slow | `tdc` | C | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | C | met |
+| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | C | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | C | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −50.6 dBc (loop pattern at 10.3 MHz; −60.1 dBc coupled at f_ref) | fast | `spur` | B | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 13.5 ps | typ | `loop` | B | met |
+| Lock at every corner, same figure | ≤ 20 ps | 13.5 / 5.3 / 10.2 ps | typ / slow / fast | `loop` | B | met |
+| Start error of the settling run | ≥ 50 ps | 65.1 / 71.8 / 61.1 ps | typ / slow / fast | `loop` | B | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | B | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | B | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | B | met |
+| Phase error at the transistor check's first compared edge | printed | 3.3 / 4.1 / 1.9 ps | typ / slow / fast | `loop` | B | printed |
+| Model against transistors on the phase step | ≤ 20 % | 21.5 / 30.1 / 15.2 % | typ / slow / fast | `loop` | B | missed |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | B | met |
+| OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
-The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench sets its gains from the measured step, so the loop's bandwidth does not depend on it, but the tracking quantisation is about three times the plan's. The loop's bandwidth, peaking, jitter and temperature ramp are not judged yet, because the phase-domain model is not built, and neither the logic bench nor the flow exists yet.
+The model rows come from the `model` bench at each corner, with the corner's own DCO gains, TDC step and heating drift (`loop_kfine_khz` −305.0 / −286.2 / −311.8 kHz, `loop_tdc_step_ps` 8.69 / 10.79 / 6.70 ps, `drift_khz_per_c` −144.0 / −102.4 / +33.0 at typ / slow / fast) and the DCO phase noise of its own width sweep. Gain calibration measured G0 = 0.074 / 0.057 / 0.102 and set α = 12/16, 16/16 and 9/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.060 ps from the TDC, 0.175 ps from the tracking bank, 0.175 ps from the DCO and 0.089 ps from the reference floor (−150 dBc/Hz, stated). The cold start takes 7.5 to 8.1 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
+
+The settling runs entered two TDC steps of lock at cycles 27, 38 and 27 (typ, slow, fast), so the last 40 of their 100 cycles are held. At slow the acquisition bank moved once (codes 33 and 24). The model's phase-step response settles faster than the settling run, with the largest gap near cycle 25 at typ, so `model_agree` is missed. The settling run's first correction comes about three cycles after its first comparison (`doc/lock_typ.png`), because the logic ignores the comparisons just after the divider's release, while the model corrects from the first cycle. The model's start has not been aligned with that yet. The transistor deck cost 9.4 to 10.4 CPU-s per simulated ns in run B.
+
+The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
 
 ## Running it
 
@@ -68,40 +83,46 @@ Run the tests (the Python and logic tests, then `signoff run` on every configura
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. On 8 cores the run of this revision took 111 minutes (708 CPU-minutes), against the plan's 45 minutes, because ngspice ran about four times slower than when the plan's budget was measured (`doc/failure_ci_bench_time.md`; a pure Python loop of 10^7 additions took 1.05 CPU-seconds on that machine, as a yardstick). Each TDC run cost 20 to 27 CPU-minutes (147 to 193 conversions at about 8 CPU-seconds each), each width sweep about 20, and each loop run 64 to 70 minutes of wall time, of which the settling run alone took 45 CPU-minutes at typ. The loop runs start last, after the TDC runs, so they set the end of the run.
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the cores, because `signoff` dispatches runs in the order of the locked rows, which puts the three loop runs, the longest, last. In run A of the results, with one run a core, a TDC run took 32 to 37 minutes of wall time and a `model` run 37 to 43, and the loop runs had not started 60 minutes into the run, so that run was stopped (`doc/failure_ci_bench_time.md`). The whole run with the shared schedule has not been timed here. Its CPU time is about 650 to 750 CPU-minutes, which needs at least 80 to 95 minutes on 8 cores, against the 30 minutes that CI aims at. Each run of the `tdc` bench makes 110 to 150 conversions at 7.5 to 11 CPU-seconds each, in device evaluation of its 874 kit transistors (`doc/failure_tdc_deck_cost.md`).
 
 ## How the loop is signed off
 
-The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps) and TDC step on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice.
+The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps), the TDC step and the TDC's zero on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice, in its preset mode.
 
-The whole transistor deck costs 18.9 CPU-seconds per simulated nanosecond at the typical corner (measured by the transistor check of this revision's `.ci/run`; an earlier session measured 4.3), so a settling run of 160 reference cycles on transistors would take about seven hours. That is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
+A settling run of the whole transistor deck would cost several hours a corner, which is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
 
 | Run | What is on transistors | Length | Figures |
 |---|---|---|---|
+| settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 100 reference cycles from a phase error | `start_error_ps`, `hold_error_ps` (last 40 cycles), `hold_pp_ps`, `settled_cycle`, `agree_pct` |
 | transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `power_mw`, `cpu_s_per_ns` |
-| settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 160 reference cycles from a phase error | `start_error_ps`, `hold_error_ps`, `hold_pp_ps` |
 
-The transistor check starts in lock: a first short run finds the loop's own frequency from the divider's first period and the phase of the first compared edge, the tracking code is corrected, and the reference edges are moved by that phase. Where the correction needs the acquisition bank, a second short run measures the phase and frequency again at the new codes, since a prediction missed by hundreds of picoseconds there. `check_start_ps` is the phase error at the check's first compared edge. The check and the settling run are independent and run side by side. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge.
+The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes, gains and TDC zero, as a share of the step.
+
+Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`).
+
+## The loop filter in lock
+
+In lock the phase error is well below one TDC step, so the TDC reads ±½ step in most cycles and acts as a sign detector. The gain of such a reading does not follow the linear gain that calibration sets, so a ±½ reading moves the filter by fixed steps from the `BANG` register (150 and 2 in 2^-11 tracking steps on the sum and the integrator), and the tracking code is the first-order sigma-delta quantisation of the filter's sum, so that its mean follows the sum to a fraction of a step. Without both, the quantised loop model gave 7.6 MHz of bandwidth and 3.7 dB of peaking at typ with a 1 ps input (`doc/failure_model_loop_bangbang.md`).
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two 6 ps points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the 6 ps points. At the typical corner the bench was run both ways on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one.
+The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. At the typical corner the bench was run both ways on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one. At slow the 9 ps spacing gave the same step, missing codes, range, sign errors and skew as the 6 ps spacing, with 134 conversions instead of 161 (`doc/failure_tdc_deck_cost.md`).
 
 ## The pair width
 
-The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
+The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
-Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in the `.ci/run` of this revision:
+Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run A:
 
 | NMOS width (µm) | 96.8 | 123.2 | 149.6 | 176 | 220 |
 |---|---|---|---|---|---|
-| pair phase noise (dBc/Hz) | −120.60 | −119.50 | −118.11 | −116.76 | −114.85 |
-| white part (dBc/Hz) | −121.03 | −120.27 | −119.30 | −118.26 | −116.54 |
-| flicker part (dBc/Hz) | −130.90 | −127.38 | −124.30 | −122.11 | −119.77 |
-| start-up ratio at −40 °C | 1.35 | 1.62 | 1.88 | 2.13 | 2.49 |
-| start-up ratio at 105 °C | 1.78 | 2.06 | 2.33 | 2.57 | 2.90 |
+| pair phase noise (dBc/Hz) | −120.82 | −119.49 | −118.09 | −116.80 | −114.80 |
+| white part (dBc/Hz) | −121.10 | −120.25 | −119.29 | −118.29 | −116.49 |
+| flicker part (dBc/Hz) | −132.85 | −127.39 | −124.27 | −122.17 | −119.73 |
+| start-up ratio at −40 °C | 1.33 | 1.62 | 1.89 | 2.13 | 2.50 |
+| start-up ratio at 105 °C | 1.76 | 2.06 | 2.34 | 2.57 | 2.91 |
 
-The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.35 dB. In this design the flicker upconversion rises with width instead of falling as R/W, so the fitted curve has its minimum below every width that starts, and W* = (2R/N)^(2/3) lies below the sweep (`doc/failure_model_width_fit.md` records the sweeps that were tried). The rule then takes the smallest width whose negative conductance is at least twice the tank loss at every corner. That width is 161.7 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 8.9 % above the rule's width. The DCO's phase noise at that width is −115.9 dBc/Hz at 1 MHz (pair and tank loss), against the specification's −104 dBc/Hz.
+The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.57 dB. The simulated flicker upconversion rises with width instead of falling as R/W, and the white part rises faster than √W, so the fitted curve has its minimum below every width that starts, and W* = (2R/N)^(2/3) lies below the sweep. The sweep holds the reference's condition of constant tail current over its range, and a sweep down to the start-up limit (`make width-sweep`) put the fitted W* at 32.7 µm, below every width that oscillates (`doc/failure_model_width_fit.md`). The rule then takes the smallest width whose negative conductance is at least twice the tank loss at every corner. That width is 161.2 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 9.2 % above the rule's width. The DCO's phase noise at that width is −115.96 dBc/Hz at 1 MHz (pair and tank loss), against the specification's −104 dBc/Hz.
 
 ## Blocks
 
@@ -113,13 +134,14 @@ The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.35 dB
 | `kdc_clkbuf` | `clkbuf/` | AC-coupled self-biased input stage on both tank nodes, tapered chain into 150 fF at `clk_adc`, a separate tap for the divider |
 | `kdc_div` | `div/` | TSPC ÷2, TSPC ÷3 and a static ÷5 of kit cells, all with reset |
 | `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, START/STOP gates, 20 vernier stages, mutual-exclusion sign latch, done latch |
-| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter, bank words, presets |
+| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
 
-Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`).
+Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`), in the logic's preset mode. The register map is one table, `regs/kdc_regs.csv`, from which `make regs` (`regs/gen_regs.tcl`) generates `rtl/kdc_regs_pkg.sv`, `sw/kdc_regs.h` and `model/kdc_regs.py`. The phase-domain model is `model/plant.py` (DCO, divider and TDC) and `model/pll_model.py` (the loop with the logic's arithmetic), described in `doc/model.md`.
 
 ## Documents
 
 - `doc/design_review.rst` lists the faults found in the plan, their fixes and the runs that cover them.
+- `doc/logic.md` describes the logic's ports, states, filter and registers, and `doc/model.md` the loop model, its equations and the spur bench.
 - `doc/failure_*.md` keeps each design failure met on the way, with its cause and fix.
 - `signoff/pending` lists every row that is not met and every part that is not built yet.
-- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from the `.ci/run` of this revision's design.
+- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from runs A (`model` at slow) and B (`loop` at typ).

@@ -16,3 +16,20 @@ Fix, with each part checked on one bench at the typical corner:
 - The time-outs follow the measured costs: `tdc` 60, `loop` 120, `model` 40 and `dco` 30 minutes. In the `.ci/run` of this revision a loop run took about 70 minutes of wall time.
 
 Result: the `.ci/run` of this revision took 111 minutes on 8 cores (708 CPU-minutes) and no bench reached its time-out. That is still well over the 45 minutes of the plan at this machine's speed. The TDC runs take 20 to 27 CPU-minutes each, against a budget of 5, and there are 13 of them.
+
+## Second pass: one core a bench
+
+A later whole `.ci/run` had not finished after 173 minutes on a machine with nothing else running, with the six loop decks at 40 to 49 CPU-minutes each. `signoff` gives every bench one core and has no setting for more, so the decks that the benches ran side by side oversubscribed the machine. Each bench now runs its decks one after another, and the costs were cut where a profile showed a cause:
+
+- `loop`: ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7` and step as the short oscillator decks do (18.1 to 10.4 CPU-s/ns on a quiet core). Every loop deck saves only the vectors that the bench reads. The settling run keeps `trtol` 1 and is 100 reference cycles long instead of 160 (`failure_loop_bench_cost.md`).
+- `model`: the width sweep runs its widths one after another at 50 time steps a cycle, with tuning guesses from the widths already tuned, 14 to 15 CPU-minutes a corner (`failure_model_sweep_cost.md`).
+- `tdc`: no solver setting is cheaper without moving the code edges, because device evaluation of the 874 kit transistors takes 93 % of the run (`failure_tdc_deck_cost.md`). The coarse ramp is now spaced by three quarters of the step at slow, which saves about a sixth of the conversions there and in the ten mismatch samples.
+
+## Third pass: the loop runs started last
+
+In the whole `.ci/run` of the revision after the second pass, `signoff` gave each of its 35 bench runs one of eight slots in the order of the locked rows, so the three loop runs, which are the longest, had not started 60 minutes into the run. Under that load a TDC run took 32 to 37 minutes of wall time and a model run 37 to 43, so the loop runs could not have ended within the 120 minutes of CI.
+
+- `make test` now passes `-j 36` to `signoff run`, so every bench run starts at once and the runs share the eight cores. Each bench still runs its own decks one after another. The time-outs (`minutes`) are 110 for every bench, because under that schedule every run ends near the end of the whole run.
+- The settling run's behavioural oscillator reads the logic's bank words straight. The 61 kit drivers that stood between them loaded nothing and took 40 % of the run (1115 against 660 CPU-s for 40 cycles at typ, hand-run copies of the bench's deck), and no phase error moved by more than 0.68 ps. The transistor decks keep their drivers.
+
+This has not yet been timed as a whole run.

@@ -1,0 +1,51 @@
+# TDC: a conversion costs about 7.5 CPU-seconds
+
+A `tdc` run at the slow corner made 161 conversions in 1222 CPU-seconds (7.59 s a conversion, 22 minutes of wall time), and CI makes 13 such runs. The budget of the plan is 5 CPU-minutes a run. The deck was profiled to find where the time goes and whether a solver setting can remove it without moving the figures. It cannot, and the deck keeps its settings (`method=trap trtol=1 klu`, `.tran 1p ... 0 1n`).
+
+## Where the time goes
+
+The deck holds 874 PSP 103 transistors of the kit (427 NMOS, 447 PMOS, every one the quasi-static `psp103va` model, none in RF mode), 45 capacitors and 4 sources, which give 3086 equations. Of these transistors 700 are in the 20 stages. The scout deck of the typical run (3 conversions, 23 ns) gave these ngspice statistics (`rusage all`):
+
+| Quantity | Value |
+|---|---|
+| accepted and rejected time points | 914 and 330 |
+| Newton iterations | 4964 |
+| device load time | 19.5 s |
+| matrix factor and solve time | 0.62 s and 0.23 s |
+| whole analysis | 23.1 s |
+
+Device evaluation takes 93 % of the run, about 4.3 ms a Newton iteration, or 4.9 µs for each transistor. KLU factors the matrix in a small fraction of that. Every conversion needs about 300 accepted time points, 110 rejected ones and 1640 iterations. The accepted points lie in the 3 ns after the reference edge, while the START and STOP edges and then their falling edges run down the two lines, at an average step of 11 ps. The 5 ns of idle time take about 30 points, so neither the 1 ps print step nor the 1 ns maximum step costs anything. The cost is the number of edges that the lines make, times the cost of the kit's transistor model.
+
+The kit gives every transistor its own model card, because the card depends on the geometry and on the mismatch draw. A hand-made chain of 200 inverters that shared one card ran 22 % faster than the kit's own instances, so the duplicated cards are not the main cost either, and they cannot be shared in a mismatch run.
+
+## Solver settings
+
+Each setting was run on the same netlist at typ with 12 conversions (inputs from -100 to +150 ps, two warm-ups), and held against a reference with tight tolerances (`trtol=1 reltol=1e-4 chgtol=1e-17`, 61.5 CPU-s a conversion). The error column is the largest error of the START-STOP interval at the last stage, which sets the step and the code edges. The CPU figures carry about 15 % of noise, because the machine was loaded by other runs.
+
+| Options (`klu`, maximum step 1 ns) | CPU-s a conversion | Accepted / rejected points | START-STOP error, max / rms (ps) | Counts unlike the reference |
+|---|---|---|---|---|
+| `method=trap trtol=1` (the bench) | 7.52 | 3619 / 1292 | 2.75 / 1.30 | 1 of 12 |
+| `method=trap trtol=2` | 5.95 | 2664 / 736 | 7.19 / 2.55 | 2 |
+| `method=trap trtol=1 reltol=2e-3` | 6.43 | 2666 / 729 | 5.36 / 2.15 | 2 |
+| `method=trap trtol=1 xmu=0.3` | 7.34 | 3394 / 1098 | 5.22 / 4.14 | 8 |
+| `method=trap` (trtol 7) | 3.83 | 1475 / 268 | 42.9 / 19.3 | 8 |
+| `method=trap chgtol=1e-15` | 7.94 | 3558 / 1215 | 2.90 / 1.54 | 1 |
+| `method=trap chgtol=1e-16` | 11.6 | 5980 / 2311 | 1.55 / 0.90 | 1 |
+| `method=trap trtol=3 chgtol=1e-15` | 11.4 | 5276 / 2041 | 2.14 / 1.05 | 1 |
+| `method=trap trtol=15 chgtol=1e-16` | 8.81 | 4155 / 1372 | 8.05 / 3.19 | 2 |
+| `method=gear` (trtol 7) | 5.89 | 2181 / 545 | 17.0 / 10.6 | 11 |
+| `method=gear trtol=1` | 9.63 | 5164 / 2025 | 9.18 / 6.12 | 3 |
+
+The loop's transistor decks run `method=trap` with a 5 ps maximum step, which the DCO needs. On the same 12 conversions that setting cost 26.0 CPU-s a conversion with no rejected point, and its START-STOP error was 0.44 ps (rms 0.32). The 5 ps grid is therefore accurate for the converter but 3.5 times dearer than the bench's setting, so the loop's TDC-step deck, which has no DCO, should keep `method=trap trtol=1 klu` with a 1 ns maximum step.
+
+No setting is both cheaper and as accurate as the bench's own. With the default `trtol=7` the charge tolerance (`chgtol=1e-14`) is far larger than the charges of these small devices, and the line delays come out 100 to 150 ps long. `trtol=1` makes up for this, and so does a smaller `chgtol`, but only at the same cost or more. The settings that save 15 to 25 % move the START-STOP interval by 5 to 7 ps, which is most of a step, and `xmu=0.3` or Gear remove the zero code near the balance point altogether, because the samplers decide near balance there. Raising `itl4`, `abstol` or `vntol` changed neither the iterations nor the points. The zero codes react to the integration method, so you should repeat this comparison whenever a setting of the `tdc` deck changes.
+
+## Result
+
+The deck settings stay, so the cost is unchanged: 7.59 CPU-s a conversion and 1222 CPU-s for the slow run of this revision (`signoff sim ... tdc --corner slow --samples 0`, old and new deck alike). The limit of about 4 CPU-minutes for a slow run is not met. It would need 1.2 CPU-s a conversion at the 161 conversions that the ramp needs, and no setting comes near that without moving the code edges. A coarser first ramp saves little, because the 1 ps fill-in grows with the stride. A shorter reference period saves nothing, because the idle time is nearly free. The cost can fall only with fewer transistor evaluations: fewer transistors in a stage, or faster devices from the host.
+
+## Coarse ramp spaced by the step
+
+The coarse ramp is now spaced by three quarters of the scouted step, at least 6 ps, so the slow corner and its ten mismatch samples take 9 ps instead of 6 ps between coarse points. The 1 ps fill-in follows the same rule as before. On the same netlist at slow (`signoff sim ... tdc --corner slow --samples 0`, schematic) the run made 134 conversions instead of 161 and gave the same step (13.47 ps), missing codes (2), range (251.9 ps), sign errors (0) and skew (+13.0 ps). Three 1 ps intervals were filled, across the sign change and around each side's last code edge. The machine was loaded by other runs at the time, so that run's 11.2 CPU-s a conversion is not comparable with the 7.59 above. The typical and fast corners keep the 6 ps spacing, because their steps are below 8 ps.
+
+A mismatch sample now converts three sign points a side beyond full scale (0.5, 1.5 and 3.9 ns) instead of thirteen, because the sample rows judge only the step and the missing codes, and the sign rows are held at the three corners with every point. That saves about twenty conversions in each of the ten slow samples.

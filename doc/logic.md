@@ -1,0 +1,137 @@
+# Loop control logic
+
+`kdc_ctrl` runs on the 125 MHz reference clock. It captures the TDC result on the falling edge, retimes it on the rising edge, decodes it mid-rise in half steps and filters it onto the DCO banks. A sequencer brings the loop up from reset: it searches the coarse band, acquires the frequency on the acquisition bank, settles on the tracking bank, measures its own loop gain and the acquisition unit, and then tracks. In tracking it recentres the tracking bank with the acquisition bank as the die temperature moves, and it declares lock and loss of lock. Software sees all of it through a 16-bit APB register block.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk_ref` | in | 1 | reference clock, 125 MHz |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `psel`, `penable`, `pwrite` | in | 1 | APB control |
+| `paddr` | in | 6 | byte address |
+| `pwdata`, `prdata` | in, out | 16 | APB data |
+| `pready`, `pslverr` | out | 1 | always 1 and 0 |
+| `therm` | in | 20 | TDC thermometer word |
+| `sign` | in | 1 | 1 when the divider edge came after the reference edge (DCO late) |
+| `done` | in | 1 | 0 when the conversion was still running at the capture edge |
+| `preset_mode` | in | 1 | preset mode for the transistor loop runs, tied to 0 on the chip |
+| `preset_enable`, `preset_coarse`, `preset_acq`, `preset_fine`, `preset_alpha`, `preset_beta` | in | 1, 5, 6, 7, 8, 10 | codes and gains of preset mode |
+| `coarse` | out | 5 | coarse bank, binary, code 0 is the highest frequency |
+| `acq` | out | 48 | acquisition bank, thermometer, more units give a lower frequency |
+| `fine` | out | 7 | tracking bank, binary, a higher code gives a lower frequency |
+| `div_rst_n` | out | 1 | divider reset, released on a rising reference edge |
+| `lock` | out | 1 | lock declared |
+| `e`, `e_valid`, `integral` | out | 7, 1, 18 | decoded error, its valid flag and the tracking integrator, for observation |
+
+Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
+
+## Start-up and tracking
+
+| State | Code | Action | Exit |
+|---|---|---|---|
+| RESET | 0 | banks at coarse 16, acquisition 24, tracking 64, divider held | `ENABLE` set and no `BAND_FAIL` |
+| BAND | 1 | five trials of successive approximation on the coarse bank | ACQUIRE at the chosen code |
+| ACQUIRE | 2 | PI loop on the acquisition bank | \|e\| ≤ 3 for 32 cycles; time-out 512 cycles |
+| SETTLE | 3 | PI loop on the tracking bank with `ALPHA`, `BETA` and `BANG` | \|e\| ≤ 3 for 64 cycles; time-out 1024 cycles |
+| GAINCAL | 4 | four pulse pairs on the tracking bank, integrator held | `ALPHA`, `BETA` and `GAIN` written, or `CAL_FAIL` |
+| RATIOCAL | 5 | settle, step one acquisition unit, settle | `RATIO` written, or `CAL_FAIL` |
+| TRACK | 6 | PI loop, drift tracking, lock detection | loss of lock returns to BAND |
+
+Clearing `ENABLE` returns to RESET from any state and clears `BAND_FAIL`. The first ACQUIRE time-out repeats the band search, and the second sets `BAND_FAIL`. `BAND_FAIL` is also set when the acquisition bank sits at an end with the TDC saturated outward for 64 cycles. With `BAND_FAIL` set the sequencer stays in RESET until you clear and set `ENABLE` again.
+
+### Band search
+
+Each trial holds the divider for two cycles and releases it on a reference edge. The first two comparisons after release are not used. The trial then counts 48 signs and reads "DCO fast" when at least 8 of them are early, which keeps the bit. The divider's first edge after release is late by 0.69, 0.90 and 1.11 ns at fast, typ and slow (the `div` bench's release delay), so a DCO slightly fast reads late at first. With 8 early votes the sign must have turned by the 42nd edge after release, so the trial's threshold sits f·d/(42·T_ref) above the target: 7.7, 10.0 and 12.4 MHz, or 0.45, 0.50 and 0.53 coarse steps at fast, typ and slow. The chosen code therefore runs fast of the target by less than 1.5 steps, which is at most one code from the nearest band, and the acquisition bank (±24 units of about 3.6 MHz) reaches the target from there. Code 0 and code 31 are kept like any other result.
+
+### Acquisition
+
+The acquisition loop has a proportional gain of 0.25 unit per TDC step and an integral gain of 1/64 unit per step per cycle, with its integrator kept in units with eight fractional bits. A late DCO lowers the unit count. The proportional gain stays at half the 0.5 unit per step that the bank tolerates, because a unit in the loop deck measured 1.7 times the short decks' value at the slow corner.
+
+### Tracking filter
+
+The tracking bank is driven by a PI filter whose integrator holds 18 bits, 11 of them fractional, and is clamped to 0 to 127 steps without wind-up. Every quantity below is in 2^-11 tracking steps, and a late DCO (positive e) subtracts. A reading of 3 half steps or more moves the integrator by `BETA`·\|e\| and the sum by (64·`ALPHA` + `BETA`)·\|e\|, which is the integrator step plus the proportional term.
+
+A ±½ reading (count 0, converted) only tells the sign of the phase error. Its gain as a detector is several times the linear gain that gain calibration assumes, so with `ALPHA` and `BETA` the quantised loop model gave 7.6 MHz of bandwidth and 3.7 dB of peaking at typ with a 1 ps input. Such a reading therefore takes fixed steps from the `BANG` register: `BANG.INT` on the integrator and `BANG.PROP` on the sum. Calibration never scales them, because the sign detector's gain does not follow the loop gain. The defaults are 2 and 150 (0.001 and 0.073 tracking steps).
+
+The tracking code is the first-order sigma-delta quantisation of the sum. An 11-bit residue keeps the fraction that the last code dropped:
+
+| Quantity | Value |
+|---|---|
+| sum | integral + residue ± step |
+| code | sum / 2048, clamped to 0 to 127 |
+| residue | sum mod 2048, or 0 when the code is clamped |
+
+The code thus dithers between neighbours, and its average follows the sum to a fraction of a step. Without the dither the phase slews at a whole tracking step a cycle (0.6 to 0.8 ps of phase) and no weight of the ±½ readings meets the bandwidth. The defaults were chosen with a floating-point run of the quantised loop (1 ps sinusoidal reference modulation, DCO and reference noise, two cycles of latency). The bit-true loop model of `doc/model.md` gives the figures that are judged, from the `model` bench at each corner. These are model estimates from simulated sensitivities and device noise.
+
+Load and reset clear the residue, and a cycle without a valid reading keeps it. While gain calibration holds the integrator, the code is the rounded integrator plus the pulse offset and the residue is kept. A drift move shifts the integrator and leaves the residue to the code update of that cycle.
+
+Because the ±½ steps are small, the loop pulls a phase offset inside one TDC step in slowly, at about 0.05 ps a cycle. Lock can be declared while the phase still sits up to one TDC step off, and the offset is gone within about 200 cycles (cold start in the logic bench's harness at each corner).
+
+### Gain calibration
+
+The integrator is held and the tracking code is pulsed by +16 steps for 8 cycles, then −16 for 8 cycles, four times. Each pair's change of e gives 512·G0 half steps, where G0 is the number of TDC steps per tracking step per cycle. A pair with a saturated reading is discarded. From the kept pairs the logic writes `GAIN` = G0·2^14, `ALPHA` = round(16·0.056/G0·s) and `BETA` = round(1024·6.6e-4/G0·s²), with s = `BW_SCALE`/8. No kept pair, or a G0 outside 0.026 to 0.26 (0.3 to 3 times the G0 of 0.087 that the `dco` and `tdc` benches give at typ), sets `CAL_FAIL` and leaves `ALPHA` and `BETA` as they were. Loss of lock is not detected during either calibration.
+
+### Ratio calibration and drift tracking
+
+The logic reads the integrator after 64 cycles within ±3 half steps, moves the acquisition bank one unit towards mid code, settles again and reads the integrator once more. The difference is `RATIO`, in tracking steps per unit. A settle that takes more than 1024 cycles, or a ratio outside 1 to 63 steps, sets `CAL_FAIL` and keeps the default of 10 steps.
+
+In TRACK, when the integrator's integer part leaves 32 to 95, the logic moves one acquisition unit in the direction that recentres it and subtracts `RATIO` from the integrator with the sign of the move. The integrator moves one cycle before the bank, so the tracking code and the acquisition unit change on the same edge. The next move waits 256 cycles. At an end of the acquisition bank `DRIFT_LIMIT` is set and the tracking bank tracks alone. The window is judged on the integrator, which is the mean of the dithered code, because the code itself swings a step or more around it and would trigger a move on a single dither step.
+
+Lock is declared after `LOCKCFG.CYCLES` consecutive cycles with \|e\| ≤ `LOCKCFG.THRESHOLD` half steps and no saturation. `LOCKCFG.LOL_CYCLES` consecutive saturated cycles in SETTLE or TRACK set the sticky `LOL` bit and restart the band search.
+
+## Registers
+
+The register table `regs/kdc_regs.csv` generates the SystemVerilog package `rtl/kdc_regs_pkg.sv`, the C header `sw/kdc_regs.h` and the Python map `model/kdc_regs.py`. Run `tclsh regs/gen_regs.tcl` after you change the table and commit the four files together.
+
+| Address | Register | Field | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | ENABLE | 0 | rw | 0 | run the start-up sequence and the loop |
+| | | MANUAL | 1 | rw | 0 | banks from COARSE, ACQ and FINE, divider running |
+| | | BW_SCALE | 7:4 | rw | 8 | calibrated bandwidth in eighths of 1.5 MHz |
+| 0x04 | STATUS | STATE | 3:0 | ro | 0 | sequencer state |
+| | | LOCK | 4 | ro | 0 | lock declared |
+| | | LOL | 5 | w1c | 0 | loss of lock since last cleared |
+| | | BAND_FAIL | 6 | ro | 0 | no band reaches the target |
+| | | CAL_FAIL | 7 | ro | 0 | gain or ratio calibration failed |
+| | | DRIFT_LIMIT | 8 | ro | 0 | drift tracking reached an acquisition end |
+| 0x08 | COARSE | CODE | 4:0 | rw | 16 | coarse code, written in manual mode |
+| 0x0C | ACQ | UNITS | 5:0 | rw | 24 | acquisition units, written in manual mode |
+| 0x10 | FINE | CODE | 6:0 | rw | 64 | tracking code, written in manual mode |
+| 0x14 | ALPHA | VALUE | 7:0 | rw | 28 | proportional gain, 4 fractional bits |
+| 0x18 | BETA | VALUE | 9:0 | rw | 20 | integral gain, 10 fractional bits |
+| 0x1C | GAIN | G0 | 15:0 | ro | 0 | measured G0, 14 fractional bits |
+| 0x20 | RATIO | VALUE | 15:0 | ro | 2560 | tracking steps per acquisition unit, 8 fractional bits, signed |
+| 0x24 | LOCKCFG | CYCLES | 7:0 | rw | 128 | cycles within the threshold before lock |
+| | | LOL_CYCLES | 11:8 | rw | 8 | saturated cycles before loss of lock |
+| | | THRESHOLD | 15:12 | rw | 3 | lock threshold in half steps |
+| 0x28 | TDC | ERROR | 15:0 | ro | 0 | last error in half steps, signed |
+| 0x2C | DRIFT | MOVES | 15:0 | ro | 0 | acquisition moves made by drift tracking |
+| 0x30 | ID | VALUE | 15:0 | ro | 0x4B44 | block identifier |
+| 0x34 | BANG | PROP | 9:0 | rw | 150 | step of the sum for a ±½ reading, 2^-11 tracking steps |
+| | | INT | 15:10 | rw | 2 | step of the integrator for a ±½ reading, 2^-11 tracking steps |
+
+COARSE, ACQ and FINE read back the bank words in every mode.
+
+## Logic bench
+
+The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`.
+
+| Case | Run at | What it checks |
+|---|---|---|
+| cold_start | typ, slow, fast | lock, no fail flag, chosen coarse code within one of the nearest, measured G0 within 30 % and ratio within 25 % of the plant's, no saturation in 2000 cycles of lock |
+| band_top, band_bottom | each corner | the same with the target between codes 0 and 1, and 0.2 steps above code 31 |
+| no_band | each corner | a DCO 3 % below the target at every bank's top sets `BAND_FAIL` and never locks |
+| cal_fail | each corner | a TDC step five times the design's sets `CAL_FAIL`, keeps `ALPHA` 28 and `BETA` 20, and the loop still locks |
+| ramp | each corner | lock at −40 °C, heat to 105 °C without loss of lock or saturation, tracking code within 16 to 111, and a move at 10 °C/ms once the tracking code reaches the window edge |
+| relock | each corner | a 1 ns phase jump raises `LOL`, the loop locks again, writing 1 clears `LOL` |
+| reset_midcal | each corner | reset in GAINCAL gives mid codes and a held divider, the registers return to reset, disabling in RATIOCAL returns to RESET, and the loop locks again |
+| release_0p69ns, release_1p11ns | each corner | cold start with the divider's release delay of fast and slow |
+| acq_unit_error | slow | acquisition units 1.7 times the short decks' value: lock, measured ratio within 25 %, and the ramp run the other way, cooling from 105 to −40 °C, where drift tracking moves the wide units |
+| fine_step_at_105C | fast | cold start with the fast corner's tracking step at 105 °C, 1.44 times its step at −40 °C, where the calibration pulses come nearest to saturation |
+
+The ramp heats at 1000 °C/ms (100 times the specification's rate) until the tracking code reaches the edge of its window or about 97 °C, then at the specification's 10 °C/ms for 100,000 cycles (0.8 ms, 8 °C), then at 1000 °C/ms to 105 °C. The whole range at 10 °C/ms would take 1.8 million cycles a corner, beyond the bench's time. Only the slow corner drifts far enough (0.35 tracking steps per degree) for its tracking code to reach the window edge within −40 to 105 °C. The bench checks that no reading saturates in lock, that the phase stays within 3 TDC steps of the reference, and that the loop never loses lock. The largest peak in these runs is 2.1 steps (28 ps at slow, TDC offset of 13 ps included), in the 1000 °C/ms stretch. There the drift outruns the integrator's ±½ steps (0.001 tracking step a cycle), so the phase walks out to the first linear reading before the gains act. At 10 °C/ms and across the drift move the slow corner stays within 15 ps, offset included.
+
+The Icarus reset test `tb/kdc_reset_tb.sv` powers up with `rst_n` asserted from an unknown level, releases it, reads every register, runs the sequencer on random TDC words, and asserts and releases reset again. It checks the bank words and the divider reset of `kdc_ctrl` and of the wrapper on every rising edge, and every output after release. Each unknown bit counts towards `unknown_outputs`.
+
+The filter testbench `tb/kdc_filter_tb.sv` applies one line of filter inputs a cycle from a file and prints the code, the integrator and the residue. `tests/test_rtl_filter.py` compares it, and the loop deck's wrapper on random TDC words, with a bit-true Python model of the filter.

@@ -1,0 +1,145 @@
+# Phase-domain loop model
+
+The loop model advances the PLL one reference cycle at a time with the logic's own integer arithmetic. It lives in `model/pll_model.py` (the loop, its calibrations and the noise records) and `model/pll_figures.py` (the figures of the `model` bench and `step_response`). The DCO, TDC and noise parameters come from transistor decks that the `model` bench runs at the same corner, after the width sweep.
+
+## Equations
+
+Time is kept as timing error in seconds. The divider edge of cycle n lies d[n] after its ideal time and the reference edge r[n] after its own, so the TDC sees x[n] = d[n] − r[n], positive when the DCO is late. During cycle n the banks hold, so
+
+    d[n+1] = d[n] + N / f[n] − T_ref + w[n],        N = 30, T_ref = 8 ns
+
+where w[n] is the DCO's own white-FM step. The DCO frequency follows the tank capacitance, with each bank's share taken from its measured gain K at the mid-code frequency f_mid,
+
+    f = f_mid / sqrt(1 + u_c (coarse − 16) + Σ u_acq − u_acq,mid + u_f (fine − 64)) + K_T (T − T0),    u = −2K / f_mid
+
+and K_T is the heating drift at fixed codes. The acquisition and tracking gains are measured near 3.75 GHz, so they are scaled by (f_mid / f)³ before they become shares.
+
+The TDC reads mid-rise, in half steps, and saturates at 20 stages:
+
+    e = sign(x) · (2 · floor(|x| / t_TDC) + 1)    for |x| < 20 t_TDC,    e = ±41 beyond
+
+The PI filter is bit-true to `rtl/kdc_loop_filter.sv`. The integrator I and the residue R hold 11 fractional bits, α has 4 and β 10. A reading of 3 half steps or more uses the gains, and a ±½ reading (|e| = 1) takes the fixed steps of the `BANG` register, 2 on I and 150 on the sum:
+
+    a = β·|e|,  b = (64α + β)·|e|       for |e| ≥ 3
+    a = 2,      b = 150                 for |e| = 1
+    I' = clamp(I − sign(e)·a, 0, 127·2^11)
+    S = I + R − sign(e)·b
+    code = floor(S / 2^11),   R' = S mod 2^11      for 0 ≤ S < 128·2^11
+
+S below zero gives code 0 and S at or above 128·2^11 gives code 127, and both clear R. The code is thus the first-order sigma-delta quantisation of the sum, and it dithers between neighbours around I. A cycle without a reading keeps R.
+
+The reading of edge n sets the bank word from edge n+2 (capture on the falling edge, retiming, one cycle for the filter), so the linear loop is
+
+    L(z) = (g + g_i / (1 − z^−1)) · z^−2 / (z − 1),    g = (α/16)·G0,    g_i = (β/1024)·G0,    G0 = |K_fine| · T_ref / (f0 · t_TDC)
+
+and H = L / (1 + L) is printed for comparison as `bw_linear_mhz` and `peaking_linear_db`.
+
+## Calibrations and drift tracking
+
+The model runs the sequencer's steps with the numbers of `rtl/kdc_sequencer.sv` and `rtl/kdc_acq_loop.sv`. The band search holds the divider for two cycles, drops the first comparisons after release, counts 48 signs and keeps the trial bit when 8 or more are early. Acquisition re-releases the divider and runs its own loop on the units, with 0.25 unit per TDC step, 1/64 unit per step per cycle and eight fractional bits.
+
+Gain calibration settles the loop (|e| ≤ 3 for 64 cycles), holds the integrator and puts +16 tracking steps on the held code for 8 cycles, then −16 for 8 cycles, four pairs in a row. Each pair gives 2·e_middle − e_start − e_end = 512·G0 half steps, which cancels a steady drift of the phase. Pairs with a saturated reading are dropped. The gains follow with the logic's integer rounding, α = round(16·0.056/G0) and β = round(1024·6.6e-4/G0), limited to 1 to 255 and 1 to 1023. No pair kept, or G0 outside 0.3 to 3 times 0.087, sets `cal_fail` and keeps α = 28 and β = 20.
+
+Ratio calibration settles, reads I, moves one acquisition unit towards mid code, settles and reads I again. The logic keeps the ratio in tracking steps with eight fractional bits and accepts 1 to 63 steps, else it sets `cal_fail` and keeps 10 steps. The model passes it on as the change of I per unit added, in integrator units, so it is negative. In TRACK, when the integer part of I leaves 32 to 95, one acquisition unit is moved (added above 95). The window is judged on I and not on the code, because the dithered code swings a step or more around it. I is shifted by the ratio on the next edge, where that edge's reading moves the code but not I, and the unit follows one edge later, on the same edge as the first code from the shifted I. The next move waits 256 cycles, and at an end of the acquisition bank `drift_limit` is set. Lock is counted only in TRACK, after 128 cycles within ±3 half steps.
+
+A slip is counted when |x| reaches one reference period, where the PFD pairs the divider edge with the neighbouring reference edge. Loss of lock is counted after 8 saturated readings in a row.
+
+## Noise sources
+
+| Source | Model | Parameter |
+|---|---|---|
+| DCO | white FM, w[n] of variance c·T_ref with c = L(1 MHz)·(1 MHz)² / f0² | `pn_1mhz_dbc` of the width sweep at the design width |
+| Reference | white phase noise, r[n] of variance L·f_ref / (2π f_ref)² | −150 dBc/Hz floor (stated, not simulated) |
+| TDC quantisation | the mid-rise reading above | measured t_TDC |
+| Tracking quantisation | integer tracking code | measured K_fine |
+
+The DCO's flicker noise, the TDC's nonlinearity and missing codes, and the acquisition units' mismatch are not modelled. Every jitter figure is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+
+The DCO's noise beyond f_ref/2 is not aliased. Each cycle's w[n] is the sum of eight substeps, and the output timing is rebuilt at eight points a cycle, the banks' part growing linearly across the cycle and the noise part as the running sum of its substeps. The spectrum of that record (1 GHz sample rate, Welch, 7.6 kHz bins) is integrated from 10 kHz to 100 MHz.
+
+## Figures
+
+The `model` bench prints these after the width sweep. Each comes from the model, with parameters from this corner's transistor decks.
+
+| Figure | Meaning |
+|---|---|
+| `bw_mhz`, `peaking_db` | −3 dB point and largest gain of the output over a 1 ps sinusoidal phase modulation of the reference, measured at 22 frequencies from 0.1 to 40 MHz in time-domain runs of the noisy quantised loop after gain calibration (65,536 cycles each) |
+| `bw_linear_mhz`, `peaking_linear_db` | the same for L(z) above with the calibrated gains |
+| `jitter_ps` | rms jitter of the DCO output, 10 kHz to 100 MHz, noisy quantised loop (131,072 cycles) |
+| `jitter_tdc_ps`, `jitter_fine_ps` | what the TDC's and then the tracking bank's quantisation add in quadrature |
+| `jitter_dco_ps`, `jitter_ref_ps` | each source alone in the loop with both quantisers off |
+| `ramp_slips`, `ramp_error_ps` | slips and peak \|x\| while the die heats from −40 to 105 °C at 10 °C/ms (1,812,500 cycles) in TRACK with drift tracking, after ratio calibration at −40 °C |
+| `ramp_moves`, `ramp_lol`, `ramp_drift_limit` | acquisition moves, loss-of-lock events and the end flag during the ramp |
+| `g0_measured`, `alpha_cal`, `beta_cal`, `cal_fail`, `ratio_steps` | the calibrations' results |
+| `lock_us`, `coldstart_band_fail` | time from enable to lock in a cold start (band search, acquisition, settling, both calibrations, lock count), and its band failure flag |
+| `loop_kfine_khz`, `loop_kacq_mhz`, `loop_kcoarse_mhz`, `loop_tdc_step_ps`, `drift_khz_per_c` | the measured parameters |
+| `loop_params_cpu_s`, `loop_model_cpu_s` | ngspice CPU time of those decks and Python CPU time of the model |
+
+In lock |x| stays well below one TDC step, so the TDC reads ±1 half step most of the time and acts as a sign detector. With the gains alone that reading made the quantised loop about five times wider than the linear one. The fixed `BANG` steps and the dithered code bring it back to the sized bandwidth (`doc/failure_model_loop_bangbang.md`).
+
+## Figures at the recorded corners
+
+You can run the figures outside `signoff` on the corner table `tests/cases/corner_parameters.json`, which holds recorded schematic parameters (the `dco` and `div` benches of `signoff sim` and the README's TDC figures), with the DCO noise at the `Corner` default of −116 dBc/Hz:
+
+    python3 -c 'import json; from model.plant import Corner; from model import pll_figures; t = json.load(open("tests/cases/corner_parameters.json")); print(pll_figures.figures(Corner(name="typ", **{k: v for k, v in t["typ"].items()})))'
+
+These figures come from the model with recorded parameters, not from a corner run of the `model` bench:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| G0 of the plant, measured by calibration | 0.0819, 0.0830 | 0.0545, 0.0566 | 0.0865, 0.0869 |
+| α, β | 11/16, 8/1024 | 16/16, 12/1024 | 10/16, 8/1024 |
+| `bw_mhz` (seeds 21, 22, 23) | 1.58, 1.60, 1.60 | 1.57, 1.58, 1.58 | 1.27, 1.28, 1.28 |
+| `peaking_db` (seeds 21, 22, 23) | 1.03, 1.05, 1.05 | 1.05, 1.07, 1.05 | 1.24, 1.23, 1.21 |
+| `bw_linear_mhz`, `peaking_linear_db` | 1.58, 1.16 | 1.53, 1.22 | 1.54, 1.30 |
+| `jitter_ps` (estimate) | 0.251 | 0.238 | 0.229 |
+| `jitter_tdc_ps`, `jitter_fine_ps` | 0.093, 0.176 | 0.091, 0.158 | 0.076, 0.152 |
+| `jitter_dco_ps`, `jitter_ref_ps` | 0.123, 0.089 | 0.125, 0.088 | 0.125, 0.088 |
+| `ramp_slips`, `ramp_error_ps`, `ramp_moves` | 0, 13.3, 0 | 0, 15.5, 1 | 0, 6.5, 0 |
+| `lock_us` | 8.38 | 7.90 | 7.83 |
+| `loop_model_cpu_s` | 10.8 | 10.6 | 10.7 |
+
+The cold start misses the 3 µs stretch target at every corner. The sequencer's own counts set a floor of about 670 cycles (5.4 µs): five band trials of 51 cycles, 32 quiet cycles in acquisition, 64 in SETTLE, 64 of calibration pulses, two settles of 64 in ratio calibration and 128 for the lock count. At typ the run spent 255 cycles in the band search, 109 in acquisition, 164 settling, 64 in gain calibration, 327 in ratio calibration and 128 counting lock.
+
+The `cold_start` case of the logic bench, which runs the RTL around `model/plant.py` on the same table, locked after 1037, 1033 and 1109 cycles at typ, slow and fast, with α = 11, 17 and 11 and β = 8, 13 and 8. The model's own sequencer gives 1047, 987 and 979 cycles with the gains in the table above.
+
+## Results
+
+The figures of each corner's own `model` bench, with the corner's width sweep for the DCO noise, are in the README's results table with the run that made them. Before the fixed `BANG` steps and the dither, the same decks gave 7.63, 6.29 and 15.6 MHz of bandwidth with 3.77, 4.21 and 5.03 dB of peaking at typ, slow and fast, and the ±32-step calibration pulse failed at fast (`failure_model_loop_bangbang.md`, `failure_model_loop_gaincal_saturation.md`). The model's band search takes the PFD's sign to follow the frequency error beyond one reference period, which is an assumption of the model and not a measurement.
+
+## Parameters
+
+The bench measures the DCO gains with `model.loop.presets_for_target` (six DCO decks), the TDC step with `model.loop.tdc_step` (one TDC deck), and the heating drift with one more DCO deck at mid codes at the far end of −40 to 105 °C from the corner's temperature. The drift is the chord between the two temperatures. These decks took 616, 727 and 808 CPU-s of ngspice at typ, slow and fast, of which the drift deck took about 56 CPU-s, and the model took 14 to 16 CPU-s of Python (runs outside `signoff` with each corner's header and netlist).
+
+## Phase-step response
+
+`model.pll_figures.step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_on=False)` returns the phase error x at every reference edge, starting with the divider `start_error_s` late, as a NumPy array of `cycles + 1` values in seconds. `codes` is (coarse, acquisition units, tracking code). By default the tracking bank is centred on the target. The filter finds no reading on the first two edges, as in the transistor runs. You can build `corner` with `pll_figures.corner_from_measurements`.
+
+## Tests
+
+`tests/test_pll_model.py` checks the filter against updates worked by hand and against the bit-true reference of `tests/test_rtl_filter.py` on random readings, replays loop runs through that reference (with drift moves and their shift edges), checks the loop's two cycles of latency, the reading against `model.plant.Tdc`, the bandwidth routine on a first-order response, the time-domain transfer of the unquantised loop against L(z), jitter integration of flat and 1/f² spectra, the white-FM record against its density, gain and ratio calibration on a plant of known gain, drift tracking in both directions, and the refusal of missing or garbled inputs. They run in about three seconds.
+
+## Reference spur
+
+The `spur` bench (`benches/spur.py`) adds two parts at the corner. The first is one transistor deck with the DCO, coil, bias and clock buffer (150 fF and 20 fF loads) beside the TDC, which converts on every 125 MHz reference edge through the kit inverters. Every block and the bank drivers sit on one `vdd` node, fed from the ideal supply through 0.2 Ω and 0.5 nH of package with 50 pF of on-chip decoupling. This supply network is a stated assumption of the bench, not a designed part. The banks sit at coarse 16 and acquisition 24, with the tracking code at 0 and then at 127. The deck gives:
+
+- the TDC step, from conversions at ±60, ±82 and ±105 ps, with each side's slope fitted on its own codes because the divider's path into the TDC is slower and pushes one side's first codes out,
+- K_fine, from the DCO's mean frequency at the two tracking codes,
+- the coupled tone, from the timing of the DCO's edges over whole reference cycles after a quadratic fit is removed. Its amplitude A at k·f_ref gives a sideband of 20·log10(π f0 A).
+
+The second part runs the loop model with that K_fine and TDC step, calibrates its gains, and records the output timing of the noise-free quantised loop in lock (16,384 cycles at eight points a cycle). Without noise the tracking code settles into a fixed pattern, which puts all of its power into tones, so this is the pattern's worst case. Every tone above f_ref/64 is read through a flat-top window.
+
+`spur.ref_spur_dbc` is the worst tone of the two parts together, where tones at the same offset are added in phase. The parts are printed as `pattern_dbc` (worst tone of the loop pattern, at `pattern_offset_mhz`), `pattern_fref_dbc`, `coupled_dbc` (at f_ref), `coupled_2fref_dbc` and `coupled_3fref_dbc`. `tests/test_spur.py` checks the tone readers on known modulations, the combination in both orders, and the refusal of garbled records.
+
+| Spur figure | typ | slow | fast |
+|---|---|---|---|
+| Run | `signoff sim` | `signoff sim` | same script, corner header, outside `signoff` |
+| TDC step, K_fine | 7.71 ps, −322 kHz | 10.12 ps, −297 kHz | 6.42 ps, −322 kHz |
+| Gain calibration in the pattern run | `cal_fail` | calibrated | `cal_fail` |
+| `pattern_dbc` (offset) | −35.4 dBc (9.4 MHz) | −39.3 dBc (2.3 MHz) | −35.7 dBc (9.6 MHz) |
+| `coupled_dbc`, at f_ref | −59.7 dBc | −63.7 dBc | −60.1 dBc |
+| `ref_spur_dbc` | −35.4 dBc | −39.3 dBc | −35.7 dBc |
+| Supply ripple, peak to peak | 10.3 mV | 8.4 mV | 13.8 mV |
+| CPU | 802 s | 853 s | 1098 s |
+
+The row is missed at every corner by the loop's idle tones (`failure_model_loop_pattern_spur.md`). The fast run used the earlier step fit of `model.loop.linear_step`, which read the same conversions there. The coupled tone at f_ref is 20 dB or more below the limit.
