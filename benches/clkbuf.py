@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import clock_edges, kit_cells  # noqa: E402
-from model.bench import environment  # noqa: E402
+from model.bench import cpu_seconds, environment  # noqa: E402
 
 FREQUENCY = 3.75e9
 AMPLITUDES = [0.4, 0.6]
@@ -120,6 +120,7 @@ def main():
     print(f"duty_pct = {duty:.2f}")
     for key in ("rise_ps", "fall_ps", "power_mw", "input_cap_ff"):
         print(f"{key} = {max(figures[key] for figures in results):.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

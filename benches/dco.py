@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import dco_tuning  # noqa: E402
-from model.bench import environment  # noqa: E402
+from model.bench import cpu_seconds, environment  # noqa: E402
 
 # Code windows: name, (coarse, acquisition units, tracking code), length and settling in ns.
 # Coarse bits only turn on, because a bit that turns off settles over about 10 ns through its weak pull-ups.
@@ -257,6 +257,7 @@ def main():
         raise SystemExit(f"dco bench: pair conductance {negative:g} S against tank {tank:g} S")
     figures["startup_ratio"] = negative / tank
     figures["tank_rp_ohm"] = 1.0 / tank
+    figures["cpu_s"] = cpu_seconds()
 
     # Print the figures
     for name, value in figures.items():

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import clock_edges, kit_cells  # noqa: E402
-from model.bench import environment  # noqa: E402
+from model.bench import cpu_seconds, environment  # noqa: E402
 
 RATIO = 30
 NOMINAL_GHZ = 3.75
@@ -190,6 +190,7 @@ def main():
     print(f"release_delay_ps = {delays.max() * 1e12:.1f}")
     print(f"release_spread_ps = {(delays.max() - delays.min()) * 1e12:.1f}")
     print(f"power_uw = {power * 1e6:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -202,6 +202,8 @@ def main():
     for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns"):
         value = result[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    now = os.times()
+    print(f"cpu_s = {now.user + now.system + now.children_user + now.children_system:.1f}")
     return 0
 
 

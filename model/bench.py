@@ -81,11 +81,18 @@ def main(argv):
     else:
         from model import loop
         show(loop.run(**run))
+    show({"cpu_s": cpu_seconds()})
 
 
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has waited for."""
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
 
 
 if __name__ == "__main__":

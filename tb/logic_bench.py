@@ -501,6 +501,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     print(f"unknown_outputs = {unknown + unknown_total[0]}")
+    now = os.times()
+    print(f"cpu_s = {now.user + now.system + now.children_user + now.children_system:.1f}")
 
 
 if __name__ == "__main__":
