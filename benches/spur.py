@@ -48,7 +48,7 @@ def deck(run, kit):
     coarse, acq = CODES
     lines = ["* spur: DCO and TDC on a shared supply",
              f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{kit}"',
-             ".options method=trap klu trtol=1",
+             ".options method=trap klu",
              "* supply network",
              f"vsupply vsupply 0 {vdd}", f"rpackage vsupply vpackage {R_PACKAGE}", f"lpackage vpackage vdd {L_PACKAGE:.4e}",
              f"cdecoupling vdd 0 {C_DECOUPLING:.4e}"]

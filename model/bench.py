@@ -46,14 +46,15 @@ def loop_model(run, pn_1mhz_dbc):
     before = os.times()
     print("model: measuring the DCO gains, the TDC step and the heating drift for the loop model", flush=True)
     presets = loop.presets_for_target(context)
-    step = loop.tdc_step(context)
+    step, _, points = loop.tdc_transfer(context)
     drift, other = heating_drift(context, presets, run["temp"])
     after = os.times()
     spent = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     print(f"model: K_fine {presets['k_fine'] / 1e3:.1f} kHz, K_acq {presets['k_acq'] / 1e6:.3f} MHz, "
           f"K_coarse {presets['k_coarse'] / 1e6:.2f} MHz, TDC step {step * 1e12:.2f} ps, "
           f"drift {drift / 1e3:.1f} kHz/C (against {other:g} C), {spent:.0f} CPU s in ngspice", flush=True)
-    corner = pll_figures.corner_from_measurements(run["corner"], run["temp"], presets, step, drift, pn_1mhz_dbc)
+    corner = pll_figures.corner_from_measurements(run["corner"], run["temp"], presets, step, drift, pn_1mhz_dbc,
+                                                  tdc_points=points)
     figures = {"loop_kfine_khz": presets["k_fine"] / 1e3, "loop_kacq_mhz": presets["k_acq"] / 1e6,
                "loop_kcoarse_mhz": presets["k_coarse"] / 1e6, "loop_tdc_step_ps": step * 1e12,
                "drift_khz_per_c": drift / 1e3, "loop_params_cpu_s": spent}

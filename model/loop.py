@@ -200,9 +200,25 @@ def presets_for_target(run):
 
 # TDC step at the corner
 
-def tdc_step(run):
-    """The mean TDC step from conversions at known offsets, through the loop deck's own edges."""
-    return tdc_transfer(run)[0]
+def transfer_points(inputs, counts, signs, step, stages=THERM):
+    """The model's TDC transfer: the measured points, carried on at the mean step out to full scale."""
+    inputs, counts, signs = (np.asarray(value, dtype=float) for value in (inputs, counts, signs))
+    if not inputs.shape == counts.shape == signs.shape or not step > 0:
+        raise spice_io.SpiceError("the TDC transfer has unequal columns or no step")
+    if np.any(np.diff(inputs) <= 0) or np.any((counts < 0) | (counts > stages)):
+        raise spice_io.SpiceError("the TDC transfer must ascend and its counts stay inside the range")
+
+    # Keep the points below full scale, where the count still tells the input
+    inside = counts < stages
+    inputs, counts, signs = inputs[inside], counts[inside], signs[inside]
+    if inputs.size < 2:
+        raise spice_io.SpiceError("the TDC transfer has fewer than two points below full scale")
+    codes = signs * (counts + 0.5)
+    if not codes[0] < 0 < codes[-1]:
+        raise spice_io.SpiceError("the TDC transfer does not read both signs")
+    low = inputs[0] - (stages + 0.5 + codes[0]) * step
+    high = inputs[-1] + (stages + 0.5 - codes[-1]) * step
+    return ((low, *inputs, high), (-(stages + 0.5), *codes, stages + 0.5))
 
 
 def tdc_transfer(run):
@@ -265,7 +281,8 @@ def tdc_transfer(run):
         signs.append(1 if found[f"{name}_s"] > 0.5 * vdd else -1)
     counts, signs = np.array(counts), np.array(signs)
     step = linear_step(offsets, counts, signs)
-    return step, zero_offset(offsets + pin_skew, counts, signs, step)
+    points = transfer_points(offsets + pin_skew, counts, signs, step)
+    return step, zero_offset(offsets + pin_skew, counts, signs, step), points
 
 
 def zero_offset(errors, counts, signs, step, stages=THERM):
@@ -463,14 +480,19 @@ def acquisition_search(presets, measure, moves=ACQ_MOVES):
 
 # Model comparison
 
-def model_step(presets, temperature, step, tdc_zero, start_error, cycles):
+def model_step(presets, temperature, step, tdc_points, start_error, cycles):
     """The loop model's phase error at every compared edge, from the settling run's codes and gains."""
     from model import pll_figures
 
-    corner = pll_figures.corner_from_measurements("loop", temperature, presets, step, 0.0, -116.0)
-    corner = corner.with_(tdc_offset=tdc_zero)
+    corner = pll_figures.corner_from_measurements("loop", temperature, presets, step, 0.0, -116.0,
+                                                  tdc_points=tdc_points)
+
+    # Drop the first reading
+    # The settling run compares from the divider's first edge after release, and the logic trusts
+    # comparisons only from the second edge after release (kdc_ctrl, measure_valid).
     return pll_figures.step_response(corner, presets["alpha"], presets["beta"], start_error, cycles,
-                                     codes=(presets["coarse"], presets["acq"], presets["fine"]))
+                                     codes=(presets["coarse"], presets["acq"], presets["fine"]),
+                                     first_reading=False)
 
 
 def agreement(measured, modelled):
@@ -493,7 +515,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     log(f"measuring the DCO gains at {corner}")
     presets = presets_for_target(context)
     log("measuring the TDC step")
-    step, tdc_zero = tdc_transfer(context)
+    step, tdc_zero, tdc_points = tdc_transfer(context)
     log(f"the TDC reads zero at {tdc_zero * 1e12:.2f} ps at its pins")
     figures["tdc_zero_ps"] = tdc_zero * 1e12
     presets["alpha"], presets["beta"] = loop_gains(step, presets["k_fine"])
@@ -559,7 +581,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["settle_cpu_s"] = settle["cpu"]
 
     # Compare the loop model on the same phase step
-    model_errors = model_step(presets, temp, step, tdc_zero, errors[0], len(errors) - 1)
+    model_errors = model_step(presets, temp, step, tdc_points, errors[0], len(errors) - 1)
     figures["agree_pct"] = agreement(errors, model_errors)
     figures["model_hold_error_ps"] = float(np.max(np.abs(model_errors[-HOLD_CYCLES:]))) * 1e12
     log(f"model against the settling run: largest gap {figures['agree_pct']:.1f} % of the step")

@@ -33,6 +33,7 @@ class Corner:
     pn_1mhz_dbc: float = -116.0    # DCO phase noise at 1 MHz, white FM
     ref_floor_dbc: float = -150.0  # reference phase-noise floor
     tdc_noise: float = 0.0         # rms input-referred TDC noise per conversion
+    tdc_points: tuple = ()         # measured transfer: ascending inputs (s) and signed codes, count + 1/2
     seed: int = 1
     extra: dict = field(default_factory=dict)
 

@@ -16,16 +16,18 @@ SETTLE = 4096
 JITTER_SEGMENTS = 8
 RAMP_START, RAMP_STOP = -40.0, 105.0
 RAMP_RATE = 10e3 * T_REF       # 10 C/ms, in degrees per reference cycle
+RAMP_SETTLE = 1024             # cycles in TRACK at the start temperature before the ramp
 
 
 def log(message):
     print(f"model: {message}", flush=True)
 
 
-def corner_from_measurements(name, temperature, presets, tdc_step, drift, pn_1mhz_dbc, seed=1):
+def corner_from_measurements(name, temperature, presets, tdc_step, drift, pn_1mhz_dbc, seed=1, tdc_points=()):
     """A model corner from the transistor measurements of one signoff corner.
 
-    presets holds loop.presets_for_target's figures. The acquisition and tracking gains were measured
+    presets holds loop.presets_for_target's figures, and tdc_points the TDC's measured transfer
+    (loop.transfer_points), without which the TDC has a uniform step. The acquisition and tracking gains were measured
     near the target, so they are scaled to the mid-code frequency, where the plant's DCO defines them.
     """
     for key in ("f_mid", "f_preset", "k_coarse", "k_acq", "k_fine", "coarse", "acq", "fine"):
@@ -38,7 +40,7 @@ def corner_from_measurements(name, temperature, presets, tdc_step, drift, pn_1mh
     scale = (presets["f_mid"] / presets["f_preset"]) ** 3
     corner = Corner(name=name, f_mid=presets["f_mid"], k_coarse=presets["k_coarse"], k_acq=presets["k_acq"] * scale,
                     k_fine=presets["k_fine"] * scale, drift=drift, temp0=temperature, tdc_step=tdc_step,
-                    pn_1mhz_dbc=pn_1mhz_dbc, seed=seed)
+                    pn_1mhz_dbc=pn_1mhz_dbc, seed=seed, tdc_points=tdc_points)
 
     # Place the measured preset frequency at the preset codes; the bank shares follow f_mid, so repeat
     for _ in range(4):
@@ -130,6 +132,12 @@ def ramp(model, alpha, beta, seed=41, start=RAMP_START, stop=RAMP_STOP, rate=RAM
     """Heat the die from start to stop at rate degrees per cycle in TRACK with drift tracking."""
     state = model.locked_state(start)
     ratio, ratio_fail = model.ratiocal(state, alpha, beta)
+    exit_error = abs(state.error)
+
+    # Track at the start temperature first
+    # The ratio calibration ends on its own settle, whose window holds the first codes either side
+    # of zero, so the loop can leave it several steps off and pull in only in TRACK.
+    model.run(state, RAMP_SETTLE, alpha, beta, ratio=ratio, drift=True)
     cycles = int(round((stop - start) / rate))
     rng = np.random.default_rng(seed)
     _, steps, edges = noise(model, cycles, rng)
@@ -139,14 +147,17 @@ def ramp(model, alpha, beta, seed=41, start=RAMP_START, stop=RAMP_STOP, rate=RAM
     return {"ramp_slips": abs(state.slips), "ramp_error_ps": float(np.max(np.abs(result["error"]))),
             "ramp_lol": state.lol, "ramp_moves": state.moves, "ramp_drift_limit": int(state.drift_limit),
             "ramp_ratio": ratio / (1 << pll_model.FRACTION), "ramp_ratio_fail": int(ratio_fail),
-            "ramp_cycles": cycles}
+            "ramp_cycles": cycles, "ratiocal_exit_error_ps": exit_error * 1e12}
 
 
-def step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_on=False, seed=51):
+def step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_on=False, seed=51,
+                  first_reading=True):
     """Phase error at every reference edge after the loop starts with the divider start_error_s late.
 
     codes (coarse, acquisition units, tracking code) default to the ones that centre the tracking bank
     on the target at the corner's temperature. The first two edges find no reading in the filter.
+    Without first_reading the filter drops the first edge's reading, as the logic does for the
+    first comparison after the divider leaves reset.
     """
     model = Model(corner)
     if codes is None:
@@ -155,7 +166,8 @@ def step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_
         coarse, acq, fine = codes
         state = pll_model.State(coarse=coarse, acq=acq, integral=fine << pll_model.FRACTION, code=fine,
                                 error=start_error_s, dco=start_error_s, temperature=corner.temp0)
-    state.readings = [pll_model.convert(start_error_s, corner.tdc_step, corner.tdc_offset), None, None]
+    first = model.convert(start_error_s) if first_reading else None
+    state.readings = [first, None, None]
     steps = edges = None
     if noise_on:
         _, steps, edges = noise(model, cycles, np.random.default_rng(seed))

@@ -1,5 +1,6 @@
 """Phase-domain loop model"""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -148,6 +149,7 @@ class Model:
         table = self.table(state.coarse)
         step, offset_tdc, full = c.tdc_step, c.tdc_offset, STAGES * c.tdc_step
         inverse_step = 1 / step
+        measured = transfer_reader(c.tdc_points) if c.tdc_points and tdc_quantised else None
         drift_hz, temp0 = c.drift, c.temp0
         sum_gain = ((alpha << 6) + beta) if exact else (alpha / 16 + beta / 1024) * (1 << FRACTION) / 2
         int_gain = beta if exact else beta / 1024 * (1 << FRACTION) / 2
@@ -265,7 +267,11 @@ class Model:
             # Convert the new edge's phase error
             v = error - offset_tdc
             a = v if v > 0 else -v
-            if not tdc_quantised:
+            if measured is not None:
+                late_now, magnitude = measured(error)
+                sat = magnitude == SATURATED
+                v = 1.0 if late_now else -1.0
+            elif not tdc_quantised:
                 magnitude = min(2 * a * inverse_step, SATURATED)
                 sat = a >= full
             elif a < full:
@@ -307,6 +313,12 @@ class Model:
                     "reading": readings[:done]}
         return done
 
+    def convert(self, error):
+        """The TDC's reading of a phase error, from its measured transfer where the corner has one."""
+        if self.corner.tdc_points:
+            return transfer_reader(self.corner.tdc_points)(error)
+        return convert(error, self.corner.tdc_step, self.corner.tdc_offset)
+
     def reading(self, state):
         """The newest reading as a signed error in half steps, and whether it saturated."""
         late, magnitude = state.readings[0]
@@ -326,7 +338,7 @@ class Model:
         state.dco += N_DIV / f - T_REF + self.sigma_dco * rng.standard_normal()
         state.error = state.dco - self.sigma_ref * rng.standard_normal()
         state.cycle += 1
-        reading = convert(state.error, self.corner.tdc_step, self.corner.tdc_offset)
+        reading = self.convert(state.error)
         state.readings = [reading] + state.readings[:2]
         return reading
 
@@ -497,6 +509,29 @@ def convert(error, step, offset=0.0):
     v = error - offset
     a = abs(v)
     return v > 0, (2 * int(a / step) + 1 if a < STAGES * step else SATURATED)
+
+
+def transfer_reader(points):
+    """A converter that follows a measured transfer: (late, magnitude in half steps) of a phase error.
+
+    points holds ascending inputs and the signed code read at each, ±(count + 1/2). Between two
+    points the code is interpolated and truncated to its count, so each code edge lies midway between
+    the points that read its neighbours. Beyond the outer points the converter is saturated.
+    """
+    inputs, codes = (list(map(float, column)) for column in points)
+    if len(inputs) < 2 or len(inputs) != len(codes) or any(b <= a for a, b in zip(inputs, inputs[1:])):
+        raise ValueError("a measured TDC transfer needs two or more points at ascending inputs")
+    low, high = inputs[0], inputs[-1]
+
+    def read(error):
+        if error <= low or error >= high:
+            return error > 0, SATURATED
+        k = bisect.bisect_right(inputs, error) - 1
+        code = codes[k] + (codes[k + 1] - codes[k]) * (error - inputs[k]) / (inputs[k + 1] - inputs[k])
+        count = int(code if code > 0 else -code)
+        return code > 0, (2 * count + 1 if count < STAGES else SATURATED)
+
+    return read
 
 
 # Linear z-domain reference

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import clock_edges, loop, spice_io
+from model import clock_edges, loop, pll_model, spice_io
 
 
 def ideal_tdc(offsets, step, zero_extra=0.0):
@@ -194,3 +194,40 @@ def test_agreement_refuses_unpaired_or_empty_runs():
         loop.agreement([60e-12, 0.0], [60e-12, np.nan])
     with pytest.raises(spice_io.SpiceError):
         loop.agreement([0.0, 1e-12], [0.0, 1e-12])
+
+
+@pytest.mark.parametrize("step, zero_extra", [(8e-12, 0.0), (8e-12, 20e-12), (12e-12, 0.0)])
+def test_measured_transfer_reads_back_its_codes(step, zero_extra):
+    # Every measured point must read its own count, and the ends must saturate outward
+    offsets = np.arange(-140e-12, 141e-12, 10e-12) + 0.5e-12
+    counts, signs = ideal_tdc(offsets, step, zero_extra)
+    points = loop.transfer_points(offsets, counts, signs, step)
+    read = pll_model.transfer_reader(points)
+    for offset, count, sign in zip(offsets, counts, signs):
+        late, magnitude = read(offset)
+        if count < loop.THERM:
+            assert (late, magnitude) == (sign > 0, 2 * count + 1)
+    assert read(-5e-9) == (False, pll_model.SATURATED)
+    assert read(5e-9) == (True, pll_model.SATURATED)
+
+
+def test_measured_transfer_follows_a_wide_first_code():
+    # A first code three steps wide must read count 1 where a uniform converter reads 3
+    offsets = np.arange(-140e-12, 141e-12, 10e-12) + 0.5e-12
+    counts, signs = ideal_tdc(offsets, 10e-12, 20e-12)
+    counts = np.maximum(counts, 1)
+    read = pll_model.transfer_reader(loop.transfer_points(offsets, counts, signs, 10e-12))
+    assert read(30.5e-12) == (True, 3)
+    assert read(-30.5e-12) == (False, 3)
+    assert pll_model.convert(30.5e-12, 10e-12) == (True, 7)
+
+
+def test_measured_transfer_refuses_garbled_columns():
+    with pytest.raises(spice_io.SpiceError):
+        loop.transfer_points([1e-12, 2e-12], [3], [1, -1], 9e-12)
+    with pytest.raises(spice_io.SpiceError):
+        loop.transfer_points([2e-12, 1e-12], [1, 1], [-1, 1], 9e-12)
+    with pytest.raises(spice_io.SpiceError):
+        loop.transfer_points([50e-12, 60e-12], [5, 6], [1, 1], 9e-12)
+    with pytest.raises(ValueError):
+        pll_model.transfer_reader(((0.0,), (0.5,)))

@@ -251,6 +251,17 @@ def test_step_response_settles_from_the_step():
     assert errors[3] < errors[0]
 
 
+def test_step_response_without_the_first_reading_corrects_one_edge_later():
+    print("dropping the first reading of a 60 ps phase step")
+    kept = pll_figures.step_response(TYPICAL, 13, 10, 60e-12, 20)
+    dropped = pll_figures.step_response(TYPICAL, 13, 10, 60e-12, 20, first_reading=False)
+    assert np.allclose(kept[:3], dropped[:3], rtol=0, atol=1e-16)
+    assert dropped[3] == pytest.approx(dropped[2] + (dropped[2] - dropped[1]), abs=1e-15)
+    assert kept[3] < dropped[3]
+    assert dropped[4] < dropped[3]
+    assert abs(dropped[-1]) < 20e-12
+
+
 def test_corner_refuses_missing_or_garbled_measurements():
     print("refusing DCO and TDC measurements that are missing or garbled")
     presets = {"f_mid": 3.83e9, "f_preset": 3.75e9, "k_coarse": -21e6, "k_acq": -3.4e6, "k_fine": -0.3e6,

@@ -19,51 +19,51 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
-- A: the whole `signoff run` of revision 167a14b on a clean clone, stopped after the `dco`, `model` and nominal `tdc` runs had ended (its loop runs had not started after 60 minutes; see "Running it").
-- B: `signoff sim` of this revision, `loop` and `spur` at all three corners and `logic`, on a clean clone.
-- C: the `.ci/run` of revision a4ea077. The `div` and `clkbuf` blocks and benches have not changed since, and the mismatch samples of the `tdc` bench were not rerun with the wider coarse spacing at slow.
+- D: the `.ci/run` of revision 3038267 on a clean clone with an empty HOME (99.8 minutes, SIGNOFF OPEN). Its circuits, logic and bench decks are those of this revision, except the `spur` deck's time-step control.
+- E: the loop model of this revision, run outside `signoff` on what run D recorded: the DCO gains, heating drift and phase noise that its `model` bench printed, the 29 conversions of its TDC decks, and the settling runs of its `loop` bench.
+- F: `signoff sim` of the `spur` bench of this revision at each corner.
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | A | met |
-| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | A | met |
-| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | A | met |
-| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | A | met |
-| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | A | met |
-| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (2.57 at slow, 3.69 at fast) | typ | `model` | A | missed |
-| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | A | missed |
-| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | A | met |
-| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.40 / 1.33 / 1.40 MHz | typ / slow / fast | `model` | A | met |
-| Loop peaking (model) | ≤ 2 dB | 1.18 dB | slow | `model` | A | met |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.27 ps | fast | `model` | A | met |
-| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | A | met |
-| Peak phase error in that ramp (model) | ≤ 20 ps | 13.1 ps | slow | `model` | A | met |
-| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs | typ | `model` | A | missed, gates nothing |
-| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | A | met |
-| TDC missing codes | 0 | 2 | slow | `tdc` | A | missed |
-| TDC range | ≥ 80 ps | 135.1 ps | fast | `tdc` | A | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | A | met |
-| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | A | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 14.02 ps | slow | `tdc` | C | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 6 of 10 samples) | slow | `tdc` | C | missed |
-| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | C | met |
-| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | C | met |
-| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | C | met |
-| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −50.6 dBc (loop pattern at 10.3 MHz; −60.1 dBc coupled at f_ref) | fast | `spur` | B | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 13.5 ps | typ | `loop` | B | met |
-| Lock at every corner, same figure | ≤ 20 ps | 13.5 / 5.3 / 10.2 ps | typ / slow / fast | `loop` | B | met |
-| Start error of the settling run | ≥ 50 ps | 65.1 / 71.8 / 61.1 ps | typ / slow / fast | `loop` | B | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | B | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | B | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | B | met |
-| Phase error at the transistor check's first compared edge | printed | 3.3 / 4.1 / 1.9 ps | typ / slow / fast | `loop` | B | printed |
-| Model against transistors on the phase step | ≤ 20 % | 21.5 / 30.1 / 15.2 % | typ / slow / fast | `loop` | B | missed |
-| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | B | met |
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | D | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | D | met |
+| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | D | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | D | met |
+| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | D | met |
+| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (2.57 at slow, 3.69 at fast) | typ | `model` | D | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | D | missed |
+| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | D | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.40 / 1.33 / 1.40 MHz | typ / slow / fast | `model` | E | met |
+| Loop peaking (model) | ≤ 2 dB | 1.19 dB | slow | `model` | E | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.27 ps | fast | `model` | E | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | E | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 15.8 / 3.6 / 3.3 ps | typ / slow / fast | `model` | E | met |
+| Lock from cold start (model, stretch) | ≤ 3 µs | 7.54 µs | typ | `model` | E | missed, gates nothing |
+| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | D | met |
+| TDC missing codes | 0 | 2 | slow | `tdc` | D | missed |
+| TDC range | ≥ 80 ps | 135.1 ps | fast | `tdc` | D | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | D | met |
+| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | D | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 14.01 ps | slow | `tdc` | D | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 7 of 10 samples) | slow | `tdc` | D | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | D | met |
+| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | D | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | D | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −51.0 dBc (loop pattern at 12.1 MHz; −60.1 dBc coupled at f_ref) | typ | `spur` | F | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 13.5 ps | typ | `loop` | D | met |
+| Lock at every corner, same figure | ≤ 20 ps | 13.5 / 5.3 / 10.2 ps | typ / slow / fast | `loop` | D | met |
+| Start error of the settling run | ≥ 50 ps | 65.1 / 71.8 / 61.1 ps | typ / slow / fast | `loop` | D | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | D | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | D | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | D | met |
+| Phase error at the transistor check's first compared edge | printed | 3.3 / 4.1 / 1.9 ps | typ / slow / fast | `loop` | D | printed |
+| Model against transistors on the phase step | ≤ 20 % | 11.4 / 8.4 / 6.9 % | typ / slow / fast | `loop` | E | met |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | D | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
-The model rows come from the `model` bench at each corner, with the corner's own DCO gains, TDC step and heating drift (`loop_kfine_khz` −305.0 / −286.2 / −311.8 kHz, `loop_tdc_step_ps` 8.69 / 10.79 / 6.70 ps, `drift_khz_per_c` −144.0 / −102.4 / +33.0 at typ / slow / fast) and the DCO phase noise of its own width sweep. Gain calibration measured G0 = 0.074 / 0.057 / 0.102 and set α = 12/16, 16/16 and 9/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.060 ps from the TDC, 0.175 ps from the tracking bank, 0.175 ps from the DCO and 0.089 ps from the reference floor (−150 dBc/Hz, stated). The cold start takes 7.5 to 8.1 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
+The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −305.0 / −286.2 / −311.8 kHz, `loop_tdc_step_ps` 8.69 / 10.79 / 6.70 ps, `drift_khz_per_c` −144.0 / −102.4 / +33.0 at typ / slow / fast, from run D's `model` bench) and the DCO phase noise of the corner's width sweep. Run E took these parameters as run D printed them, to four or five digits. Gain calibration measured G0 = 0.054 / 0.042 / 0.083 and set α = 17/16, 21/16 and 11/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.082 ps from the TDC, 0.177 ps from the tracking bank, 0.160 ps from the DCO and 0.097 ps from the reference floor (−150 dBc/Hz, stated). Ratio calibration leaves the phase 14.4 / 28.9 / 8.8 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. The cold start takes 6.7 to 7.5 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
 
-The settling runs entered two TDC steps of lock at cycles 27, 38 and 27 (typ, slow, fast), so the last 40 of their 100 cycles are held. At slow the acquisition bank moved once (codes 33 and 24). The model's phase-step response settles faster than the settling run, with the largest gap near cycle 25 at typ, so `model_agree` is missed. The settling run's first correction comes about three cycles after its first comparison (`doc/lock_typ.png`), because the logic ignores the comparisons just after the divider's release, while the model corrects from the first cycle. The model's start has not been aligned with that yet. The transistor deck cost 9.4 to 10.4 CPU-s per simulated ns in run B.
+The settling runs entered two TDC steps of lock at cycles 27, 38 and 27 (typ, slow, fast), so the last 40 of their 100 cycles are held. At slow the acquisition bank moved once (codes 33 and 24). The model follows the settling run within 11.4 / 8.4 / 6.9 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in run D, `doc/failure_model_loop_tdc_transfer.md`). The transistor deck cost 8.9 to 9.8 CPU-s per simulated ns in run D, with the machine shared by every other run.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
 
@@ -83,7 +83,22 @@ Run the tests (the Python and logic tests, then `signoff run` on every configura
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the cores, because `signoff` dispatches runs in the order of the locked rows, which puts the three loop runs, the longest, last. In run A of the results, with one run a core, a TDC run took 32 to 37 minutes of wall time and a `model` run 37 to 43, and the loop runs had not started 60 minutes into the run, so that run was stopped (`doc/failure_ci_bench_time.md`). The whole run with the shared schedule has not been timed here. Its CPU time is about 650 to 750 CPU-minutes, which needs at least 80 to 95 minutes on 8 cores, against the 30 minutes that CI aims at. Each run of the `tdc` bench makes 110 to 150 conversions at 7.5 to 11 CPU-seconds each, in device evaluation of its 874 kit transistors (`doc/failure_tdc_deck_cost.md`).
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
+
+Run D took 99.8 minutes of wall time on 8 cores, of which `signoff run` took 99.4. Its bench runs used 630 CPU-minutes, printed by each run as `cpu_s`:
+
+| Bench | Runs | CPU-minutes, all runs | CPU-minutes, longest run |
+|---|---|---|---|
+| `tdc` | 3 corners and 10 mismatch samples | 298.1 | 26.2 |
+| `loop` | 3 | 162.9 | 56.9 |
+| `model` | 3 | 79.7 | 27.6 |
+| `spur` | 3 | 39.0 | 15.7 |
+| `dco` | 6 | 34.8 | 6.8 |
+| `div` | 3 | 10.0 | 4.3 |
+| `clkbuf` | 3 | 3.2 | 1.1 |
+| `logic` | 1 | 2.1 | 2.1 |
+
+In run D every run had the same share of the cores, so the loop runs had used about a third of their CPU time when the other runs ended after about 65 minutes, and they ran alone for about the last 25 minutes. This revision runs the other benches at the lower priority and the `spur` deck without `trtol=1` (4.6 to 5.8 CPU-minutes a corner in run F instead of 10.7 to 15.7 in run D), which should bring a whole run near the 76 minutes that its CPU time takes on eight cores. That has not been timed yet. The 60 minutes that a CI run may take, and the 30 that CI aims at, are not met. The `tdc` bench alone uses 298 CPU-minutes, because each of its 13 runs makes 130 to 150 conversions at 7.5 to 9 CPU-seconds each, in device evaluation of its 874 kit transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
 
 ## How the loop is signed off
 
@@ -96,7 +111,7 @@ A settling run of the whole transistor deck would cost several hours a corner, w
 | settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 100 reference cycles from a phase error | `start_error_ps`, `hold_error_ps` (last 40 cycles), `hold_pp_ps`, `settled_cycle`, `agree_pct` |
 | transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `power_mw`, `cpu_s_per_ns` |
 
-The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes, gains and TDC zero, as a share of the step.
+The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
 
 Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`).
 

@@ -33,3 +33,16 @@ In the whole `.ci/run` of the revision after the second pass, `signoff` gave eac
 - The settling run's behavioural oscillator reads the logic's bank words straight. The 61 kit drivers that stood between them loaded nothing and took 40 % of the run (1115 against 660 CPU-s for 40 cycles at typ, hand-run copies of the bench's deck), and no phase error moved by more than 0.68 ps. The transistor decks keep their drivers.
 
 This has not yet been timed as a whole run.
+
+## Fourth pass: the loop runs first
+
+The `.ci/run` of revision 3038267 on a clean clone with an empty HOME took 99.8 minutes on 8 cores and ended SIGNOFF OPEN. Each bench run now prints its own CPU time (`cpu_s`, the run's process and every simulator it waited for), and the 35 runs used 630 CPU-minutes: `tdc` 298, `loop` 163, `model` 80, `spur` 39, `dco` 35, `div` 10, `clkbuf` 3 and `logic` 2. A loop run took 52 to 57 CPU-minutes. Its decks must run one after another, because each start phase and settling run depends on the one before.
+
+Cause: with every run started at once, the kernel gave each of the 35 runs the same share of the cores. The loop runs had therefore used only about a third of their CPU time when the `tdc` runs ended, about 65 minutes into the run, and for the last 25 minutes three loop runs had the machine to themselves while five cores stood idle. A TDC conversion cost 8.5 to 9 CPU-seconds in that run against 7.6 on a quiet machine, so sharing also cost about 15 % of the CPU time.
+
+Fix:
+
+- Every bench except `loop` and `model` runs under `nice -n 10`. The six long chains then take about six cores from the start, and the short decks fill the rest and run on after them.
+- The `spur` deck drops `trtol=1`. With its 5 ps maximum step the converter's edges are already resolved, as in the loop's transistor deck. At typ it gave 347 instead of 751 CPU-seconds, a DCO 2.3 MHz (0.06 %) lower, K_fine 1.1 % smaller and the coupled tone at −60.1 instead of −59.7 dBc. The reference spur moved from −52.5 to −51.0 dBc, because the loop pattern's tones follow K_fine.
+
+What remains: 607 CPU-minutes need 76 minutes on 8 cores even with no idle core, against the 60 minutes that a CI run may take. Half of it is the `tdc` bench, whose cost lies in device evaluation of the converter's 874 kit transistors, 35 a stage (`failure_tdc_deck_cost.md`). Its 13 runs make 130 to 150 conversions each. Meeting 60 minutes needs a converter stage with fewer transistors, for example samplers that hold their decision without the kit SR latch and output inverter (14 of the 35), which is a change of the circuit, its rows and the loop together.

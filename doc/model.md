@@ -18,6 +18,8 @@ The TDC reads mid-rise, in half steps, and saturates at 20 stages:
 
     e = sign(x) · (2 · floor(|x| / t_TDC) + 1)    for |x| < 20 t_TDC,    e = ±41 beyond
 
+The `model` and `loop` benches give the model the converter's measured transfer instead. The TDC deck of `model.loop.tdc_transfer` converts 29 inputs from −140 to +140 ps at the converter's pins, 10 ps apart, and the model interpolates the signed code ±(count + ½) between those points and truncates it to the count, so each code edge lies midway between the points that read its neighbours. Beyond the outer points the transfer goes on at the mean step to full scale (`model.loop.transfer_points`, `model.pll_model.transfer_reader`). This matters because the transistor converter's first code is wider than the mean step. At slow, where the zero codes are missing, count 1 reads from about −44 to +46 ps, and at typ the positive count 1 spans about 20 ps. With the uniform step the model read one or two codes too many at 40 to 70 ps and settled from a phase step faster than the settling run (`doc/failure_model_loop_tdc_transfer.md`).
+
 The PI filter is bit-true to `rtl/kdc_loop_filter.sv`. The integrator I and the residue R hold 11 fractional bits, α has 4 and β 10. A reading of 3 half steps or more uses the gains, and a ±½ reading (|e| = 1) takes the fixed steps of the `BANG` register, 2 on I and 150 on the sum:
 
     a = β·|e|,  b = (64α + β)·|e|       for |e| ≥ 3
@@ -50,10 +52,10 @@ A slip is counted when |x| reaches one reference period, where the PFD pairs the
 |---|---|---|
 | DCO | white FM, w[n] of variance c·T_ref with c = L(1 MHz)·(1 MHz)² / f0² | `pn_1mhz_dbc` of the width sweep at the design width |
 | Reference | white phase noise, r[n] of variance L·f_ref / (2π f_ref)² | −150 dBc/Hz floor (stated, not simulated) |
-| TDC quantisation | the mid-rise reading above | measured t_TDC |
+| TDC quantisation | the measured transfer above | the TDC deck's 29 conversions and mean step |
 | Tracking quantisation | integer tracking code | measured K_fine |
 
-The DCO's flicker noise, the TDC's nonlinearity and missing codes, and the acquisition units' mismatch are not modelled. Every jitter figure is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+The DCO's flicker noise, the TDC's nonlinearity finer than the 10 ps between measured points, and the acquisition units' mismatch are not modelled. Every jitter figure is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
 
 The DCO's noise beyond f_ref/2 is not aliased. Each cycle's w[n] is the sum of eight substeps, and the output timing is rebuilt at eight points a cycle, the banks' part growing linearly across the cycle and the noise part as the running sum of its substeps. The spectrum of that record (1 GHz sample rate, Welch, 7.6 kHz bins) is integrated from 10 kHz to 100 MHz.
 
@@ -68,7 +70,8 @@ The `model` bench prints these after the width sweep. Each comes from the model,
 | `jitter_ps` | rms jitter of the DCO output, 10 kHz to 100 MHz, noisy quantised loop (131,072 cycles) |
 | `jitter_tdc_ps`, `jitter_fine_ps` | what the TDC's and then the tracking bank's quantisation add in quadrature |
 | `jitter_dco_ps`, `jitter_ref_ps` | each source alone in the loop with both quantisers off |
-| `ramp_slips`, `ramp_error_ps` | slips and peak \|x\| while the die heats from −40 to 105 °C at 10 °C/ms (1,812,500 cycles) in TRACK with drift tracking, after ratio calibration at −40 °C |
+| `ramp_slips`, `ramp_error_ps` | slips and peak \|x\| while the die heats from −40 to 105 °C at 10 °C/ms (1,812,500 cycles) in TRACK with drift tracking, after ratio calibration and 1024 cycles of TRACK at −40 °C |
+| `ratiocal_exit_error_ps` | \|x\| as ratio calibration ends. Its last settle counts readings of ±3 half steps as quiet, and with the wide first code that leaves up to about 29 ps (slow), which TRACK pulls in within about 30 cycles |
 | `ramp_moves`, `ramp_lol`, `ramp_drift_limit` | acquisition moves, loss-of-lock events and the end flag during the ramp |
 | `g0_measured`, `alpha_cal`, `beta_cal`, `cal_fail`, `ratio_steps` | the calibrations' results |
 | `lock_us`, `coldstart_band_fail` | time from enable to lock in a cold start (band search, acquisition, settling, both calibrations, lock count), and its band failure flag |
@@ -83,7 +86,7 @@ You can run the figures outside `signoff` on the corner table `tests/cases/corne
 
     python3 -c 'import json; from model.plant import Corner; from model import pll_figures; t = json.load(open("tests/cases/corner_parameters.json")); print(pll_figures.figures(Corner(name="typ", **{k: v for k, v in t["typ"].items()})))'
 
-These figures come from the model with recorded parameters, not from a corner run of the `model` bench:
+These figures come from the model with recorded parameters and a uniform TDC step, not from a corner run of the `model` bench, and the ramp started straight after ratio calibration:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
@@ -109,11 +112,11 @@ The figures of each corner's own `model` bench, with the corner's width sweep fo
 
 ## Parameters
 
-The bench measures the DCO gains with `model.loop.presets_for_target` (six DCO decks), the TDC step with `model.loop.tdc_step` (one TDC deck), and the heating drift with one more DCO deck at mid codes at the far end of −40 to 105 °C from the corner's temperature. The drift is the chord between the two temperatures. These decks took 616, 727 and 808 CPU-s of ngspice at typ, slow and fast, of which the drift deck took about 56 CPU-s, and the model took 14 to 16 CPU-s of Python (runs outside `signoff` with each corner's header and netlist).
+The bench measures the DCO gains with `model.loop.presets_for_target` (six DCO decks), the TDC step and transfer with `model.loop.tdc_transfer` (one TDC deck), and the heating drift with one more DCO deck at mid codes at the far end of −40 to 105 °C from the corner's temperature. The drift is the chord between the two temperatures. These decks took 616, 727 and 808 CPU-s of ngspice at typ, slow and fast, of which the drift deck took about 56 CPU-s, and the model took 14 to 16 CPU-s of Python (runs outside `signoff` with each corner's header and netlist).
 
 ## Phase-step response
 
-`model.pll_figures.step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_on=False)` returns the phase error x at every reference edge, starting with the divider `start_error_s` late, as a NumPy array of `cycles + 1` values in seconds. `codes` is (coarse, acquisition units, tracking code). By default the tracking bank is centred on the target. The filter finds no reading on the first two edges, as in the transistor runs. You can build `corner` with `pll_figures.corner_from_measurements`.
+`model.pll_figures.step_response(corner, alpha, beta, start_error_s, cycles, codes=None, noise_on=False, first_reading=True)` returns the phase error x at every reference edge, starting with the divider `start_error_s` late, as a NumPy array of `cycles + 1` values in seconds. `codes` is (coarse, acquisition units, tracking code). By default the tracking bank is centred on the target. The filter finds no reading on the first two edges, as in the transistor runs. With `first_reading=False` it also drops the first edge's reading, as the logic does for the first comparison after the divider leaves reset (`measure_valid` in `rtl/kdc_ctrl.sv`), and the loop bench compares on that basis. You can build `corner` with `pll_figures.corner_from_measurements`, which takes the measured transfer as `tdc_points`.
 
 ## Tests
 
