@@ -45,4 +45,6 @@ Fix:
 - Every bench except `loop` and `model` runs under `nice -n 10`. The six long chains then take about six cores from the start, and the short decks fill the rest and run on after them.
 - The `spur` deck drops `trtol=1`. With its 5 ps maximum step the converter's edges are already resolved, as in the loop's transistor deck. At typ it gave 347 instead of 751 CPU-seconds, a DCO 2.3 MHz (0.06 %) lower, K_fine 1.1 % smaller and the coupled tone at −60.1 instead of −59.7 dBc. The reference spur moved from −52.5 to −51.0 dBc, because the loop pattern's tones follow K_fine.
 
-What remains: 607 CPU-minutes need 76 minutes on 8 cores even with no idle core, against the 60 minutes that a CI run may take. Half of it is the `tdc` bench, whose cost lies in device evaluation of the converter's 874 kit transistors, 35 a stage (`failure_tdc_deck_cost.md`). Its 13 runs make 130 to 150 conversions each. Meeting 60 minutes needs a converter stage with fewer transistors, for example samplers that hold their decision without the kit SR latch and output inverter (14 of the 35), which is a change of the circuit, its rows and the loop together.
+Result: the `.ci/run` of revision 520ad5a, which holds both changes, took 69.4 minutes on 8 cores and ended SIGNOFF OPEN. Its runs used 533 CPU-minutes: `tdc` 264, `loop` 148, `model` 67, `dco` 27, `spur` 17, `div` 7, `clkbuf` 2 and `logic` 2. The loop runs ended after 59 minutes, and the `tdc` runs kept every core busy to the end. Fewer runs competed for the cores at any moment, so the same decks also cost 10 to 20 % less CPU time than in the run before (a TDC conversion 7.2 to 8.5 CPU-seconds).
+
+What remains: 533 CPU-minutes need 67 minutes on 8 cores even with no idle core, against the 60 minutes that a CI run may take. Half of it is the `tdc` bench, whose cost lies in device evaluation of the converter's 874 kit transistors, 35 a stage (`failure_tdc_deck_cost.md`). Its 13 runs make 130 to 150 conversions each. Meeting 60 minutes needs a converter stage with fewer transistors, for example samplers that hold their decision without the kit SR latch and output inverter (14 of the 35), which is a change of the circuit, its rows and the loop together.

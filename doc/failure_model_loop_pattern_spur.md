@@ -8,4 +8,4 @@ The noise-free pattern is the worst case. With the DCO's white-FM noise at −11
 
 ## Fix
 
-The tracking code is now the first-order sigma-delta quantisation of the filter's sum, and a ±½ reading moves the filter by the fixed `BANG` steps (`doc/logic.md`). The code then dithers among neighbours every cycle, which moves the pattern's energy to higher offsets and spreads it. With the same recorded parameters as above (model run outside `signoff`, noise-free pattern, worst over the eight target positions) the worst tone fell to −53.2, −53.1 and −52.8 dBc at typ (K_fine −305 kHz, 8.69 ps), slow (−286 kHz, 10.79 ps) and fast (−312 kHz, 6.70 ps), at 11.7 to 12.8 MHz. The tone at f_ref itself is below −158 dBc there. In `signoff sim` of the `spur` bench at each corner (run B of the README), `ref_spur_dbc` is −52.5, −52.7 and −50.6 dBc at typ, slow and fast, set by the pattern at 6.4, 4.4 and 10.3 MHz. The coupled tone at f_ref is −59.7, −63.7 and −60.1 dBc.
+The tracking code is now the first-order sigma-delta quantisation of the filter's sum, and a ±½ reading moves the filter by the fixed `BANG` steps (`doc/logic.md`). The code then dithers among neighbours every cycle, which moves the pattern's energy to higher offsets and spreads it. With the same recorded parameters as above (model run outside `signoff`, noise-free pattern, worst over the eight target positions) the worst tone fell to −53.2, −53.1 and −52.8 dBc at typ (K_fine −305 kHz, 8.69 ps), slow (−286 kHz, 10.79 ps) and fast (−312 kHz, 6.70 ps), at 11.7 to 12.8 MHz. The tone at f_ref itself is below −158 dBc there. In `signoff sim` of the `spur` bench at each corner, with the deck's `trtol=1` of that revision, `ref_spur_dbc` was −52.5, −52.7 and −50.6 dBc at typ, slow and fast, set by the pattern at 6.4, 4.4 and 10.3 MHz. The coupled tone at f_ref is −59.7, −63.7 and −60.1 dBc.

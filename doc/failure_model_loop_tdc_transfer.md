@@ -26,3 +26,5 @@ Both changes were applied to the settling runs and TDC decks that the `.ci/run` 
 The measured transfer also moves the `model` bench's figures, computed the same way from that run's recorded parameters. The gain calibration now measures G0 = 0.054, 0.042 and 0.083 at typ, slow and fast instead of 0.074, 0.057 and 0.102, because its ±16 step pulses stay mostly inside the wide first code, so it sets α = 17, 21 and 11 (16ths). The bandwidth (1.40, 1.33 and 1.40 MHz), peaking (1.13, 1.19 and 1.15 dB) and jitter estimate (0.236, 0.221 and 0.271 ps) hardly change.
 
 The temperature ramp showed that its peak error had come from the start, not from the ramp. Ratio calibration ends on a settle that counts readings of ±3 half steps as quiet, so with the wide first code it left the phase 29 ps off at slow, which TRACK pulled in within about 30 cycles. With the uniform step the same exit had sat near 11 ps, and that was the 13.1 ps that the row showed at slow. The ramp now starts after 1024 cycles of TRACK at −40 °C, and `ratiocal_exit_error_ps` prints the exit error on its own (14.4, 28.9 and 8.8 ps). The ramp's peak error is then 15.8, 3.6 and 3.3 ps. At typ it comes from the three acquisition moves, where the measured ratio (10.6 steps a unit) is about 0.4 step short of the modelled one.
+
+The `.ci/run` of revision 520ad5a, which carries these changes, gave `agree_pct` = 13.1, 7.8 and 6.2 % and `ramp_error_ps` = 16.0, 4.2 and 3.3 ps at typ, slow and fast. These differ a little from the table above, because those figures used the parameters as run D printed them, rounded to four or five digits.
