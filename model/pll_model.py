@@ -87,6 +87,7 @@ class Model:
         self.sigma_ref = plant.sigma_ref
         self.g0 = abs(self.gain("fine")) * T_REF / (F_TARGET * corner.tdc_step)
         self.tables = {}
+        self.measured = transfer_reader(corner.tdc_points) if corner.tdc_points else None
 
     def gain(self, bank):
         """Local gain of a bank at the target frequency, in Hz per code."""
@@ -149,7 +150,7 @@ class Model:
         table = self.table(state.coarse)
         step, offset_tdc, full = c.tdc_step, c.tdc_offset, STAGES * c.tdc_step
         inverse_step = 1 / step
-        measured = transfer_reader(c.tdc_points) if c.tdc_points and tdc_quantised else None
+        measured = self.measured if tdc_quantised else None
         drift_hz, temp0 = c.drift, c.temp0
         sum_gain = ((alpha << 6) + beta) if exact else (alpha / 16 + beta / 1024) * (1 << FRACTION) / 2
         int_gain = beta if exact else beta / 1024 * (1 << FRACTION) / 2
@@ -315,8 +316,8 @@ class Model:
 
     def convert(self, error):
         """The TDC's reading of a phase error, from its measured transfer where the corner has one."""
-        if self.corner.tdc_points:
-            return transfer_reader(self.corner.tdc_points)(error)
+        if self.measured is not None:
+            return self.measured(error)
         return convert(error, self.corner.tdc_step, self.corner.tdc_offset)
 
     def reading(self, state):
