@@ -84,7 +84,7 @@ make test
 
 `.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run G took 69.4 minutes of wall time on 8 cores, of which `signoff run` took 69.3, and ended SIGNOFF OPEN. Its bench runs used 533 CPU-minutes, printed by each run as `cpu_s`. Run D, with the same circuits and logic but without the priorities and with `trtol=1` in the `spur` deck, took 99.8 minutes and 630 CPU-minutes:
+Run G took 69.4 minutes of wall time on 8 cores, of which `signoff run` took 69.3, and ended SIGNOFF OPEN. A later `.ci/run` of f69aed6, which differs only in building the model's TDC reader once, took 77.9 minutes on the same kind of machine and gave the same figures, so expect the wall time to vary by a tenth. Its bench runs used 533 CPU-minutes, printed by each run as `cpu_s`. Run D, with the same circuits and logic but without the priorities and with `trtol=1` in the `spur` deck, took 99.8 minutes and 630 CPU-minutes:
 
 | Bench | Runs | CPU-minutes, run G | Longest run, G | CPU-minutes, run D |
 |---|---|---|---|---|
