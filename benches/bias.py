@@ -32,7 +32,7 @@ def deck(run, name, temperature):
         "vsense load ibias 0",
         "xdut ibias vdd 0 kdc_bias",
         "",
-        ".control",
+        ".control", "set num_threads=1",
         f"set temp = {temperature}",
         f"tran 2n {STOP:.3e}",
         f"wrdata {name}.dat i(vsense) v(ibias)",

@@ -49,7 +49,7 @@ def deck(run, name, amplitude):
         "xdivload divb div vdd 0 sg13g2_inv_1",
         "",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-        ".control",
+        ".control", "set num_threads=1",
         "run",
         f"wrdata {name}.dat v(inp) v(inn) i(vtankp) i(vtankn) v(clk_adc) v(clk_div) i(vbuffer)",
         ".endc",

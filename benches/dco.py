@@ -101,7 +101,7 @@ def transient_deck(run):
     lines += [""] + dut_lines(nodes)
     stop = edges[-1][1]
     lines += ["", ".ic v(outp)=0.55 v(outn)=0.35", ".options method=gear",
-              ".control", "set wr_singlescale", "save v(outp) v(outn) v(xdco.xcore.tail)",
+              ".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn) v(xdco.xcore.tail)",
               f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p",
               "wrdata wave.txt v(outp) v(outn) v(xdco.xcore.tail)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -117,7 +117,7 @@ def tank_deck(run):
         full.append(f"vs_{name} s_{name} 0 {vdd * level:g}")
         full.append(f"xb_{name} c_{name} s_{name} vdd vss sg13g2_buf_1")
     full += ["", "* differential test current", "itest outn outp dc 0 ac 1", "",
-             ".control", "op", "print v(outp) v(outn)",
+             ".control", "set num_threads=1", "op", "print v(outp) v(outn)",
              f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}",
              "let ydiff = 1/(v(outp)-v(outn))", "print real(ydiff) imag(ydiff)", ".endc", ".end"]
     return "\n".join(full) + "\n"
@@ -130,7 +130,7 @@ def core_deck(run, common_mode):
         "xbias ibias vdd vss kdc_bias",
         f"vp outp 0 dc {common_mode:.6f} ac 0.5",
         f"vn outn 0 dc {common_mode:.6f} ac -0.5", "",
-        ".control", f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}",
+        ".control", "set num_threads=1", f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}",
         "let idiff = (-i(vp)+i(vn))/2", "print real(idiff) imag(idiff)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -152,7 +152,7 @@ def carry_deck(run, common_mode=0.5):
         lines.append(f"xfine{code} {' '.join(gates)} p{code} n{code} vss kdc_dco_fine_bank")
         lines.append(f"vp{code} p{code} 0 dc {common_mode} ac 0.5")
         lines.append(f"vn{code} n{code} 0 dc {common_mode} ac -0.5")
-    lines += ["", ".control", f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}"]
+    lines += ["", ".control", "set num_threads=1", f"ac lin 1 {F_DESIGN:g} {F_DESIGN:g}"]
     for code in CARRY_CODES:
         lines.append(f"let c{code} = imag((-i(vp{code}) + i(vn{code})) / 2) / {2 * np.pi * F_DESIGN:.6e}")
         lines.append(f"print c{code}")

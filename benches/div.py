@@ -57,7 +57,7 @@ def deck(run, name, frequency, releases, stop):
     probes = " ".join(["v(clk)", "i(vdut)"] + [f"v(rst_n{k}) v(div{k})" for k in range(len(releases))])
     lines += [
         f".tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e}",
-        ".control",
+        ".control", "set num_threads=1",
         "run",
         f"wrdata {name}.dat {probes}",
         ".endc",

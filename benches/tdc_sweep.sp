@@ -25,6 +25,7 @@ xdut ref div @THERM@ sign done up dn vdd vss kdc_tdc
 .tran 1p @STOP@ 0 @MAXSTEP@
 
 .control
+set num_threads=1
 set filetype=binary
 save @SAVE@
 run

@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=stop_in}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 lab=vdd}
 T {1.5x the NMOS for equal edges} 380 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MF2N l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MF2N l=0.13u w=0.94u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=stop_out}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=stop_mid}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
-T {wider: drives the sampler clock} 780 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MF2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the sampler tail; sized so the line runs one step ahead of START} 780 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MF2P l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l37 lab=stop_out}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=stop_mid}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l39 lab=vdd}
@@ -108,54 +108,41 @@ C {devices/lab_pin.sym} 1620 600 0 0 {name=l68 lab=vdd}
 T {matches MYP} 1580 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l69 lab=high_n}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=stop_out}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=pre_n}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 lab=vdd}
-T {precharge every node, so no decision carries over} 1980 660 0 0 0.2 0.2 {}
+T {precharge every node while the reference is low, so no decision carries over} 1980 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l73 lab=low_n}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=stop_out}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=pre_n}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 lab=vdd}
 T {as MRP} -20 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MRL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l77 lab=left}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=stop_out}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=pre_n}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l80 lab=vdd}
 T {as MRP} 380 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MRR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l81 lab=right}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=stop_out}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=pre_n}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l84 lab=vdd}
 T {as MRP} 780 960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 900 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1140 880 0 0 {name=l85 lab=clear}
-C {devices/lab_pin.sym} 1140 920 0 0 {name=l86 lab=hold_n}
-C {devices/lab_pin.sym} 1260 900 0 0 {name=l87 lab=hold}
-T {NOR latch: holds until the next STOP edge} 1180 960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1600 900 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1540 880 0 0 {name=l88 lab=set}
-C {devices/lab_pin.sym} 1540 920 0 0 {name=l89 lab=hold}
-C {devices/lab_pin.sym} 1660 900 0 0 {name=l90 lab=hold_n}
-T {other half of the hold latch} 1580 960 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 900 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 1960 900 0 0 {name=l91 lab=hold_n}
-C {devices/lab_pin.sym} 2040 900 0 0 {name=l92 lab=therm}
-T {isolates the latch from the output load} 1980 960 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 1200 0 0 {name=l93 lab=high_n}
-C {devices/lab_pin.sym} 40 1200 0 0 {name=l94 lab=set}
-T {isolates the amplifier from the latch state, which otherwise biases a slow decision} -20 1260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 40 1200 0 0 {name=l94 lab=therm}
+T {drives therm; the amplifier holds its decision until the precharge after capture} -20 1260 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1200 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 360 1200 0 0 {name=l95 lab=low_n}
-C {devices/lab_pin.sym} 440 1200 0 0 {name=l96 lab=clear}
-T {same as x4} 380 1260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 1200 0 0 {name=l96 lab=low_load}
+T {same load on the other output, so the amplifier stays balanced} 380 1260 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=start_in}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=stop_in}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=start_out}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=stop_out}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=therm}
+C {devices/ipin.sym} -400 180 0 0 {name=p8 lab=pre_n}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
