@@ -48,7 +48,8 @@ def deck(run, kit):
     coarse, acq = CODES
     lines = ["* spur: DCO and TDC on a shared supply",
              f'.include "{run["header"]}"', f'.include "{run["netlist"]}"', f'.include "{kit}"',
-             ".options method=trap klu",
+             # rshunt: the converter's samplers hold on floating nodes (doc/failure_tdc_floating_hold.md)
+             ".options method=trap klu rshunt=1e12",
              "* supply network",
              f"vsupply vsupply 0 {vdd}", f"rpackage vsupply vpackage {R_PACKAGE}", f"lpackage vpackage vdd {L_PACKAGE:.4e}",
              f"cdecoupling vdd 0 {C_DECOUPLING:.4e}"]

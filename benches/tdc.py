@@ -25,7 +25,8 @@ STRIDE_PS = 6
 STRIDE_SHARE = 0.75
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
 SAMPLE_SIGN_POINTS_PS = [500, 1500, 3900]
-OPTIONS = "method=trap trtol=1 klu"
+# rshunt gives the samplers' floating hold nodes a path to ground (doc/failure_tdc_floating_hold.md)
+OPTIONS = "method=trap trtol=1 klu rshunt=1e12"
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
 
 

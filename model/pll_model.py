@@ -35,6 +35,7 @@ ACQ_PROP, ACQ_INT = 32, 2
 ACQ_QUIET = 32
 ACQ_TIMEOUT = 512
 LOCK_WINDOW = 3
+ACQ_WINDOW = 5  # the logic's AcquireWindow: |code| <= 2.5 in half steps
 LOCK_CYCLES = 128
 LOL_CYCLES = 8
 SETTLE_CYCLES = 64
@@ -367,7 +368,7 @@ class Model:
         return chosen
 
     def acquire(self, state, rng):
-        """PI loop on the acquisition units: "locked" after |e| <= 3 for 32 cycles, "timeout" or "end"."""
+        """PI loop on the acquisition units: "locked" after |e| <= 5 for 32 cycles, "timeout" or "end"."""
         self.release(state, rng)
         integral, quiet, outward = state.acq << ACQ_FRACTION, 0, 0
         top = ACQ_UNITS << ACQ_FRACTION
@@ -381,7 +382,7 @@ class Model:
                 integral = min(max(integral - ACQ_INT * e, 0), top)
                 state.acq = 0 if total < 0 else min(total >> ACQ_FRACTION, ACQ_UNITS)
             late, magnitude = self.advance(state, rng)
-            quiet = quiet + 1 if magnitude <= LOCK_WINDOW else 0
+            quiet = quiet + 1 if magnitude <= ACQ_WINDOW else 0
             # A slow DCO with no unit left to remove, or a fast one with every unit on
             stuck = magnitude == SATURATED and ((late and state.acq == 0) or (not late and state.acq == ACQ_UNITS))
             outward = outward + 1 if stuck else 0

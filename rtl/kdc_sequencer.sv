@@ -65,6 +65,12 @@ module kdc_sequencer (
     localparam int BandVotes      = 48;
     localparam int BandEarlyVotes = 8;
     localparam int AcquireGood    = 32;
+    // ACQUIRE judges its exit on a wider window than lock, |code| <= 2.5 (magnitude in half steps).
+    // One acquisition unit moves the phase by 7 to 8 ps a cycle near the top of the band, so the
+    // bank's limit cycle spans about three steps at the fast corner's 6.6 ps step and never held
+    // |code| <= 1.5 for 32 cycles there (doc/failure_rtl_acquire_window.md). SETTLE, on the
+    // tracking bank, pulls the rest in.
+    localparam int AcquireWindow  = 5;
     localparam int AcquireTimeout = 512;
     localparam int OutwardCycles  = 64;
     localparam int SettleGood     = 64;
@@ -128,6 +134,7 @@ module kdc_sequencer (
     logic                measured;
     logic                saturated;
     logic                in_window;
+    logic                in_acquire_window;
     logic                in_lock_window;
     logic signed [6:0]   e;
     logic signed [19:0]  ratio_change;
@@ -148,6 +155,7 @@ module kdc_sequencer (
     assign e              = late ? $signed({1'b0, magnitude}) : -$signed({1'b0, magnitude});
     assign saturated      = measured && magnitude == 6'd41;
     assign in_window      = measured && magnitude <= 6'd3;
+    assign in_acquire_window = measured && magnitude <= 6'(AcquireWindow);
     assign in_lock_window = measured && magnitude <= {2'b00, lock_threshold} && !saturated;
 
     // Judge the drift window on the integrator
@@ -370,7 +378,7 @@ module kdc_sequencer (
 
                     // Close the loop on the acquisition bank
                     Acquire: begin
-                        if (in_window)
+                        if (in_acquire_window)
                             good <= good + 1'b1;
                         else if (measured)
                             good <= '0;

@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 2020 630 0 0 {name=l69 lab=high_n}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=pre_n}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 lab=vdd}
-T {precharge every node while the reference is low, so no decision carries over} 1980 660 0 0 0.2 0.2 {}
+T {precharge every node from after the capture edge to the next reference edge, so no decision carries over} 1980 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l73 lab=low_n}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=pre_n}

@@ -8,12 +8,11 @@ set here [file dirname [file normalize [info script]]]
 set corner_temperature {typ 25.0 slow 105.0 fast -40.0}
 set design_frequency 3.75e9
 
-# TDC figures from the README's table, because the tdc bench costs 20 CPU-minutes a corner
-# Step and skew at slow and the fast range come from the .ci/run of the revision before the
-# logic. The typical step and skew come from the full 1 ps ramp run outside signoff. The fast
-# step is the fast range over 20 stages.
-set tdc_step {typ 9.057e-12 slow 13.47e-12 fast 6.75e-12}
-set tdc_skew {typ -3.1e-12 slow 13.0e-12 fast 4.2e-12}
+# TDC figures from the README's table, because the tdc bench costs about 17 CPU-minutes a corner
+# Step and skew of each corner come from the tdc bench of the converter whose samplers hold their
+# decisions in the sense amplifiers (signoff sim at each corner, schematic).
+set tdc_step {typ 8.31e-12 slow 12.37e-12 fast 6.591e-12}
+set tdc_skew {typ -0.99e-12 slow 11.82e-12 fast 1.70e-12}
 
 # Read the printed figures
 set dco {}

@@ -32,7 +32,7 @@ Every bank word comes straight from a flip-flop, so a code change cannot glitch 
 |---|---|---|---|
 | RESET | 0 | banks at coarse 16, acquisition 24, tracking 64, divider held | `ENABLE` set and no `BAND_FAIL` |
 | BAND | 1 | five trials of successive approximation on the coarse bank | ACQUIRE at the chosen code |
-| ACQUIRE | 2 | PI loop on the acquisition bank | \|e\| ≤ 3 for 32 cycles; time-out 512 cycles |
+| ACQUIRE | 2 | PI loop on the acquisition bank | \|e\| ≤ 5 (\|code\| ≤ 2.5) for 32 cycles; time-out 512 cycles |
 | SETTLE | 3 | PI loop on the tracking bank with `ALPHA`, `BETA` and `BANG` | \|e\| ≤ 3 for 64 cycles; time-out 1024 cycles |
 | GAINCAL | 4 | four pulse pairs on the tracking bank, integrator held | `ALPHA`, `BETA` and `GAIN` written, or `CAL_FAIL` |
 | RATIOCAL | 5 | settle, step one acquisition unit, settle | `RATIO` written, or `CAL_FAIL` |
