@@ -165,12 +165,15 @@ def main():
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
 
     # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
-    # Each interval is preceded by a clearly lower input and the two 1 ps inputs before it, as a
-    # stretch of the same 1 ps ramp would be.
+    # Each interval is preceded by its own lower coarse point, so that its first 1 ps input follows
+    # the input 1 ps below it, as on the ramp. A sampler next to its threshold can follow the
+    # conversion before, but not the one before that: at 25 inputs next to code edges at typ and
+    # slow, the code did not change when the input two conversions back moved from 41 ps below to
+    # 39 ps above (doc/failure_tdc_deck_cost.md).
     inside = slice(len(outside) + 1, len(outside) + 1 + len(ramp))
     coarse = {key: np.concatenate(columns[key])[inside] for key in ("count", "sign", "done")}
     intervals = refine_intervals(np.array(points[inside]), coarse["count"], coarse["sign"], coarse["done"], STAGES)
-    runs = [([low - 1 - HISTORY_PS, low - 1, low], fine_inputs(low, high)) for low, high in intervals]
+    runs = [([low], fine_inputs(low, high)) for low, high in intervals]
     decks, current = [], []
     for run in runs:
         if current and sum(len(a) + len(b) for a, b in current) + len(run[0]) + len(run[1]) > CHUNK:

@@ -122,7 +122,7 @@ In lock the phase error is well below one TDC step, so the TDC reads ±½ step i
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by a clearly lower input and the two 1 ps inputs before it, so that the samplers carry the history of a continuous 1 ps ramp. Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. At the typical corner the bench was run both ways on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one. At slow the 9 ps spacing gave the same step, missing codes, range, sign errors and skew as the 6 ps spacing, with 134 conversions instead of 161 (`doc/failure_tdc_deck_cost.md`).
+The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by its lower coarse point, so that its first 1 ps input follows the input 1 ps below it, as on a continuous ramp. A sampler next to its threshold can follow the conversion just before, but hand-run decks at typ and slow showed no effect of the one before that (`doc/failure_tdc_deck_cost.md`). Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp of the earlier stage. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. With the earlier stage, whose samplers had a hold latch, the bench was run both ways at the typical corner on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one. At slow the 9 ps spacing gave the same step, missing codes, range, sign errors and skew as the 6 ps spacing, with 134 conversions instead of 161 (`doc/failure_tdc_deck_cost.md`).
 
 ## The pair width
 
@@ -149,7 +149,7 @@ The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.57 dB
 | `kdc_bias` | `bias/` | reference current from a kit resistor, start-up, output mirror into the DCO's tail diode |
 | `kdc_clkbuf` | `clkbuf/` | AC-coupled self-biased input stage on both tank nodes, tapered chain into 150 fF at `clk_adc`, a separate tap for the divider |
 | `kdc_div` | `div/` | TSPC ÷2, TSPC ÷3 and a static ÷5 of kit cells, all with reset |
-| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, START/STOP gates, 20 vernier stages, mutual-exclusion sign latch, done latch |
+| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, START/STOP gates, 20 vernier stages of 25 transistors whose sense amplifiers hold their decisions until a precharge after the capture edge, mutual-exclusion sign latch, done latch |
 | `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
 
 Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`), in the logic's preset mode. The register map is one table, `regs/kdc_regs.csv`, from which `make regs` (`regs/gen_regs.tcl`) generates `rtl/kdc_regs_pkg.sv`, `sw/kdc_regs.h` and `model/kdc_regs.py`. The phase-domain model is `model/plant.py` (DCO, divider and TDC) and `model/pll_model.py` (the loop with the logic's arithmetic), described in `doc/model.md`.

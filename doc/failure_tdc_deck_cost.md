@@ -49,3 +49,24 @@ The deck settings stay, so the cost is unchanged: 7.59 CPU-s a conversion and 12
 The coarse ramp is now spaced by three quarters of the scouted step, at least 6 ps, so the slow corner and its ten mismatch samples take 9 ps instead of 6 ps between coarse points. The 1 ps fill-in follows the same rule as before. On the same netlist at slow (`signoff sim ... tdc --corner slow --samples 0`, schematic) the run made 134 conversions instead of 161 and gave the same step (13.47 ps), missing codes (2), range (251.9 ps), sign errors (0) and skew (+13.0 ps). Three 1 ps intervals were filled, across the sign change and around each side's last code edge. The machine was loaded by other runs at the time, so that run's 11.2 CPU-s a conversion is not comparable with the 7.59 above. The typical and fast corners keep the 6 ps spacing, because their steps are below 8 ps.
 
 A mismatch sample now converts three sign points a side beyond full scale (0.5, 1.5 and 3.9 ns) instead of thirteen, because the sample rows judge only the step and the missing codes, and the sign rows are held at the three corners with every point. That saves about twenty conversions in each of the ten slow samples.
+
+## Fewer transistors a stage
+
+The CI run needs fewer transistor evaluations, and every TDC deck and loop deck evaluates the converter's transistors at every time point. A stage had 35: the two lines (8) and the dummy load (2), the sense amplifier (11), two kit inverters that isolated the amplifier from the latch (4), a NOR hold latch of two kit gates (8) and an output inverter (2). The latch held the decision from the end of the STOP pulse, when the amplifier precharged, until the capture edge.
+
+The amplifier now holds its own decision. Its four precharge devices take their gate from one line, `pre_n`, instead of the STOP tap. A new leaf cell, `kdc_tdc_precharge`, makes `pre_n` from the reference with a kit inverter, `sg13g2_dlygate4sd3_1` and a NAND. The precharge starts about 0.7 ns after the falling reference edge, which is the capture edge (0.73 ns at slow in a hand-run deck), and ends with the next rising reference edge, before the first STOP tap. The former isolation inverter on the deciding output drives `therm`, and the one on the other output stays as a matching load. The latch and the output inverter are gone, so a stage has 25 transistors and the converter 692 instead of 874 (−21 %).
+
+What moved, and what was done about it (hand-run decks with the bench's functions, `signoff` headers, 14 conversions from −60 to +120 ps):
+
+- The STOP line lost the four precharge gates and ran faster, so the step grew from 8.95 to 14.73 ps at typ and to 20.7 ps at slow. The second STOP inverter is now 0.94/1.4 µm instead of 1.3/2 µm, which puts the step back near 8 ps at typ and 12.3 ps at slow.
+- The first version loaded the reference with its OR gate and delay cell, and the sign threshold moved by about 10 ps. The reference now sees one kit inverter, and the same inverter sits on the divider input as a dummy.
+- Before, the amplifier's precharge devices were still partly on while the STOP tap rose, so they fought the evaluation and delayed the decision. Now they are off before the STOP tap arrives. The sampling instant moved earlier against START, and that put the zero codes back at slow: count 0 from −7.7 to +3.3 ps in the hand-run deck, where the old stage read count 1 from −48 to +52 ps.
+- A decision near a threshold that the STOP pulse leaves unfinished resolves after the pulse through the PMOS pair. At slow, 5 ps from the stage-0 threshold, the deciding output settled at 0.49 V and the stage read 1 at the capture edge. Such a reading lies within a picosecond or two of the threshold, where any sampler is metastable.
+- Tried and dropped: two weak keepers (0.15/0.5 µm NMOS) that would hold the decided output statically widened the zero code at slow to about −20 to +10 ps, and the operating point at fast failed; a MIM capacitor in place of the dummy gate load failed its operating point at typ; a long-channel first START inverter in place of the dummy load gave a step of 6.2 ps at typ against 12.9 ps at slow, which leaves too little range at fast.
+- The held nodes float between the STOP pulse and the precharge, and two decks stopped on that. Every deck that holds the converter now sets `rshunt=1e12` (`failure_tdc_floating_hold.md`).
+
+In the hand-run decks, running beside each other on the same load, a conversion cost 5.5 to 5.8 CPU-s against 6.7 to 7.1 s for the old stage. The bench figures and CPU times are in the README. On the bench, the new stage meets `tdc_missing` at all three corners for the first time. Mismatch samples at slow still miss codes (`failure_tdc_mismatch_codes.md`, attempt 3).
+
+## A shorter history before each 1 ps stretch
+
+Each 1 ps stretch of the ramp was preceded by three conversions: an input 41 ps below its start, the input 1 ps below, and the lower coarse point itself, so that the samplers carried the history of a continuous ramp. With the samplers that hold their own decisions, a hand-run deck (the bench's functions and `signoff` headers, the nominal netlists) converted 25 inputs next to code edges, 10 at typ and 15 at slow, each after three histories: the bench's (41 ps below, then 1 ps below), 39 ps above then 1 ps below, and 40 ps above alone. The first two gave the same code at every input, so the conversion two back does not matter. The third differed once, at slow, 0.3 ps from stage 0's threshold on the negative side (−1.5 against −0.5), so the conversion just before does. Each stretch is now preceded by its lower coarse point alone, which gives its first 1 ps input the neighbour it has on the ramp. That saves two conversions a stretch, about a tenth of a mismatch sample's conversions.

@@ -28,3 +28,24 @@ The same deck at slow with the 0.5/0.75 um STOP inverter read 8, 4, 0, 4, 8, wit
 The gate load on the START line was halved to take the step of attempt 1 below 15 ps with margin. At typ (`signoff sim ... tdc --corner typ --samples 0`) the bench gave a step of 8.356 ps, 2 missing codes, a range of 158.7 ps, no sign error, `skew_ps` +7.8, `lin_max_lsb` 0.94 and a conversion time of 2.081 ns, at 12.97 CPU-s a conversion (123 conversions, machine loaded). Slow gave a step of 11.69 ps, 2 missing codes, a range of 221.7 ps, no sign error, `skew_ps` +11.2 and 2.9 ns (141 conversions, 11.71 CPU-s each), and fast a step of 6.753 ps, 2 missing codes, a range of 128.1 ps, no sign error, `skew_ps` +6.2 and 1.504 ns (131 conversions, 13.40 CPU-s each). Count 1 ran from -19 to +19 ps at slow and from -6 to +6 ps at fast. The smaller load made the START line faster in stage 0 as well, so START now reaches the first arbiter ahead of STOP at zero input by more than a step, and the zero codes are gone at every corner.
 
 This is not fixed. The arbiter gives a linear transfer (0.94 LSB against 2.4 LSB for the sense amplifier at typ) and, with the 1 um load, zero codes at slow and typ, but its offset at zero input and its step both move with the START line's load, and they must be set together. The next step is to keep the 1 um load and trim the STOP inverter between 0.5/0.75 um and 0.42/0.63 um, then run slow, typ, fast and the 10 slow mismatch samples. With its 990 transistors the converter costs about 13 % more a conversion than with the sense amplifier, and the design goes back to the sense amplifier until the arbiter passes. The arbiter schematics are kept in the revision that added attempt 2 to this note.
+
+### Attempt 3: the sampler holds its own decision
+
+The hold latch and its isolating inverters were removed, and the amplifier now precharges from a line that the reference drives, so its precharge no longer fights the evaluation (`failure_tdc_deck_cost.md`, last section). The nominal corners then have no missing code: typ, slow and fast give 0, with steps of 8.31, 12.37 and 6.59 ps and skews of −1.0, +11.8 and +1.7 ps (`signoff sim ... tdc` at each corner, schematic). The ten slow mismatch samples (`signoff sim ... tdc --corner slow`) gave:
+
+| Sample | Step (ps) | Missing codes | Which |
+|---|---|---|---|
+| 1 | 11.61 | 2 | ±0.5 |
+| 2 | 11.97 | 0 | |
+| 3 | 13.40 | 0 | |
+| 4 | 10.88 | 0 | |
+| 5 | 11.88 | 0 | |
+| 6 | 11.48 | 2 | ±12.5 |
+| 7 | 11.40 | 3 | ±0.5, +15.5 |
+| 8 | 11.88 | 1 | +14.5 |
+| 9 | 13.03 | 2 | ±0.5 |
+| 10 | 11.70 | 0 | |
+
+Sample 8's run failed its operating point in that run. The figures in its row come from the bench run by hand on the sample's own header and netlist with `rshunt=1e12`, which every TDC deck now sets (`failure_tdc_floating_hold.md`).
+
+Five of ten samples still miss codes (seven of ten before), and the step stays at most 13.40 ps. Two causes remain. In samples 1, 7 and 9 the zero codes are lost, because the nominal slow zero code is narrow (count 0 from −8.5 to +0.9 ps) and mismatch moves stage 0's threshold by more than that. In samples 6, 7 and 8 a stage in the middle of the line decides before the stage in front of it, so one code vanishes. Its threshold moves by more than a step, which the input pair's offset (about 0.5 ps at the START edge's slew) cannot explain. The amplifier decides while the START edge is still moving, and its outcome is then set by the regeneration, that is, by the mismatch of its cross-coupled devices. A sampler whose decision is dominated by its input pair, or larger cross-coupled devices, is the way on. That changes the load on both lines and so the step. `tdc_missing_mismatch` stays in `signoff/pending` with this best figure.
