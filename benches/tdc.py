@@ -25,8 +25,11 @@ STRIDE_PS = 6
 STRIDE_SHARE = 0.75
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
 SAMPLE_SIGN_POINTS_PS = [500, 1500, 3900]
-# rshunt gives the samplers' floating hold nodes a path to ground (doc/failure_tdc_floating_hold.md)
-OPTIONS = "method=trap trtol=1 klu rshunt=1e12"
+OPTIONS = "method=trap trtol=1 klu"
+# A 1 TOhm shunt on every node, for a run whose deck ngspice could not solve without it: it costs
+# about a fifth of the CPU time, so a run sets it only after a deck fails (doc/failure_tdc_floating_hold.md)
+SHUNT = "rshunt=1e12"
+shunted = False
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
 
 
@@ -61,7 +64,7 @@ def write_deck(folder, name, dt_list, vdd, probes=()):
         "DIV_PWL": pwl(div),
         "THERM": " ".join(therm),
         "LOADS": loads,
-        "OPTIONS": OPTIONS,
+        "OPTIONS": f"{OPTIONS} {SHUNT}" if shunted else OPTIONS,
         "STOP": f"{stop:.7e}",
         "MAXSTEP": "1n",
         "RAW": f"{name}.raw",
@@ -93,8 +96,18 @@ def run_deck(folder, name):
 
 
 def simulate(folder, name, dt_list, vdd, probes=()):
+    global shunted
     columns = write_deck(folder, name, dt_list, vdd, probes)
-    seconds = run_deck(folder, name)
+    try:
+        seconds = run_deck(folder, name)
+    except TdcOutputError as error:
+        if shunted:
+            raise
+        # Solve this deck again with the shunt, and keep it for the rest of the run
+        shunted = True
+        log(f"{name} failed without {SHUNT} ({error}); this deck and the rest of the run set it")
+        columns = write_deck(folder, name, dt_list, vdd, probes)
+        seconds = run_deck(folder, name)
     raw = read_raw(os.path.join(folder, f"{name}.raw"), list(columns.values()))
     waves = {"time": raw["time"]}
     waves.update({key: raw[column] for key, column in columns.items()})
@@ -206,6 +219,7 @@ def main():
     for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns"):
         value = result[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"shunted = {int(shunted)}")
     now = os.times()
     print(f"cpu_s = {now.user + now.system + now.children_user + now.children_system:.1f}")
     return 0

@@ -77,9 +77,7 @@ def preamble(run, title, behavioural=False):
         f'.include "{run["netlist"]}"',
         f'.include "{kit}"',
         *(f'.include "{Path(run["root"]) / name}"' for name in files),
-        # rshunt: the converter's samplers hold their decisions on floating nodes between the STOP
-        # tap and the precharge, which left the solver without a path to ground (doc/failure_tdc_floating_hold.md)
-        ".options method=trap klu rshunt=1e12",
+        ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "cadc clk_adc 0 150f",
@@ -247,7 +245,7 @@ def tdc_transfer(run):
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
         f'.include "{kit_file(run)}"',
-        ".options method=trap klu trtol=1 rshunt=1e12",
+        ".options method=trap klu trtol=1",
         "vdd vdd 0 {vdd}",
         reference(edges, run["vdd"]),
         f"vdiv div_src 0 pwl({' '.join(div_points)})",

@@ -15,7 +15,7 @@ xpulse start window_n vdd vss kdc_tdc_pulse $ one window for sign and done
 xmutex up dn window_n sign vdd vss kdc_tdc_mutex $ sign from the same up and dn as START and STOP
 xdone start20 stop20 window_n done vdd vss kdc_tdc_done $ ends both lines like a further stage
 xpre ref pre_n vdd vss kdc_tdc_precharge $ the samplers hold from STOP until after the capture edge
-xdivload div_load div vdd vss sg13g2_inv_1 $ gives div the load that xpre puts on ref, so neither edge is slowed
+xdivload div_load div vdd vss sg13g2_inv_1 $ gives div the load that xpre puts on ref, so both edges are slowed alike
 
 * Vernier lines
 xstage0 start stop start1 stop1 therm0 pre_n vdd vss kdc_tdc_stage $ 20 equal stages give the range

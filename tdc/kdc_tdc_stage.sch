@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l33 lab=stop_out}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=stop_mid}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 lab=vss}
-T {drives the sampler tail; sized so the line runs one step ahead of START} 780 360 0 0 0.2 0.2 {}
+T {drives the sampler tail; sized so that this line is one step a stage faster than START} 780 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MF2P l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l37 lab=stop_out}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=stop_mid}

@@ -63,7 +63,7 @@ What moved, and what was done about it (hand-run decks with the bench's function
 - Before, the amplifier's precharge devices were still partly on while the STOP tap rose, so they fought the evaluation and delayed the decision. Now they are off before the STOP tap arrives. The sampling instant moved earlier against START, and that put the zero codes back at slow: count 0 from −7.7 to +3.3 ps in the hand-run deck, where the old stage read count 1 from −48 to +52 ps.
 - A decision near a threshold that the STOP pulse leaves unfinished resolves after the pulse through the PMOS pair. At slow, 5 ps from the stage-0 threshold, the deciding output settled at 0.49 V and the stage read 1 at the capture edge. Such a reading lies within a picosecond or two of the threshold, where any sampler is metastable.
 - Tried and dropped: two weak keepers (0.15/0.5 µm NMOS) that would hold the decided output statically widened the zero code at slow to about −20 to +10 ps, and the operating point at fast failed; a MIM capacitor in place of the dummy gate load failed its operating point at typ; a long-channel first START inverter in place of the dummy load gave a step of 6.2 ps at typ against 12.9 ps at slow, which leaves too little range at fast.
-- The held nodes float between the STOP pulse and the precharge, and two decks stopped on that. Every deck that holds the converter now sets `rshunt=1e12` (`failure_tdc_floating_hold.md`).
+- The held nodes float between the STOP pulse and the precharge, and two decks stopped on that. The `spur` deck now sets `rshunt=1e12`, and a `tdc` run sets it after a deck fails without it (`failure_tdc_floating_hold.md`).
 
 In the hand-run decks, running beside each other on the same load, a conversion cost 5.5 to 5.8 CPU-s against 6.7 to 7.1 s for the old stage. The bench figures and CPU times are in the README. On the bench, the new stage meets `tdc_missing` at all three corners for the first time. Mismatch samples at slow still miss codes (`failure_tdc_mismatch_codes.md`, attempt 3).
 

@@ -7,6 +7,10 @@ Two runs of the first revision with this sampler failed:
 - `spur` at typ (`signoff sim ... spur --corner typ`): "Timestep too small" at 28.38 ns, 3.4 ns after a reference edge, while the DCO rang on the supply network's package inductance. The other two corners ran.
 - `tdc`, mismatch sample 8 at slow: the operating point failed. Dynamic gmin stepping, true gmin stepping and source stepping all failed, with "singular matrix" at a PSP noise node. The operating point of the earlier converter had also needed source stepping in samples 1 and 7 of the last CI run.
 
-Fix: every deck that holds the converter sets `rshunt=1e12`, a 1 TΩ resistor from each node to ground. It leaks 1 pA at 1 V, far less than the devices' own leakage, and gives the solver its path to ground. The same `spur` deck, run by hand with only that option added, ran to its end in 283 CPU-seconds. Sample 8's `tdc` run, repeated by hand with the bench and the sample's own header and netlist, converged after dynamic gmin stepping.
+Fix: `rshunt=1e12` puts a 1 TΩ resistor from each node to ground. It leaks 1 pA at 1 V, far less than the devices' own leakage, and gives the solver its path to ground. The same `spur` deck, run by hand with only that option added, ran to its end in 283 CPU-seconds. Sample 8's `tdc` scout deck converged with it after dynamic gmin stepping. On that deck `gmin=1e-10`, `gminsteps=50 srcsteps=50` and `itl1=1000` each still failed the operating point; only `rshunt` converged.
 
-The option is set in the `tdc` bench, the `spur` bench and the `loop` and `model` benches' loop and TDC decks. The DCO-only decks do not have it.
+The option is not free. On the typical scout deck (3 conversions, the same time points and iterations either way) it raised the CPU time from 23.4 to 25.5 seconds, all of it in loading the matrix, and a whole conversion chunk cost about a fifth more (829 against 699 CPU-seconds at typ, on a quieter machine). So:
+
+- the `spur` deck sets it always, because it rings on the package inductance and it is one deck a corner;
+- the `tdc` bench runs each deck without it, and when ngspice fails a deck, solves that deck again with it and keeps it for the rest of that run. The run says so in its log and prints `shunted = 1`;
+- the `loop` and `model` benches' decks, which hold the converter at the three nominal corners only, have run without it in every run so far and do not set it.

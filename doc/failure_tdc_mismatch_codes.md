@@ -46,6 +46,6 @@ The hold latch and its isolating inverters were removed, and the amplifier now p
 | 9 | 13.03 | 2 | ±0.5 |
 | 10 | 11.70 | 0 | |
 
-Sample 8's run failed its operating point in that run. The figures in its row come from the bench run by hand on the sample's own header and netlist with `rshunt=1e12`, which every TDC deck now sets (`failure_tdc_floating_hold.md`).
+Sample 8's run failed its operating point in that run. The figures in its row come from the bench run by hand on the sample's own header and netlist with `rshunt=1e12`, which a `tdc` run now sets after a deck fails without it (`failure_tdc_floating_hold.md`).
 
 Five of ten samples still miss codes (seven of ten before), and the step stays at most 13.40 ps. Two causes remain. In samples 1, 7 and 9 the zero codes are lost, because the nominal slow zero code is narrow (count 0 from −8.5 to +0.9 ps) and mismatch moves stage 0's threshold by more than that. In samples 6, 7 and 8 a stage in the middle of the line decides before the stage in front of it, so one code vanishes. Its threshold moves by more than a step, which the input pair's offset (about 0.5 ps at the START edge's slew) cannot explain. The amplifier decides while the START edge is still moving, and its outcome is then set by the regeneration, that is, by the mismatch of its cross-coupled devices. A sampler whose decision is dominated by its input pair, or larger cross-coupled devices, is the way on. That changes the load on both lines and so the step. `tdc_missing_mismatch` stays in `signoff/pending` with this best figure.
