@@ -9,8 +9,8 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.tdc_measure import (TdcOutputError, check_log, crossings, figures, fine_inputs, read_raw,  # noqa: E402
-                               refine_intervals, sample_conversions)
+from model.tdc_measure import (TdcOutputError, check_log, crossings, figures, fine_inputs, one_ps_intervals,  # noqa: E402
+                               pitch_inputs, read_raw, refine_intervals, sample_conversions)
 
 STAGES = 20
 PERIOD = 8e-9
@@ -24,7 +24,6 @@ CHUNK = 120
 STRIDE_PS = 6
 STRIDE_SHARE = 0.75
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
-SAMPLE_SIGN_POINTS_PS = [500, 1500, 3900]
 OPTIONS = "method=trap trtol=1 klu"
 # A 1 TOhm shunt on every node, for a run whose deck ngspice could not solve without it: it costs
 # about a fifth of the CPU time, so a run sets it only after a deck fails (doc/failure_tdc_floating_hold.md)
@@ -114,6 +113,37 @@ def simulate(folder, name, dt_list, vdd, probes=()):
     return waves, seconds
 
 
+# Convert runs of inputs, each after its own history
+
+def convert_runs(folder, tag, runs, vdd):
+    decks, current = [], []
+    for run in runs:
+        if current and sum(len(a) + len(b) for a, b in current) + len(run[0]) + len(run[1]) > CHUNK:
+            decks.append(current)
+            current = []
+        current.append(run)
+    if current:
+        decks.append(current)
+    kept = {key: [] for key in ("input", "dt_ps", "count", "sign", "done", "conversion_ns")}
+    converted, cpu = 0, 0.0
+    for index, deck in enumerate(decks):
+        inputs, keep = [], []
+        for history, wanted in deck:
+            keep += list(range(len(inputs) + len(history), len(inputs) + len(history) + len(wanted)))
+            inputs += history + wanted
+            kept["input"].append(np.array(wanted, dtype=float))
+        waves, seconds = simulate(folder, f"{tag}{index}", inputs, vdd)
+        cpu += seconds
+        sampled = sample_conversions(waves, vdd, STAGES, len(inputs))
+        for key in ("dt_ps", "count", "sign", "done", "conversion_ns"):
+            kept[key].append(sampled[key][keep])
+        converted += len(inputs)
+        log(f"{tag} {index}: {len(deck)} runs, {len(inputs)} conversions, {seconds:.1f} s CPU")
+    empty = {"input": float, "dt_ps": float, "count": int, "sign": int, "done": int, "conversion_ns": float}
+    joined = {key: np.concatenate(value) if value else np.array([], dtype=empty[key]) for key, value in kept.items()}
+    return joined, converted, cpu
+
+
 # Estimate full scale from the line delays
 
 def scout(folder, vdd):
@@ -154,12 +184,15 @@ def main():
     stride = max(STRIDE_PS, int(STRIDE_SHARE * step))
     reach = stride * int(np.ceil(reach / stride))
     ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, stride)]
-    # Keep three sign points a side in a mismatch sample
-    # The sample rows judge only the step and the missing codes; the sign rows hold at the corners.
-    sign_points = SAMPLE_SIGN_POINTS_PS if os.environ.get("SIGNOFF_SEED") else SIGN_POINTS_PS
-    outside = [p for p in sign_points if p > reach + 10]
-    points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + [-(reach + 10) - RAMP_OFFSET_PS]
-    points += ramp + [reach + 10 + RAMP_OFFSET_PS] + [p + RAMP_OFFSET_PS for p in outside]
+    # Convert the sign points beyond the ramp at the corners alone
+    # A mismatch sample is judged on its step and missing codes, which the ramp holds, and the sign
+    # rows are held at the corners.
+    if os.environ.get("SIGNOFF_SEED"):
+        outside = []
+    else:
+        outside = [reach + 10] + [p for p in SIGN_POINTS_PS if p > reach + 10]
+    points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + ramp + [p + RAMP_OFFSET_PS for p in outside]
+    first_ramp = len(outside)
     log(f"ramp {-reach} to {reach} ps, every {stride} ps first, {len(points)} conversions")
 
     # Convert the coarse ramp in chunks
@@ -178,40 +211,34 @@ def main():
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
 
     # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
-    # Each interval is preceded by its own lower coarse point, so that its first 1 ps input follows
-    # the input 1 ps below it, as on the ramp. A sampler next to its threshold can follow the
-    # conversion before, but not the one before that: at 25 inputs next to code edges at typ and
-    # slow, the code did not change when the input two conversions back moved from 41 ps below to
-    # 39 ps above (doc/failure_tdc_deck_cost.md).
-    inside = slice(len(outside) + 1, len(outside) + 1 + len(ramp))
+    # Each interval is first converted at a 2 ps pitch, which finds every code 2 ps wide or more, and
+    # then at 1 ps only in the gaps where a code jumps by two, the sign changes or a first or last
+    # code edge lies. Each run is preceded by its own lower point, so that its first input follows
+    # a lower neighbour, as on the ramp. A sampler next to its threshold can follow the conversion
+    # before, but not the one before that: at 25 inputs next to code edges at typ and slow, the code
+    # did not change when the input two conversions back moved from 41 ps below to 39 ps above
+    # (doc/failure_tdc_deck_cost.md).
+    inside = slice(first_ramp, first_ramp + len(ramp))
     coarse = {key: np.concatenate(columns[key])[inside] for key in ("count", "sign", "done")}
-    intervals = refine_intervals(np.array(points[inside]), coarse["count"], coarse["sign"], coarse["done"], STAGES)
-    runs = [([low], fine_inputs(low, high)) for low, high in intervals]
-    decks, current = [], []
-    for run in runs:
-        if current and sum(len(a) + len(b) for a, b in current) + len(run[0]) + len(run[1]) > CHUNK:
-            decks.append(current)
-            current = []
-        current.append(run)
-    if current:
-        decks.append(current)
-    fine_count = 0
-    for index, deck in enumerate(decks):
-        inputs, keep = [], []
-        for warmup, fine in deck:
-            keep += list(range(len(inputs) + len(warmup), len(inputs) + len(warmup) + len(fine)))
-            inputs += warmup + fine
-        waves, seconds = simulate(folder, f"fine{index}", inputs, vdd)
-        cpu += seconds
-        sampled = sample_conversions(waves, vdd, STAGES, len(inputs))
+    coarse["input"] = np.array(points[inside])
+    intervals = refine_intervals(coarse["input"], coarse["count"], coarse["sign"], coarse["done"], STAGES)
+    half, converted, seconds = convert_runs(folder, "half", [([low], pitch_inputs(low, high)) for low, high in intervals], vdd)
+    cpu += seconds
+    merged = {key: np.concatenate([coarse[key], half[key]]) for key in coarse}
+    order = np.argsort(merged["input"])
+    merged = {key: value[order] for key, value in merged.items()}
+    gaps = one_ps_intervals(merged["input"], merged["count"], merged["sign"], merged["done"], STAGES)
+    fine, more, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in gaps], vdd)
+    cpu += seconds
+    converted += more
+    for part in (half, fine):
         for key in columns:
-            columns[key].append(sampled[key][keep])
-        fine_count += len(inputs)
-        log(f"fine {index}: {len(deck)} intervals, {len(inputs)} conversions, {seconds:.1f} s CPU")
-    log(f"{len(intervals)} intervals at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
+            columns[key].append(part[key])
+    log(f"{len(intervals)} intervals at 2 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
+    log(f"{len(gaps)} gaps at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in gaps))
     data = {key: np.concatenate(value) for key, value in columns.items()}
     np.savez(os.path.join(folder, "transfer.npz"), **data)
-    conversions = len(points) + fine_count
+    conversions = len(points) + converted
 
     # Measure
     result = figures(data["dt_ps"], data["count"], data["sign"], data["done"], STAGES, data["conversion_ns"])

@@ -165,6 +165,24 @@ def fine_inputs(low, high, pitch=1.0):
     return [low + k * pitch for k in range(1, steps)]
 
 
+def pitch_inputs(low, high, pitch=2.0):
+    """Inputs from low upwards at the given pitch, strictly below high; the last gap may be shorter."""
+    span = high - low
+    if abs(span - round(span)) > 1e-6 or round(span) < 2 or pitch < 1:
+        raise TdcOutputError(f"{low} and {high} are not two or more whole ps apart")
+    return [low + k * pitch for k in range(1, int(math.ceil(round(span) / pitch)))]
+
+
+def one_ps_intervals(dt, count, sign, done, stages):
+    """Gaps wider than 1 ps, in a ramp already refined at 2 ps, in which the 1 ps inputs are needed.
+
+    The same rule as refine_intervals, applied to every input converted so far. A code that is at
+    least 2 ps wide holds a point of the 2 ps pitch, so only a gap where the code jumps by two or
+    more, the sign changes or a first or last code edge lies needs its 1 ps input.
+    """
+    return [(low, high) for low, high in refine_intervals(dt, count, sign, done, stages) if high - low > 1.5]
+
+
 def _first_at_least(dt, count, level):
     hit = np.nonzero(count >= level)[0]
     return dt[hit[0]] if hit.size else math.nan

@@ -11,8 +11,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.tdc_measure import (TdcOutputError, check_log, decode, figures, fine_inputs, read_raw,  # noqa: E402
-                               refine_intervals, sample_conversions)
+from model.tdc_measure import (TdcOutputError, check_log, decode, figures, fine_inputs, one_ps_intervals,  # noqa: E402
+                               pitch_inputs, read_raw, refine_intervals, sample_conversions)
 
 STAGES = 20
 
@@ -237,15 +237,21 @@ def test_recorded_typical_run():
     assert result["conversion_ns"] == pytest.approx(1.961, abs=0.005)
 
 
-# Coarse ramp filled in at 1 ps where it matters
+# Coarse ramp filled in at 2 ps, then at 1 ps where it matters
 
 def _fill(intended, count, sign, done, stride):
-    """The rows that the bench keeps: every stride-th 1 ps input, then the 1 ps inputs of each refined interval."""
+    """The rows that the bench keeps: every stride-th 1 ps input, each refined interval at 2 ps, then its 1 ps gaps."""
     coarse = np.arange(0, intended.size, stride)
     keep = set(coarse.tolist())
+
+    def nearest(value):
+        return int(np.argmin(np.abs(intended - value)))
+
     for low, high in refine_intervals(intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES):
-        for value in fine_inputs(low, high):
-            keep.add(int(np.argmin(np.abs(intended - value))))
+        keep.update(nearest(value) for value in pitch_inputs(low, high))
+    rows = np.array(sorted(keep))
+    for low, high in one_ps_intervals(intended[rows], count[rows], sign[rows], done[rows], STAGES):
+        keep.update(nearest(value) for value in fine_inputs(low, high))
     return np.array(sorted(keep))
 
 
@@ -264,7 +270,7 @@ def test_fill_gives_the_full_ramps_figures_on_a_recorded_run():
         assert part[key] == full[key], key
 
 
-@pytest.mark.parametrize("width, missing", [(2.0, 0), (0.0, 1)])
+@pytest.mark.parametrize("width, missing", [(2.0, 0), (1.0, 0), (0.0, 1)])
 def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing):
     print(f"code 7 {width} ps wide on the positive side, between two 6 ps points")
     dt, count, sign, done = ideal(9.0, span=260)
@@ -277,7 +283,7 @@ def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing):
     rows = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6)]])
     assert figures(dt, count, sign, done, STAGES)["missing_codes"] == missing
     assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["missing_codes"] == missing
-    if width == 2.0:
+    if width > 0:
         assert figures(dt[coarse_only], count[coarse_only], sign[coarse_only], done[coarse_only], STAGES)["missing_codes"] >= 1
 
 
@@ -290,3 +296,13 @@ def test_fill_needs_an_ascending_ramp_with_a_sign_change():
         refine_intervals(dt[ramp], count[ramp], np.ones_like(sign[ramp]), done[ramp], STAGES)
     with pytest.raises(TdcOutputError, match="grid"):
         fine_inputs(0.25, 6.75)
+    with pytest.raises(TdcOutputError, match="whole ps"):
+        pitch_inputs(0.25, 6.75)
+    with pytest.raises(TdcOutputError, match="whole ps"):
+        pitch_inputs(0.25, 1.25)
+
+
+def test_two_ps_pitch_keeps_the_last_short_gap():
+    assert pitch_inputs(0.25, 6.25) == [2.25, 4.25]
+    assert pitch_inputs(0.25, 9.25) == [2.25, 4.25, 6.25, 8.25]
+    assert pitch_inputs(-8.75, -0.75) == [-6.75, -4.75, -2.75]
