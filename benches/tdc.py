@@ -187,7 +187,8 @@ def main():
     # Convert the sign points beyond the ramp at the corners alone
     # A mismatch sample is judged on its step and missing codes, which the ramp holds, and the sign
     # rows are held at the corners.
-    if os.environ.get("SIGNOFF_SEED"):
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    if sample:
         outside = []
     else:
         outside = [reach + 10] + [p for p in SIGN_POINTS_PS if p > reach + 10]
@@ -211,31 +212,41 @@ def main():
         log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
 
     # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
-    # Each interval is first converted at a 2 ps pitch, which finds every code 2 ps wide or more, and
-    # then at 1 ps only in the gaps where a code jumps by two, the sign changes or a first or last
-    # code edge lies. Each run is preceded by its own lower point, so that its first input follows
-    # a lower neighbour, as on the ramp. A sampler next to its threshold can follow the conversion
-    # before, but not the one before that: at 25 inputs next to code edges at typ and slow, the code
-    # did not change when the input two conversions back moved from 41 ps below to 39 ps above
+    # Each run is preceded by its own lower point, so that its first input follows a lower
+    # neighbour, as on the ramp. A sampler next to its threshold can follow the conversion before,
+    # but not the one before that: at 25 inputs next to code edges at typ and slow, the code did not
+    # change when the input two conversions back moved from 41 ps below to 39 ps above
     # (doc/failure_tdc_deck_cost.md).
     inside = slice(first_ramp, first_ramp + len(ramp))
     coarse = {key: np.concatenate(columns[key])[inside] for key in ("count", "sign", "done")}
     coarse["input"] = np.array(points[inside])
     intervals = refine_intervals(coarse["input"], coarse["count"], coarse["sign"], coarse["done"], STAGES)
-    half, converted, seconds = convert_runs(folder, "half", [([low], pitch_inputs(low, high)) for low, high in intervals], vdd)
-    cpu += seconds
-    merged = {key: np.concatenate([coarse[key], half[key]]) for key in coarse}
-    order = np.argsort(merged["input"])
-    merged = {key: value[order] for key, value in merged.items()}
-    gaps = one_ps_intervals(merged["input"], merged["count"], merged["sign"], merged["done"], STAGES)
-    fine, more, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in gaps], vdd)
-    cpu += seconds
-    converted += more
-    for part in (half, fine):
+    if not sample:
+        fine, converted, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in intervals], vdd)
+        cpu += seconds
+        parts = [fine]
+        log(f"{len(intervals)} intervals at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
+    else:
+        # Convert a sample's intervals at 2 ps, then at 1 ps where a code could still hide
+        # A code 2 ps wide or more holds a point of the 2 ps pitch, so the 1 ps input is needed only
+        # where a code jumps by two, the sign changes or a first or last code edge lies. A sample is
+        # judged on its step and missing codes; a reading that breaks the order of the codes between
+        # two 2 ps points, which the corners' sign rows must see, is not looked for here.
+        half, converted, seconds = convert_runs(folder, "half", [([low], pitch_inputs(low, high)) for low, high in intervals], vdd)
+        cpu += seconds
+        merged = {key: np.concatenate([coarse[key], half[key]]) for key in coarse}
+        order = np.argsort(merged["input"])
+        merged = {key: value[order] for key, value in merged.items()}
+        gaps = one_ps_intervals(merged["input"], merged["count"], merged["sign"], merged["done"], STAGES)
+        fine, more, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in gaps], vdd)
+        cpu += seconds
+        converted += more
+        parts = [half, fine]
+        log(f"{len(intervals)} intervals at 2 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
+        log(f"{len(gaps)} gaps at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in gaps))
+    for part in parts:
         for key in columns:
             columns[key].append(part[key])
-    log(f"{len(intervals)} intervals at 2 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
-    log(f"{len(gaps)} gaps at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in gaps))
     data = {key: np.concatenate(value) for key, value in columns.items()}
     np.savez(os.path.join(folder, "transfer.npz"), **data)
     conversions = len(points) + converted

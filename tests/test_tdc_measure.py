@@ -237,10 +237,11 @@ def test_recorded_typical_run():
     assert result["conversion_ns"] == pytest.approx(1.961, abs=0.005)
 
 
-# Coarse ramp filled in at 2 ps, then at 1 ps where it matters
+# Coarse ramp filled in at 1 ps where it matters, or at 2 ps first as in a mismatch sample
 
-def _fill(intended, count, sign, done, stride):
-    """The rows that the bench keeps: every stride-th 1 ps input, each refined interval at 2 ps, then its 1 ps gaps."""
+def _fill(intended, count, sign, done, stride, two_level):
+    """The rows that the bench keeps: every stride-th 1 ps input, then each refined interval at 1 ps,
+    or at 2 ps followed by its 1 ps gaps."""
     coarse = np.arange(0, intended.size, stride)
     keep = set(coarse.tolist())
 
@@ -248,21 +249,23 @@ def _fill(intended, count, sign, done, stride):
         return int(np.argmin(np.abs(intended - value)))
 
     for low, high in refine_intervals(intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES):
-        keep.update(nearest(value) for value in pitch_inputs(low, high))
-    rows = np.array(sorted(keep))
-    for low, high in one_ps_intervals(intended[rows], count[rows], sign[rows], done[rows], STAGES):
-        keep.update(nearest(value) for value in fine_inputs(low, high))
+        keep.update(nearest(value) for value in (pitch_inputs(low, high) if two_level else fine_inputs(low, high)))
+    if two_level:
+        rows = np.array(sorted(keep))
+        for low, high in one_ps_intervals(intended[rows], count[rows], sign[rows], done[rows], STAGES):
+            keep.update(nearest(value) for value in fine_inputs(low, high))
     return np.array(sorted(keep))
 
 
-def test_fill_gives_the_full_ramps_figures_on_a_recorded_run():
-    print("recorded 1 ps ramp against its own 6 ps points with the fill")
+@pytest.mark.parametrize("two_level", [False, True])
+def test_fill_gives_the_full_ramps_figures_on_a_recorded_run(two_level):
+    print(f"recorded 1 ps ramp against its own 6 ps points with the fill, two levels {two_level}")
     table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
     dt, count, sign, done = (table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int))
     ramp = np.nonzero(np.abs(dt) < 235)[0]
     assert np.all(np.diff(ramp) == 1)
     intended = -232.75 + np.arange(ramp.size)
-    rows = np.concatenate([np.nonzero(np.abs(dt) >= 235)[0], ramp[_fill(intended, count[ramp], sign[ramp], done[ramp], 6)]])
+    rows = np.concatenate([np.nonzero(np.abs(dt) >= 235)[0], ramp[_fill(intended, count[ramp], sign[ramp], done[ramp], 6, two_level)]])
     assert rows.size < 0.4 * dt.size
     full = figures(dt, count, sign, done, STAGES)
     part = figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)
@@ -270,8 +273,9 @@ def test_fill_gives_the_full_ramps_figures_on_a_recorded_run():
         assert part[key] == full[key], key
 
 
+@pytest.mark.parametrize("two_level", [False, True])
 @pytest.mark.parametrize("width, missing", [(2.0, 0), (1.0, 0), (0.0, 1)])
-def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing):
+def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing, two_level):
     print(f"code 7 {width} ps wide on the positive side, between two 6 ps points")
     dt, count, sign, done = ideal(9.0, span=260)
     ramp = np.nonzero(np.abs(dt) < 261)[0]
@@ -280,11 +284,24 @@ def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing):
     count[(dt > 63) & (dt < low)] = 6
     count[(dt >= high) & (dt < 72)] = 8
     coarse_only = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[::6]])
-    rows = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6)]])
+    rows = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6, two_level)]])
     assert figures(dt, count, sign, done, STAGES)["missing_codes"] == missing
     assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["missing_codes"] == missing
     if width > 0:
         assert figures(dt[coarse_only], count[coarse_only], sign[coarse_only], done[coarse_only], STAGES)["missing_codes"] >= 1
+
+
+def test_two_level_fill_does_not_look_for_a_reading_out_of_order():
+    print("an unsaturated reading 1 ps beyond full scale, between two 2 ps points")
+    dt, count, sign, done = ideal(9.0, span=260)
+    ramp = np.nonzero(np.abs(dt) < 261)[0]
+    outside = np.nonzero(np.abs(dt) >= 261)[0]
+    count = count.copy()
+    count[np.argmin(np.abs(dt - 181.25))] = STAGES - 1
+    assert figures(dt, count, sign, done, STAGES)["sign_errors"] == 1
+    for two_level, seen in ((False, 1), (True, 0)):
+        rows = np.concatenate([outside, ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6, two_level)]])
+        assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["sign_errors"] == seen
 
 
 def test_fill_needs_an_ascending_ramp_with_a_sign_change():
