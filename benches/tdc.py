@@ -190,6 +190,8 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         outside = []
+        # Yield to the corner runs, which convert more inputs, so that the bench's runs end together
+        os.nice(2)
     else:
         outside = [reach + 10] + [p for p in SIGN_POINTS_PS if p > reach + 10]
     points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + ramp + [p + RAMP_OFFSET_PS for p in outside]

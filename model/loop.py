@@ -138,6 +138,9 @@ def dco_frequency(run, coarse, acq, fine, name):
     levels = ([(coarse >> i) & 1 for i in range(COARSE_BITS)] + [int(i < acq) for i in range(ACQ_UNITS)]
               + [(fine >> i) & 1 for i in range(FINE_BITS)])
     bits = [f"coarse{i}" for i in range(COARSE_BITS)] + [f"acq{i}" for i in range(ACQ_UNITS)] + [f"fine{i}" for i in range(FINE_BITS)]
+    # Hold the static bank bits with bench sources
+    # Kit buffers as drivers took a third of each run's time and moved the frequency by 0.1 to
+    # 0.5 MHz and the tracking step by 1 % (typical corner); the loop decks keep their drivers.
     deck = "\n".join([
         "* kdc DCO frequency",
         f'.include "{run["header"]}"',
@@ -145,8 +148,7 @@ def dco_frequency(run, coarse, acq, fine, name):
         f'.include "{kit_file(run)}"',
         ".options method=trap klu",
         "vdd vdd 0 {vdd}",
-        *(f"v{bit} c_{bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
-        *(f"xd_{bit} {bit} c_{bit} vdd 0 sg13g2_buf_1" for bit in bits),
+        *(f"v{bit} {bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
         f"xdco outp outn ibias {' '.join(bits)} vdd 0 kdc_dco",
         "xcoil outp outn 0 kdc_coil",
         "xbias ibias vdd 0 kdc_bias",

@@ -109,7 +109,7 @@ A settling run of the whole transistor deck would cost several hours a corner, w
 
 | Run | What is on transistors | Length | Figures |
 |---|---|---|---|
-| settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 100 reference cycles from a phase error | `start_error_ps`, `hold_error_ps` (last 40 cycles), `hold_pp_ps`, `settled_cycle`, `agree_pct` |
+| settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 90 reference cycles from a phase error | `start_error_ps`, `hold_error_ps` (last 40 cycles), `hold_pp_ps`, `settled_cycle`, `agree_pct` |
 | transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `power_mw`, `cpu_s_per_ns` |
 
 The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
@@ -122,7 +122,9 @@ In lock the phase error is well below one TDC step, so the TDC reads ±½ step i
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by its lower coarse point, so that its first 1 ps input follows the input 1 ps below it, as on a continuous ramp. A sampler next to its threshold can follow the conversion just before, but hand-run decks at typ and slow showed no effect of the one before that (`doc/failure_tdc_deck_cost.md`). Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp of the earlier stage. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. With the earlier stage, whose samplers had a hold latch, the bench was run both ways at the typical corner on the same netlist, outside `signoff` with its header: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step (9.057 ps), missing codes (0), range (179.5 ps), sign errors (0), skew (−3.124 ps) and conversion time (1.975 ns); `lin_max_lsb` was 1.91 LSB from the full ramp and 2.41 LSB from the filled one. At slow the 9 ps spacing gave the same step, missing codes, range, sign errors and skew as the 6 ps spacing, with 134 conversions instead of 161 (`doc/failure_tdc_deck_cost.md`).
+The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by its lower coarse point, so that its first input follows a lower one, as on a continuous ramp. A sampler next to its threshold can follow the conversion just before, but hand-run decks at typ and slow showed no effect of the one before that (`doc/failure_tdc_deck_cost.md`). Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp of an earlier stage. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. With an earlier stage the bench was run both ways at the typical corner on the same netlist: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step, missing codes, range, sign errors, skew and conversion time.
+
+A mismatch sample is judged on its step and missing codes alone, so it converts each stretch at 2 ps first and then each 1 ps input only in the 2 ps gaps where the code jumps by two, the sign changes or a first or last code edge lies. A code 2 ps wide or more always holds a 2 ps point. Against 1 ps stretches on the same netlist at slow, this gave the same missing codes in nine samples and steps within 0.09 ps, with 101 to 136 conversions a sample instead of 129 to 200 in the earlier run, which also held three conversions of history before each stretch and eight sign points. A reading that breaks the order of the codes between two 2 ps points is not looked for in a sample, so the corners keep every 1 ps input (`doc/failure_tdc_deck_cost.md`).
 
 ## The pair width
 

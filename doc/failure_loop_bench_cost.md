@@ -76,3 +76,9 @@ At the slow corner the bench took 358 and 439 CPU-s for its two start-phase runs
 ## The settling run's drivers
 
 The settling run's behavioural oscillator now reads the logic's bank words without the 61 kit drivers of the transistor deck, because those drove nothing but the oscillator's code inputs. On hand-run copies of the typical settling deck over 40 cycles, this cut the analysis time from 1115 to 660 CPU-s, and the phase error at every compared edge moved by at most 0.68 ps (0.23 ps rms). A larger maximum step (100 ps instead of 20 ps) saved only 15 % and moved the errors by up to 1.05 ps, so it was not taken.
+
+## Ninety cycles of settling
+
+With the converter stage that holds its own decisions, the settling runs of the verification runs (`signoff sim ... loop` at each corner, 100 cycles) entered two TDC steps of lock at cycles 31, 42 and 30 (typ, slow, fast). The settling run is now 90 cycles, so 48 cycles or more come before the 40 held ones. Read from those recorded runs, the held error over cycles 50 to 90 is 13.9, 9.6 and 9.0 ps, against 13.9, 6.4 and 9.0 ps over cycles 60 to 100. At slow the loop is still settling within 9.6 ps when the window opens. Held from cycle 45 or 40 the slow figure would be 14.9 or 20.3 ps, so the run was not made shorter than 90 cycles.
+
+The 100 ps maximum step was tried again on the new stage at all three corners over 100 cycles. It moved the phase errors by up to 4.2 ps (slow). It took 1055 to 1187 CPU-s against 804 to 985 CPU-s for the 20 ps runs, which had run on a less loaded machine; a TDC conversion cost about a quarter more at the time of the 100 ps runs, so no saving could be seen, because the converter's own edges set most time steps. It was not taken.

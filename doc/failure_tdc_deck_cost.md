@@ -70,3 +70,25 @@ In the hand-run decks, running beside each other on the same load, a conversion 
 ## A shorter history before each 1 ps stretch
 
 Each 1 ps stretch of the ramp was preceded by three conversions: an input 41 ps below its start, the input 1 ps below, and the lower coarse point itself, so that the samplers carried the history of a continuous ramp. With the samplers that hold their own decisions, a hand-run deck (the bench's functions and `signoff` headers, the nominal netlists) converted 25 inputs next to code edges, 10 at typ and 15 at slow, each after three histories: the bench's (41 ps below, then 1 ps below), 39 ps above then 1 ps below, and 40 ps above alone. The first two gave the same code at every input, so the conversion two back does not matter. The third differed once, at slow, 0.3 ps from stage 0's threshold on the negative side (−1.5 against −0.5), so the conversion just before does. Each stretch is now preceded by its lower coarse point alone, which gives its first 1 ps input the neighbour it has on the ramp. That saves two conversions a stretch, about a tenth of a mismatch sample's conversions.
+
+## Mismatch samples at 2 ps before 1 ps
+
+The ten slow mismatch samples make most of the bench's conversions, and half of each sample's conversions were the 1 ps stretches. A sample is judged only on its step and its missing codes, so it now converts each refined interval at a 2 ps pitch first. A code 2 ps wide or more always holds a point of that pitch. The 1 ps input is then converted only in the 2 ps gaps where the code jumps by two or more, the sign changes, or a first or last code edge lies, each after the 2 ps point below it. The sign points beyond the ramp are left out of a sample, because the sign rows are held at the three corners.
+
+The slow corner and its samples were run this way with `signoff sim signoff/kudriftclock.toml tdc --corner slow` (schematic, sample 8 stopped before it finished). Against the earlier run of the same netlist with 1 ps stretches:
+
+| Sample | Conversions, 1 ps stretches | Conversions, 2 ps then 1 ps | Step (ps) | Missing codes |
+|---|---|---|---|---|
+| 1 | 130 | 103 | 11.61 → 11.70 | 2 → 2 |
+| 2 | 173 | 121 | 11.97 → 11.97 | 0 → 0 |
+| 3 | 199 | 129 | 13.40 → 13.33 | 0 → 0 |
+| 4 | 189 | 129 | 10.88 → 10.82 | 0 → 0 |
+| 5 | 200 | 136 | 11.88 → 11.88 | 0 → 0 |
+| 6 | 177 | 123 | 11.48 → 11.42 | 2 → 2 |
+| 7 | 129 | 101 | 11.40 → 11.40 | 3 → 3 |
+| 9 | 151 | 107 | 13.03 → 13.08 | 2 → 2 |
+| 10 | 200 | 134 | 11.70 → 11.70 | 0 → 0 |
+
+The earlier counts also hold three conversions of history before each stretch and eight sign points, and those account for about a third of the saving. The missing codes are the same in every sample, and the steps differ by at most 0.09 ps, because a first or last code edge can lie 1 ps away where a reading breaks the order of the codes.
+
+The same method was also run at the slow corner itself, and it is not used there. The 1 ps stretch across the sign change had read count 1 at −2.6 ps between two readings of count 0, next to stage 0's threshold, and that reading sets the first code edge. The 2 ps pitch did not convert that input, so the step came out 12.21 instead of 12.37 ps and the skew +7.3 instead of +11.8 ps. A reading out of order just beyond full scale counts as a sign error in the same way. The corners, which the sign, range and skew rows judge, keep every 1 ps input of their stretches. `tests/test_tdc_measure.py` holds both fills against a recorded 1 ps ramp and checks that the two-level fill does not look for such a reading.
