@@ -48,3 +48,18 @@ Fix:
 Result: the `.ci/run` of revision 520ad5a, which holds both changes, took 69.4 minutes on 8 cores and ended SIGNOFF OPEN. Its runs used 533 CPU-minutes: `tdc` 264, `loop` 148, `model` 67, `dco` 27, `spur` 17, `div` 7, `clkbuf` 2 and `logic` 2. The loop runs ended after 59 minutes, and the `tdc` runs kept every core busy to the end. Fewer runs competed for the cores at any moment, so the same decks also cost 10 to 20 % less CPU time than in the run before (a TDC conversion 7.2 to 8.5 CPU-seconds).
 
 What remains: 533 CPU-minutes need 67 minutes on 8 cores even with no idle core, against the 60 minutes that a CI run may take. Half of it is the `tdc` bench, whose cost lies in device evaluation of the converter's 874 kit transistors, 35 a stage (`failure_tdc_deck_cost.md`). Its 13 runs make 130 to 150 conversions each. Meeting 60 minutes needs a converter stage with fewer transistors, for example samplers that hold their decision without the kit SR latch and output inverter (14 of the 35), which is a change of the circuit, its rows and the loop together.
+
+## Fifth pass: fewer transistors and fewer conversions
+
+The `.ci/run` of the revision with 35-transistor converter stages took 77.9 minutes and 603 CPU-minutes (`tdc` 292, `loop` 169, `model` 79). The converter stage now holds its decision in its sense amplifier, so a stage has 25 transistors and the converter 692 instead of 874 (`failure_tdc_deck_cost.md`). The landing CI of that revision (2ac07a9) took 64.4 minutes, still more than 60.
+
+Two further changes came next (`failure_tdc_deck_cost.md`, `failure_loop_bench_cost.md`):
+
+- A mismatch sample converts its refined intervals at 2 ps before 1 ps and has no sign points. The corners keep their 1 ps stretches.
+- The settling run is 90 cycles instead of 100.
+
+Run J is the clean-clone `.ci/run` of the revision with both (cc74f00, empty HOME, nothing else running). It took 62.5 minutes and ended SIGNOFF OPEN with 31 of 38 items met and the failures equal to `signoff/pending`. Its runs used 479 CPU-minutes: `tdc` 191, `loop` 146, `model` 79, `dco` 31, `spur` 18, `div` 9, `clkbuf` 3 and `logic` 2. A sample took 724 to 919 CPU-seconds, and a corner 973 to 1074. The loop runs ended after 52 to 55 minutes. The three corner runs of `tdc` were the last to end, about two minutes after the last sample, with five cores idle.
+
+The same decks cost 20 to 30 % more CPU time in a whole run than alone. A `model` run took 1483 to 1669 CPU-seconds in run J against 1145 to 1257 in runs of one bench at a time, and a `loop` run 2803 to 3024 against 2327 to 2583. Short TDC decks started eight or 24 at a time cost only 6 to 7 % more than one alone, so the difference comes from the larger decks sharing the caches and memory of the machine. It is not a question of the schedule.
+
+After run J the oscillator decks that measure the bank gains (six in each `loop` and `model` run, and the heating-drift deck) hold their static bank bits with bench sources, as the width sweep does. The kit buffers that had driven them took a third of each deck's time (64, 56 and 55 against 39, 40 and 39 CPU-seconds at typ, three decks hand-run side by side) and moved the frequency by 0.1 to 0.5 MHz and the tracking step by 1.0 %. The loop decks keep their drivers. The mismatch samples of `tdc` also run at a lower priority than its corners, so that the bench's runs end together.
