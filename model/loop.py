@@ -44,6 +44,24 @@ def simulate(deck, workdir, name):
     return spice_io.run(path, workdir)
 
 
+# Decks with the converter that ngspice fails are solved again with a 1 TOhm shunt on every node,
+# since the converter's samplers hold their decisions on floating nodes (doc/failure_tdc_floating_hold.md),
+# and the transistor decks also with a shorter maximum step. The rest of the run keeps both.
+SHUNT = "rshunt=1e12"
+OPTIONS = ".options method=trap klu"
+
+
+def simulate_with_retry(build, workdir, name, run):
+    """Run the deck that build(careful) writes, and again carefully if ngspice fails it."""
+    if not run.get("careful"):
+        try:
+            return simulate(build(False), workdir, name)
+        except spice_io.SpiceError as error:
+            run["careful"] = True
+            log(f"{name} failed ({error}); it and the later decks run with {SHUNT} and a shorter maximum step")
+    return simulate(build(True), workdir, name)
+
+
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
@@ -68,7 +86,7 @@ def kit_file(run):
     return kit
 
 
-def preamble(run, title, behavioural=False):
+def preamble(run, title, behavioural=False, careful=False):
     kit = kit_file(run)
     files = ["pll/kdc_pll.spice"] + ["pll/kdc_pll_behav.spice"] * behavioural
     return "\n".join([
@@ -77,7 +95,7 @@ def preamble(run, title, behavioural=False):
         f'.include "{run["netlist"]}"',
         f'.include "{kit}"',
         *(f'.include "{Path(run["root"]) / name}"' for name in files),
-        ".options method=trap klu",
+        OPTIONS + f" {SHUNT}" * careful,
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "cadc clk_adc 0 150f",
@@ -242,35 +260,37 @@ def tdc_transfer(run):
     count = " + ".join(f"v(therm{i})" for i in range(THERM))
     # The time-step settings are the tdc bench's (trtol=1, at most 1 ns between the edges), so that
     # both benches measure the same converter; a fixed 5 ps step made this deck the slowest of the bench.
-    deck = "\n".join([
-        "* kdc TDC step",
-        f'.include "{run["header"]}"',
-        f'.include "{run["netlist"]}"',
-        f'.include "{kit_file(run)}"',
-        ".options method=trap klu trtol=1",
-        "vdd vdd 0 {vdd}",
-        reference(edges, run["vdd"]),
-        f"vdiv div_src 0 pwl({' '.join(div_points)})",
-        "rdiv div_src div_in 50",
-        "xr1 ref_a ref_in vdd 0 sg13g2_inv_2",
-        "xr2 ref_t ref_a vdd 0 sg13g2_inv_2",
-        "xd1 div_a div_in vdd 0 sg13g2_inv_1",
-        "xd2 div_t div_a vdd 0 sg13g2_inv_2",
-        f"xtdc ref_t div_t {' '.join(f'therm{i}' for i in range(THERM))} sign done up dn vdd 0 kdc_tdc",
-        *(f"xq{i} q{i} therm{i} vdd 0 sg13g2_buf_1" for i in range(THERM)),
-        "xqs qs sign vdd 0 sg13g2_buf_1",
-        "xqd qd done vdd 0 sg13g2_buf_1",
-        f"bcount count 0 v = ({count})/v(vdd)",
-        f".tran 5p {edges[-1] + T_REF:.6e} 0 1n",
-        ".control", "set num_threads=1",
-        "run",
-        *measures,
-        f"meas tran t_ref_pin when v(ref_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
-        f"meas tran t_div_pin when v(div_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
-        ".endc",
-        ".end",
-    ])
-    text = simulate(deck, run["workdir"], "tdc_step")
+    def deck(careful):
+        return "\n".join([
+            "* kdc TDC step",
+            f'.include "{run["header"]}"',
+            f'.include "{run["netlist"]}"',
+            f'.include "{kit_file(run)}"',
+            f"{OPTIONS} trtol=1" + f" {SHUNT}" * careful,
+            "vdd vdd 0 {vdd}",
+            reference(edges, run["vdd"]),
+            f"vdiv div_src 0 pwl({' '.join(div_points)})",
+            "rdiv div_src div_in 50",
+            "xr1 ref_a ref_in vdd 0 sg13g2_inv_2",
+            "xr2 ref_t ref_a vdd 0 sg13g2_inv_2",
+            "xd1 div_a div_in vdd 0 sg13g2_inv_1",
+            "xd2 div_t div_a vdd 0 sg13g2_inv_2",
+            f"xtdc ref_t div_t {' '.join(f'therm{i}' for i in range(THERM))} sign done up dn vdd 0 kdc_tdc",
+            *(f"xq{i} q{i} therm{i} vdd 0 sg13g2_buf_1" for i in range(THERM)),
+            "xqs qs sign vdd 0 sg13g2_buf_1",
+            "xqd qd done vdd 0 sg13g2_buf_1",
+            f"bcount count 0 v = ({count})/v(vdd)",
+            f".tran 5p {edges[-1] + T_REF:.6e} 0 1n",
+            ".control", "set num_threads=1",
+            "run",
+            *measures,
+            f"meas tran t_ref_pin when v(ref_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
+            f"meas tran t_div_pin when v(div_t)={{0.5*vdd}} rise=1 td={edges[0] - 1e-9:.6e}",
+            ".endc",
+            ".end",
+        ])
+
+    text = simulate_with_retry(deck, run["workdir"], "tdc_step", run)
     pins = spice_io.read_values(text, ["t_ref_pin", "t_div_pin"])
     pin_skew = pins["t_div_pin"] - pins["t_ref_pin"] - offsets[0]
     found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
@@ -332,6 +352,15 @@ def reference_edges(cycles, shift):
     return [edge + shift * (k >= compared) for k, edge in enumerate(edges)], compared
 
 
+def max_step(behavioural, careful=False):
+    """The maximum time step of a loop deck."""
+    # The transistor decks step at 4 ps, not 5 ps. At 5 ps the transistor check at fast stopped with
+    # "Timestep too small" 1.4 ns after the logic's first tracking move (doc/failure_loop_check_timestep.md).
+    if behavioural:
+        return 20e-12
+    return 3e-12 if careful else 4e-12
+
+
 def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
     """Run the loop from reset; reference edges from the first compared one on move by shift."""
     edges, compared = reference_edges(cycles, shift)
@@ -345,27 +374,31 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
              "v(e1)", "v(e0)"] + [f"v(c_fine{i})" for i in range(FINE_BITS)]
     if behavioural:
         saved[2] = "v(xpll.div)"
-    deck = "\n".join([
-        preamble(run, f"kdc loop {name}", behavioural),
-        f"* compared {edges[compared]:.9e}",
-        reference(edges, run["vdd"]),
-        pll_instance(subckt),
-        logic(run, words, name),
-        f".tran 5p {stop:.6e} 0 {20e-12 if behavioural else 5e-12:.3e}",
-        ".control", "set num_threads=1",
-        f"set xtrtol={XTRTOL}" if not behavioural else "* trtol as ngspice sets it",
-        f"save {' '.join(saved)} vdd#branch",
-        "run",
-        "rusage time",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat {' '.join(saved)}",
-        "let supply = -i(vdd)",
-        f"meas tran i_avg avg supply from={stop - 5 * T_REF:.6e} to={stop:.6e}",
-        ".endc",
-        ".end",
-    ])
-    text = simulate(deck, run["workdir"], name)
+
+    # Write the deck, with the shunt and a shorter step when careful
+    def deck(careful):
+        return "\n".join([
+            preamble(run, f"kdc loop {name}", behavioural, careful),
+            f"* compared {edges[compared]:.9e}",
+            reference(edges, run["vdd"]),
+            pll_instance(subckt),
+            logic(run, words, name),
+            f".tran 5p {stop:.6e} 0 {max_step(behavioural, careful):.3e}",
+            ".control", "set num_threads=1",
+            f"set xtrtol={XTRTOL}" if not behavioural else "* trtol as ngspice sets it",
+            f"save {' '.join(saved)} vdd#branch",
+            "run",
+            "rusage time",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.dat {' '.join(saved)}",
+            "let supply = -i(vdd)",
+            f"meas tran i_avg avg supply from={stop - 5 * T_REF:.6e} to={stop:.6e}",
+            ".endc",
+            ".end",
+        ])
+
+    text = simulate_with_retry(deck, run["workdir"], name, run)
     # The run's own analysis time, since another run may share this process's children
     spent = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not spent:
@@ -581,6 +614,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["settle_sign_errors"] = sign_errors(errors, decoded, step)
     figures["settled_cycle"] = settled_cycle(errors, step)
     figures["settle_cpu_s"] = settle["cpu"]
+    figures["careful"] = int(bool(context.get("careful")))
 
     # Compare the loop model on the same phase step
     model_errors = model_step(presets, temp, step, tdc_points, errors[0], len(errors) - 1)

@@ -1,5 +1,7 @@
 """Known answers for the loop bench's measurements"""
 
+import os
+
 import numpy as np
 import pytest
 
@@ -231,3 +233,60 @@ def test_measured_transfer_refuses_garbled_columns():
         loop.transfer_points([50e-12, 60e-12], [5, 6], [1, 1], 9e-12)
     with pytest.raises(ValueError):
         pll_model.transfer_reader(((0.0,), (0.5,)))
+
+
+
+def fake_spice(monkeypatch, failures):
+    """A simulator that fails the given number of decks, recording each deck's name and text."""
+    seen = []
+
+    def run(path, cwd, log=None):
+        seen.append((os.path.basename(str(path)), open(path).read()))
+        if len(seen) <= failures:
+            raise spice_io.SpiceError("ngspice reported 'Timestep too small'")
+        return "ok"
+
+    monkeypatch.setattr(spice_io, "run", run)
+    return seen
+
+
+def options_deck(careful):
+    return f"{loop.OPTIONS}{' ' + loop.SHUNT if careful else ''}\n.tran 5p 1n 0 {loop.max_step(False, careful):.3e}\n"
+
+
+def test_loop_deck_runs_as_written_while_it_solves(tmp_path, monkeypatch):
+    print("two decks that solve")
+    seen = fake_spice(monkeypatch, failures=0)
+    context = {}
+    loop.simulate_with_retry(options_deck, tmp_path, "start_phase", context)
+    loop.simulate_with_retry(options_deck, tmp_path, "transistors", context)
+    assert [name for name, _ in seen] == ["start_phase.sp", "transistors.sp"]
+    assert all(loop.SHUNT not in text and "4.000e-12" in text for _, text in seen)
+    assert not context.get("careful")
+
+
+def test_failed_loop_deck_runs_again_carefully_and_the_run_keeps_it(tmp_path, monkeypatch):
+    print("a deck that fails once, then one more deck")
+    seen = fake_spice(monkeypatch, failures=1)
+    context = {}
+    loop.simulate_with_retry(options_deck, tmp_path, "start_phase", context)
+    loop.simulate_with_retry(options_deck, tmp_path, "transistors", context)
+    assert [name for name, _ in seen] == ["start_phase.sp", "start_phase.sp", "transistors.sp"]
+    assert [loop.SHUNT in text for _, text in seen] == [False, True, True]
+    assert ["3.000e-12" in text for _, text in seen] == [False, True, True]
+    assert context["careful"]
+
+
+def test_loop_deck_that_fails_carefully_is_an_error(tmp_path, monkeypatch):
+    print("a deck that fails both ways")
+    seen = fake_spice(monkeypatch, failures=2)
+    with pytest.raises(spice_io.SpiceError):
+        loop.simulate_with_retry(options_deck, tmp_path, "transistors", {})
+    assert len(seen) == 2
+
+
+def test_maximum_steps_of_the_loop_decks():
+    print("behavioural and transistor decks, plain and careful")
+    assert loop.max_step(True) == loop.max_step(True, careful=True) == 20e-12
+    assert loop.max_step(False) == 4e-12
+    assert loop.max_step(False, careful=True) == 3e-12
