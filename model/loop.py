@@ -56,9 +56,14 @@ def simulate_with_retry(build, workdir, name, run):
     if not run.get("careful"):
         try:
             return simulate(build(False), workdir, name)
-        except spice_io.SpiceError as error:
+        except spice_io.SpiceError:
+            # Keep the failed run's log beside the deck
             run["careful"] = True
-            log(f"{name} failed ({error}); it and the later decks run with {SHUNT} and a shorter maximum step")
+            failed = Path(workdir) / f"{name}_failed.log"
+            if (Path(workdir) / f"{name}.log").exists():
+                (Path(workdir) / f"{name}.log").replace(failed)
+            log(f"{name}: ngspice stopped before the end ({failed.name}); it and the later decks run "
+                f"with {SHUNT} and a shorter maximum step")
     return simulate(build(True), workdir, name)
 
 

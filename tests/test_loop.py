@@ -242,6 +242,7 @@ def fake_spice(monkeypatch, failures):
 
     def run(path, cwd, log=None):
         seen.append((os.path.basename(str(path)), open(path).read()))
+        open(str(path)[:-3] + ".log", "w").write("log\n")
         if len(seen) <= failures:
             raise spice_io.SpiceError("ngspice reported 'Timestep too small'")
         return "ok"
@@ -275,6 +276,7 @@ def test_failed_loop_deck_runs_again_carefully_and_the_run_keeps_it(tmp_path, mo
     assert [loop.SHUNT in text for _, text in seen] == [False, True, True]
     assert ["3.000e-12" in text for _, text in seen] == [False, True, True]
     assert context["careful"]
+    assert (tmp_path / "start_phase_failed.log").exists()
 
 
 def test_loop_deck_that_fails_carefully_is_an_error(tmp_path, monkeypatch):

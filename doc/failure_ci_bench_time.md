@@ -63,3 +63,7 @@ Run J is the clean-clone `.ci/run` of the revision with both (cc74f00, empty HOM
 The same decks cost 20 to 30 % more CPU time in a whole run than alone. A `model` run took 1483 to 1669 CPU-seconds in run J against 1145 to 1257 in runs of one bench at a time, and a `loop` run 2803 to 3024 against 2327 to 2583. Short TDC decks started eight or 24 at a time cost only 6 to 7 % more than one alone, so the difference comes from the larger decks sharing the caches and memory of the machine. It is not a question of the schedule.
 
 After run J the oscillator decks that measure the bank gains (six in each `loop` and `model` run, and the heating-drift deck) hold their static bank bits with bench sources, as the width sweep does. The kit buffers that had driven them took a third of each deck's time (64, 56 and 55 against 39, 40 and 39 CPU-seconds at typ, three decks hand-run side by side) and moved the frequency by 0.1 to 0.5 MHz and the tracking step by 1.0 %. The loop decks keep their drivers. The mismatch samples of `tdc` also run at a lower priority than its corners, so that the bench's runs end together.
+
+Run L, the clean-clone `.ci/run` of the revision with that change (4506ad0), ended SIGNOFF FAIL after 62 minutes, because the `loop` run at fast stopped in its transistor check (`failure_loop_check_timestep.md`). Its other runs used 439 CPU-minutes: `tdc` 200, `loop` 99 for two corners, `model` 75, `dco` 34, `spur` 18, `div` 9, `clkbuf` 3 and `logic` 3. A deck alone was also run beside them for part of that time, so the wall time of run L says little.
+
+A shorter gain deck was tried and dropped: read from 4 ns instead of 7 ns and stopped at 11.5 ns instead of 15 ns, it would save about a fifth of each of the 39 gain decks of a whole run. On the decks of run L at the three corners, the DCO read 4.4 to 6.1 MHz lower than from 7 ns and the tracking step 1.4 % smaller at typ, because the oscillator and its bias are still settling at 4 ns.

@@ -13,4 +13,4 @@ The option is not free. On the typical scout deck (3 conversions, the same time 
 
 - the `spur` deck sets it always, because it rings on the package inductance and it is one deck a corner;
 - the `tdc` bench runs each deck without it, and when ngspice fails a deck, solves that deck again with it and keeps it for the rest of that run. The run says so in its log and prints `shunted = 1`;
-- the `loop` and `model` benches' decks, which hold the converter at the three nominal corners only, have run without it in every run so far and do not set it.
+- the `loop` and `model` benches' decks, which hold the converter at the three nominal corners only, run without it, and a deck that ngspice fails is solved again with it (`failure_loop_check_timestep.md`).
