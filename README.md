@@ -19,50 +19,49 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
-- G: the `.ci/run` of revision 520ad5a on a clean clone with an empty HOME (69.4 minutes, SIGNOFF OPEN). The circuits, logic, benches and model of this revision are the same.
-- D: the `.ci/run` of revision 3038267, the same design with the loop model's uniform TDC step (99.8 minutes, SIGNOFF OPEN), for comparison.
+- N: the `.ci/run` of revision bf3f60e on a clean clone with an empty HOME (61.8 minutes, SIGNOFF OPEN, 31 of 38 items met).
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | G | met |
-| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | G | met |
-| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | G | met |
-| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | G | met |
-| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | G | met |
-| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (2.57 at slow, 3.69 at fast) | typ | `model` | G | missed |
-| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | G | missed |
-| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | G | met |
-| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.40 / 1.33 / 1.41 MHz | typ / slow / fast | `model` | G | met |
-| Loop peaking (model) | ≤ 2 dB | 1.15 dB | typ | `model` | G | met |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.27 ps | fast | `model` | G | met |
-| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | G | met |
-| Peak phase error in that ramp (model) | ≤ 20 ps | 16.0 / 4.2 / 3.3 ps | typ / slow / fast | `model` | G | met |
-| Lock from cold start (model, stretch) | ≤ 3 µs | 7.80 µs | typ | `model` | G | missed, gates nothing |
-| TDC step | ≤ 15 ps | 13.47 ps | slow | `tdc` | G | met |
-| TDC missing codes | 0 | 2 | slow | `tdc` | G | missed |
-| TDC range | ≥ 80 ps | 135.1 ps | fast | `tdc` | G | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | G | met |
-| TDC START/STOP skew | printed | −3.1 / +13.0 / +4.2 ps | typ / slow / fast | `tdc` | G | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 14.01 ps | slow | `tdc` | G | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 7 of 10 samples) | slow | `tdc` | G | missed |
-| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | G | met |
-| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | G | met |
-| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | G | met |
-| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −51.0 dBc (loop pattern at 12.1 MHz; −60.1 dBc coupled at f_ref) | typ | `spur` | G | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 13.5 ps | typ | `loop` | G | met |
-| Lock at every corner, same figure | ≤ 20 ps | 13.5 / 5.3 / 10.2 ps | typ / slow / fast | `loop` | G | met |
-| Start error of the settling run | ≥ 50 ps | 65.1 / 71.8 / 61.1 ps | typ / slow / fast | `loop` | G | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | G | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | G | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | G | met |
-| Phase error at the transistor check's first compared edge | printed | 3.3 / 4.1 / 1.9 ps | typ / slow / fast | `loop` | G | printed |
-| Model against transistors on the phase step | ≤ 20 % | 13.1 / 7.8 / 6.2 % | typ / slow / fast | `loop` | G | met |
-| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | G | met |
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | N | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | N | met |
+| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | N | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | N | met |
+| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | N | met |
+| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (3.95 / 2.57 / 3.69 at typ / slow / fast) | typ | `model` | N | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | N | missed |
+| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | N | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.42 / 1.35 / 1.39 MHz | typ / slow / fast | `model` | N | met |
+| Loop peaking (model) | ≤ 2 dB | 1.19 dB | slow | `model` | N | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.25 ps (0.24 / 0.22 / 0.25) | fast | `model` | N | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | N | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 15.5 / 9.0 / 7.0 ps | typ / slow / fast | `model` | N | met |
+| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs (7.76 / 6.83 / 8.10) | fast | `model` | N | missed, gates nothing |
+| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | N | met |
+| TDC missing codes | 0 | 0 | every corner | `tdc` | N | met |
+| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | N | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | N | met |
+| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | N | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | N | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | N | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | N | met |
+| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | N | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | N | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −52.1 dBc (−53.3 / −53.1 / −52.1) | fast | `spur` | N | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 11.6 ps | typ | `loop` | N | met |
+| Lock at every corner, same figure | ≤ 20 ps | 11.6 / 6.6 / 7.1 ps | typ / slow / fast | `loop` | N | met |
+| Start error of the settling run | ≥ 50 ps | 65.6 / 71.7 / 61.4 ps | typ / slow / fast | `loop` | N | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | N | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | N | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | N | met |
+| Phase error at the transistor check's first compared edge | printed | 11.9 / 2.9 / 8.1 ps | typ / slow / fast | `loop` | N | printed |
+| Model against transistors on the phase step | ≤ 20 % | 5.4 / 8.4 / 7.3 % | typ / slow / fast | `loop` | N | met |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | N | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
-The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −305.0 / −286.2 / −311.8 kHz, `loop_tdc_step_ps` 8.69 / 10.79 / 6.70 ps, `drift_khz_per_c` −144.0 / −102.4 / +33.0 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner's width sweep. Gain calibration measured G0 = 0.054 / 0.042 / 0.083 and set α = 17/16, 21/16 and 11/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.083 ps from the TDC, 0.175 ps from the tracking bank, 0.160 ps from the DCO and 0.097 ps from the reference floor (−150 dBc/Hz, stated). Ratio calibration leaves the phase 13.4 / 28.6 / 14.1 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. At typ the ramp's peak comes from its three acquisition moves, where the measured ratio (10.5 steps a unit) is about 4 % short. The cold start takes 6.7 to 7.8 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
+The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −308.1 / −291.3 / −305.9 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −142.5 / −92.6 / +34.6 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner's width sweep. Gain calibration measured G0 = 0.067 / 0.046 / 0.089 and set α = 13/16, 20/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.077 ps from the TDC, 0.150 ps from the tracking bank, 0.164 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). Ratio calibration leaves the phase 12.6 / 28.6 / 8.9 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. At typ the ramp's peak comes from its two acquisition moves, where the measured ratio (10.6 steps a unit) is about 4 % short. The cold start takes 6.8 to 8.1 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
 
-The settling runs entered two TDC steps of lock at cycles 27, 38 and 27 (typ, slow, fast), so the last 40 of their 100 cycles are held. At slow the acquisition bank moved once (codes 33 and 24). The model follows the settling run within 13.1 / 7.8 / 6.2 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in run D, `doc/failure_model_loop_tdc_transfer.md`). The transistor deck cost 9.7 to 10.8 CPU-s per simulated ns in run G, with the machine shared by the other runs.
+The settling runs entered two TDC steps of lock at cycles 40, 40 and 34 (typ, slow, fast), so the last 40 of their 90 cycles are held. At slow the start-phase runs moved the acquisition bank twice (codes 27, 35 and 32). The model follows the settling run within 5.4 / 8.4 / 7.3 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`). In run N the transistor checks at typ and fast were solved a second time with the shunt and a 3 ps step (`careful = 1`), and the slow one at 4 ps. The transistor deck cost 8.6 to 10.3 CPU-s per simulated ns, with the machine shared by the other runs.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
 
@@ -84,22 +83,22 @@ make test
 
 `.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run G took 69.4 minutes of wall time on 8 cores, of which `signoff run` took 69.3, and ended SIGNOFF OPEN. A later `.ci/run` of f69aed6, which differs only in building the model's TDC reader once, took 77.9 minutes on the same kind of machine and gave the same figures, so expect the wall time to vary by a tenth. Its bench runs used 533 CPU-minutes, printed by each run as `cpu_s`. Run D, with the same circuits and logic but without the priorities and with `trtol=1` in the `spur` deck, took 99.8 minutes and 630 CPU-minutes:
+Run N took 61.8 minutes of wall time on 8 cores, of which `signoff run` took 61.6, and ended SIGNOFF OPEN. Its bench runs used 467 CPU-minutes, printed by each run as `cpu_s`:
 
-| Bench | Runs | CPU-minutes, run G | Longest run, G | CPU-minutes, run D |
-|---|---|---|---|---|
-| `tdc` | 3 corners and 10 mismatch samples | 263.5 | 23.5 | 298.1 |
-| `loop` | 3 | 148.1 | 51.7 | 162.9 |
-| `model` | 3 | 66.5 | 23.2 | 79.7 |
-| `dco` | 6 | 26.5 | 5.2 | 34.8 |
-| `spur` | 3 | 17.3 | 6.1 | 39.0 |
-| `div` | 3 | 7.3 | 3.1 | 10.0 |
-| `clkbuf` | 3 | 2.1 | 0.7 | 3.2 |
-| `logic` | 1 | 1.8 | 1.8 | 2.1 |
+| Bench | Runs | CPU-minutes, run N | Longest run (CPU-minutes) |
+|---|---|---|---|
+| `tdc` | 3 corners and 10 mismatch samples | 173.9 | 16.6 |
+| `loop` | 3 | 159.5 | 56.2 |
+| `model` | 3 | 72.6 | 25.4 |
+| `dco` | 6 | 30.2 | 5.7 |
+| `spur` | 3 | 16.9 | 5.9 |
+| `div` | 3 | 8.6 | 3.5 |
+| `clkbuf` | 3 | 2.6 | 0.9 |
+| `logic` | 1 | 2.6 | 2.6 |
 
-In run D every run had the same share of the cores. The loop runs had therefore used about a third of their CPU time when the other runs ended, about 65 minutes in, and they ran alone for the last 25 minutes. In run G the loop runs ended after 59 minutes and the `tdc` runs filled the cores to the end. The same runs also used less CPU time in run G, because fewer of them competed for the cores at any moment.
+The mismatch samples of `tdc` run at a lower priority than its corners. The `loop` runs at typ and fast each solved their transistor check twice (`careful = 1`), which cost about 20 CPU-minutes.
 
-The 60 minutes that a CI run may take, and the 30 that CI aims at, are not met. At 533 CPU-minutes a run needs at least 67 minutes on eight cores. Half of that is the `tdc` bench. Each of its 13 runs makes 134 to 195 conversions at 7.2 to 8.5 CPU-seconds each, all of it spent evaluating the converter's 874 kit transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
+The 60 minutes that a CI run may take, and the 30 that CI aims at, are not met. At 467 CPU-minutes a run needs at least 58 minutes on eight cores. Most of that time goes into evaluating the kit's PSP transistors, and the same decks cost 20 to 30 % more CPU time in a whole run than alone (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
 
 ## How the loop is signed off
 
@@ -130,7 +129,7 @@ A mismatch sample is judged on its step and missing codes alone, so it converts 
 
 The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
-Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run G:
+Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run N:
 
 | NMOS width (µm) | 96.8 | 123.2 | 149.6 | 176 | 220 |
 |---|---|---|---|---|---|
@@ -162,4 +161,4 @@ Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xsche
 - `doc/logic.md` describes the logic's ports, states, filter and registers, and `doc/model.md` the loop model, its equations and the spur bench.
 - `doc/failure_*.md` keeps each design failure met on the way, with its cause and fix.
 - `signoff/pending` lists every row that is not met and every part that is not built yet.
-- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from run G.
+- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from run N.

@@ -67,3 +67,5 @@ After run J the oscillator decks that measure the bank gains (six in each `loop`
 Run L, the clean-clone `.ci/run` of the revision with that change (4506ad0), ended SIGNOFF FAIL after 62 minutes, because the `loop` run at fast stopped in its transistor check (`failure_loop_check_timestep.md`). Its other runs used 439 CPU-minutes: `tdc` 200, `loop` 99 for two corners, `model` 75, `dco` 34, `spur` 18, `div` 9, `clkbuf` 3 and `logic` 3. A deck alone was also run beside them for part of that time, so the wall time of run L says little.
 
 A shorter gain deck was tried and dropped: read from 4 ns instead of 7 ns and stopped at 11.5 ns instead of 15 ns, it would save about a fifth of each of the 39 gain decks of a whole run. On the decks of run L at the three corners, the DCO read 4.4 to 6.1 MHz lower than from 7 ns and the tracking step 1.4 % smaller at typ, because the oscillator and its bias are still settling at 4 ns.
+
+Run N, the clean-clone `.ci/run` of bf3f60e (empty HOME, nothing else running), took 61.8 minutes and ended SIGNOFF OPEN with 31 of 38 items met and the failures equal to `signoff/pending`. Its runs used 467 CPU-minutes: `tdc` 174, `loop` 160, `model` 73, `dco` 30, `spur` 17, `div` 9, `clkbuf` 3 and `logic` 3. The `loop` runs at typ and fast solved their transistor checks twice (`failure_loop_check_timestep.md`), about 20 CPU-minutes, and the longest `loop` run took 56 CPU-minutes. The 60 minutes are still not met.
