@@ -255,12 +255,18 @@ def options_deck(careful):
     return f"{loop.OPTIONS}{' ' + loop.SHUNT if careful else ''}\n.tran 5p 1n 0 {loop.max_step(False, careful):.3e}\n"
 
 
-def test_loop_deck_runs_as_written_while_it_solves(tmp_path, monkeypatch):
-    print("two decks that solve")
-    seen = fake_spice(monkeypatch, failures=0)
+def two_decks(tmp_path, monkeypatch, failures):
+    """A start-phase deck and a check, run one after the other in one run."""
+    seen = fake_spice(monkeypatch, failures)
     context = {}
     loop.simulate_with_retry(options_deck, tmp_path, "start_phase", context)
     loop.simulate_with_retry(options_deck, tmp_path, "transistors", context)
+    return seen, context
+
+
+def test_loop_deck_runs_as_written_while_it_solves(tmp_path, monkeypatch):
+    print("two decks that solve")
+    seen, context = two_decks(tmp_path, monkeypatch, failures=0)
     assert [name for name, _ in seen] == ["start_phase.sp", "transistors.sp"]
     assert all(loop.SHUNT not in text and "4.000e-12" in text for _, text in seen)
     assert not context.get("careful")
@@ -268,10 +274,7 @@ def test_loop_deck_runs_as_written_while_it_solves(tmp_path, monkeypatch):
 
 def test_failed_loop_deck_runs_again_carefully_and_the_run_keeps_it(tmp_path, monkeypatch):
     print("a deck that fails once, then one more deck")
-    seen = fake_spice(monkeypatch, failures=1)
-    context = {}
-    loop.simulate_with_retry(options_deck, tmp_path, "start_phase", context)
-    loop.simulate_with_retry(options_deck, tmp_path, "transistors", context)
+    seen, context = two_decks(tmp_path, monkeypatch, failures=1)
     assert [name for name, _ in seen] == ["start_phase.sp", "start_phase.sp", "transistors.sp"]
     assert [loop.SHUNT in text for _, text in seen] == [False, True, True]
     assert ["3.000e-12" in text for _, text in seen] == [False, True, True]
