@@ -44,9 +44,9 @@ def simulate(deck, workdir, name):
     return spice_io.run(path, workdir)
 
 
-# Decks with the converter that ngspice fails are solved again with a 1 TOhm shunt on every node,
-# since the converter's samplers hold their decisions on floating nodes (doc/failure_tdc_floating_hold.md),
-# and the transistor decks also with a shorter maximum step. The rest of the run keeps both.
+# A deck that ngspice stops is solved again with a 1 TOhm shunt on every node and, on transistors, a
+# 3 ps maximum step, and the rest of the run keeps both. The transistor check stops now and then
+# shortly after a tracking move, for a cause not found (doc/failure_loop_check_timestep.md).
 SHUNT = "rshunt=1e12"
 OPTIONS = ".options method=trap klu"
 
@@ -359,8 +359,8 @@ def reference_edges(cycles, shift):
 
 def max_step(behavioural, careful=False):
     """The maximum time step of a loop deck."""
-    # The transistor decks step at 4 ps, not 5 ps. At 5 ps the transistor check at fast stopped with
-    # "Timestep too small" 1.4 ns after the logic's first tracking move (doc/failure_loop_check_timestep.md).
+    # The transistor decks step at 4 ps, not 5 ps: at 5 ps the check at fast stopped after a tracking
+    # move. At 4 ps such stops still occur, and the careful retry takes them.
     if behavioural:
         return 20e-12
     return 3e-12 if careful else 4e-12
