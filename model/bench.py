@@ -58,7 +58,7 @@ def loop_model(run, pn_1mhz_dbc):
     figures = {"loop_kfine_khz": presets["k_fine"] / 1e3, "loop_kacq_mhz": presets["k_acq"] / 1e6,
                "loop_kcoarse_mhz": presets["k_coarse"] / 1e6, "loop_tdc_step_ps": step * 1e12,
                "drift_khz_per_c": drift / 1e3, "loop_params_cpu_s": spent,
-               "loop_careful": int(bool(context.get("careful")))}
+               "loop_careful": context.get("careful", 0)}
     figures.update(pll_figures.figures(corner))
     return figures
 

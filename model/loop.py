@@ -44,27 +44,32 @@ def simulate(deck, workdir, name):
     return spice_io.run(path, workdir)
 
 
-# A deck that ngspice stops is solved again with a 1 TOhm shunt on every node and, on transistors, a
-# 3 ps maximum step, and the rest of the run keeps both. The transistor check stops now and then
-# shortly after a tracking move, for a cause not found (doc/failure_loop_check_timestep.md).
+# A deck that ngspice stops is solved again one level more carefully, and the rest of the run keeps
+# that level: level 1 adds a 1 TOhm shunt on every node and, on transistors, a 3 ps maximum step,
+# level 2 a 2.5 ps step. The transistor check stops now and then at 4 ps, a few nanoseconds after a
+# tracking move, for a cause not found (doc/failure_loop_check_timestep.md), so it starts at level 1.
 SHUNT = "rshunt=1e12"
 OPTIONS = ".options method=trap klu"
+CAREFUL_LEVELS = 2
 
 
-def simulate_with_retry(build, workdir, name, run):
-    """Run the deck that build(careful) writes, and again carefully if ngspice fails it."""
-    if not run.get("careful"):
+def simulate_with_retry(build, workdir, name, run, least=0):
+    """Run the deck that build(level) writes, one level more carefully each time ngspice fails it."""
+    level = max(run.get("careful", 0), least)
+    while True:
         try:
-            return simulate(build(False), workdir, name)
+            return simulate(build(level), workdir, name)
         except spice_io.SpiceError:
+            if level >= CAREFUL_LEVELS:
+                raise
             # Keep the failed run's log beside the deck
-            run["careful"] = True
-            failed = Path(workdir) / f"{name}_failed.log"
+            failed = Path(workdir) / f"{name}_failed{level}.log"
             if (Path(workdir) / f"{name}.log").exists():
                 (Path(workdir) / f"{name}.log").replace(failed)
+            level += 1
+            run["careful"] = level
             log(f"{name}: ngspice stopped before the end ({failed.name}); it and the later decks run "
-                f"with {SHUNT} and a shorter maximum step")
-    return simulate(build(True), workdir, name)
+                f"at care level {level}")
 
 
 def log(message):
@@ -91,7 +96,7 @@ def kit_file(run):
     return kit
 
 
-def preamble(run, title, behavioural=False, careful=False):
+def preamble(run, title, behavioural=False, careful=0):
     kit = kit_file(run)
     files = ["pll/kdc_pll.spice"] + ["pll/kdc_pll_behav.spice"] * behavioural
     return "\n".join([
@@ -100,7 +105,7 @@ def preamble(run, title, behavioural=False, careful=False):
         f'.include "{run["netlist"]}"',
         f'.include "{kit}"',
         *(f'.include "{Path(run["root"]) / name}"' for name in files),
-        OPTIONS + f" {SHUNT}" * careful,
+        OPTIONS + f" {SHUNT}" * (careful > 0),
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "cadc clk_adc 0 150f",
@@ -271,7 +276,7 @@ def tdc_transfer(run):
             f'.include "{run["header"]}"',
             f'.include "{run["netlist"]}"',
             f'.include "{kit_file(run)}"',
-            f"{OPTIONS} trtol=1" + f" {SHUNT}" * careful,
+            f"{OPTIONS} trtol=1" + f" {SHUNT}" * (careful > 0),
             "vdd vdd 0 {vdd}",
             reference(edges, run["vdd"]),
             f"vdiv div_src 0 pwl({' '.join(div_points)})",
@@ -357,16 +362,16 @@ def reference_edges(cycles, shift):
     return [edge + shift * (k >= compared) for k, edge in enumerate(edges)], compared
 
 
-def max_step(behavioural, careful=False):
-    """The maximum time step of a loop deck."""
+def max_step(behavioural, careful=0):
+    """The maximum time step of a loop deck at a care level."""
     # The transistor decks step at 4 ps, not 5 ps: at 5 ps the check at fast stopped after a tracking
-    # move. At 4 ps such stops still occur, and the careful retry takes them.
+    # move. At 4 ps such stops still occur, and the careful levels take them.
     if behavioural:
         return 20e-12
-    return 3e-12 if careful else 4e-12
+    return (4e-12, 3e-12, 2.5e-12)[careful]
 
 
-def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
+def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None, least=0):
     """Run the loop from reset; reference edges from the first compared one on move by shift."""
     edges, compared = reference_edges(cycles, shift)
     stop = edges[compared] + (cycles + 0.5) * T_REF
@@ -403,7 +408,7 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
             ".end",
         ])
 
-    text = simulate_with_retry(deck, run["workdir"], name, run)
+    text = simulate_with_retry(deck, run["workdir"], name, run, least)
     # The run's own analysis time, since another run may share this process's children
     spent = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
     if not spent:
@@ -595,7 +600,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
 
     # Check ten cycles on transistors, started in lock
     log("running ten reference cycles on transistors, started in lock")
-    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors")
+    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors", least=1)
 
     ref, errors = phase_errors(check)
     decoded = logic_errors(check, ref)
@@ -619,7 +624,7 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["settle_sign_errors"] = sign_errors(errors, decoded, step)
     figures["settled_cycle"] = settled_cycle(errors, step)
     figures["settle_cpu_s"] = settle["cpu"]
-    figures["careful"] = int(bool(context.get("careful")))
+    figures["careful"] = context.get("careful", 0)
 
     # Compare the loop model on the same phase step
     model_errors = model_step(presets, temp, step, tdc_points, errors[0], len(errors) - 1)

@@ -278,20 +278,41 @@ def test_failed_loop_deck_runs_again_carefully_and_the_run_keeps_it(tmp_path, mo
     assert [name for name, _ in seen] == ["start_phase.sp", "start_phase.sp", "transistors.sp"]
     assert [loop.SHUNT in text for _, text in seen] == [False, True, True]
     assert ["3.000e-12" in text for _, text in seen] == [False, True, True]
-    assert context["careful"]
-    assert (tmp_path / "start_phase_failed.log").exists()
+    assert context["careful"] == 1
+    assert (tmp_path / "start_phase_failed0.log").exists()
 
 
-def test_loop_deck_that_fails_carefully_is_an_error(tmp_path, monkeypatch):
-    print("a deck that fails both ways")
-    seen = fake_spice(monkeypatch, failures=2)
+def test_check_starts_careful_without_marking_the_run(tmp_path, monkeypatch):
+    print("a check that starts at level 1 and solves")
+    seen = fake_spice(monkeypatch, failures=0)
+    context = {}
+    loop.simulate_with_retry(options_deck, tmp_path, "transistors", context, least=1)
+    assert len(seen) == 1 and loop.SHUNT in seen[0][1] and "3.000e-12" in seen[0][1]
+    assert not context.get("careful")
+
+
+def test_careful_check_that_fails_runs_at_the_next_level(tmp_path, monkeypatch):
+    print("a check that fails at level 1 and solves at level 2")
+    seen = fake_spice(monkeypatch, failures=1)
+    context = {}
+    loop.simulate_with_retry(options_deck, tmp_path, "transistors", context, least=1)
+    assert ["3.000e-12" in text for _, text in seen] == [True, False]
+    assert ["2.500e-12" in text for _, text in seen] == [False, True]
+    assert context["careful"] == 2
+    assert (tmp_path / "transistors_failed1.log").exists()
+
+
+def test_loop_deck_that_fails_at_every_level_is_an_error(tmp_path, monkeypatch):
+    print("a deck that fails at every level")
+    seen = fake_spice(monkeypatch, failures=3)
     with pytest.raises(spice_io.SpiceError):
         loop.simulate_with_retry(options_deck, tmp_path, "transistors", {})
-    assert len(seen) == 2
+    assert len(seen) == 3
 
 
 def test_maximum_steps_of_the_loop_decks():
     print("behavioural and transistor decks, plain and careful")
     assert loop.max_step(True) == loop.max_step(True, careful=True) == 20e-12
     assert loop.max_step(False) == 4e-12
-    assert loop.max_step(False, careful=True) == 3e-12
+    assert loop.max_step(False, careful=1) == 3e-12
+    assert loop.max_step(False, careful=2) == 2.5e-12
