@@ -19,49 +19,49 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
-- N: the `.ci/run` of revision bf3f60e on a clean clone with an empty HOME (61.8 minutes, SIGNOFF OPEN, 31 of 38 items met).
+- O: the `.ci/run` of revision 5e77e3c on a clean clone with an empty HOME (56.3 minutes, SIGNOFF OPEN, 31 of 38 items met).
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | N | met |
-| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | N | met |
-| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | N | met |
-| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | N | met |
-| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | N | met |
-| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (3.95 / 2.57 / 3.69 at typ / slow / fast) | typ | `model` | N | missed |
-| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | N | missed |
-| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | N | met |
-| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.42 / 1.35 / 1.39 MHz | typ / slow / fast | `model` | N | met |
-| Loop peaking (model) | ≤ 2 dB | 1.19 dB | slow | `model` | N | met |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.25 ps (0.24 / 0.22 / 0.25) | fast | `model` | N | met |
-| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | N | met |
-| Peak phase error in that ramp (model) | ≤ 20 ps | 15.5 / 9.0 / 7.0 ps | typ / slow / fast | `model` | N | met |
-| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs (7.76 / 6.83 / 8.10) | fast | `model` | N | missed, gates nothing |
-| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | N | met |
-| TDC missing codes | 0 | 0 | every corner | `tdc` | N | met |
-| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | N | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | N | met |
-| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | N | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | N | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | N | missed |
-| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | N | met |
-| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | N | met |
-| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | N | met |
-| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −52.1 dBc (−53.3 / −53.1 / −52.1) | fast | `spur` | N | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 11.6 ps | typ | `loop` | N | met |
-| Lock at every corner, same figure | ≤ 20 ps | 11.6 / 6.6 / 7.1 ps | typ / slow / fast | `loop` | N | met |
-| Start error of the settling run | ≥ 50 ps | 65.6 / 71.7 / 61.4 ps | typ / slow / fast | `loop` | N | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | N | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | N | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | N | met |
-| Phase error at the transistor check's first compared edge | printed | 11.9 / 2.9 / 8.1 ps | typ / slow / fast | `loop` | N | printed |
-| Model against transistors on the phase step | ≤ 20 % | 5.4 / 8.4 / 7.3 % | typ / slow / fast | `loop` | N | met |
-| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | N | met |
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | O | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | O | met |
+| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | O | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | O | met |
+| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | O | met |
+| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (3.95 / 2.57 / 3.69 at typ / slow / fast) | typ | `model` | O | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | O | missed |
+| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | O | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.42 / 1.35 / 1.39 MHz | typ / slow / fast | `model` | O | met |
+| Loop peaking (model) | ≤ 2 dB | 1.19 dB | slow | `model` | O | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.25 ps (0.24 / 0.22 / 0.25) | fast | `model` | O | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | O | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 15.5 / 9.0 / 7.0 ps | typ / slow / fast | `model` | O | met |
+| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs (7.76 / 6.83 / 8.10) | fast | `model` | O | missed, gates nothing |
+| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | O | met |
+| TDC missing codes | 0 | 0 | every corner | `tdc` | O | met |
+| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | O | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | O | met |
+| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | O | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | O | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | O | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | O | met |
+| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | O | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | O | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −52.1 dBc (−53.3 / −53.1 / −52.1) | fast | `spur` | O | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 11.6 ps | typ | `loop` | O | met |
+| Lock at every corner, same figure | ≤ 20 ps | 11.6 / 6.6 / 7.1 ps | typ / slow / fast | `loop` | O | met |
+| Start error of the settling run | ≥ 50 ps | 65.6 / 71.7 / 61.4 ps | typ / slow / fast | `loop` | O | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | O | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | O | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | O | met |
+| Phase error at the transistor check's first compared edge | printed | 11.9 / 4.8 / 8.1 ps | typ / slow / fast | `loop` | O | printed |
+| Model against transistors on the phase step | ≤ 20 % | 5.4 / 8.4 / 7.3 % | typ / slow / fast | `loop` | O | met |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | O | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
 The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −308.1 / −291.3 / −305.9 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −142.5 / −92.6 / +34.6 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner's width sweep. Gain calibration measured G0 = 0.067 / 0.046 / 0.089 and set α = 13/16, 20/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.077 ps from the TDC, 0.150 ps from the tracking bank, 0.164 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). Ratio calibration leaves the phase 12.6 / 28.6 / 8.9 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. At typ the ramp's peak comes from its two acquisition moves, where the measured ratio (10.6 steps a unit) is about 4 % short. The cold start takes 6.8 to 8.1 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
 
-The settling runs entered two TDC steps of lock at cycles 40, 40 and 34 (typ, slow, fast), so the last 40 of their 90 cycles are held. At slow the start-phase runs moved the acquisition bank twice (codes 27, 35 and 32). The model follows the settling run within 5.4 / 8.4 / 7.3 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`). In run N the transistor checks at typ and fast were solved a second time with the shunt and a 3 ps step (`careful = 1`), and the slow one at 4 ps. The transistor deck cost 8.6 to 10.3 CPU-s per simulated ns, with the machine shared by the other runs.
+The settling runs entered two TDC steps of lock at cycles 40, 40 and 34 (typ, slow, fast), so the last 40 of their 90 cycles are held. At slow the start-phase runs moved the acquisition bank twice (codes 27, 35 and 32). The model follows the settling run within 5.4 / 8.4 / 7.3 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`). In run O every transistor check ran with the shunt and a 3 ps step from its start, and none stopped (`careful = 0`). The transistor deck cost 10.4 to 11.2 CPU-s per simulated ns, with the machine shared by the other runs.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
 
@@ -83,22 +83,22 @@ make test
 
 `.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run N took 61.8 minutes of wall time on 8 cores, of which `signoff run` took 61.6, and ended SIGNOFF OPEN. Its bench runs used 467 CPU-minutes, printed by each run as `cpu_s`:
+Run O took 56.3 minutes of wall time on 8 cores, of which `signoff run` took 55.9, and ended SIGNOFF OPEN. Its bench runs used 440 CPU-minutes, printed by each run as `cpu_s`:
 
-| Bench | Runs | CPU-minutes, run N | Longest run (CPU-minutes) |
+| Bench | Runs | CPU-minutes, run O | Longest run (CPU-minutes) |
 |---|---|---|---|
-| `tdc` | 3 corners and 10 mismatch samples | 173.9 | 16.6 |
-| `loop` | 3 | 159.5 | 56.2 |
-| `model` | 3 | 72.6 | 25.4 |
-| `dco` | 6 | 30.2 | 5.7 |
-| `spur` | 3 | 16.9 | 5.9 |
-| `div` | 3 | 8.6 | 3.5 |
-| `clkbuf` | 3 | 2.6 | 0.9 |
-| `logic` | 1 | 2.6 | 2.6 |
+| `tdc` | 3 corners and 10 mismatch samples | 167.4 | 16.1 |
+| `loop` | 3 | 142.0 | 49.5 |
+| `model` | 3 | 71.7 | 25.1 |
+| `dco` | 6 | 28.3 | 5.3 |
+| `spur` | 3 | 16.7 | 5.9 |
+| `div` | 3 | 8.8 | 3.6 |
+| `clkbuf` | 3 | 2.9 | 1.0 |
+| `logic` | 1 | 2.3 | 2.3 |
 
-The mismatch samples of `tdc` run at a lower priority than its corners. The `loop` runs at typ and fast each solved their transistor check twice (`careful = 1`), which cost about 20 CPU-minutes.
+The mismatch samples of `tdc` run at a lower priority than its corners. Every run ended in the last four minutes, so the machine was busy to the end, and the wall time follows the CPU time (7.9 cores on average).
 
-The 60 minutes that a CI run may take, and the 30 that CI aims at, are not met. At 467 CPU-minutes a run needs at least 58 minutes on eight cores. Most of that time goes into evaluating the kit's PSP transistors, and the same decks cost 20 to 30 % more CPU time in a whole run than alone (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
+The 60 minutes that a CI run may take are met, by less than four minutes, and the 30 that CI aims at are not. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves as well: one TDC deck of 13 conversions took 63 CPU-s beside seven other runs and 85 CPU-s alone about an hour later. A later run can therefore take longer. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
 
 ## How the loop is signed off
 
@@ -113,7 +113,7 @@ A settling run of the whole transistor deck would cost several hours a corner, w
 
 The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
 
-Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`). The transistor decks step at most 4 ps, since the check at fast stopped with "Timestep too small" at 5 ps. A deck that ngspice fails is solved again with `rshunt=1e12` and, on transistors, a 3 ps step, which the rest of the run keeps and prints as `careful = 1` (`doc/failure_loop_check_timestep.md`).
+Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`). The start-phase runs step at most 4 ps. The transistor check stops now and then with "Timestep too small" at 4 ps, for a cause not found, so it starts with `rshunt=1e12` and a 3 ps step. A deck that ngspice stops is solved again one level more carefully (the shunt and 3 ps, then 2.5 ps), the rest of the run keeps that level, and the run prints the level as `careful` (`doc/failure_loop_check_timestep.md`).
 
 ## The loop filter in lock
 
@@ -129,7 +129,7 @@ A mismatch sample is judged on its step and missing codes alone, so it converts 
 
 The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
-Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run N:
+Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run O:
 
 | NMOS width (µm) | 96.8 | 123.2 | 149.6 | 176 | 220 |
 |---|---|---|---|---|---|
@@ -161,4 +161,4 @@ Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xsche
 - `doc/logic.md` describes the logic's ports, states, filter and registers, and `doc/model.md` the loop model, its equations and the spur bench.
 - `doc/failure_*.md` keeps each design failure met on the way, with its cause and fix.
 - `signoff/pending` lists every row that is not met and every part that is not built yet.
-- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from run N.
+- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from run O.

@@ -69,3 +69,17 @@ Run L, the clean-clone `.ci/run` of the revision with that change (4506ad0), end
 A shorter gain deck was tried and dropped: read from 4 ns instead of 7 ns and stopped at 11.5 ns instead of 15 ns, it would save about a fifth of each of the 39 gain decks of a whole run. On the decks of run L at the three corners, the DCO read 4.4 to 6.1 MHz lower than from 7 ns and the tracking step 1.4 % smaller at typ, because the oscillator and its bias are still settling at 4 ns.
 
 Run N, the clean-clone `.ci/run` of bf3f60e (empty HOME, nothing else running), took 61.8 minutes and ended SIGNOFF OPEN with 31 of 38 items met and the failures equal to `signoff/pending`. Its runs used 467 CPU-minutes: `tdc` 174, `loop` 160, `model` 73, `dco` 30, `spur` 17, `div` 9, `clkbuf` 3 and `logic` 3. The `loop` runs at typ and fast solved their transistor checks twice (`failure_loop_check_timestep.md`), about 20 CPU-minutes, and the longest `loop` run took 56 CPU-minutes. The 60 minutes are still not met.
+
+## Sixth pass: the check starts careful
+
+In run N the checks at typ and fast stopped at 4 ps and were solved again with the shunt and a 3 ps step, which cost about 20 CPU-minutes and put the longest `loop` run at 56 CPU-minutes. The check now starts with the shunt and the 3 ps step (`failure_loop_check_timestep.md`). That costs more where the check would not have stopped, as at slow in run N, and less wherever it would have.
+
+Run O, the clean-clone `.ci/run` of 5e77e3c (empty HOME, nothing else running), took 56.3 minutes and ended SIGNOFF OPEN with 31 of 38 items met and the failures equal to `signoff/pending`. Its runs used 440 CPU-minutes: `tdc` 167, `loop` 142, `model` 72, `dco` 28, `spur` 17, `div` 9, `clkbuf` 3 and `logic` 2. No check stopped. The `loop` runs took 45.9, 49.5 and 46.7 CPU-minutes at typ, slow and fast. At slow the start-phase runs moved the acquisition bank twice, so three of them ran (16 minutes of wall time), and that run ended last of the three. Every one of the 35 runs ended within the last four minutes of the run, so the machine stayed busy to the end.
+
+What was looked at and not taken:
+
+- `.options bypass=1` on a TDC deck of 13 conversions gave the same iterations and time points as without it, so the kit's PSP devices are not bypassed.
+- Eight copies of that deck at once cost 90 to 112 CPU-s each, against 85 CPU-s for one alone, so sharing the machine costs about a fifth more CPU time.
+- Merging the bank-gain decks in pairs and a reach of the TDC ramp that grows only when full scale is not reached were estimated at 5 to 6 CPU-minutes each and not built.
+
+The run's CPU time is still mostly the evaluation of the kit's PSP transistors. Any further large saving needs fewer transistor evaluations in the converter.

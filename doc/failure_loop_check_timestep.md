@@ -30,3 +30,26 @@ In the clean-clone `.ci/run` of the revision with the 4 ps step (run M, e78fab4)
 `method=gear` was also run alone on the decks of both stops at 4 ps and on the first one at 5 ps. It stopped the fast deck of run M at 50.80 ns, 40 ps after that run's first tracking move, and ran the other two to their end (1139 and 1355 CPU-s). Gear is therefore no cure either, and its frequency error differs from that of the gain decks, which use trap, so it was not taken.
 
 What sets the stop was not found. Each setting that was tried finished some of these decks and stopped others, so the bench keeps the 4 ps step and solves a stopped deck carefully. In run M the retry message quoted ngspice's error line, and `signoff` voids a run whose output holds one, so the typ and fast runs counted as giving no value although both had finished. The message now names the kept log instead.
+
+## The check starts careful
+
+A `signoff sim signoff/kudriftclock.toml loop --corner typ` run of revision ca21fb5 stopped its check again, at 85.22 ns (codes 20, 23 and 75, start phase 883.0 ps), and solved it carefully. The failed solve cost 565 CPU-s for 85 ns and the careful one 1061 CPU-s for 111 ns, so the stop cost the run about 9 CPU-minutes. The run took 2829 CPU-s in all.
+
+Copies of that check were run by hand, several side by side, each with one change:
+
+| Change | Result |
+|---|---|
+| none | stopped at 85.22 ns (`vss#branch`) |
+| `d_cosim` delay 3 ps instead of 1 ps | stopped at 76.37 ns (`xpll.xcoil.sub_b`) |
+| `dac_bridge` edges of 60 ps instead of 20 ps | stopped at 109.58 ns (`vss#branch`) |
+| `adc_bridge` delays of 5 ps instead of 1 ps | finished |
+| `itl4=60` | stopped at 85.22 ns, as with none |
+| the default sparse solver instead of KLU | stopped at 62.23 ns (`xpll.outp`) |
+| `xtrtol=100` | stopped at 14.00 ns, on the falling reference edge |
+| `rshunt=1e12` | finished |
+| a 3 ps maximum step | finished |
+| `resume` after the stop | restarted the analysis from time zero, so it cannot carry a run past a stop |
+
+Every stop ended at ngspice's smallest time step (5e-24 s). Before the stop at 85.22 ns the solver took a step of 3.95 ps and one of 0.06 ps, with the converter's outputs, the reference and the logic's words all quiet, 10.3 ns after the tracking code moved from 74 to 75. Since `itl4` did not move the stop by a time step, the iteration limit is not what ends it. Any change of the solution path moves the stop or removes it, and none of the changes removed it on every deck, so the cause is still not found.
+
+The check therefore starts at the careful level (the shunt and a 3 ps step). That level has finished every check that it was given (typ and fast in runs M and N, typ here). A check that still stops is solved once more with a 2.5 ps step, and the run prints `careful = 2`. `careful` now names the level that a stop forced on the run, so a check that finishes at its own starting level leaves it at 0. The start-phase runs keep the 4 ps step, because they are 30 ns long and their stops are rare.
