@@ -50,17 +50,20 @@ def simulate(deck, workdir, name):
 # tracking move, for a cause not found (doc/failure_loop_check_timestep.md), so it starts at level 1.
 SHUNT = "rshunt=1e12"
 OPTIONS = ".options method=trap klu"
-CAREFUL_LEVELS = 2
+TRANSISTOR_STEPS = (4e-12, 3e-12, 2.5e-12)
+CAREFUL_LEVELS = len(TRANSISTOR_STEPS) - 1
 
 
 def simulate_with_retry(build, workdir, name, run, least=0):
     """Run the deck that build(level) writes, one level more carefully each time ngspice fails it."""
     level = max(run.get("careful", 0), least)
     while True:
+        deck = build(level)
         try:
-            return simulate(build(level), workdir, name)
+            return simulate(deck, workdir, name)
         except spice_io.SpiceError:
-            if level >= CAREFUL_LEVELS:
+            # A deck that the next level leaves as it is would stop again the same way
+            if level >= CAREFUL_LEVELS or build(level + 1) == deck:
                 raise
             # Keep the failed run's log beside the deck
             failed = Path(workdir) / f"{name}_failed{level}.log"
@@ -368,7 +371,7 @@ def max_step(behavioural, careful=0):
     # move. At 4 ps such stops still occur, and the careful levels take them.
     if behavioural:
         return 20e-12
-    return (4e-12, 3e-12, 2.5e-12)[careful]
+    return TRANSISTOR_STEPS[careful]
 
 
 def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None, least=0):

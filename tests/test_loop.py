@@ -310,6 +310,18 @@ def test_loop_deck_that_fails_at_every_level_is_an_error(tmp_path, monkeypatch):
     assert len(seen) == 3
 
 
+def test_deck_that_the_next_level_leaves_alike_is_not_run_again(tmp_path, monkeypatch):
+    print("a shunted behavioural deck that fails at level 1")
+    seen = fake_spice(monkeypatch, failures=1)
+
+    def behavioural_deck(careful):
+        return f"{loop.OPTIONS}{' ' + loop.SHUNT if careful else ''}\n.tran 5p 1n 0 {loop.max_step(True, careful):.3e}\n"
+
+    with pytest.raises(spice_io.SpiceError):
+        loop.simulate_with_retry(behavioural_deck, tmp_path, "settling", {"careful": 1})
+    assert len(seen) == 1
+
+
 def test_maximum_steps_of_the_loop_decks():
     print("behavioural and transistor decks, plain and careful")
     assert loop.max_step(True) == loop.max_step(True, careful=True) == 20e-12
