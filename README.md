@@ -98,7 +98,7 @@ Run O took 56.3 minutes of wall time on 8 cores, of which `signoff run` took 55.
 
 The mismatch samples of `tdc` run at a lower priority than its corners. Every run ended in the last four minutes, so the machine was busy to the end, and the wall time follows the CPU time (7.9 cores on average).
 
-The 60 minutes that a CI run may take are met, by less than four minutes, and the 30 that CI aims at are not. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves as well: one TDC deck of 13 conversions took 63 CPU-s beside seven other runs and 85 CPU-s alone about an hour later. A later run can therefore take longer. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
+The 60 minutes that a CI run may take are met, by less than four minutes, and the 30 that CI aims at are not. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves as well: one TDC deck of 13 conversions took 63 CPU-s beside seven other runs and 85 CPU-s alone about an hour later. A later run can therefore take longer. Run P, the same `.ci/run` of 037384a (which changes only the retry of a stopped loop deck, a path that neither run took), gave every figure of run O to the last digit and took 57.8 minutes and 453 CPU-minutes. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
 
 ## How the loop is signed off
 

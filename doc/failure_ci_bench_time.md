@@ -83,3 +83,5 @@ What was looked at and not taken:
 - Merging the bank-gain decks in pairs and a reach of the TDC ramp that grows only when full scale is not reached were estimated at 5 to 6 CPU-minutes each and not built.
 
 The run's CPU time is still mostly the evaluation of the kit's PSP transistors. Any further large saving needs fewer transistor evaluations in the converter.
+
+Run P, the clean-clone `.ci/run` of 037384a, which changes only how a stopped loop deck is solved again, took 57.8 minutes and 453 CPU-minutes (`tdc` 176, `loop` 147, `model` 68) and gave the same figures as run O to the last digit. No deck stopped in either run.

@@ -52,4 +52,4 @@ Copies of that check were run by hand, several side by side, each with one chang
 
 Every stop ended at ngspice's smallest time step (5e-24 s). Before the stop at 85.22 ns the solver took a step of 3.95 ps and one of 0.06 ps, with the converter's outputs, the reference and the logic's words all quiet, 10.3 ns after the tracking code moved from 74 to 75. Since `itl4` did not move the stop by a time step, the iteration limit is not what ends it. Any change of the solution path moves the stop or removes it, and none of the changes removed it on every deck, so the cause is still not found.
 
-The check therefore starts at the careful level (the shunt and a 3 ps step). That level has finished every check that it was given (typ and fast in runs M and N, typ here). A check that still stops is solved once more with a 2.5 ps step, and the run prints `careful = 2`. `careful` now names the level that a stop forced on the run, so a check that finishes at its own starting level leaves it at 0. The start-phase runs keep the 4 ps step, because they are 30 ns long and their stops are rare.
+The check therefore starts at the careful level (the shunt and a 3 ps step). That level has finished every check that it was given (typ and fast in runs M and N, typ here). A check that still stops is solved once more with a 2.5 ps step, and the run prints `careful = 2`. `careful` now names the level that a stop forced on the run, so a check that finishes at its own starting level leaves it at 0. The start-phase runs keep the 4 ps step, because they are 30 ns long and their stops are rare. The settling run and the TDC-step deck gain only the shunt from level 1 on, so a stop of either at level 1 ends the run at once instead of solving the same deck again.
