@@ -62,6 +62,8 @@ RUN := build/signoff/kudriftclock/spec
 plots:
 	$(PYTHON) -m model.plots lock $(RUN)/loop/typ doc/lock_typ.png
 	$(PYTHON) -m model.plots noise $(RUN)/model/slow doc/noise_width_slow.png
+	$(PYTHON) -m model.plots sources $(RUN)/model doc/noise_sources.png
+	$(PYTHON) -m model.plots tuning $(RUN)/dco doc/tuning.png
 
 clean:
 	rm -rf build

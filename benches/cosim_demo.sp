@@ -16,8 +16,8 @@ aadc [clk rst sign done 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 done done done] [dclk 
 
 * Loop control in Icarus
 * Run ngspice from the repository root: the path is relative and ngspice lower-cases it.
-* Outputs are listed from dout[67] down to dout[0]. d_cosim also defaults to 1 ns of delay.
-acontrol [dclk drst dsign ddone dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] [qe6 qe5 qe4 qe3 qe2 qe1 qe0 qdivrst qc4 qc3 qc2 qc1 qc0 qf6 qf5 qf4 qf3 qf2 qf1 qf0 qa47 qa46 qa45 qa44 qa43 qa42 qa41 qa40 qa39 qa38 qa37 qa36 qa35 qa34 qa33 qa32 qa31 qa30 qa29 qa28 qa27 qa26 qa25 qa24 qa23 qa22 qa21 qa20 qa19 qa18 qa17 qa16 qa15 qa14 qa13 qa12 qa11 qa10 qa9 qa8 qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0] control
+* Outputs are listed from dout[68] down to dout[0]. d_cosim also defaults to 1 ns of delay.
+acontrol [dclk drst dsign ddone dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] [qbias qe6 qe5 qe4 qe3 qe2 qe1 qe0 qdivrst qc4 qc3 qc2 qc1 qc0 qf6 qf5 qf4 qf3 qf2 qf1 qf0 qa47 qa46 qa45 qa44 qa43 qa42 qa41 qa40 qa39 qa38 qa37 qa36 qa35 qa34 qa33 qa32 qa31 qa30 qa29 qa28 qa27 qa26 qa25 qa24 qa23 qa22 qa21 qa20 qa19 qa18 qa17 qa16 qa15 qa14 qa13 qa12 qa11 qa10 qa9 qa8 qa7 qa6 qa5 qa4 qa3 qa2 qa1 qa0] control
 .model control d_cosim simulation="ivlng" sim_args=["build/rtl/kdc_cosim.vvp" "+coarse=16" "+acq=24" "+fine=64" "+alpha=28" "+beta=20"] delay=1e-12
 
 * Bridge back to voltages

@@ -59,10 +59,11 @@ def window_edges():
 
 def dut_lines(nodes=None):
     nodes = nodes or {name: f"c_{name}" for name in bank_inputs()}
-    ports = " ".join(["outp", "outn", "ibias"] + [nodes[name] for name in bank_inputs()] + ["vdd", "vss"])
+    ports = " ".join(["outp", "outn", "ibias", "bias_fast"] + [nodes[name] for name in bank_inputs()] + ["vdd", "vss"])
     return [
-        "* oscillator, coil and bias",
+        "* oscillator, coil and bias, with the filter switch open as the sequencer leaves it",
         f"xdco {ports} kdc_dco",
+        "vbias_fast bias_fast 0 0",
         "xcoil outp outn vss kdc_coil",
         "xbias ibias vdd vss kdc_bias",
         "",
@@ -101,9 +102,9 @@ def transient_deck(run):
     lines += [""] + dut_lines(nodes)
     stop = edges[-1][1]
     lines += ["", ".ic v(outp)=0.55 v(outn)=0.35", ".options method=gear",
-              ".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn) v(xdco.xcore.tail)",
+              ".control", "set num_threads=1", "set wr_singlescale", "save v(outp) v(outn) v(xdco.tail)",
               f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p",
-              "wrdata wave.txt v(outp) v(outn) v(xdco.xcore.tail)", ".endc", ".end"]
+              "wrdata wave.txt v(outp) v(outn) v(xdco.tail)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -126,7 +127,9 @@ def tank_deck(run):
 def core_deck(run, common_mode):
     lines = ["* dco core admittance"] + supply_lines(run) + [
         "* core at the balanced point, driven differentially",
-        "xcore outp outn ibias vdd vss kdc_dco_core",
+        "xcore outp outn tail vss kdc_dco_core",
+        "xtail ibias tail bias_fast vdd vss kdc_dco_tail",
+        "vbias_fast bias_fast 0 0",
         "xbias ibias vdd vss kdc_bias",
         f"vp outp 0 dc {common_mode:.6f} ac 0.5",
         f"vn outn 0 dc {common_mode:.6f} ac -0.5", "",
@@ -222,6 +225,10 @@ def main():
         overlap, worst = dco_tuning.least_overlap(f_high, f_low)
     except ValueError as problem:
         raise SystemExit(f"dco bench: {problem}") from None
+    with open(workdir / "bands.csv", "w") as table:
+        table.write("coarse,f_high_ghz,f_low_ghz\n")
+        for code, (high, low) in enumerate(zip(f_high, f_low)):
+            table.write(f"{code},{high / 1e9:.6f},{low / 1e9:.6f}\n")
     figures["fmin_ghz"] = min(measured["all_max"], float(f_low.min())) / 1e9
     figures["fmax_ghz"] = measured["all_min"] / 1e9
     figures["overlap_pct"] = overlap

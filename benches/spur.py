@@ -62,7 +62,8 @@ def deck(run, kit):
         else:
             lines.append(f"vs_{bit} s_{bit} 0 {level * vdd:g}")
         lines.append(f"xb_{bit} {bit} s_{bit} vdd 0 sg13g2_buf_1")
-    lines += [f"xdco outp outn ibias {' '.join(bank_bits())} vdd 0 kdc_dco",
+    lines += [f"xdco outp outn ibias bias_fast {' '.join(bank_bits())} vdd 0 kdc_dco",
+              "vbias_fast bias_fast 0 0",
               "xcoil outp outn 0 kdc_coil",
               "xbias ibias vdd 0 kdc_bias",
               "xbuf outp outn clk_adc clk_div vdd 0 kdc_clkbuf",

@@ -1,18 +1,20 @@
 * kdc_dco
 
 .include ../build/xschem/kdc_dco_core.spice
+.include ../build/xschem/kdc_dco_tail.spice
 .include ../build/xschem/kdc_dco_coarse_bank.spice
 .include ../build/xschem/kdc_dco_acq_unit.spice
 .include ../build/xschem/kdc_dco_fine_bank.spice
 
-.subckt kdc_dco outp outn ibias coarse0 coarse1 coarse2 coarse3 coarse4
+.subckt kdc_dco outp outn ibias bias_fast coarse0 coarse1 coarse2 coarse3 coarse4
 + acq0 acq1 acq2 acq3 acq4 acq5 acq6 acq7 acq8 acq9 acq10 acq11 acq12 acq13 acq14 acq15
 + acq16 acq17 acq18 acq19 acq20 acq21 acq22 acq23 acq24 acq25 acq26 acq27 acq28 acq29 acq30 acq31
 + acq32 acq33 acq34 acq35 acq36 acq37 acq38 acq39 acq40 acq41 acq42 acq43 acq44 acq45 acq46 acq47
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss
 
-* oscillator core
-xcore outp outn ibias vdd vss kdc_dco_core
+* oscillator core, tail and filtered mirror
+xcore outp outn tail vss kdc_dco_core
+xtail ibias tail bias_fast vdd vss kdc_dco_tail
 
 * coarse bank drivers, one size up per bit for the switch gates
 xcoarse_driver0 coarse_gate0 coarse0 vdd vss sg13g2_buf_1

@@ -28,28 +28,11 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=outp}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=tail}
 T {matches M3} 860 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M5 l=0.5u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {tail, 25 x M6 for 2.5 mA, long for output resistance, wide for low saturation voltage} 1160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M6 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 lab=ibias}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ibias}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-T {mirror diode for the 100 uA from kdc_bias} 1460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 220 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 0 280 0 1 {name=l26 lab=vss}
 T {tail filter shunts the tail's noise near 2f0} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 220 0 1 {name=l27 lab=ibias}
-C {devices/lab_pin.sym} 300 280 0 1 {name=l28 lab=vdd}
-T {0.15 pF holds mirror gate to vdd} 260 310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=outn}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=ibias}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=tail}
+C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=vss}

@@ -127,3 +127,142 @@ Second review
        steps from the ``BANG`` register (150 and 2 in 2^-11 tracking steps), which calibration
        does not scale, and the tracking code is the first-order sigma-delta quantisation of the
        filter's sum. ``tests/test_rtl_filter.py`` holds the RTL to a bit-true reference.
+
+Review of the built loop
+------------------------
+
+The built loop was reviewed against the requirements after its first whole CI run. The rows
+below are the items on the DCO's bias, phase noise, width and clock buffer, and on the two changes
+that the first fix proposal brought with it (AR1 and AR2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR8
+     - The phase-noise row's deck fed the tail mirror from an ideal 100 µA source and counted
+       only the pair and the tank. The ×25 mirror passes the bias generator's noise power ×625
+       to the tail, and the tail current pushes the frequency. With ``kdc_bias`` and no filter
+       the tail's short-circuit noise at 1 MHz is 599 pA/√Hz at slow (105 °C), which through the
+       measured pushing of −23.5 MHz/mA gives −100.0 dBc/Hz on its own.
+     - breaks ``dco_pn``
+     - An RC low-pass on the tail gate in the new leaf ``kdc_dco_tail`` (``rhigh`` of about
+       400 kΩ, four 40 × 40 µm ``cap_cmim`` to vdd, 10 pF), with a kit NMOS switch across the
+       resistor. ``kdc_bias`` is in every deck that gives a DCO figure, the width sweep included.
+       ``dco_pn`` is judged on pair, tank, tail, tail near 2f0, bias and filter resistor together.
+     - ``model`` bench at every corner: ``pn_1mhz_dbc`` and its parts ``pn_pair_1mhz_dbc``,
+       ``pn_tank_1mhz_dbc``, ``pn_tail_1mhz_dbc``, ``pn_tail2f0_1mhz_dbc``,
+       ``pn_bias_1mhz_dbc``, ``pn_filter_1mhz_dbc``, with ``tail_push_mhz_per_ma`` and
+       ``supply_push_mhz_per_v``. ``tests/test_tail_noise.py``.
+   * - BR9
+     - Only the width was moved before the two fit rows were called out of reach.
+     - leaves ``pn_fit`` and ``pn_min_inside`` unproven
+     - Three recorded design attempts (the coil's inductance against the tail current, a tail
+       capacitor that holds the tail at 2f0, and the P/N ratio), each with its sweep, fit and
+       start-up ratios.
+     - ``doc/failure_model_width_fit.md``, runs named there.
+   * - BR10
+     - No bench exercised the bias generator's start-up: every deck starts from a DC point at
+       full supply.
+     - untested start-up
+     - The ``bias`` bench ramps the supply at −40 and 105 °C at every corner, through
+       ``kdc_bias``, the filter and the mirror to the tail, with the switch closed as the
+       sequencer holds it and opened later.
+     - ``bias`` bench ``settle_us`` (row ``bias_settle``, at most 1.0 µs), ``tail_ma_*``,
+       ``release_step_pct_*``.
+   * - BR11
+     - The clock rows were measured with 0.4 and 0.6 V a side, above the DCO's 0.33 V at slow
+       (105 °C), and the duty cycle had no mismatch run.
+     - breaks ``clkbuf_duty`` margin
+     - The ``clkbuf`` bench takes duty and rise with the buffer on the real tank, and a
+       10-sample mismatch run at slow holds the duty cycle.
+     - ``clkbuf`` bench ``duty_pct``, ``rise_ps``, ``tank_swing_v``; row
+       ``clkbuf_duty_mismatch``.
+   * - AR1
+     - Below the filter's corner the series resistor's own noise reaches the tail gate; its part
+       goes as 1/(R·C²), so 1 pF with 1.6 MΩ is worse than no filter.
+     - breaks ``dco_pn`` again
+     - Sized by R·C²: 4.1e-17 Ω·F² at typ (2.1e-17 to 7.1e-17 over the corners), the capacitor
+       tied to vdd, the resistor's part printed, and the drop across the resistor (gate leakage
+       of the tail device) read at every corner.
+     - ``model`` bench ``pn_filter_1mhz_dbc``, ``filter_ohm``, ``filter_drop_mv``,
+       ``filter_leak_na``.
+   * - AR2
+     - A filter of microseconds is slower than band search, so a good die enabled early would
+       search with a settling tail and could set ``BAND_FAIL``.
+     - false ``band_fail``
+     - ``bias_fast`` from the logic closes the switch from reset through WAIT, BAND and ACQUIRE
+       and opens it on entering SETTLE. WAIT counts 128 readings that prove a divider edge
+       (1.02 µs), with the banks at their top frequency, and times out into ``BAND_FAIL`` after
+       512 cycles.
+     - ``logic`` bench cases ``early_enable`` and ``dead_dco`` at every corner, and its check of
+       ``bias_fast`` against the state on every cycle; ``bias`` bench ``settle_us``.
+
+Review of the filtered bias and the noise budget
+------------------------------------------------
+
+The design of the filter, the sequencer's wait, the noise budget, the bias bench, the clock
+buffer at the real swing and the width attempts was reviewed before it was built, from the
+requirements and the design alone. The reviewer checked the numbers by hand and with single-device
+kit decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B13-1
+     - Scaling the coil by k, every tank capacitance by 1/k and the tail current by 1/k is a pure
+       impedance scaling: a pair of width W/k at I/k has the current density of the old pair at
+       W, so PN_new(W) = k·PN_old(kW). W* and the start-up width both fall by k, and their ratio
+       does not move.
+     - leaves ``pn_fit`` and ``pn_min_inside`` unproven
+     - The attempt was run at k = 2.9 and k = 4 and showed the scaling: both widths moved about
+       as 1/k and the start-up width stayed about twice the flicker null. A change of current
+       density at a fixed tank was not run; the third attempt moved the P/N ratio and the
+       channel length instead.
+     - ``doc/failure_model_width_fit.md``, attempt 1.
+   * - B13-2
+     - With the filter the resistor's thermal noise is as large as the tail device's own noise
+       at 1 MHz, so the filter gains about 10 dB on the tail current, not the 28 dB that its
+       corner suggests.
+     - weakens ``dco_pn`` margin
+     - Measured and kept: the filter's part and the tail's part are each about 12 % of the
+       whole phase noise at slow, so a 30 pF capacitor would gain about 0.5 dB in all for three
+       times the area.
+     - ``model`` bench ``pn_filter_1mhz_dbc`` and ``pn_tail_1mhz_dbc`` at every corner.
+   * - B13-3
+     - The tail device's noise near 2f0 reaches the tank through the tail node, and the budget
+       read the tail only at 1 MHz.
+     - weakens ``dco_pn`` margin
+     - A part for it: twelve charge kicks into the tail node give its impulse sensitivity, and
+       its variance over the cycle times the tail's short-circuit noise at 7.5 GHz gives the part.
+       The cycle average is left out, because the pushing already holds it.
+     - ``model`` bench ``pn_tail2f0_1mhz_dbc``, ``tail_noise_2f0_pa`` and
+       ``tail_isf_mean_mhz_per_ma`` (against ``tail_push_mhz_per_ma``).
+   * - B13-4
+     - With the switch open, a 100 mV tail step moves the gate by about 1.5 % of the step
+       through the tail device's Cgd, and that decays only with R·C (2.4 to 6.7 µs). When the
+       DCO starts, the tail moves from its DC point to its mean in oscillation, so a wait sized
+       on a bench with a fixed tail misses it.
+     - weakens band search timing
+     - The switch stays closed through BAND and ACQUIRE and opens on entering SETTLE, so the
+       start-up step settles through the switch. The bias bench steps the tail by 100 mV after
+       the supply ramp and holds it at 0.30 V below vdd, near the least in oscillation. Short
+       decks that start from a DC point keep the switch open and carry the undecayed step.
+     - ``bias`` bench ``settle_us`` with the tail step; the short-deck offset is noted in
+       ``doc/failure_dco_bias_noise.md``.
+   * - B13-5
+     - The added runs had no CPU figure, and CI was already 56 to 58 minutes.
+     - weakens the CI time
+     - Each added run's CPU time is measured and listed in the README's CPU table.
+     - README, CPU table of run Q.

@@ -83,7 +83,7 @@ def log(message):
 
 def bank_ports():
     return ([f"c_coarse{i}" for i in range(COARSE_BITS)] + [f"c_acq{i}" for i in range(ACQ_UNITS)]
-            + [f"c_fine{i}" for i in range(FINE_BITS)] + ["c_div_rst_n"])
+            + [f"c_fine{i}" for i in range(FINE_BITS)] + ["c_div_rst_n", "c_bias_fast"])
 
 
 def pll_instance(subckt):
@@ -119,7 +119,7 @@ def preamble(run, title, behavioural=False, careful=0):
 def static_codes(coarse, acq, fine, div_release):
     """Ideal bench sources for a fixed logic word; the loop deck's kit buffers drive the banks."""
     levels = ([(coarse >> i) & 1 for i in range(COARSE_BITS)] + [int(i < acq) for i in range(ACQ_UNITS)]
-              + [(fine >> i) & 1 for i in range(FINE_BITS)] + [int(div_release)])
+              + [(fine >> i) & 1 for i in range(FINE_BITS)] + [int(div_release), 0])
     return "\n".join(f"v{port} {port} 0 {{{level}*vdd}}" for port, level in zip(bank_ports(), levels))
 
 
@@ -146,9 +146,9 @@ def logic(run, presets, name):
     inputs = ["ref_in", "rst"] + ["q_sign", "q_done"] + [f"q_therm{i}" for i in reversed(range(THERM))]
     digital_in = ["d_" + name for name in inputs]
     e_bits = [f"qe{i}" for i in reversed(range(7))]
-    outputs = (e_bits + ["qdiv"] + [f"qc{i}" for i in reversed(range(COARSE_BITS))]
+    outputs = (["qbias"] + e_bits + ["qdiv"] + [f"qc{i}" for i in reversed(range(COARSE_BITS))]
                + [f"qf{i}" for i in reversed(range(FINE_BITS))] + [f"qa{i}" for i in reversed(range(ACQ_UNITS))])
-    analog = ([f"e{i}" for i in reversed(range(7))] + ["c_div_rst_n"] + [f"c_coarse{i}" for i in reversed(range(COARSE_BITS))]
+    analog = (["c_bias_fast"] + [f"e{i}" for i in reversed(range(7))] + ["c_div_rst_n"] + [f"c_coarse{i}" for i in reversed(range(COARSE_BITS))]
               + [f"c_fine{i}" for i in reversed(range(FINE_BITS))] + [f"c_acq{i}" for i in reversed(range(ACQ_UNITS))])
     return "\n".join([
         f"vrst rst 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {run['vdd']})",
@@ -180,7 +180,8 @@ def dco_frequency(run, coarse, acq, fine, name):
         ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         *(f"v{bit} {bit} 0 {{{level}*vdd}}" for bit, level in zip(bits, levels)),
-        f"xdco outp outn ibias {' '.join(bits)} vdd 0 kdc_dco",
+        f"xdco outp outn ibias bias_fast {' '.join(bits)} vdd 0 kdc_dco",
+        "vbias_fast bias_fast 0 0",
         "xcoil outp outn 0 kdc_coil",
         "xbias ibias vdd 0 kdc_bias",
         "xbuf outp outn clk_adc clk_div vdd 0 kdc_clkbuf",

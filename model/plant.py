@@ -34,6 +34,9 @@ class Corner:
     ref_floor_dbc: float = -150.0  # reference phase-noise floor
     tdc_noise: float = 0.0         # rms input-referred TDC noise per conversion
     tdc_points: tuple = ()         # measured transfer: ascending inputs (s) and signed codes, count + 1/2
+    start_time: float = 0.0        # from power-up until the DCO runs, inf for one that never starts
+    start_error: float = 0.0       # relative frequency error when it starts
+    start_tau: float = 60e-9       # settling time constant of that error
     seed: int = 1
     extra: dict = field(default_factory=dict)
 
@@ -115,6 +118,8 @@ class Plant:
         self.released = False
         self.error = 0.0
         self.ref_jitter = 0.0
+        self.time = 0.0
+        self.running = corner.start_time <= 0
 
     def hold(self):
         self.released = False
@@ -132,7 +137,20 @@ class Plant:
         """Run one reference period at these codes and return the next edge's conversion."""
         if not self.released:
             return Reading(therm=(1 << STAGES) - 1, sign=0, done=0, error=np.nan)
+
+        # Hold the PFD while the DCO has not started
+        # The reference edge sets up and no divider edge resets it, so the reference wins the sign
+        # latch and the conversion never ends. The first divider edge then comes at a random
+        # point of the cycle.
+        if not self.running:
+            if self.time < self.corner.start_time:
+                return Reading(therm=(1 << STAGES) - 1, sign=1, done=0, error=np.nan)
+            self.running = True
+            self.error = self.rng.uniform(0, T_REF)
+
         f = self.dco.frequency(coarse, acq, fine, temp)
+        if self.corner.start_error:
+            f *= 1 + self.corner.start_error * np.exp(-(self.time - self.corner.start_time) / self.corner.start_tau)
         self.error += N_DIV / f - T_REF
         if self.noise:
             self.error += self.sigma_dco * self.rng.standard_normal()

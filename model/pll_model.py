@@ -27,6 +27,8 @@ G_INT = 6.6e-4
 G0_NOMINAL = 0.087
 
 # Sequencer rules
+BIAS_WAIT = 128
+WAIT_TIMEOUT = 4 * BIAS_WAIT
 BAND_HOLD = 2
 BAND_SKIP = 1
 BAND_VOTES, BAND_EARLY = 48, 8
@@ -344,6 +346,28 @@ class Model:
         state.readings = [reading] + state.readings[:2]
         return reading
 
+    def wait(self, state, rng):
+        """WAIT at the banks' top frequency until BIAS_WAIT readings prove divider edges.
+
+        A saturated late reading is what a DCO that has not started gives, so it is not counted.
+        Returns the cycles spent, or None on the time-out.
+        """
+        start = state.cycle
+        state.coarse, state.acq, state.code = 0, 0, 0
+        state.dco = state.error = self.corner.release_delay
+        state.readings = [None, None, None]
+        state.cycle += 1
+        edges = 0
+        for cycle in range(WAIT_TIMEOUT):
+            late, magnitude = self.advance(state, rng)
+            # Skip the release edge and the one after it, as the logic does
+            if cycle > BAND_SKIP:
+                edges += not (late and magnitude == SATURATED)
+            if edges == BIAS_WAIT:
+                state.cycle += 1
+                return state.cycle - start
+        return None
+
     def band_search(self, state, rng):
         """Five trials on the coarse bank, MSB first, at acquisition 24 and tracking 64.
 
@@ -393,14 +417,18 @@ class Model:
         return "timeout"
 
     def cold_start(self, seed=61, limit=20000):
-        """Cycles from enable to lock: band search, acquisition, settling, both calibrations, then TRACK.
+        """Cycles from enable to lock: WAIT, band search, acquisition, settling, both calibrations, then TRACK.
 
         Returns (cycles, flags); cycles is None when the sequence fails or runs past limit.
         """
         rng = np.random.default_rng(seed)
         state = State(coarse=COARSE_MID, acq=ACQ_MID, integral=FINE_MID << FRACTION, code=FINE_MID,
                       temperature=self.corner.temp0)
-        flags = {"band_fail": False, "cal_fail": False, "timeouts": 0}
+        flags = {"band_fail": False, "cal_fail": False, "timeouts": 0, "wait_cycles": None}
+        flags["wait_cycles"] = self.wait(state, rng)
+        if flags["wait_cycles"] is None:
+            flags["band_fail"] = True
+            return None, flags
         while True:
             self.band_search(state, rng)
             outcome = self.acquire(state, rng)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import clock_edges, kit_cells, pn, spice_io, widthfit
+from model import clock_edges, kit_cells, pn, spice_io, tail_noise, widthfit
 
 TARGET_HZ = 3.75e9
 OFFSET_HZ = 1e6
@@ -209,20 +209,25 @@ def trim_capacitance(code):
     return max(0, code - (31 * COARSE_UNITS + ACQ_UNITS)) * TRIM_PER_INDEX
 
 
-def dco_frame(header, netlist, code, force=None, coil=True):
-    """Supplies, bias, bank levels and the DCO with its coil and load, as deck lines."""
+def dco_frame(header, netlist, code, force=None, coil=True, supply="vdd"):
+    """Supplies, bias, bank levels and the DCO with its coil and load, as deck lines.
+
+    supply is the expression of the supply voltage, which the bank levels follow.
+    """
     bits, _, _ = code_bits(code)
     lines = [f".include {header}", f".include {netlist}",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             "* Tail reference held constant across the sweep",
-             "Ibias ibias vss 100u"]
+             f"Vdd vdd 0 {{{supply}}}", "Vss vss 0 0",
+             "* Bias generator; its current does not depend on the pair, so the tail reference holds across the sweep",
+             "Xbias ibias vdd vss kdc_bias",
+             "* Filter switch open, as the sequencer leaves it after start-up",
+             "Vbias_fast bias_fast 0 0"]
 
     # Hold each bank bit at its level. The bits are static here; kit buffers as drivers took half the
     # kick transient's time and moved the frequency by 0.2 MHz and the impulse sensitivity by about
     # 1 % (one width at the typical corner), so bench sources stand in for them in this sweep.
     for port in bank_ports():
-        lines.append(f"Vbit_{port} {port} 0 {{{'vdd' if bits[port] else 0}}}")
-    lines.append("Xd outp outn ibias " + " ".join(bank_ports()) + " vdd vss kdc_dco")
+        lines.append(f"Vbit_{port} {port} 0 {{{supply if bits[port] else 0}}}")
+    lines.append("Xd outp outn ibias bias_fast " + " ".join(bank_ports()) + " vdd vss kdc_dco")
     if coil:
         lines.append("Xcoil outp outn vss kdc_coil")
     lines += ["* Clock buffer on the tank, with the ADC input and the divider's clock input as its loads",
@@ -260,10 +265,10 @@ def pwl(times):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transient_deck(header, netlist, cells, code, stop, kicks, saves, output):
+def transient_deck(header, netlist, cells, code, stop, kicks, saves, output, force=None, supply="vdd"):
     """A transient from a start-up kick; kicks alternate between outp and outn."""
     period = 1 / TARGET_HZ
-    lines = [f"* width sweep transient", *dco_frame(header, netlist, code), f".include {cells}",
+    lines = [f"* width sweep transient", *dco_frame(header, netlist, code, force=force, supply=supply), f".include {cells}",
              "* Start-up kick",
              "Istart vss outp pwl(0 0 0.1n 0 0.12n 1m 0.17n 1m 0.19n 0)"]
     if kicks:
@@ -346,12 +351,13 @@ def run_deck(text, folder, name):
     return log, time.time() - started
 
 
-def frequency_at(header, netlist, cells, code, folder, name):
+def frequency_at(header, netlist, cells, code, folder, name, force=None, supply="vdd"):
     """Oscillation frequency at a tuning index, from a short transient."""
     stop = TUNE_STOP
-    text = transient_deck(header, netlist, cells, code, stop, [], ["outp", "outn"], "tune.txt")
+    output = f"{name}.txt"
+    text = transient_deck(header, netlist, cells, code, stop, [], ["outp", "outn"], output, force=force, supply=supply)
     _, seconds = run_deck(text, folder, name)
-    table = spice_io.read_table(folder / "tune.txt", ["time", "v(outp)", "v(outn)"], min_rows=100)
+    table = spice_io.read_table(folder / output, ["time", "v(outp)", "v(outn)"], min_rows=100)
     crossings = clock_edges.crossings(table["time"], table["v(outp)"] - table["v(outn)"])
     crossings = crossings[crossings > stop - 4e-9]
     if len(crossings) < 5:
@@ -528,6 +534,7 @@ def run_width(scale, header, dco, cells, workdir, guess, slope, vdd, temperature
     point.oscillates = True
     point.seconds += seconds
     point.code, point.frequency, point.slope = code, frequency, slope
+    point.tuned = frequency
     point.trim = trim_capacitance(code)
     log(f"x{scale:g}: tuning index {code}, bench trim {point.trim * 1e15:.0f} fF a side, {frequency / 1e9:.4f} GHz")
 
@@ -611,12 +618,24 @@ def run(header, netlist, workdir, corner, vdd, temp, scales=None, **unused):
     white, flicker = widthfit.fit(widths, noise)
     design = dco.width * 1e6
     design_point = first
+
+    # Add the tail, bias and filter parts at the design width
+    tail_figures, tail_parts = tail_noise.measure(header, design_point.folder / "dco.spice", cells, design_point.code,
+                                                  design_point.folder, tail_noise.tail_voltage_of(design_point.biases), vdd,
+                                                  design_point.tuned, design_point.frequency)
+    whole = design_point.pair_noise + design_point.tank_noise + sum(tail_parts.values())
+    log(f"design width: pair {pn.to_dbc(design_point.pair_noise):.2f}, tank {pn.to_dbc(design_point.tank_noise):.2f}, "
+        + ", ".join(f"{name} {pn.to_dbc(value):.2f}" for name, value in tail_parts.items())
+        + f" dBc/Hz; {pn.to_dbc(whole):.2f} dBc/Hz in all; tail {tail_figures['tail_ma']:.3f} mA pushes "
+        f"{tail_figures['tail_push_mhz_per_ma']:.2f} MHz/mA, supply {tail_figures['supply_push_mhz_per_v']:.1f} MHz/V")
     cpu_after = os.times()
     cpu = (cpu_after.children_user - cpu_before.children_user) + (cpu_after.children_system - cpu_before.children_system)
     figures = {
-        "pn_1mhz_dbc": pn.to_dbc(design_point.pair_noise + design_point.tank_noise),
+        "pn_1mhz_dbc": pn.to_dbc(whole),
+        "pn_oscillator_1mhz_dbc": pn.to_dbc(design_point.pair_noise + design_point.tank_noise),
         "pn_pair_1mhz_dbc": pn.to_dbc(design_point.pair_noise),
         "pn_tank_1mhz_dbc": pn.to_dbc(design_point.tank_noise),
+        **tail_figures,
         "fit_error_db": widthfit.fit_error_db(widths, noise, white, flicker),
         "fit_n": white,
         "fit_r": flicker,

@@ -9,7 +9,8 @@
 //   din[20]     done
 //   din[19:0]   therm[19:0]
 //
-// Output dout[67:0], split into dout2 (67:64), dout1 (63:32) and dout0 (31:0)
+// Output dout[68:0], split into dout2 (68:64), dout1 (63:32) and dout0 (31:0)
+//   dout[68]    bias_fast
 //   dout[67:61] e[6:0], signed half steps
 //   dout[60]    div_rst_n
 //   dout[59:55] coarse[4:0]
@@ -18,15 +19,15 @@
 
 module kdc_cosim (
     input  logic [23:0] din,
-    output logic [3:0]  dout2,
+    output logic [4:0]  dout2,
     output logic [31:0] dout1,
     output logic [31:0] dout0
 );
 
     // The Icarus shim moves every port as one 32-bit word and drops the bits above,
-    // so the 68 output bits travel in three ports, declared most significant first.
+    // so the 69 output bits travel in three ports, declared most significant first.
 
-    logic [67:0] dout;
+    logic [68:0] dout;
     logic        loop_enable;
     logic [4:0]  coarse_preset;
     logic [5:0]  acq_preset;
@@ -37,6 +38,7 @@ module kdc_cosim (
     logic [47:0] acq;
     logic [6:0]  fine;
     logic        div_rst_n;
+    logic        bias_fast;
     logic signed [6:0] e;
     logic        e_valid;
     logic [17:0] integral;
@@ -91,6 +93,7 @@ module kdc_cosim (
         .acq           (acq),
         .fine          (fine),
         .div_rst_n     (div_rst_n),
+        .bias_fast     (bias_fast),
         .lock          (lock),
         .e             (e),
         .e_valid       (e_valid),
@@ -98,7 +101,7 @@ module kdc_cosim (
     );
 
     // Pack the outputs
-    assign dout = {e, div_rst_n, coarse, fine, acq};
+    assign dout = {bias_fast, e, div_rst_n, coarse, fine, acq};
     assign {dout2, dout1, dout0} = dout;
 
 endmodule

@@ -1,10 +1,10 @@
 * kdc_pll loop level
 
-.subckt kdc_pll ref_in clk_adc c_coarse0 c_coarse1 c_coarse2 c_coarse3 c_coarse4 c_acq0 c_acq1 c_acq2 c_acq3 c_acq4 c_acq5 c_acq6 c_acq7 c_acq8 c_acq9 c_acq10 c_acq11 c_acq12 c_acq13 c_acq14 c_acq15 c_acq16 c_acq17 c_acq18 c_acq19 c_acq20 c_acq21 c_acq22 c_acq23 c_acq24 c_acq25 c_acq26 c_acq27 c_acq28 c_acq29 c_acq30 c_acq31 c_acq32 c_acq33 c_acq34 c_acq35 c_acq36 c_acq37 c_acq38 c_acq39 c_acq40 c_acq41 c_acq42 c_acq43 c_acq44 c_acq45 c_acq46 c_acq47 c_fine0 c_fine1 c_fine2 c_fine3 c_fine4 c_fine5 c_fine6 c_div_rst_n
+.subckt kdc_pll ref_in clk_adc c_coarse0 c_coarse1 c_coarse2 c_coarse3 c_coarse4 c_acq0 c_acq1 c_acq2 c_acq3 c_acq4 c_acq5 c_acq6 c_acq7 c_acq8 c_acq9 c_acq10 c_acq11 c_acq12 c_acq13 c_acq14 c_acq15 c_acq16 c_acq17 c_acq18 c_acq19 c_acq20 c_acq21 c_acq22 c_acq23 c_acq24 c_acq25 c_acq26 c_acq27 c_acq28 c_acq29 c_acq30 c_acq31 c_acq32 c_acq33 c_acq34 c_acq35 c_acq36 c_acq37 c_acq38 c_acq39 c_acq40 c_acq41 c_acq42 c_acq43 c_acq44 c_acq45 c_acq46 c_acq47 c_fine0 c_fine1 c_fine2 c_fine3 c_fine4 c_fine5 c_fine6 c_div_rst_n c_bias_fast
 + q_therm0 q_therm1 q_therm2 q_therm3 q_therm4 q_therm5 q_therm6 q_therm7 q_therm8 q_therm9 q_therm10 q_therm11 q_therm12 q_therm13 q_therm14 q_therm15 q_therm16 q_therm17 q_therm18 q_therm19 q_sign q_done q_up q_dn vdd vss
 
 * oscillator and tank
-xdco outp outn ibias coarse0 coarse1 coarse2 coarse3 coarse4 acq0 acq1 acq2 acq3 acq4 acq5 acq6 acq7 acq8 acq9 acq10 acq11 acq12 acq13 acq14 acq15 acq16 acq17 acq18 acq19 acq20 acq21 acq22 acq23 acq24 acq25 acq26 acq27 acq28 acq29 acq30 acq31 acq32 acq33 acq34 acq35 acq36 acq37 acq38 acq39 acq40 acq41 acq42 acq43 acq44 acq45 acq46 acq47 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss kdc_dco
+xdco outp outn ibias bias_fast coarse0 coarse1 coarse2 coarse3 coarse4 acq0 acq1 acq2 acq3 acq4 acq5 acq6 acq7 acq8 acq9 acq10 acq11 acq12 acq13 acq14 acq15 acq16 acq17 acq18 acq19 acq20 acq21 acq22 acq23 acq24 acq25 acq26 acq27 acq28 acq29 acq30 acq31 acq32 acq33 acq34 acq35 acq36 acq37 acq38 acq39 acq40 acq41 acq42 acq43 acq44 acq45 acq46 acq47 fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss kdc_dco
 xcoil outp outn vss kdc_coil
 xbias ibias vdd vss kdc_bias
 
@@ -107,6 +107,7 @@ xd_fine4 fine4 c_fine4 vdd vss sg13g2_buf_1
 xd_fine5 fine5 c_fine5 vdd vss sg13g2_buf_1
 xd_fine6 fine6 c_fine6 vdd vss sg13g2_buf_1
 xd_div_rst_n div_rst_n c_div_rst_n vdd vss sg13g2_buf_1
+xd_bias_fast bias_fast c_bias_fast vdd vss sg13g2_buf_1
 
 * wire estimates
 cw_outp outp vss 8f

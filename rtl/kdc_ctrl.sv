@@ -35,6 +35,9 @@ module kdc_ctrl (
     output logic              div_rst_n,
     output logic              lock,
 
+    // Bias filter bypass, 1 while the bank search runs
+    output logic              bias_fast,
+
     // Observation
     output logic signed [6:0] e,
     output logic              e_valid,
@@ -191,6 +194,7 @@ module kdc_ctrl (
         .rst_n          (rst_n),
         .enable         (enable && !preset_mode),
         .manual         (manual && !preset_mode),
+        .preset         (preset_mode),
         .bw_scale       (bw_scale),
         .lock_cycles    (lock_cycles),
         .lol_cycles     (lol_cycles),
@@ -221,6 +225,7 @@ module kdc_ctrl (
         .band_fail      (band_fail),
         .cal_fail       (cal_fail),
         .drift_limit    (drift_limit),
+        .bias_fast      (bias_fast),
         .gain           (gain),
         .ratio          (ratio),
         .drift_moves    (drift_moves),

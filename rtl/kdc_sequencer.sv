@@ -7,6 +7,7 @@ module kdc_sequencer (
     // Control fields
     input  logic               enable,
     input  logic               manual,
+    input  logic               preset,
     input  logic [3:0]         bw_scale,
     input  logic [7:0]         lock_cycles,
     input  logic [3:0]         lol_cycles,
@@ -43,6 +44,7 @@ module kdc_sequencer (
     output logic               band_fail,
     output logic               cal_fail,
     output logic               drift_limit,
+    output logic               bias_fast,
     output logic [15:0]        gain,
     output logic signed [15:0] ratio,
     output logic [15:0]        drift_moves,
@@ -58,10 +60,14 @@ module kdc_sequencer (
         Settle   = 4'd3,
         GainCal  = 4'd4,
         RatioCal = 4'd5,
-        Track    = 4'd6
+        Track    = 4'd6,
+        Wait     = 4'd7
     } state_t;
 
     // Timing of the search, the settles and the calibrations, in reference cycles
+    // Bias settling: the bias bench settles within 0.35 us of its supply ramp, and 128 edges are 1.02 us
+    localparam int BiasWait       = 128;
+    localparam int WaitTimeout    = 4 * BiasWait;
     localparam int BandVotes      = 48;
     localparam int BandEarlyVotes = 8;
     localparam int AcquireGood    = 32;
@@ -101,6 +107,7 @@ module kdc_sequencer (
     logic [10:0]         timer;
     logic [6:0]          good;
     logic [6:0]          outward;
+    logic [8:0]          edges;
     logic                timed_out;
     logic [1:0]          hold_count;
     logic                holding;
@@ -136,6 +143,7 @@ module kdc_sequencer (
     logic                in_window;
     logic                in_acquire_window;
     logic                in_lock_window;
+    logic                edge_seen;
     logic signed [6:0]   e;
     logic signed [19:0]  ratio_change;
     logic [23:0]         scale_alpha;
@@ -157,6 +165,12 @@ module kdc_sequencer (
     assign in_window      = measured && magnitude <= 6'd3;
     assign in_acquire_window = measured && magnitude <= 6'(AcquireWindow);
     assign in_lock_window = measured && magnitude <= {2'b00, lock_threshold} && !saturated;
+
+    // Count a divider edge only when a reading proves one
+    // Without divider edges the PFD holds up, so the reference wins the sign latch and the
+    // conversion never ends. That reads as saturated late, exactly as an edge beyond full scale
+    // does, so only an early sign or a finished conversion proves that the divider runs.
+    assign edge_seen = measured && !(late && saturated);
 
     // Judge the drift window on the integrator
     // The dithered code swings a step or more around the integrator, which is its mean, so a
@@ -230,6 +244,8 @@ module kdc_sequencer (
         filter_preset = 7'd64;
         if (manual)
             filter_preset = manual_fine;
+        else if (current == Wait)
+            filter_preset = 7'd0;
         else if (current == Settle || current == GainCal || current == RatioCal || current == Track)
             filter_load = 1'b0;
     end
@@ -249,6 +265,7 @@ module kdc_sequencer (
             timer           <= '0;
             good            <= '0;
             outward         <= '0;
+            edges           <= '0;
             timed_out       <= 1'b0;
             hold_count      <= '0;
             holding         <= 1'b0;
@@ -278,6 +295,7 @@ module kdc_sequencer (
             band_fail       <= 1'b0;
             cal_fail        <= 1'b0;
             drift_limit     <= 1'b0;
+            bias_fast       <= 1'b1;
             gain            <= '0;
             ratio           <= RatioDefault;
             drift_moves     <= '0;
@@ -311,6 +329,7 @@ module kdc_sequencer (
                 div_run    <= 1'b1;
                 holding    <= 1'b0;
                 lock       <= 1'b0;
+                bias_fast  <= 1'b1;
             end else if (!enable) begin
                 current    <= Reset;
                 coarse     <= 5'd16;
@@ -321,6 +340,7 @@ module kdc_sequencer (
                 lock       <= 1'b0;
                 band_fail  <= 1'b0;
                 calculating <= 1'b0;
+                bias_fast  <= 1'b1;
             end else begin
                 case (current)
 
@@ -330,17 +350,41 @@ module kdc_sequencer (
                         acq_preset <= 6'd24;
                         div_run    <= 1'b0;
                         if (!band_fail) begin
-                            current     <= Band;
+                            current     <= Wait;
                             cal_fail    <= 1'b0;
                             drift_limit <= 1'b0;
-                            timed_out   <= 1'b0;
-                            bit_index   <= 3'd4;
-                            result      <= '0;
-                            coarse      <= 5'd16;
-                            votes       <= '0;
-                            early       <= '0;
-                            hold_count  <= '0;
-                            holding     <= 1'b1;
+                            coarse      <= 5'd0;
+                            acq_preset  <= 6'd0;
+                            div_run     <= 1'b1;
+                            timer       <= '0;
+                            edges       <= '0;
+                        end
+                    end
+
+                    // Wait for the DCO and its bias to start, with the divider running
+                    // The banks sit at their top frequency, so every die that can reach the target
+                    // runs fast here and reads early once its first slow cycles have passed.
+                    Wait: begin
+                        if (edge_seen)
+                            edges <= edges + 1'b1;
+
+                        if (edges == 9'(BiasWait)) begin
+                            current    <= Band;
+                            timed_out  <= 1'b0;
+                            bit_index  <= 3'd4;
+                            result     <= '0;
+                            coarse     <= 5'd16;
+                            acq_load   <= 1'b1;
+                            acq_preset <= 6'd24;
+                            votes      <= '0;
+                            early      <= '0;
+                            div_run    <= 1'b0;
+                            hold_count <= '0;
+                            holding    <= 1'b1;
+                        end else if (timer == 11'(WaitTimeout - 1)) begin
+                            band_fail <= 1'b1;
+                            current   <= Reset;
+                            div_run   <= 1'b0;
                         end
                     end
 
@@ -391,10 +435,11 @@ module kdc_sequencer (
                             band_fail <= 1'b1;
                             current   <= Reset;
                         end else if (good == 7'(AcquireGood)) begin
-                            current <= Settle;
-                            timer   <= '0;
-                            good    <= '0;
+                            current   <= Settle;
+                            timer     <= '0;
+                            good      <= '0;
                             lol_count <= '0;
+                            bias_fast <= 1'b0;
                         end else if (timer == 11'(AcquireTimeout)) begin
                             if (timed_out) begin
                                 band_fail <= 1'b1;
@@ -425,7 +470,8 @@ module kdc_sequencer (
                         lol_count <= saturated ? lol_count + 1'b1 : (measured ? '0 : lol_count);
 
                         if (saturated && 5'(lol_count) + 5'd1 >= 5'(lol_cycles)) begin
-                            lol <= 1'b1;
+                            lol        <= 1'b1;
+                            bias_fast  <= 1'b1;
                             current    <= Band;
                             bit_index  <= 3'd4;
                             result     <= '0;
@@ -445,6 +491,7 @@ module kdc_sequencer (
                             pair_bad   <= 1'b0;
                             calculating <= 1'b0;
                         end else if (timer == 11'(SettleTimeout)) begin
+                            bias_fast  <= 1'b1;
                             current    <= Band;
                             bit_index  <= 3'd4;
                             result     <= '0;
@@ -583,6 +630,7 @@ module kdc_sequencer (
                         if (saturated && 5'(lol_count) + 5'd1 >= 5'(lol_cycles)) begin
                             lol          <= 1'b1;
                             lock         <= 1'b0;
+                            bias_fast    <= 1'b1;
                             move_pending <= 1'b0;
                             filter_shift <= 1'b0;
                             current      <= Band;
@@ -600,9 +648,16 @@ module kdc_sequencer (
                         end
                     end
 
-                    default: current <= Reset;
+                    default: begin
+                        current   <= Reset;
+                        bias_fast <= 1'b1;
+                    end
                 endcase
             end
+
+            // Keep the bias filter in for the preset-mode loop runs, which start in tracking
+            if (preset)
+                bias_fast <= 1'b0;
         end
     end
 

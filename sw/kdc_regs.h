@@ -42,7 +42,7 @@
 /* calibrated bandwidth in eighths of 1.5 MHz */
 #define KDC_CTRL_BW_SCALE_LSB      4u
 #define KDC_CTRL_BW_SCALE_MASK     0x00F0u
-/* sequencer state */
+/* sequencer state (0 RESET to 6 TRACK and 7 WAIT) */
 #define KDC_STATUS_STATE_LSB       0u
 #define KDC_STATUS_STATE_MASK      0x000Fu
 /* lock declared */
@@ -51,7 +51,7 @@
 /* loss of lock since last cleared */
 #define KDC_STATUS_LOL_LSB         5u
 #define KDC_STATUS_LOL_MASK        0x0020u
-/* band search found no band */
+/* band search found no band or the DCO did not start */
 #define KDC_STATUS_BAND_FAIL_LSB   6u
 #define KDC_STATUS_BAND_FAIL_MASK  0x0040u
 /* gain or ratio calibration failed */

@@ -11,7 +11,7 @@ module kdc_cosim_tb;
     logic [19:0] therm = '0;
     logic        sign = 1'b0;
     logic        done = 1'b0;
-    logic [3:0]  dout2;
+    logic [4:0]  dout2;
     logic [31:0] dout1;
     logic [31:0] dout0;
     string       path;

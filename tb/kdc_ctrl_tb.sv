@@ -40,6 +40,7 @@ module kdc_ctrl_tb;
     logic              pready;
     logic              pslverr;
     logic              lock;
+    logic              bias_fast;
 
     kdc_ctrl dut (
         .clk_ref, .rst_n,
@@ -48,7 +49,7 @@ module kdc_ctrl_tb;
         .therm, .sign, .done,
         .preset_mode (1'b1), .preset_enable (loop_enable), .preset_coarse (coarse_preset),
         .preset_acq (acq_preset), .preset_fine (fine_preset), .preset_alpha (alpha), .preset_beta (beta),
-        .coarse, .acq, .fine, .div_rst_n, .lock, .e, .e_valid, .integral
+        .coarse, .acq, .fine, .div_rst_n, .lock, .bias_fast, .e, .e_valid, .integral
     );
 
     always #(Period / 2) clk_ref = ~clk_ref;
@@ -184,10 +185,12 @@ module kdc_ctrl_tb;
         #(3 * Period);
         check(coarse == 5'd5 && acq == 48'h3ff && fine == 7'd100, "presets during reset");
         check(!div_rst_n, "divider held in reset");
+        check(bias_fast, "bias filter bypassed in reset");
         @(negedge clk_ref);
         rst_n = 1'b1;
         @(posedge clk_ref);
         #1 check(!div_rst_n, "divider still held after first edge");
+        check(!bias_fast, "bias filter in from the first edge in preset mode");
         @(posedge clk_ref);
         #1 check(div_rst_n, "divider released on the second edge");
 

@@ -26,6 +26,7 @@ module kdc_logic_tb;
     logic [6:0]        fine;
     logic              div_rst_n;
     logic              lock;
+    logic              bias_fast;
     logic signed [6:0] e;
     logic              e_valid;
     logic [17:0]       integral;
@@ -43,7 +44,7 @@ module kdc_logic_tb;
         .therm, .sign, .done,
         .preset_mode (1'b0), .preset_enable (1'b0), .preset_coarse (5'd0), .preset_acq (6'd0),
         .preset_fine (7'd0), .preset_alpha (8'd0), .preset_beta (10'd0),
-        .coarse, .acq, .fine, .div_rst_n, .lock, .e, .e_valid, .integral
+        .coarse, .acq, .fine, .div_rst_n, .lock, .bias_fast, .e, .e_valid, .integral
     );
 
     always #(Period / 2) clk_ref = ~clk_ref;
@@ -57,6 +58,7 @@ module kdc_logic_tb;
         count += $isunknown(acq);
         count += $isunknown(fine);
         count += $isunknown(div_rst_n);
+        count += $isunknown(bias_fast);
         if (all_outputs) begin
             count += $isunknown(lock);
             count += $isunknown(prdata);
@@ -103,9 +105,9 @@ module kdc_logic_tb;
             #100;
             unknown += unknown_outputs(rst_n);
             units = thermometer(acq);
-            $fdisplay(Stdout, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", coarse, units, fine,
+            $fdisplay(Stdout, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", coarse, units, fine,
                       div_rst_n, lock, dut.state, dut.lol, dut.band_fail, dut.cal_fail, dut.drift_limit,
-                      read_data, e, e_valid, integral, dut.drift_moves, unknown);
+                      read_data, e, e_valid, integral, dut.drift_moves, bias_fast, unknown);
             $fflush(Stdout);
         end
     end

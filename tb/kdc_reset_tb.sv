@@ -24,6 +24,7 @@ module kdc_reset_tb;
     logic [6:0]        fine;
     logic              div_rst_n;
     logic              lock;
+    logic              bias_fast;
     logic signed [6:0] e;
     logic              e_valid;
     logic [17:0]       integral;
@@ -41,7 +42,7 @@ module kdc_reset_tb;
         .therm, .sign, .done,
         .preset_mode (1'b0), .preset_enable (1'b0), .preset_coarse (5'd0), .preset_acq (6'd0),
         .preset_fine (7'd0), .preset_alpha (8'd0), .preset_beta (10'd0),
-        .coarse, .acq, .fine, .div_rst_n, .lock, .e, .e_valid, .integral
+        .coarse, .acq, .fine, .div_rst_n, .lock, .bias_fast, .e, .e_valid, .integral
     );
 
     kdc_cosim wrapper (
@@ -72,6 +73,7 @@ module kdc_reset_tb;
         expect_known($isunknown(acq), "acq");
         expect_known($isunknown(fine), "fine");
         expect_known($isunknown(div_rst_n), "div_rst_n");
+        expect_known($isunknown(bias_fast), "bias_fast");
         expect_known($isunknown(dout2), "wrapper dout2");
         expect_known($isunknown(dout1), "wrapper dout1");
         expect_known($isunknown(dout0), "wrapper dout0");

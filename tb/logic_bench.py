@@ -19,10 +19,12 @@ from model.plant import (ACQ_MID, F_TARGET, FINE_MID, STAGES, T_REF, Corner, Pla
 BUILD = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
 RTL = [ROOT / "rtl" / "kdc_regs_pkg.sv"] + sorted(path for path in (ROOT / "rtl").glob("*.sv")
                                                   if path.name != "kdc_regs_pkg.sv")
-STATES = {"reset": 0, "band": 1, "acquire": 2, "settle": 3, "gaincal": 4, "ratiocal": 5, "track": 6}
+STATES = {"reset": 0, "band": 1, "acquire": 2, "settle": 3, "gaincal": 4, "ratiocal": 5, "track": 6, "wait": 7}
+# States in which bias_fast bypasses the bias filter
+BIAS_FAST_STATES = {STATES[name] for name in ("reset", "wait", "band", "acquire")}
 NOMINAL_G0 = 0.032
 COLUMNS = ("coarse", "units", "fine", "div_rst_n", "lock", "state", "lol", "band_fail", "cal_fail",
-           "drift_limit", "prdata", "e", "e_valid", "integral", "moves", "unknown")
+           "drift_limit", "prdata", "e", "e_valid", "integral", "moves", "bias_fast", "unknown")
 
 # Heating rates in degrees per reference cycle
 SPEC_RATE = 10.0 / 1e-3 * T_REF
@@ -32,6 +34,10 @@ SPEC_STRETCH = 100_000
 # A drift move, or a cold lock, may leave the phase at most this many TDC steps from zero. The
 # quantised loop reaches about 2 steps, TDC offset included, while heating at 1000 C/ms.
 PEAK_STEPS = 3
+
+# WAIT counts this many cycles with divider edges and gives up after four times as many
+BIAS_WAIT = 128
+WAIT_TIMEOUT = 4 * BIAS_WAIT
 
 
 class SimulationError(RuntimeError):
@@ -67,6 +73,9 @@ def build():
 class Harness:
     """The logic in Icarus, one reference cycle per line on stdin and stdout."""
 
+    # Harnesses of the running case, for the bias_fast check
+    opened = []
+
     def __init__(self, corner, temp=None):
         self.process = subprocess.Popen(["vvp", "-n", str(BUILD / "kdc_logic_tb.vvp")], stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, text=True, bufsize=1)
@@ -81,6 +90,9 @@ class Harness:
         self.cycles = 0
         self.unknown = 0
         self.errors = []
+        self.bias_errors = []
+        self.state_cycles = {}
+        Harness.opened.append(self)
 
     def close(self):
         unknown_total[0] += self.unknown + len(self.errors)
@@ -110,7 +122,14 @@ class Harness:
             out["units"] = ACQ_MID
         self.cycles += 1
 
+        # Check the bias filter bypass against the state
+        state = out["state"]
+        self.state_cycles[state] = self.state_cycles.get(state, 0) + 1
+        if out["bias_fast"] != (state in BIAS_FAST_STATES):
+            self.bias_errors.append(f"bias_fast {out['bias_fast']} in state {state} at cycle {self.cycles}")
+
         # Convert the phase of this edge
+        self.plant.time = self.cycles * T_REF
         codes = None if self.out is None else (self.out["coarse"], self.out["units"], self.out["fine"])
         if not out["div_rst_n"]:
             self.plant.hold()
@@ -443,14 +462,79 @@ def case_acq_unit_error(case, corner):
     case_ramp(case, wide, label="cooling with the wide unit", cooling=True)
 
 
+def case_early_enable(case, corner):
+    """Enable on the first cycle after reset while the DCO has not started yet.
+
+    The DCO runs from 1 us after power-up, 2 % low at first and settling with the 60 ns time
+    constant of the bypassed bias filter. The band must match that of a late enable.
+    """
+    starting = corner.with_(start_time=1e-6, start_error=-0.02, start_tau=60e-9)
+    chosen = {}
+    for label, delay in (("early", 0), ("late", 1000)):
+        harness = Harness(starting)
+        try:
+            harness.rst_n = 0
+            harness.run(4)
+            harness.rst_n = 1
+            harness.run(delay)
+            harness.enable()
+            start = harness.cycles
+            flagged = [False]
+
+            def watch(out):
+                flagged[0] |= out["band_fail"] == 1
+                return out["lock"] == 1
+
+            locked = harness.run(12_000, until=watch)
+            case.check(locked, f"{label} enable: no lock within 12000 cycles (state {harness.out['state']})")
+            case.check(not flagged[0], f"{label} enable: band_fail set")
+            wait = harness.state_cycles.get(STATES["wait"], 0)
+            case.check(BIAS_WAIT <= wait < WAIT_TIMEOUT, f"{label} enable: {wait} cycles in WAIT")
+            if locked:
+                chosen[label] = harness.read("COARSE")
+                check_good_lock(case, harness, harness.cycles - start)
+                case.note(f"{label} enable: {wait} cycles in WAIT, bias_fast checked in "
+                          f"{sum(harness.state_cycles.values())} cycles")
+        finally:
+            harness.close()
+    if len(chosen) == 2:
+        case.check(chosen["early"] == chosen["late"], f"coarse {chosen['early']} after an early enable, "
+                                                      f"{chosen['late']} after a late one")
+
+
+def case_dead_dco(case, corner):
+    """A DCO that never starts: WAIT times out, sets band_fail and never locks."""
+    harness = Harness(corner.with_(start_time=np.inf))
+    try:
+        harness.power_up()
+        harness.enable()
+        start = harness.cycles
+        harness.run(WAIT_TIMEOUT + 100, until=lambda out: out["band_fail"] == 1 or out["lock"] == 1)
+        elapsed = harness.cycles - start
+        case.check(harness.out["band_fail"] == 1, "band_fail not set")
+        case.check(harness.previous is not None and harness.previous["state"] == STATES["wait"],
+                   "band_fail not set from WAIT")
+        more = harness.run(1000, until=lambda out: out["lock"] == 1)
+        case.check(not more and harness.out["state"] == STATES["reset"], "sequencer did not stop in RESET")
+        seen = set(harness.state_cycles)
+        case.check(seen <= {STATES["reset"], STATES["wait"]}, f"states {sorted(seen)} reached")
+        case.note(f"band_fail {elapsed} cycles after the enable write, states {sorted(seen)}")
+    finally:
+        harness.close()
+
+
 def run_case(results, corner_name, name, function, *arguments):
     case = Case(corner_name, name)
     started = time.process_time()
+    Harness.opened = []
     try:
         function(case, *arguments)
     except SimulationError as problem:
         print(f"logic bench: {problem}", file=sys.stderr)
         raise
+    for harness in Harness.opened:
+        case.check(not harness.bias_errors, f"bias_fast wrong in {len(harness.bias_errors)} cycles, first "
+                                            f"{harness.bias_errors[0] if harness.bias_errors else ''}")
     verdict = "pass" if not case.failures else "FAIL"
     detail = "; ".join(case.failures + case.notes)
     print(f"case {corner_name} {name}: {verdict} ({time.process_time() - started:.1f} CPU-s) {detail}", flush=True)
@@ -490,6 +574,8 @@ def main():
         run_case(results, name, "reset_midcal", case_reset_midcal, corner)
         run_case(results, name, "release_0p69ns", case_cold_start, corner, 0.69e-9)
         run_case(results, name, "release_1p11ns", case_cold_start, corner, 1.11e-9)
+        run_case(results, name, "early_enable", case_early_enable, corner)
+        run_case(results, name, "dead_dco", case_dead_dco, corner)
     run_case(results, "slow", "acq_unit_error", case_acq_unit_error, corners["slow"])
 
     # Take the fast corner's tracking step at 105 C (414.88 against 288.39 kHz in the dco bench),

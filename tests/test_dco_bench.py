@@ -45,7 +45,8 @@ def test_transient_deck_drives_every_bank_input():
     run = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
     deck = dco.transient_deck(run)
     line = next(text for text in deck.splitlines() if text.startswith("xdco "))
-    nodes = line.split()[4:64]
+    assert line.split()[4] == "bias_fast"
+    nodes = line.split()[5:65]
     assert all(node.startswith("d_group") for node in nodes)
     for node in set(nodes):
         assert f"xb_{node[2:]} {node} " in deck

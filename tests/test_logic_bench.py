@@ -66,7 +66,7 @@ class FakeProcess:
         return self.line
 
 
-@pytest.mark.parametrize("line", ["", "16 24 64 0 0 0 0 0 0 0 X -1 0 131072 0 0\n", "16 24 64\n"])
+@pytest.mark.parametrize("line", ["", "16 24 64 0 0 0 0 0 0 0 X -1 0 131072 0 1 0\n", "16 24 64\n"])
 def test_harness_fails_on_a_garbled_line(line):
     harness = logic_bench.Harness.__new__(logic_bench.Harness)
     harness.process = FakeProcess(line)
@@ -74,3 +74,49 @@ def test_harness_fails_on_a_garbled_line(line):
     harness.rst_n, harness.apb, harness.cycles, harness.unknown, harness.errors = 0, (0, 0, 0, 0, 0), 0, 0, []
     with pytest.raises(logic_bench.SimulationError):
         harness.step()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    print("building the logic harness")
+    logic_bench.BUILD = tmp_path_factory.mktemp("logic")
+    logic_bench.build()
+    return logic_bench.load_corners()["typ"]
+
+
+def test_wait_leaves_for_band_search_once_the_divider_runs(built):
+    print("enabling with a running DCO: WAIT counts its edges, then the band search starts")
+    harness = logic_bench.Harness(built)
+    try:
+        harness.power_up()
+        assert harness.out["bias_fast"] == 1
+        harness.enable()
+        harness.run(1)
+        assert harness.out["state"] == logic_bench.STATES["wait"] and harness.out["div_rst_n"] == 1
+        start = harness.cycles
+        harness.run(1)
+        assert (harness.out["coarse"], harness.out["units"], harness.out["fine"]) == (0, 0, 0)
+        left = harness.run(logic_bench.WAIT_TIMEOUT, until=lambda out: out["state"] != logic_bench.STATES["wait"])
+        assert left and harness.out["state"] == logic_bench.STATES["band"]
+        assert logic_bench.BIAS_WAIT < harness.cycles - start < logic_bench.WAIT_TIMEOUT
+        assert harness.out["band_fail"] == 0 and harness.out["bias_fast"] == 1 and not harness.bias_errors
+    finally:
+        harness.close()
+
+
+def test_wait_times_out_on_a_dco_that_never_starts(built):
+    print("enabling with a dead DCO: WAIT times out after four times BiasWait cycles")
+    harness = logic_bench.Harness(built.with_(start_time=float("inf")))
+    try:
+        harness.power_up()
+        harness.enable()
+        harness.run(1)
+        assert harness.out["state"] == logic_bench.STATES["wait"]
+        start = harness.cycles
+        harness.run(logic_bench.WAIT_TIMEOUT + 10, until=lambda out: out["band_fail"] == 1)
+        assert harness.out["band_fail"] == 1 and harness.out["state"] == logic_bench.STATES["reset"]
+        assert harness.cycles - start == logic_bench.WAIT_TIMEOUT
+        assert harness.status()["band_fail"] == 1 and harness.status()["state"] == 0
+        assert not harness.bias_errors
+    finally:
+        harness.close()

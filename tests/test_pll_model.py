@@ -284,6 +284,15 @@ def test_cold_start_reaches_lock_and_a_dead_band_fails():
     cycles, flags = model.cold_start()
     assert cycles is not None and 700 < cycles < 3000
     assert not flags["band_fail"]
+    assert pll_model.BIAS_WAIT < flags["wait_cycles"] < pll_model.WAIT_TIMEOUT
     dead = Model(TYPICAL.with_(f_mid=4.6e9))
     cycles, flags = dead.cold_start(limit=8000)
     assert cycles is None and flags["band_fail"]
+    assert flags["wait_cycles"] is not None
+
+
+def test_cold_start_waits_out_a_slow_dco():
+    print("starting from cold on a plant too slow at every bank's top, which WAIT must time out")
+    slow = Model(TYPICAL.with_(f_mid=3.0e9))
+    cycles, flags = slow.cold_start(limit=8000)
+    assert cycles is None and flags["band_fail"] and flags["wait_cycles"] is None

@@ -203,9 +203,10 @@ def acq_word(units):
     return (1 << min(units, 48)) - 1
 
 
-def pack(e, div_rst_n, coarse, fine, acq):
-    word = ((e & 0x7F) << 61) | (div_rst_n << 60) | (coarse << 55) | (fine << 48) | acq
-    return f"{word >> 64:x} {(word >> 32) & 0xFFFFFFFF:08x} {word & 0xFFFFFFFF:08x}"
+def pack(e, div_rst_n, coarse, fine, acq, bias_fast=0):
+    """The wrapper's output words; the filter switch stays closed until the first edge after reset."""
+    word = (bias_fast << 68) | ((e & 0x7F) << 61) | (div_rst_n << 60) | (coarse << 55) | (fine << 48) | acq
+    return f"{word >> 64:02x} {(word >> 32) & 0xFFFFFFFF:08x} {word & 0xFFFFFFFF:08x}"
 
 
 class WrapperReference:
@@ -242,7 +243,7 @@ class WrapperReference:
         magnitude = 2 * self.count + 1
         e = magnitude if self.sign else -magnitude
         if not self.started:
-            return pack(e, self.div_rst_n, p.coarse, p.fine, acq_word(p.acq))
+            return pack(e, self.div_rst_n, p.coarse, p.fine, acq_word(p.acq), bias_fast=1)
         return pack(e, self.div_rst_n, self.coarse_q, self.filter[2], self.acq_q)
 
     def run(self, lines):

@@ -146,12 +146,12 @@ The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.57 dB
 | Block | Folder | Contents |
 |---|---|---|
 | `kdc_coil` | `dco/` | pi model of the 1 nH coil, Q and inductance from the corner's `coil_q` and `coil_l_scale` |
-| `kdc_dco` | `dco/` | NMOS and PMOS cross-coupled pairs, PMOS tail mirror, 5-bit MIM coarse bank, 48-unit acquisition bank, 7-bit tracking bank |
-| `kdc_bias` | `bias/` | reference current from a kit resistor, start-up, output mirror into the DCO's tail diode |
+| `kdc_dco` | `dco/` | NMOS and PMOS cross-coupled pairs, PMOS tail mirror with an RC filter on its gate (about 400 kΩ and 10 pF, bypassed by a kit switch while `bias_fast` is high), 5-bit MIM coarse bank, 48-unit acquisition bank, 7-bit tracking bank |
+| `kdc_bias` | `bias/` | reference current from a kit resistor, start-up, output mirror into the DCO's tail diode (1.97 to 3.41 mA in the tail over the corners) |
 | `kdc_clkbuf` | `clkbuf/` | AC-coupled self-biased input stage on both tank nodes, tapered chain into 150 fF at `clk_adc`, a separate tap for the divider |
 | `kdc_div` | `div/` | TSPC ÷2, TSPC ÷3 and a static ÷5 of kit cells, all with reset |
 | `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, START/STOP gates, 20 vernier stages of 25 transistors whose sense amplifiers hold their decisions until a precharge after the capture edge, mutual-exclusion sign latch, done latch |
-| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
+| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer with a bias wait and the filter switch, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
 
 Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`), in the logic's preset mode. The register map is one table, `regs/kdc_regs.csv`, from which `make regs` (`regs/gen_regs.tcl`) generates `rtl/kdc_regs_pkg.sv`, `sw/kdc_regs.h` and `model/kdc_regs.py`. The phase-domain model is `model/plant.py` (DCO, divider and TDC) and `model/pll_model.py` (the loop with the logic's arithmetic), described in `doc/model.md`.
 

@@ -1,6 +1,6 @@
 # Loop control logic
 
-`kdc_ctrl` runs on the 125 MHz reference clock. It captures the TDC result on the falling edge, retimes it on the rising edge, decodes it mid-rise in half steps and filters it onto the DCO banks. A sequencer brings the loop up from reset: it searches the coarse band, acquires the frequency on the acquisition bank, settles on the tracking bank, measures its own loop gain and the acquisition unit, and then tracks. In tracking it recentres the tracking bank with the acquisition bank as the die temperature moves, and it declares lock and loss of lock. Software sees all of it through a 16-bit APB register block.
+`kdc_ctrl` runs on the 125 MHz reference clock. It captures the TDC result on the falling edge, retimes it on the rising edge, decodes it mid-rise in half steps and filters it onto the DCO banks. A sequencer brings the loop up from reset: it waits for the DCO and its bias to start, searches the coarse band, acquires the frequency on the acquisition bank, settles on the tracking bank, measures its own loop gain and the acquisition unit, and then tracks. In tracking it recentres the tracking bank with the acquisition bank as the die temperature moves, and it declares lock and loss of lock. Software sees all of it through a 16-bit APB register block.
 
 ## Ports
 
@@ -22,6 +22,7 @@
 | `fine` | out | 7 | tracking bank, binary, a higher code gives a lower frequency |
 | `div_rst_n` | out | 1 | divider reset, released on a rising reference edge |
 | `lock` | out | 1 | lock declared |
+| `bias_fast` | out | 1 | 1 closes the switch across the DCO's bias filter resistor, from a flip-flop that resets to 1 |
 | `e`, `e_valid`, `integral` | out | 7, 1, 18 | decoded error, its valid flag and the tracking integrator, for observation |
 
 Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
@@ -31,6 +32,7 @@ Every bank word comes straight from a flip-flop, so a code change cannot glitch 
 | State | Code | Action | Exit |
 |---|---|---|---|
 | RESET | 0 | banks at coarse 16, acquisition 24, tracking 64, divider held | `ENABLE` set and no `BAND_FAIL` |
+| WAIT | 7 | banks at their top frequency (codes 0), divider running, readings that prove a divider edge counted | BAND after 128 such readings; time-out 512 cycles sets `BAND_FAIL` and returns to RESET |
 | BAND | 1 | five trials of successive approximation on the coarse bank | ACQUIRE at the chosen code |
 | ACQUIRE | 2 | PI loop on the acquisition bank | \|e\| ≤ 5 (\|code\| ≤ 2.5) for 32 cycles; time-out 512 cycles |
 | SETTLE | 3 | PI loop on the tracking bank with `ALPHA`, `BETA` and `BANG` | \|e\| ≤ 3 for 64 cycles; time-out 1024 cycles |
@@ -38,7 +40,13 @@ Every bank word comes straight from a flip-flop, so a code change cannot glitch 
 | RATIOCAL | 5 | settle, step one acquisition unit, settle | `RATIO` written, or `CAL_FAIL` |
 | TRACK | 6 | PI loop, drift tracking, lock detection | loss of lock returns to BAND |
 
+The DCO's tail mirror has an RC filter on its gate (about 400 kΩ and 10 pF, 2.4 to 6.7 µs over the corners), which is far slower than the band search. `bias_fast` bypasses it in RESET, WAIT, BAND and ACQUIRE and goes to 0 on the edge that enters SETTLE, so the filter is in through GAINCAL, RATIOCAL and TRACK. Every return to RESET or BAND sets it to 1 on the same edge as the state. It is 1 while `rst_n` is asserted and in manual mode, and 0 from the first edge in preset mode.
+
 Clearing `ENABLE` returns to RESET from any state and clears `BAND_FAIL`. The first ACQUIRE time-out repeats the band search, and the second sets `BAND_FAIL`. `BAND_FAIL` is also set when the acquisition bank sits at an end with the TDC saturated outward for 64 cycles. With `BAND_FAIL` set the sequencer stays in RESET until you clear and set `ENABLE` again.
+
+### Start-up wait
+
+WAIT gives the bias 128 reference cycles with divider edges (1.02 µs) to settle before the band search starts. The `bias` bench finds the tail current within 0.6 % of its value 0.35 µs after the end of its supply ramp at the worst corner (slow, −40 °C), with the filter bypassed, and its row `bias_settle` holds that time to 1.0 µs. The logic has no divider input and must learn of edges from the TDC. A DCO that has not started leaves the PFD with up set and no reset, so the reference wins the sign latch and the conversion never ends. That reads as saturated late, exactly like a divider edge beyond full scale. The sequencer therefore counts only readings that prove an edge, which are an early sign or a finished conversion. To make a running DCO give such readings, the banks are placed at their top frequency during WAIT. Every die that can reach the target then runs fast there, so its divider edges come early once the release delay and the first slow cycles have been worked off. A DCO that never starts, or one that is slow of the target even at the top codes, times out after 512 cycles and sets `BAND_FAIL`. The band search then starts from coarse 16, acquisition 24 and tracking 64 as before, with the divider held for two cycles.
 
 ### Band search
 
@@ -89,10 +97,10 @@ The register table `regs/kdc_regs.csv` generates the SystemVerilog package `rtl/
 | 0x00 | CTRL | ENABLE | 0 | rw | 0 | run the start-up sequence and the loop |
 | | | MANUAL | 1 | rw | 0 | banks from COARSE, ACQ and FINE, divider running |
 | | | BW_SCALE | 7:4 | rw | 8 | calibrated bandwidth in eighths of 1.5 MHz |
-| 0x04 | STATUS | STATE | 3:0 | ro | 0 | sequencer state |
+| 0x04 | STATUS | STATE | 3:0 | ro | 0 | sequencer state (0 RESET to 6 TRACK and 7 WAIT) |
 | | | LOCK | 4 | ro | 0 | lock declared |
 | | | LOL | 5 | w1c | 0 | loss of lock since last cleared |
-| | | BAND_FAIL | 6 | ro | 0 | no band reaches the target |
+| | | BAND_FAIL | 6 | ro | 0 | no band reaches the target, or the DCO did not start |
 | | | CAL_FAIL | 7 | ro | 0 | gain or ratio calibration failed |
 | | | DRIFT_LIMIT | 8 | ro | 0 | drift tracking reached an acquisition end |
 | 0x08 | COARSE | CODE | 4:0 | rw | 16 | coarse code, written in manual mode |
@@ -115,18 +123,20 @@ COARSE, ACQ and FINE read back the bank words in every mode.
 
 ## Logic bench
 
-The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`.
+The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`. In every case the bench also checks `bias_fast` on every cycle against the state (1 in RESET, WAIT, BAND and ACQUIRE, 0 from SETTLE to TRACK).
 
 | Case | Run at | What it checks |
 |---|---|---|
 | cold_start | typ, slow, fast | lock, no fail flag, chosen coarse code within one of the nearest, measured G0 within 30 % and ratio within 25 % of the plant's, no saturation in 2000 cycles of lock |
 | band_top, band_bottom | each corner | the same with the target between codes 0 and 1, and 0.2 steps above code 31 |
-| no_band | each corner | a DCO 3 % below the target at every bank's top sets `BAND_FAIL` and never locks |
+| no_band | each corner | a DCO 3 % below the target at every bank's top sets `BAND_FAIL` (from the WAIT time-out) and never locks |
 | cal_fail | each corner | a TDC step five times the design's sets `CAL_FAIL`, keeps `ALPHA` 28 and `BETA` 20, and the loop still locks |
 | ramp | each corner | lock at −40 °C, heat to 105 °C without loss of lock or saturation, tracking code within 16 to 111, and a move at 10 °C/ms once the tracking code reaches the window edge |
 | relock | each corner | a 1 ns phase jump raises `LOL`, the loop locks again, writing 1 clears `LOL` |
 | reset_midcal | each corner | reset in GAINCAL gives mid codes and a held divider, the registers return to reset, disabling in RATIOCAL returns to RESET, and the loop locks again |
 | release_0p69ns, release_1p11ns | each corner | cold start with the divider's release delay of fast and slow |
+| early_enable | each corner | `ENABLE` written right after reset, with a DCO that starts 1 µs after power-up 2 % low and settles with 60 ns: the same coarse code as an enable 1000 cycles later, lock, no `BAND_FAIL` at any time |
+| dead_dco | each corner | a DCO that never starts: `BAND_FAIL` from the WAIT time-out, only RESET and WAIT reached, no lock |
 | acq_unit_error | slow | acquisition units 1.7 times the short decks' value: lock, measured ratio within 25 %, and the ramp run the other way, cooling from 105 to −40 °C, where drift tracking moves the wide units |
 | fine_step_at_105C | fast | cold start with the fast corner's tracking step at 105 °C, 1.44 times its step at −40 °C, where the calibration pulses come nearest to saturation |
 
