@@ -442,7 +442,12 @@ def phase_errors(result):
 
 
 def start_phase(result):
-    """The first compared phase error, and the oscillator frequency from the divider's first period."""
+    """The first compared phase error, and the oscillator frequency over the divider's first period.
+
+    The frequency is counted on the divider's input clock between the divider's two edges, not taken
+    from the time between them: the first edge after the divider's release comes late by up to 15 ps
+    at the slow corner, which read the frequency up to 21 MHz high.
+    """
     data, level = result["data"], 0.5 * result["vdd"]
     time = data[:, 0]
     ref = clock_edges.crossings(time, data[:, 1], level)
@@ -450,7 +455,11 @@ def start_phase(result):
     edge = ref[np.argmin(np.abs(ref - result["compared"]))]
     if len(div) < 2 or abs(div[-1] - edge) > T_REF / 2:
         raise spice_io.SpiceError("the divider gave no edge near the first compared reference edge")
-    return div[-1] - edge, N_DIV / (div[-1] - div[-2])
+    clock = clock_edges.crossings(time, data[:, 3], level)
+    clock = clock[(clock >= div[-2]) & (clock <= div[-1])]
+    if len(clock) < N_DIV // 2:
+        raise spice_io.SpiceError("the divider's input clock gave too few edges in the divider's first period")
+    return div[-1] - edge, (len(clock) - 1) / (clock[-1] - clock[0])
 
 
 def logic_errors(result, ref):

@@ -328,3 +328,20 @@ def test_maximum_steps_of_the_loop_decks():
     assert loop.max_step(False) == 4e-12
     assert loop.max_step(False, careful=1) == 3e-12
     assert loop.max_step(False, careful=2) == 2.5e-12
+
+
+def test_start_phase_counts_the_clock_not_the_late_first_edge():
+    # A 3.74 GHz clock into the divider, a divider whose first edge after release is 15 ps late,
+    # and a reference edge 20 ps before the second divider edge
+    f_dco, vdd = 3.74e9, 1.14
+    times = np.arange(0, 30e-9, 2e-12)
+    period = 1 / f_dco
+    clock = square(times, np.arange(1e-9, 30e-9, period), vdd, width=period / 2, rise=10e-12)
+    first = 1e-9 + 40 * period
+    second = first + loop.N_DIV * period
+    divider = square(times, [first + 15e-12, second], vdd)
+    reference = square(times, [second - 20e-12], vdd)
+    data = np.column_stack([times, reference, divider, clock])
+    phase, frequency = loop.start_phase({"data": data, "vdd": vdd, "compared": second - 20e-12})
+    assert phase == pytest.approx(20e-12, abs=0.5e-12)
+    assert frequency == pytest.approx(f_dco, rel=2e-4)
