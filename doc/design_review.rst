@@ -238,7 +238,9 @@ kit decks.
      - weakens ``dco_pn`` margin
      - Measured and kept: the filter's part and the tail's part are each about 12 % of the
        whole phase noise at slow, so a 30 pF capacitor would gain about 0.5 dB in all for three
-       times the area.
+       times the area. At fast they are 36 % and 21 % of the whole (−110.86 and −113.21
+       against −106.37 dBc/Hz in run R), and 30 pF would gain about 1.6 dB there, where the
+       row is printed but not judged.
      - ``model`` bench ``pn_filter_1mhz_dbc`` and ``pn_tail_1mhz_dbc`` at every corner.
    * - B13-3
      - The tail device's noise near 2f0 reaches the tank through the tail node, and the budget
@@ -265,4 +267,4 @@ kit decks.
      - The added runs had no CPU figure, and CI was already 56 to 58 minutes.
      - weakens the CI time
      - Each added run's CPU time is measured and listed in the README's CPU table.
-     - README, CPU table of run Q.
+     - README, CPU table of run R.

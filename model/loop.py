@@ -445,7 +445,7 @@ def start_phase(result):
     """The first compared phase error, and the oscillator frequency over the divider's first period.
 
     The frequency is counted on the divider's input clock between the divider's two edges, not taken
-    from the time between them: the first edge after the divider's release comes late by up to 15 ps
+    from the time between them: the first edge after the divider's release comes up to 45 ps late
     at the slow corner, which read the frequency up to 21 MHz high.
     """
     data, level = result["data"], 0.5 * result["vdd"]

@@ -35,4 +35,4 @@ The move again overshot. The six units moved the loop by 31.3 MHz, 5.2 MHz a uni
 | first cycle within two TDC steps (`settled_cycle`) | 26 | 40 |
 | first cycle past zero | 39 | 55 |
 
-`lock` is met at slow (5.2 ps against 20 ps), and `lock_typ` and `lock` at typ still are. Note that at slow the error first crossed zero at cycle 55, six cycles before the held window begins, so the margin of the 100-cycle run is thin there. The fast corner was not run with this revision, because the machine had no core for it. The transistor check at slow, run by hand on the bench's folder with the bench's codes because the bench's own check would have ended too late, gave `count_errors` 0, `sign_errors` 0, `check_start_ps` 4.09 and `power_mw` 6.21. It drifted by about 11 ps a cycle to 102 ps, so the loop ran about 5 MHz below the prediction. The predicted correction of 37 tracking steps (61 to 24) missed by about 18 steps. A further start-phase run after a large tracking correction would catch that, at the cost of one more run. The cause of the large unit in the loop deck is still not separated.
+`lock` is met at slow (5.2 ps against 20 ps), and `lock_typ` and `lock` at typ still are. Note that at slow the error first crossed zero at cycle 55, six cycles before the held window begins, so the margin of the 100-cycle run is thin there. The fast corner was not run with this revision, because the machine had no core for it. The transistor check at slow, run by hand on the bench's folder with the bench's codes because the bench's own check would have ended too late, gave `count_errors` 0, `sign_errors` 0, `check_start_ps` 4.09 and `power_mw` 6.21. It drifted by about 11 ps a cycle to 102 ps, so the loop ran about 5 MHz below the prediction. The predicted correction of 37 tracking steps (61 to 24) missed by about 18 steps. A further start-phase run after a large tracking correction would catch that, at the cost of one more run. The cause of the large unit in the loop deck was found later: the divider's first edge after its release comes late, so the first period read the frequency high (`doc/failure_loop_first_divider_period.md`).
