@@ -19,51 +19,79 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
-- O: the `.ci/run` of revision 5e77e3c on a clean clone with an empty HOME (56.3 minutes, SIGNOFF OPEN, 31 of 38 items met).
+- R: the `.ci/run` of revision 12558de on a clean clone with an empty HOME (66.1 minutes, SIGNOFF OPEN, 33 of 40 items met).
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, −40 °C | `dco` | O | met |
-| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | O | met |
-| Coarse-band overlap | ≥ 10 % of a step | 392 % | slow, −40 °C | `dco` | O | met |
-| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | O | met |
-| DCO phase noise at 1 MHz (estimate) | ≤ −104 dBc/Hz | −115.96 dBc/Hz | slow | `model` | O | met |
-| PN(W) fit error | ≤ 1.5 dB | 3.95 dB (3.95 / 2.57 / 3.69 at typ / slow / fast) | typ | `model` | O | missed |
-| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | O | missed |
-| Design width against the rule | ≤ 10 % | 9.2 % | slow | `model` | O | met |
-| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.42 / 1.35 / 1.39 MHz | typ / slow / fast | `model` | O | met |
-| Loop peaking (model) | ≤ 2 dB | 1.19 dB | slow | `model` | O | met |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.25 ps (0.24 / 0.22 / 0.25) | fast | `model` | O | met |
-| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | O | met |
-| Peak phase error in that ramp (model) | ≤ 20 ps | 15.5 / 9.0 / 7.0 ps | typ / slow / fast | `model` | O | met |
-| Lock from cold start (model, stretch) | ≤ 3 µs | 8.10 µs (7.76 / 6.83 / 8.10) | fast | `model` | O | missed, gates nothing |
-| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | O | met |
-| TDC missing codes | 0 | 0 | every corner | `tdc` | O | met |
-| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | O | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | O | met |
-| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | O | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | O | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | O | missed |
-| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | O | met |
-| ADC clock duty cycle into 150 fF | 45 to 55 % | 49.3 % | slow | `clkbuf` | O | met |
-| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.4 ps | slow | `clkbuf` | O | met |
-| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −52.1 dBc (−53.3 / −53.1 / −52.1) | fast | `spur` | O | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 11.6 ps | typ | `loop` | O | met |
-| Lock at every corner, same figure | ≤ 20 ps | 11.6 / 6.6 / 7.1 ps | typ / slow / fast | `loop` | O | met |
-| Start error of the settling run | ≥ 50 ps | 65.6 / 71.7 / 61.4 ps | typ / slow / fast | `loop` | O | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | O | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | O | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.82 mW | typ | `loop` | O | met |
-| Phase error at the transistor check's first compared edge | printed | 11.9 / 4.8 / 8.1 ps | typ / slow / fast | `loop` | O | printed |
-| Model against transistors on the phase step | ≤ 20 % | 5.4 / 8.4 / 7.3 % | typ / slow / fast | `loop` | O | met |
-| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 32, 0 | Icarus | `logic` | O | met |
+| DCO lowest frequency | ≤ 3.70 GHz | 3.47 GHz | fast, 105 °C | `dco` | R | met |
+| DCO highest frequency | ≥ 3.80 GHz | 4.27 GHz | fast, −40 °C | `dco` | R | met |
+| Coarse-band overlap | ≥ 10 % of a step | 397 % | slow, −40 °C | `dco` | R | met |
+| Start-up ratio at the design width | ≥ 2 | 2.06 | slow, −40 °C | `dco` | R | met |
+| DCO phase noise at 1 MHz: pair, tank, tail, bias and filter (estimate) | ≤ −104 dBc/Hz | −115.65 dBc/Hz (−110.64 / −106.37 at typ / fast, printed) | slow, 105 °C | `model` | R | met |
+| PN(W) fit error | ≤ 1.5 dB | 4.23 dB (4.04 / 1.17 / 4.23 at typ / slow / fast) | fast | `model` | R | missed |
+| Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | R | missed |
+| Design width against the rule | ≤ 10 % | 2.4 % | slow | `model` | R | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.35 / 1.34 / 1.17 MHz | typ / slow / fast | `model` | R | met |
+| Loop peaking (model) | ≤ 2 dB | 1.23 dB (1.18 / 1.17 / 1.23) | fast | `model` | R | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.42 ps (0.29 / 0.24 / 0.42) | fast | `model` | R | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | R | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 6.7 / 2.7 / 7.4 ps | typ / slow / fast | `model` | R | met |
+| Lock from cold start, bias wait included (model, stretch) | ≤ 3 µs | 8.94 µs (8.92 / 8.82 / 8.94) | fast | `model` | R | missed, gates nothing |
+| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | R | met |
+| TDC missing codes | 0 | 0 | every corner | `tdc` | R | met |
+| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | R | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | R | met |
+| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | R | printed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | R | met |
+| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | R | missed |
+| Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | R | met |
+| ADC clock duty cycle into 150 fF, buffer on the DCO's tank | 45 to 55 % | 50.67 % (50.05 / 49.36 / 50.67) | fast | `clkbuf` | R | met |
+| ADC clock duty cycle, 10 mismatch samples (project row) | 45 to 55 % | 46.12 % (sample 5; 46.12 to 52.20) | slow | `clkbuf` | R | met |
+| ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.6 ps | slow | `clkbuf` | R | met |
+| Tail current settled within 0.6 % after the supply ramp (project row) | ≤ 1.0 µs | 0.35 µs (0.08 / 0.35 / 0.05) | slow, −40 °C | `bias` | R | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −51.2 dBc (−52.2 / −51.2 / −51.3) | slow | `spur` | R | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.7 ps | typ | `loop` | R | met |
+| Lock at every corner, same figure | ≤ 20 ps | 12.7 / 11.0 / 8.4 ps | typ / slow / fast | `loop` | R | met |
+| Start error of the settling run | ≥ 50 ps | 65.5 / 71.9 / 61.3 ps | typ / slow / fast | `loop` | R | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | R | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | R | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.90 mW (6.29 / 10.05 at slow / fast) | typ | `loop` | R | met |
+| Phase error at the transistor check's first compared edge | printed | 11.0 / 8.5 / 11.0 ps | typ / slow / fast | `loop` | R | printed |
+| Largest phase error of the transistor check's ten cycles | printed | 30.8 / 26.1 / 42.4 ps | typ / slow / fast | `loop` | R | printed |
+| Model against transistors on the phase step | ≤ 20 % | 6.1 / 7.9 / 7.0 % | typ / slow / fast | `loop` | R | met |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 38, 0 | Icarus | `logic` | R | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
-The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −308.1 / −291.3 / −305.9 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −142.5 / −92.6 / +34.6 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner's width sweep. Gain calibration measured G0 = 0.067 / 0.046 / 0.089 and set α = 13/16, 20/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.077 ps from the TDC, 0.150 ps from the tracking bank, 0.164 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). Ratio calibration leaves the phase 12.6 / 28.6 / 8.9 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. At typ the ramp's peak comes from its two acquisition moves, where the measured ratio (10.6 steps a unit) is about 4 % short. The cold start takes 6.8 to 8.1 µs, because the sequencer's own counts add up to about 670 reference cycles (`doc/model.md`).
+The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −306.3 / −290.9 / −303.6 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −126.1 / −94.9 / +65.7 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner, all its parts included. Gain calibration measured G0 = 0.063 / 0.042 / 0.089 and set α = 14/16, 21/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.114 ps from the TDC, 0.177 ps from the tracking bank, 0.352 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). The DCO's part grew from 0.164 ps at fast, because the DCO's phase noise there now holds the tail, bias and filter parts (−106.4 dBc/Hz against −111.0 for the pair alone). Ratio calibration leaves the phase 12.6 / 25.2 / 6.5 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. The cold start takes 8.8 to 8.9 µs, because the sequencer's own counts, the bias wait of 128 divider edges among them, add up to about 1100 reference cycles (`doc/model.md`).
 
-The settling runs entered two TDC steps of lock at cycles 40, 40 and 34 (typ, slow, fast), so the last 40 of their 90 cycles are held. At slow the start-phase runs moved the acquisition bank twice (codes 27, 35 and 32). The model follows the settling run within 5.4 / 8.4 / 7.3 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`). In run O every transistor check ran with the shunt and a 3 ps step from its start, and none stopped (`careful = 0`). The transistor deck cost 10.4 to 11.2 CPU-s per simulated ns, with the machine shared by the other runs.
+The settling runs entered two TDC steps of lock at cycles 39, 44 and 30 (typ, slow, fast), so the last 40 of their 90 cycles are held. No start-phase run moved the acquisition bank, because the bench now counts the loop's frequency on the oscillator's edges; with the divider's first period, which starts from a late first edge, it had read the loop up to 21 MHz high at slow and moved the bank twice (`doc/failure_loop_first_divider_period.md`). The model follows the settling run within 6.1 / 7.9 / 7.0 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`).
+
+The transistor check runs at the predicted codes and drifts by 1.7 to 3.6 ps a cycle. Counted on its own divider input, its oscillator runs 1.0 / 0.8 / 1.7 MHz above the frequency that the start-phase run and the measured tracking step predict (3.75093, 3.75083 and 3.75168 GHz against 3.74991, 3.74986 and 3.74999). The logic moves the tracking code the right way within the ten cycles (71 to 73 at fast), and every count and sign is right, but the cause of that offset is not separated yet. In run R the fast check stopped once with "Timestep too small" at 58.8 ns and was solved again at 2.5 ps (`careful = 2`); the typ and slow checks ran at the first level (the shunt and 3 ps). The transistor deck cost 11.0 to 13.0 CPU-s per simulated ns, with the machine shared by the other runs.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
+
+## The DCO's phase noise by source
+
+The `model` bench prints the DCO's phase noise at 1 MHz as the sum of its parts at the design width, each as a figure. The pair and the tank come from the width sweep (impulse sensitivity and `.noise` of each pair device). The tail, bias and filter parts come from `.noise` of `kdc_bias` and the tail cell with the tail held at its mean voltage in oscillation, times the tail pushing that two 12 ns transients measure at ±5 % tail current. The tail at 2f0 is the variance of the tail node's impulse sensitivity (twelve charge kicks) times the tail's noise at 7.5 GHz. All of them are estimates from simulated sensitivities and device noise, on the schematic, from run R (`doc/noise_sources.png`):
+
+| Part at 1 MHz (dBc/Hz) | typ | slow | fast |
+|---|---|---|---|
+| pair (`pn_pair_1mhz_dbc`) | −114.83 | −118.71 | −111.00 |
+| tank loss (`pn_tank_1mhz_dbc`) | −124.96 | −122.90 | −126.21 |
+| tail device's noise through the pushing (`pn_tail_1mhz_dbc`) | −117.05 | −124.30 | −113.21 |
+| tail node at 2f0 (`pn_tail2f0_1mhz_dbc`) | −129.55 | −131.46 | −127.41 |
+| bias generator and mirror diode (`pn_bias_1mhz_dbc`) | −122.97 | −131.06 | −117.60 |
+| filter resistor (`pn_filter_1mhz_dbc`) | −116.14 | −124.62 | −110.86 |
+| whole (`pn_1mhz_dbc`) | −110.64 | −115.65 | −106.37 |
+| tail current (mA) | 2.50 | 1.97 | 3.41 |
+| tail pushing (MHz/mA) | −49.1 | −23.8 | −66.0 |
+| tail noise current at 1 MHz (pA/√Hz) | 63.8 | 53.1 | 82.2 |
+| supply pushing (MHz/V) | −191 | −131 | −288 |
+| filter resistor (kΩ), its drop (mV) and the gate leakage through it (nA) | 439, 0.35, 0.80 | 456, 0.15, 0.33 | 382, 0.62, 1.63 |
+
+`dco_pn` is judged at slow and 105 °C, where the specification binds it, and is met there by 11.6 dB. The other corners are printed. At fast the whole is 2.4 dB inside the limit, and the filter resistor and the tail device are its largest parts, since the tail carries 3.41 mA and pushes at −66 MHz/mA there. Without the filter, the same mirror passed 599 pA/√Hz at slow, −100.0 dBc/Hz on its own (`doc/failure_dco_bias_noise.md`). The filter's part falls as 1/C², so a capacitor three times as large would gain about 1.6 dB in all at fast and 0.5 dB at slow, for three times the 10 pF's area; the design keeps 10 pF.
+
+The filter (a `rhigh` resistor of about 400 kΩ and 10 pF of MIM to vdd on the tail device's gate) is shorted by a kit switch while the logic's `bias_fast` is high: from reset through WAIT, band search and acquisition. The `bias` bench ramps the supply in 1 µs through `kdc_bias`, the closed switch and the mirror, with the tail held 0.40 V and then 0.30 V below vdd, at −40 and 105 °C. The tail current stays within 0.6 % of its final value 0.08 / 0.35 / 0.05 µs after the ramp (typ / slow / fast, worst at −40 °C), and opening the switch moves it by −0.23 / −0.11 / −0.51 %. The sequencer's WAIT state counts 128 divider edges (1.02 µs) before band search, three times the slowest settling. The C bring-up, which would set its own wait from the same figure, is not built yet.
 
 ## Running it
 
@@ -81,24 +109,23 @@ Run the tests (the Python and logic tests, then `signoff run` on every configura
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts all 35 bench runs of the configuration at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts up to 36 of the configuration's 48 bench runs at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run O took 56.3 minutes of wall time on 8 cores, of which `signoff run` took 55.9, and ended SIGNOFF OPEN. Its bench runs used 440 CPU-minutes, printed by each run as `cpu_s`:
+Run R took 66.1 minutes of wall time on 8 cores, of which `signoff run` took 65.9, and ended SIGNOFF OPEN. Its bench runs used 463 CPU-minutes, printed by each run as `cpu_s`:
 
-| Bench | Runs | CPU-minutes, run O | Longest run (CPU-minutes) |
+| Bench | Runs | CPU-minutes, run R | Longest run (CPU-minutes) |
 |---|---|---|---|
-| `tdc` | 3 corners and 10 mismatch samples | 167.4 | 16.1 |
-| `loop` | 3 | 142.0 | 49.5 |
-| `model` | 3 | 71.7 | 25.1 |
-| `dco` | 6 | 28.3 | 5.3 |
-| `spur` | 3 | 16.7 | 5.9 |
-| `div` | 3 | 8.8 | 3.6 |
-| `clkbuf` | 3 | 2.9 | 1.0 |
-| `logic` | 1 | 2.3 | 2.3 |
+| `tdc` | 3 corners and 10 mismatch samples | 177.2 | 16.8 |
+| `loop` | 3 | 146.5 | 59.9 |
+| `model` | 3 | 70.6 | 24.2 |
+| `dco` | 6 | 28.5 | 5.5 |
+| `spur` | 3 | 17.2 | 6.0 |
+| `clkbuf` | 3 corners and 10 mismatch samples | 12.8 | 1.2 |
+| `div` | 3 | 7.8 | 3.3 |
+| `logic` | 1 | 2.2 | 2.2 |
+| `bias` | 3 | 0.4 | 0.1 |
 
-The mismatch samples of `tdc` run at a lower priority than its corners. Every run ended in the last four minutes, so the machine was busy to the end, and the wall time follows the CPU time (7.9 cores on average).
-
-The 60 minutes that a CI run may take are met, by less than four minutes, and the 30 that CI aims at are not. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves as well: one TDC deck of 13 conversions took 63 CPU-s beside seven other runs and 85 CPU-s alone about an hour later. A later run can therefore take longer. Run P, the same `.ci/run` of 037384a (which changes only the retry of a stopped loop deck, a path that neither run took), gave every figure of run O to the last digit and took 57.8 minutes and 453 CPU-minutes. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`).
+The 60 minutes that a CI run may take are missed by 6.1 minutes, and the 30 that CI aims at are far off. The fast `loop` run ended last: its transistor check stopped with "Timestep too small" and was solved again one level more carefully, which added about 20 CPU-minutes to the run that sets the wall time. Run Q, the same `.ci/run` of 5f2a6e5 (the revision before the loop bench counted its frequency on the oscillator), took 62.9 minutes and 490 CPU-minutes with no stopped deck. Every figure of its `model`, `dco`, `tdc`, `spur`, `div`, `clkbuf` and `bias` runs equals run R's to the last digit. Against run O the clock buffer's runs on the real tank and its ten samples add about 10 CPU-minutes and the bias bench 0.4; the model bench's tail parts did not show in its total. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves by about a tenth from run to run. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`); the converter with fewer transistors that the zero-code fix needs is the next large saving.
 
 ## How the loop is signed off
 
@@ -109,9 +136,9 @@ A settling run of the whole transistor deck would cost several hours a corner, w
 | Run | What is on transistors | Length | Figures |
 |---|---|---|---|
 | settling run | TDC, reference and divider inverters, drivers; the DCO and divider are a behavioural model (`pll/kdc_pll_behav.spice`) fitted to this corner's transistor measurements | 90 reference cycles from a phase error | `start_error_ps`, `hold_error_ps` (last 40 cycles), `hold_pp_ps`, `settled_cycle`, `agree_pct` |
-| transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `power_mw`, `cpu_s_per_ns` |
+| transistor check | every block: DCO, coil model, bias, clock buffer with 150 fF, divider, TDC, drivers | 10 reference cycles, started in lock | `count_errors`, `sign_errors`, `check_start_ps`, `check_error_ps` (largest phase error of its cycles), `power_mw`, `cpu_s_per_ns` |
 
-The transistor check starts in lock. Short runs find the loop's own frequency from the divider's first period and the phase of the first compared edge. Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
+The transistor check starts in lock. Short runs find the phase of the first compared edge and the loop's own frequency, counted on the oscillator's edges at the divider's input over the divider's first period (the first divider edge after release comes up to 45 ps late at slow, so timing that period read the frequency up to 21 MHz high, `doc/failure_loop_first_divider_period.md`). Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
 
 Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`). The start-phase runs step at most 4 ps. The transistor check stops now and then with "Timestep too small" at 4 ps, for a cause not found, so it starts with `rshunt=1e12` and a 3 ps step. A deck that ngspice stops is solved again one level more carefully (the shunt and 3 ps, then 2.5 ps), the rest of the run keeps that level, and the run prints the level as `careful` (`doc/failure_loop_check_timestep.md`).
 
@@ -127,19 +154,22 @@ A mismatch sample is judged on its step and missing codes alone, so it converts 
 
 ## The pair width
 
-The `model` bench sweeps the pair width at constant tail current: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bank bits are static in this sweep, so bench sources hold them; kit buffers there moved the frequency by 0.2 MHz and the impulse sensitivity by about 1 % at one width (typical corner) and took half the time. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
+The `model` bench sweeps the pair width with the tail mirror fed from `kdc_bias` through the filter, as every other DCO deck is: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bias generator's current does not depend on the pair width, so the sweep holds the tail reference constant, which is the reference paper's condition ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section III), while the tail current itself follows the bias generator over the corners. The bank bits are static in this sweep, so bench sources hold them. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair (same paper, section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
 
-Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run O:
+Slow corner (ss, 1.14 V, 105 °C), schematic, from the `model` bench at slow in run R:
 
 | NMOS width (µm) | 96.8 | 123.2 | 149.6 | 176 | 220 |
 |---|---|---|---|---|---|
-| pair phase noise (dBc/Hz) | −120.82 | −119.49 | −118.09 | −116.80 | −114.80 |
-| white part (dBc/Hz) | −121.10 | −120.25 | −119.29 | −118.29 | −116.49 |
-| flicker part (dBc/Hz) | −132.85 | −127.39 | −124.27 | −122.17 | −119.73 |
-| start-up ratio at −40 °C | 1.33 | 1.62 | 1.89 | 2.13 | 2.50 |
-| start-up ratio at 105 °C | 1.76 | 2.06 | 2.34 | 2.57 | 2.91 |
+| pair phase noise (dBc/Hz) | −121.20 | −120.52 | −119.63 | −118.71 | −117.12 |
+| white part (dBc/Hz) | −121.31 | −120.88 | −120.32 | −119.66 | −118.39 |
+| flicker part (dBc/Hz) | −137.27 | −131.53 | −127.92 | −125.79 | −123.05 |
+| tank loss (dBc/Hz) | −122.69 | −122.81 | −122.92 | −122.90 | −122.68 |
+| start-up ratio at −40 °C | 1.32 | 1.57 | 1.81 | 2.03 | 2.36 |
+| start-up ratio at 105 °C | 1.69 | 1.93 | 2.16 | 2.34 | 2.61 |
 
-The fit gives N = 1.52e-13 per √µm and R = 0, with a largest error of 2.57 dB. The simulated flicker upconversion rises with width instead of falling as R/W, and the white part rises faster than √W, so the fitted curve has its minimum below every width that starts, and W* = (2R/N)^(2/3) lies below the sweep. The sweep holds the reference's condition of constant tail current over its range, and a sweep down to the start-up limit (`make width-sweep`) put the fitted W* at 32.7 µm, below every width that oscillates (`doc/failure_model_width_fit.md`). The rule then takes the smallest width whose negative conductance is at least twice the tank loss at every corner. That width is 161.2 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 9.2 % above the rule's width. The DCO's phase noise at that width is −115.96 dBc/Hz at 1 MHz (pair and tank loss), against the specification's −104 dBc/Hz.
+The fit gives N = 1.01e-13 per √µm and R = 0, with a largest error of 1.17 dB, so `pn_fit` is met at slow; at typ and fast the errors are 4.04 and 4.23 dB, again with R = 0. The simulated flicker upconversion passes through a null below the sweep and rises with width instead of falling as R/W, and the white part rises faster than √W, so the fitted curve has no W* at any corner. Sweeps to the start-up limit put the null at about 79 µm at slow and 60 µm at typ, where the start-up ratio is 1.1 to 1.9. Three design attempts at the optimum were simulated and recorded, each at slow, typ and fast (`doc/failure_model_width_fit.md`): the coil's inductance against the tail current (an impedance scaling that moves both widths by the same factor), a 5.4 pF tail capacitor that holds the tail at 2f0 (fit 1.49 / 2.92 / 4.73 dB, 0.8 dB of phase noise at slow), and the P/N ratio and the channel length (ratio 1.5: 1.63 / 3.96 / 4.71 dB). In every one the spans that put W* inside the sweep lie below the width that starts with a ratio of 2 at the cold end of the slow corner, so `pn_fit` and `pn_min_inside` stay pending with these figures.
+
+The width therefore follows the start-up rule: the smallest width whose negative conductance is at least twice the tank loss at every corner. With `kdc_bias` in the sweep that width is 171.9 µm, set by the cold end of the slow corner. The schematic uses 176 µm NMOS (44 fingers) and 352 µm PMOS at 0.13 µm, which gives a start-up ratio of 2.06 on the `dco` bench at slow and −40 °C and lies 2.4 % above the rule's width. The design keeps the 0.6 pF tail capacitor, since the larger one would move no row.
 
 ## Blocks
 
@@ -157,8 +187,8 @@ Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xsche
 
 ## Documents
 
-- `doc/design_review.rst` lists the faults found in the plan, their fixes and the runs that cover them.
+- `doc/design_review.rst` lists the faults found in the plan, in the built loop and in the filtered bias, their fixes and the runs that cover them.
 - `doc/logic.md` describes the logic's ports, states, filter and registers, and `doc/model.md` the loop model, its equations and the spur bench.
 - `doc/failure_*.md` keeps each design failure met on the way, with its cause and fix.
 - `signoff/pending` lists every row that is not met and every part that is not built yet.
-- `doc/lock_typ.png` (phase error of the two loop runs at the typical corner) and `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner, estimates) are drawn by `make plots` from the folder of the last `signoff run`; the committed ones come from run O.
+- `make plots RUN=<folder of a signoff run>` draws `doc/lock_typ.png` (phase error of the two loop runs at the typical corner), `doc/noise_width_slow.png` (phase noise of each swept width by source, slow corner), `doc/noise_sources.png` (the DCO's phase noise at 1 MHz by source at each corner) and `doc/tuning.png` (the coarse bands' frequency range at each corner and temperature). The committed plots come from run R; the phase-noise plots are estimates.

@@ -54,3 +54,20 @@ before), so the loop there ran about 0.8 MHz above the prediction. `count_errors
 `sign_errors` stayed 0, the settling run held 10.97 ps over its last 40 cycles (`lock` at most
 20 ps), `agree_pct` was 7.9 %, and the run used 2515 CPU-seconds against 3183 in run Q, since the
 two start-phase runs after the moves are gone.
+
+In the `.ci/run` of the same revision (run R) no corner moved the acquisition bank. The checks'
+largest errors were 30.8 / 26.1 / 42.4 ps at typ / slow / fast, against 13.4 / 88.7 / 23.8 ps in
+run Q, where the high reading at typ and fast had happened to offset a second error.
+
+## Still open
+
+Counted on the divider's input, each check's oscillator runs above the frequency that its
+start-phase run and the measured tracking step predict: 3.75093 against 3.74991 GHz at typ,
+3.75083 against 3.74986 at slow and 3.75168 against 3.74999 at fast (run R). The start-phase runs
+at the same acquisition codes read 3.75236, 3.75248 and 3.75150 GHz at tracking codes 62, 66 and
+66, so the tracking correction (8, 9 and 5 steps up) moved the check's oscillator by −1.4, −1.7
+and +0.2 MHz against the −2.5, −2.6 and −1.5 MHz that the measured step gives. The start-phase runs hold the
+logic disabled and the check runs it enabled. Whether the tracking bank's step near mid code
+differs from its mean over the whole bank, or the enabled converter and logic move the oscillator,
+has not been separated. The logic pulls the error in (71 to 73 at fast within ten cycles), and
+every count and sign of the checks is right.
