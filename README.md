@@ -66,7 +66,7 @@ The model rows come from the loop model with each corner's own DCO gains, TDC tr
 
 The settling runs entered two TDC steps of lock at cycles 39, 44 and 30 (typ, slow, fast), so the last 40 of their 90 cycles are held. No start-phase run moved the acquisition bank, because the bench now counts the loop's frequency on the oscillator's edges; with the divider's first period, which starts from a late first edge, it had read the loop up to 21 MHz high at slow and moved the bank twice (`doc/failure_loop_first_divider_period.md`). The model follows the settling run within 6.1 / 7.9 / 7.0 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`).
 
-The transistor check runs at the predicted codes and drifts by 1.7 to 3.6 ps a cycle. Counted on its own divider input, its oscillator runs 1.0 / 0.8 / 1.7 MHz above the frequency that the start-phase run and the measured tracking step predict (3.75093, 3.75083 and 3.75168 GHz against 3.74991, 3.74986 and 3.74999). The logic moves the tracking code the right way within the ten cycles (71 to 73 at fast), and every count and sign is right, but the cause of that offset is not separated yet. In run R the fast check stopped once with "Timestep too small" at 58.8 ns and was solved again at 2.5 ps (`careful = 2`); the typ and slow checks ran at the first level (the shunt and 3 ps). The transistor deck cost 11.0 to 13.0 CPU-s per simulated ns, with the machine shared by the other runs.
+The transistor check runs at the predicted codes and drifts by 1.7 to 3.6 ps a cycle. Counted on its own divider input, its oscillator runs 1.0 / 0.8 / 1.7 MHz above the frequency that the start-phase run and the measured tracking step predict (3.75093, 3.75083 and 3.75168 GHz against 3.74991, 3.74986 and 3.74999). The logic moves the tracking code the right way within the ten cycles (71 to 73 at fast), and every count and sign is right, but the cause of that offset is not separated yet. In run R the fast check stopped once with "Timestep too small" at 58.8 ns and was solved again at 2.5 ps (`careful = 2`), and run S, the `.ci/run` of 47173f3 (67.3 minutes, every figure equal to run R's), stopped at the same time, so the stop belongs to this deck and is not chance; the typ and slow checks ran at the first level (the shunt and 3 ps). The transistor deck cost 11.0 to 13.0 CPU-s per simulated ns, with the machine shared by the other runs.
 
 The tracking bank's step is 0.24 to 0.41 MHz over corners and temperatures, not the 120 kHz of the plan, because one minimum `rfmode=1` MOS capacitor of the kit already changes by 0.33 fF differentially. The loop bench and gain calibration set the gains from the measured step, and in lock the sigma-delta dither of the tracking code gives the fine resolution (`doc/logic.md`).
 
