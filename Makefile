@@ -13,7 +13,7 @@ RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rt
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl test typ logic regs width-sweep plots clean
+.PHONY: all netlists rtl test typ logic regs width-sweep tdc-scan plots clean
 
 all: netlists rtl
 
@@ -56,6 +56,13 @@ WIDE_SCALES := 0.27 0.3 0.34 0.39 0.45 0.55 0.7 0.85 1 1.25
 CORNER ?= slow
 width-sweep: all
 	MODEL_WIDTH_SCALES="$(WIDE_SCALES)" signoff sim signoff/kudriftclock.toml model --corner $(CORNER)
+
+# Convert every 1 ps input over the TDC's range at one corner, or in its mismatch sample SEED, outside CI
+# signoff draws two samples or more and always runs the corner too, so SEED=n runs samples 1 to n
+# (at least 2) beside the corner, and only the run of sample n is scanned.
+tdc-scan: all
+	TDC_SCAN=$(if $(SEED),$(SEED),corner) signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) \
+		--samples $(if $(SEED),$(shell [ $(SEED) -gt 2 ] && echo $(SEED) || echo 2),0)
 
 # Redraw the datasheet plots from the last signoff run
 RUN := build/signoff/kudriftclock/spec

@@ -9,8 +9,8 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.tdc_measure import (TdcOutputError, check_log, crossings, figures, fine_inputs, one_ps_intervals,  # noqa: E402
-                               pitch_inputs, read_raw, refine_intervals, sample_conversions)
+from model.tdc_measure import (EDGE_TOLERANCE_PS, TdcOutputError, bisect, check_log, crossings, figures,  # noqa: E402
+                               read_raw, sample_conversions)
 
 STAGES = 20
 PERIOD = 8e-9
@@ -18,11 +18,11 @@ FIRST_EDGE = 2e-9
 EDGE = 40e-12
 DIV_HIGH = 2e-9
 WARMUP_PS = [30.25, -30.25]
-HISTORY_PS = 40.0
 RAMP_OFFSET_PS = 0.25
 CHUNK = 120
 STRIDE_PS = 6
 STRIDE_SHARE = 0.75
+SCAN_PS = 1.0
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
 OPTIONS = "method=trap trtol=1 klu"
 # A 1 TOhm shunt on every node, for a run whose deck ngspice could not solve without it: it costs
@@ -113,42 +113,71 @@ def simulate(folder, name, dt_list, vdd, probes=()):
     return waves, seconds
 
 
-# Convert runs of inputs, each after its own history
+# Count conversions and CPU by phase
 
-def convert_runs(folder, tag, runs, vdd):
-    decks, current = [], []
-    for run in runs:
-        if current and sum(len(a) + len(b) for a, b in current) + len(run[0]) + len(run[1]) > CHUNK:
-            decks.append(current)
-            current = []
-        current.append(run)
-    if current:
-        decks.append(current)
-    kept = {key: [] for key in ("input", "dt_ps", "count", "sign", "done", "conversion_ns")}
-    converted, cpu = 0, 0.0
-    for index, deck in enumerate(decks):
-        inputs, keep = [], []
-        for history, wanted in deck:
-            keep += list(range(len(inputs) + len(history), len(inputs) + len(history) + len(wanted)))
-            inputs += history + wanted
-            kept["input"].append(np.array(wanted, dtype=float))
-        waves, seconds = simulate(folder, f"{tag}{index}", inputs, vdd)
-        cpu += seconds
-        sampled = sample_conversions(waves, vdd, STAGES, len(inputs))
-        for key in ("dt_ps", "count", "sign", "done", "conversion_ns"):
-            kept[key].append(sampled[key][keep])
-        converted += len(inputs)
-        log(f"{tag} {index}: {len(deck)} runs, {len(inputs)} conversions, {seconds:.1f} s CPU")
-    empty = {"input": float, "dt_ps": float, "count": int, "sign": int, "done": int, "conversion_ns": float}
-    joined = {key: np.concatenate(value) if value else np.array([], dtype=empty[key]) for key, value in kept.items()}
-    return joined, converted, cpu
+class Tally:
+    def __init__(self):
+        self.phases = {}
+        self.failed = 0
+
+    def add(self, phase, conversions, seconds, failed):
+        entry = self.phases.setdefault(phase, [0, 0.0])
+        entry[0] += conversions
+        entry[1] += seconds
+        self.failed += failed
+
+    def total(self):
+        return sum(value[0] for value in self.phases.values()), sum(value[1] for value in self.phases.values())
+
+    def report(self, phase):
+        conversions, seconds = self.phases[phase]
+        total, cpu = self.total()
+        log(f"{phase}: {conversions} conversions, {seconds:.1f} s CPU; run so far {total} conversions, {cpu:.1f} s CPU")
+
+
+# Convert inputs in decks that each start with the warm-ups
+
+def convert(folder, phase, tag, inputs, vdd, tally, kept):
+    sampled_rows = {key: [] for key in ("count", "sign", "done", "dt_ps", "conversion_ns")}
+    for index, first in enumerate(range(0, len(inputs), CHUNK)):
+        chunk = list(inputs[first:first + CHUNK])
+        deck = WARMUP_PS + chunk
+        waves, seconds = simulate(folder, f"{tag}{index}", deck, vdd)
+        sampled = sample_conversions(waves, vdd, STAGES, len(deck))
+        failed = int(np.count_nonzero(sampled["failed"]))
+        tally.add(phase, len(deck), seconds, failed)
+        for key in sampled_rows:
+            sampled_rows[key].append(sampled[key][len(WARMUP_PS):])
+        log(f"{tag}{index}: {len(deck)} conversions from {chunk[0]:.3f} to {chunk[-1]:.3f} ps, {failed} failed, {seconds:.1f} s CPU")
+    joined = {key: np.concatenate(value) for key, value in sampled_rows.items()}
+    joined["input"] = np.asarray(inputs, dtype=float)
+    for key in kept:
+        kept[key].append(joined[key])
+    tally.report(phase)
+    return joined["count"], joined["sign"], joined["done"]
+
+
+# Choose whether this run converts every 1 ps input
+
+def scanned(environment):
+    """True where TDC_SCAN names this run: "corner" for the corner's own run, or a sample's seed."""
+    wanted = environment.get("TDC_SCAN", "").strip()
+    seed = environment.get("SIGNOFF_SEED", "").strip()
+    if not wanted:
+        return False
+    if wanted != "corner" and not wanted.isdigit():
+        raise TdcOutputError(f"TDC_SCAN must be corner or a sample's seed, not {wanted!r}")
+    return wanted == (seed or "corner")
 
 
 # Estimate full scale from the line delays
 
-def scout(folder, vdd):
+def scout(folder, vdd, tally):
     probes = ["xdut.start1", "xdut.start20", "xdut.stop1", "xdut.stop20"]
-    waves, seconds = simulate(folder, "scout", WARMUP_PS + [60.25], vdd, probes)
+    inputs = WARMUP_PS + [60.25]
+    waves, seconds = simulate(folder, "scout", inputs, vdd, probes)
+    failed = int(np.count_nonzero(sample_conversions(waves, vdd, STAGES, len(inputs))["failed"]))
+    tally.add("scout", len(inputs), seconds, failed)
     time_axis = waves["time"]
     last = FIRST_EDGE + 2 * PERIOD
 
@@ -164,30 +193,32 @@ def scout(folder, vdd):
     step = (start_line - stop_line) / (STAGES - 1) * 1e12
     if not step > 0:
         raise TdcOutputError(f"the START line is not slower than the STOP line ({step:.2f} ps a stage)")
-    log(f"scout: stage delays {start_line / 19 * 1e12:.1f} and {stop_line / 19 * 1e12:.1f} ps, step about {step:.2f} ps, {seconds:.1f} s CPU")
-    return step, seconds
+    log(f"scout: stage delays {start_line / 19 * 1e12:.1f} and {stop_line / 19 * 1e12:.1f} ps, step about {step:.2f} ps")
+    tally.report("scout")
+    return step
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}, vdd {vdd}")
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    scan = scanned(os.environ)
+    log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}, vdd {vdd}" + ", every 1 ps input" * scan)
     wall = time.time()
+    tally = Tally()
+    kept = {key: [] for key in ("input", "dt_ps", "count", "sign", "done", "conversion_ns")}
 
     # Choose the ramp to pass full scale on both sides
-    step, cpu = scout(folder, vdd)
+    step = scout(folder, vdd, tally)
     reach = int(np.ceil(1.15 * STAGES * step + 20))
     # Space the coarse points by three quarters of a step, at least 6 ps
-    # Neighbours then differ by at most one code wherever every code is at least that wide, and the
-    # 1 ps fill below still covers any narrower or missing code.
     stride = max(STRIDE_PS, int(STRIDE_SHARE * step))
     reach = stride * int(np.ceil(reach / stride))
     ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, stride)]
     # Convert the sign points beyond the ramp at the corners alone
     # A mismatch sample is judged on its step and missing codes, which the ramp holds, and the sign
     # rows are held at the corners.
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
     if sample:
         outside = []
         # Yield to the corner runs, which convert more inputs, so that the bench's runs end together
@@ -195,70 +226,46 @@ def main():
     else:
         outside = [reach + 10] + [p for p in SIGN_POINTS_PS if p > reach + 10]
     points = [-p - RAMP_OFFSET_PS for p in reversed(outside)] + ramp + [p + RAMP_OFFSET_PS for p in outside]
-    first_ramp = len(outside)
-    log(f"ramp {-reach} to {reach} ps, every {stride} ps first, {len(points)} conversions")
+    log(f"ramp {-reach} to {reach} ps every {stride} ps, {len(outside)} sign points a side")
 
-    # Convert the coarse ramp in chunks
-    # A sampler near its threshold keeps the state of the conversion before, so each chunk first
-    # settles every sampler from a clearly lower input and then repeats the last two inputs
-    # of the chunk before. The sampled history is then that of one continuous ramp.
-    columns = {"dt_ps": [], "count": [], "sign": [], "done": [], "conversion_ns": []}
-    for index, first in enumerate(range(0, len(points), CHUNK)):
-        chunk = points[first:first + CHUNK]
-        warmup = WARMUP_PS if first == 0 else [points[first - 2] - HISTORY_PS] + points[first - 2:first]
-        waves, seconds = simulate(folder, f"sweep{index}", warmup + chunk, vdd)
-        cpu += seconds
-        sampled = sample_conversions(waves, vdd, STAGES, len(warmup) + len(chunk))
-        for key in columns:
-            columns[key].append(sampled[key][len(warmup):])
-        log(f"chunk {index}: {len(chunk)} conversions from {chunk[0]:.2f} ps, {seconds:.1f} s CPU")
+    # Convert the coarse ramp
+    count, sign, done = convert(folder, "coarse", "sweep", points, vdd, tally, kept)
+    inputs = np.array(points)
 
-    # Fill in the 1 ps ramp where a code edge sets a figure or a code could hide
-    # Each run is preceded by its own lower point, so that its first input follows a lower
-    # neighbour, as on the ramp. A sampler next to its threshold can follow the conversion before,
-    # but not the one before that: at 25 inputs next to code edges at typ and slow, the code did not
-    # change when the input two conversions back moved from 41 ps below to 39 ps above
-    # (doc/failure_tdc_deck_cost.md).
-    inside = slice(first_ramp, first_ramp + len(ramp))
-    coarse = {key: np.concatenate(columns[key])[inside] for key in ("count", "sign", "done")}
-    coarse["input"] = np.array(points[inside])
-    intervals = refine_intervals(coarse["input"], coarse["count"], coarse["sign"], coarse["done"], STAGES)
-    if not sample:
-        fine, converted, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in intervals], vdd)
-        cpu += seconds
-        parts = [fine]
-        log(f"{len(intervals)} intervals at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
+    if scan:
+        # Convert every 1 ps input of the ramp that the coarse ramp left out
+        taken = set(points)
+        fine = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1) if k + RAMP_OFFSET_PS not in taken]
+        convert(folder, "scan", "scan", fine, vdd, tally, kept)
+        tolerance, widths = SCAN_PS, "every"
     else:
-        # Convert a sample's intervals at 2 ps, then at 1 ps where a code could still hide
-        # A code 2 ps wide or more holds a point of the 2 ps pitch, so the 1 ps input is needed only
-        # where a code jumps by two, the sign changes or a first or last code edge lies. A sample is
-        # judged on its step and missing codes; a reading that breaks the order of the codes between
-        # two 2 ps points, which the corners' sign rows must see, is not looked for here.
-        half, converted, seconds = convert_runs(folder, "half", [([low], pitch_inputs(low, high)) for low, high in intervals], vdd)
-        cpu += seconds
-        merged = {key: np.concatenate([coarse[key], half[key]]) for key in coarse}
-        order = np.argsort(merged["input"])
-        merged = {key: value[order] for key, value in merged.items()}
-        gaps = one_ps_intervals(merged["input"], merged["count"], merged["sign"], merged["done"], STAGES)
-        fine, more, seconds = convert_runs(folder, "fine", [([low], fine_inputs(low, high)) for low, high in gaps], vdd)
-        cpu += seconds
-        converted += more
-        parts = [half, fine]
-        log(f"{len(intervals)} intervals at 2 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in intervals))
-        log(f"{len(gaps)} gaps at 1 ps: " + ", ".join(f"{low:.2f} to {high:.2f}" for low, high in gaps))
-    for part in parts:
-        for key in columns:
-            columns[key].append(part[key])
-    data = {key: np.concatenate(value) for key, value in columns.items()}
+        # Locate the code edges by bisection
+        # A corner locates every code edge inside the range; a sample only the sign flip, the edges
+        # of the codes 0 and +-1 and every bracket that could hide a code.
+        def round_of(number, midpoints):
+            log(f"bisection round {number}: {len(midpoints)} midpoints")
+            return convert(folder, f"bisection round {number}", f"round{number}_", midpoints, vdd, tally, kept)
+
+        *_, rounds = bisect(round_of, inputs, count, sign, done, STAGES, every_edge=not sample)
+        log(f"bisection: {rounds} rounds")
+        tolerance, widths = EDGE_TOLERANCE_PS, "located" if sample else "every"
+
+    data = {key: np.concatenate(value) for key, value in kept.items()}
     np.savez(os.path.join(folder, "transfer.npz"), **data)
-    conversions = len(points) + converted
 
     # Measure
-    result = figures(data["dt_ps"], data["count"], data["sign"], data["done"], STAGES, data["conversion_ns"])
-    log(f"{conversions} conversions, {cpu:.1f} s CPU, {cpu / conversions:.2f} s a conversion, {time.time() - wall:.0f} s wall")
-    for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns"):
+    result = figures(data["dt_ps"], data["count"], data["sign"], data["done"], STAGES, data["conversion_ns"],
+                     inputs=data["input"], widths=widths, tolerance_ps=tolerance)
+    conversions, cpu = tally.total()
+    for phase, (number, seconds) in tally.phases.items():
+        log(f"{phase}: {number} conversions, {seconds:.1f} s CPU")
+    log(f"run: {conversions} conversions, {cpu:.1f} s CPU, {cpu / conversions:.2f} s a conversion, {time.time() - wall:.0f} s wall")
+    for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns",
+                "zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb", "edge_tol_ps", "width_codes"):
         value = result[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"failed_conversions = {tally.failed}")
+    print(f"conversions = {conversions}")
     print(f"shunted = {int(shunted)}")
     now = os.times()
     print(f"cpu_s = {now.user + now.system + now.children_user + now.children_system:.1f}")

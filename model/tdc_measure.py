@@ -8,6 +8,11 @@ import numpy as np
 from model.clock_edges import crossings
 
 
+EDGE_TOLERANCE_PS = 0.25
+ROUNDS = 12
+ROUNDING_PS = 1e-9
+
+
 class TdcOutputError(RuntimeError):
     """Simulator output that cannot be measured."""
 
@@ -79,8 +84,9 @@ def sample_conversions(waves, vdd, stages, conversions):
     """Read every conversion at its capture edge, the falling reference edge.
 
     Returns arrays of the measured input dt (div rise minus ref rise, ps), count,
-    sign, done and the conversion time (later edge to done, ns; nan when done
-    did not rise before the capture edge).
+    sign, done, the conversion time (later edge to done, ns; nan when done
+    did not rise before the capture edge) and failed, which marks a conversion
+    with any output between 0.2 and 0.8 of the supply at the capture edge.
     """
     time = waves["time"]
     half = vdd / 2
@@ -95,12 +101,13 @@ def sample_conversions(waves, vdd, stages, conversions):
         raise TdcOutputError("reference edges are out of order")
 
     # A real capture flop decides at half the supply, so a level in between is read as it would be
-    def level(name):
-        return (np.interp(ref_fall, time, waves[name]) > half).astype(int)
+    outputs = [f"therm{k}" for k in range(stages)] + ["sign", "done"]
+    levels = {name: np.interp(ref_fall, time, waves[name]) for name in outputs}
+    bits = {name: (value > half).astype(int) for name, value in levels.items()}
+    therm = np.array([bits[f"therm{k}"] for k in range(stages)]).T
 
-    therm = np.array([level(f"therm{k}") for k in range(stages)]).T
-    sign = level("sign")
-    done = level("done")
+    # Flag outputs left between the logic levels
+    failed = np.any([(value > 0.2 * vdd) & (value < 0.8 * vdd) for value in levels.values()], axis=0)
 
     later = np.maximum(ref_rise, div_rise)
     conversion = np.full(conversions, np.nan)
@@ -109,7 +116,8 @@ def sample_conversions(waves, vdd, stages, conversions):
         if after.size:
             conversion[k] = (after[0] - later[k]) * 1e9
     dt_ps = (div_rise - ref_rise) * 1e12
-    return dict(dt_ps=dt_ps, count=therm.sum(axis=1), therm=therm, sign=sign, done=done, conversion_ns=conversion)
+    return dict(dt_ps=dt_ps, count=therm.sum(axis=1), therm=therm, sign=bits["sign"], done=bits["done"],
+                conversion_ns=conversion, failed=failed)
 
 
 # Decode and measure
@@ -122,65 +130,79 @@ def decode(count, sign, done, stages):
     return polarity * magnitude
 
 
-def refine_intervals(dt, count, sign, done, stages):
-    """Neighbouring coarse ramp inputs between which the 1 ps inputs must be simulated.
+def _frame(code, level, sign, stages):
+    """Transition indices of the sign flip and of each side's full-scale edge, on sorted inputs.
 
-    dt holds the coarse inputs of one ascending ramp, in ps. An interval is taken where its two ends
-    differ by two codes or more (a code could lie between them unseen), where the sign changes, and
-    where it holds the first or the last code edge of either side, since these set the step, the
-    range and the skew. Between two neighbours that differ by at most one code, every code that
-    lies between them was produced. Returns (low, high) pairs of inputs, in ascending order.
+    Transition t lies between inputs t and t + 1. The full-scale edge of a side is where the count
+    first reaches the number of stages, going outwards from the flip.
     """
-    dt = np.asarray(dt, dtype=float)
+    flips = np.nonzero(np.diff(sign) != 0)[0]
+    if flips.size == 0:
+        raise TdcOutputError("sign never changes over the input range")
+    flip = int(flips[0])
+    above = np.nonzero(level[flip + 1:] >= stages)[0]
+    below = np.nonzero(level[:flip + 1][::-1] >= stages)[0]
+    for side, found in (("positive", above), ("negative", below)):
+        if found.size == 0:
+            raise TdcOutputError(f"the ramp never reaches full scale on the {side} side")
+    return flip - int(below[0]), flip, flip + int(above[0])
+
+
+def _sorted_codes(inputs, count, sign, done, stages):
+    inputs = np.asarray(inputs, dtype=float)
     count = np.asarray(count, dtype=int)
     sign = np.asarray(sign, dtype=int)
     done = np.asarray(done, dtype=int)
-    if not (dt.shape == count.shape == sign.shape == done.shape) or dt.size < 2:
-        raise TdcOutputError("the coarse ramp needs at least two points of equal length")
-    if np.any(np.diff(dt) <= 0):
-        raise TdcOutputError("the coarse ramp must ascend")
-    code = decode(count, sign, done, stages)
-    level = np.where(done > 0, count, stages)
-    wanted = set(np.nonzero((np.abs(np.diff(code)) >= 2) | (np.diff(sign) != 0))[0].tolist())
-    flips = np.nonzero(np.diff(sign) != 0)[0]
-    if flips.size == 0:
-        raise TdcOutputError("sign never changes over the coarse ramp")
-    flip = flips[0]
-    for edge in (1, stages):
-        above = np.nonzero(level[flip + 1:] >= edge)[0]
-        below = np.nonzero(level[:flip + 1][::-1] >= edge)[0]
-        if above.size == 0 or below.size == 0:
-            raise TdcOutputError(f"the coarse ramp never reaches count {edge} on both sides")
-        wanted.add(flip + above[0])
-        wanted.add(flip - below[0])
-    wanted = sorted(index for index in wanted if 0 <= index < dt.size - 1)
-    return [(float(dt[index]), float(dt[index + 1])) for index in wanted]
+    if not (inputs.shape == count.shape == sign.shape == done.shape) or inputs.size < 2:
+        raise TdcOutputError("inputs, count, sign and done need two or more points of equal length")
+    if np.unique(inputs).size != inputs.size:
+        raise TdcOutputError("an input was converted twice")
+    order = np.argsort(inputs)
+    count, sign, done = count[order], sign[order], done[order]
+    return inputs[order], decode(count, sign, done, stages), np.where(done > 0, count, stages), sign
 
 
-def fine_inputs(low, high, pitch=1.0):
-    """The inputs of a ramp of the given pitch strictly between low and high."""
-    steps = int(round((high - low) / pitch))
-    if steps < 1 or abs(low + steps * pitch - high) > 1e-6:
-        raise TdcOutputError(f"{low} and {high} are not on one {pitch} ps grid")
-    return [low + k * pitch for k in range(1, steps)]
+def open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps=EDGE_TOLERANCE_PS):
+    """Neighbouring converted inputs, wider than the tolerance, that the next round must split.
 
-
-def pitch_inputs(low, high, pitch=2.0):
-    """Inputs from low upwards at the given pitch, strictly below high; the last gap may be shorter."""
-    span = high - low
-    if abs(span - round(span)) > 1e-6 or round(span) < 2 or pitch < 1:
-        raise TdcOutputError(f"{low} and {high} are not two or more whole ps apart")
-    return [low + k * pitch for k in range(1, int(math.ceil(round(span) / pitch)))]
-
-
-def one_ps_intervals(dt, count, sign, done, stages):
-    """Gaps wider than 1 ps, in a ramp already refined at 2 ps, in which the 1 ps inputs are needed.
-
-    The same rule as refine_intervals, applied to every input converted so far. A code that is at
-    least 2 ps wide holds a point of the 2 ps pitch, so only a gap where the code jumps by two or
-    more, the sign changes or a first or last code edge lies needs its 1 ps input.
+    Only code edges inside the range count: from the negative full-scale edge to the positive one.
+    With every_edge (a corner) each such edge is taken. Otherwise (a mismatch sample) the sign flip,
+    the edges of the codes 0 and +-1, and every pair of inputs whose codes differ by more than one
+    are taken. Returns (low, high) pairs in ascending order.
     """
-    return [(low, high) for low, high in refine_intervals(dt, count, sign, done, stages) if high - low > 1.5]
+    inputs, code, level, sign = _sorted_codes(inputs, count, sign, done, stages)
+    low, flip, high = _frame(code, level, sign, stages)
+    brackets = []
+    for t in range(low, high + 1):
+        if code[t] == code[t + 1] or inputs[t + 1] - inputs[t] <= tolerance_ps + ROUNDING_PS:
+            continue
+        if every_edge or t == flip or min(level[t], level[t + 1]) <= 1 or abs(code[t + 1] - code[t]) > 1:
+            brackets.append((float(inputs[t]), float(inputs[t + 1])))
+    return brackets
+
+
+def bisect(convert, inputs, count, sign, done, stages, every_edge, tolerance_ps=EDGE_TOLERANCE_PS, rounds=ROUNDS):
+    """Split the open brackets at their midpoints, round by round, until none is left.
+
+    convert(round, midpoints) converts the ascending midpoints and returns their count, sign and
+    done. Returns every input with its count, sign and done, and the number of rounds taken.
+    """
+    inputs, count, sign, done = (np.asarray(values) for values in (inputs, count, sign, done))
+    for number in range(1, rounds + 2):
+        brackets = open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps)
+        if not brackets:
+            return inputs, count, sign, done, number - 1
+        if number > rounds:
+            break
+        midpoints = sorted(0.5 * (low + high) for low, high in brackets)
+        new_count, new_sign, new_done = (np.asarray(values) for values in convert(number, midpoints))
+        if not (new_count.size == new_sign.size == new_done.size == len(midpoints)):
+            raise TdcOutputError(f"round {number} converted {new_count.size} of {len(midpoints)} midpoints")
+        inputs = np.concatenate([inputs, midpoints])
+        count = np.concatenate([count, new_count])
+        sign = np.concatenate([sign, new_sign])
+        done = np.concatenate([done, new_done])
+    raise TdcOutputError(f"{len(brackets)} brackets are still wider than {tolerance_ps} ps after {rounds} rounds")
 
 
 def _first_at_least(dt, count, level):
@@ -188,11 +210,15 @@ def _first_at_least(dt, count, level):
     return dt[hit[0]] if hit.size else math.nan
 
 
-def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.0):
+def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.0, inputs=None, widths=None,
+            tolerance_ps=EDGE_TOLERANCE_PS):
     """Figures of one signed transfer.
 
     dt_ps > 0 means the reference edge leads and must give a positive code.
     Inputs need not be sorted. The ramp must reach full scale on both sides.
+    inputs, when given, are the programmed inputs of the same conversions.
+    widths adds the code widths: "every" needs every code edge inside the range
+    located, "located" takes the codes whose two edges are located.
     """
     dt = np.asarray(dt_ps, dtype=float)
     count = np.asarray(count, dtype=int)
@@ -204,6 +230,19 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
         raise TdcOutputError("dt holds nan")
     if np.any((count < 0) | (count > stages)):
         raise TdcOutputError("count outside 0 to the number of stages")
+    if widths not in (None, "every", "located"):
+        raise TdcOutputError(f"unknown width rule {widths!r}")
+
+    # Place each input at its programmed value plus the median offset of the measured ones
+    # The measured dt scatters by up to about 1 ps with the time steps, which would reorder inputs
+    # that bisection placed 0.25 ps apart.
+    if inputs is not None:
+        inputs = np.asarray(inputs, dtype=float)
+        if inputs.shape != dt.shape or not np.all(np.isfinite(inputs)):
+            raise TdcOutputError("programmed inputs differ in length from dt or hold nan")
+        if np.unique(inputs).size != inputs.size:
+            raise TdcOutputError("an input was converted twice")
+        dt = inputs + float(np.median(dt - inputs))
     order = np.argsort(dt)
     dt, count, sign, done = dt[order], count[order], sign[order], done[order]
     code = decode(count, sign, done, stages)
@@ -260,6 +299,9 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
 
     result = dict(step_ps=float(step_ps), missing_codes=int(missing_codes), range_ps=float(range_ps),
                   sign_errors=sign_errors, skew_ps=float(skew_ps), lin_max_lsb=lin_max_lsb)
+    if widths is not None:
+        level = np.where(done > 0, count, stages)
+        result.update(code_widths(dt, code, level, sign, stages, step_ps, missing_codes, widths == "every", tolerance_ps))
 
     # Conversion time at the largest input inside the range
     if conversion_ns is not None:
@@ -274,3 +316,47 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
             raise TdcOutputError("done did not rise before capture at the largest in-range input")
         result["conversion_ns"] = float(max(times))
     return result
+
+
+def code_widths(dt, code, level, sign, stages, step_ps, missing_codes, every_edge, tolerance_ps=EDGE_TOLERANCE_PS):
+    """Widths of the zero codes and of the stretches of one signed code, in shares of the step.
+
+    dt is sorted. An edge is located where its two inputs lie at most the tolerance apart, and is
+    placed midway. A stretch runs between two neighbouring code edges inside the range.
+    """
+    low, flip, high = _frame(code, level, sign, stages)
+    spans = np.diff(dt)
+    located = spans <= tolerance_ps + ROUNDING_PS
+    middle = 0.5 * (dt[:-1] + dt[1:])
+    used = []
+
+    def place(t, what):
+        if not located[t]:
+            raise TdcOutputError(f"{what} lies between {dt[t]:.2f} and {dt[t + 1]:.2f} ps, more than {tolerance_ps} ps apart")
+        used.append(spans[t])
+        return middle[t]
+
+    # Check every bracket that could hide a code
+    edges = [t for t in range(low, high + 1) if code[t] != code[t + 1]]
+    for t in edges:
+        if abs(code[t + 1] - code[t]) > 1 or every_edge:
+            place(t, f"the edge from code {code[t]:+.1f} to {code[t + 1]:+.1f}")
+
+    # Measure the zero codes from the sign flip
+    zero = place(flip, "the sign flip")
+    up = flip + int(np.nonzero(level[flip + 1:] >= 1)[0][0])
+    down = flip - int(np.nonzero(level[:flip + 1][::-1] >= 1)[0][0])
+    zero_pos = (place(up, "the positive edge of count 1") - zero) / step_ps
+    zero_neg = (zero - place(down, "the negative edge of count 1")) / step_ps
+
+    # Measure each stretch between two located edges
+    stretches = []
+    for left, right in zip(edges, edges[1:]):
+        if located[left] and located[right]:
+            stretches.append((middle[right] - middle[left]) / step_ps)
+            used += [spans[left], spans[right]]
+    if not stretches:
+        raise TdcOutputError("no code inside the range has both edges located")
+    return dict(zero_neg_lsb=float(zero_neg), zero_pos_lsb=float(zero_pos),
+                narrow_code_lsb=0.0 if missing_codes else float(min(stretches)), wide_code_lsb=float(max(stretches)),
+                edge_tol_ps=float(max(used)), width_codes=len(stretches))

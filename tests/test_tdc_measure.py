@@ -11,8 +11,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.tdc_measure import (TdcOutputError, check_log, decode, figures, fine_inputs, one_ps_intervals,  # noqa: E402
-                               pitch_inputs, read_raw, refine_intervals, sample_conversions)
+from model.tdc_measure import (TdcOutputError, bisect, check_log, decode, figures, open_brackets, read_raw,  # noqa: E402
+                               sample_conversions)
 
 STAGES = 20
 
@@ -146,6 +146,26 @@ def test_sample_with_swapped_ref_and_div():
     assert sampled["dt_ps"][0] == pytest.approx(-40.0, abs=6.0)
 
 
+def test_output_parked_at_half_supply_is_a_failed_conversion():
+    print("therm7 of the second of three conversions held at vdd/2 at the capture edge")
+    waves = waveforms([40.0, 60.0, 80.0], codes=[(5, True), (7, True), (10, True)])
+    capture = (waves["time"] > 2e-9 + 8e-9 + 3e-9) & (waves["time"] < 2e-9 + 8e-9 + 5e-9)
+    waves["therm7"][capture] = 0.6
+    sampled = sample_conversions(waves, 1.2, STAGES, 3)
+    assert int(np.count_nonzero(sampled["failed"])) == 1
+    assert sampled["failed"][1]
+    assert list(sampled["count"]) == [5, 7, 10]
+
+
+def test_levels_near_the_rails_are_not_failed():
+    print("outputs at 0.15 and 0.85 of the supply")
+    waves = waveforms([40.0, 60.0], codes=[(5, True), (7, True)])
+    capture = (waves["time"] > 2e-9 + 3e-9) & (waves["time"] < 2e-9 + 5e-9)
+    waves["therm2"][capture] = 0.85 * 1.2
+    waves["therm9"][capture] = 0.15 * 1.2
+    assert not np.any(sample_conversions(waves, 1.2, STAGES, 2)["failed"])
+
+
 def test_sample_counts_edges():
     waves = waveforms([40.0, 60.0], codes=[(5, True), (7, True)])
     with pytest.raises(TdcOutputError, match="edges"):
@@ -237,89 +257,234 @@ def test_recorded_typical_run():
     assert result["conversion_ns"] == pytest.approx(1.961, abs=0.005)
 
 
-# Coarse ramp filled in at 1 ps where it matters, or at 2 ps first as in a mismatch sample
+# Code widths from located edges
 
-def _fill(intended, count, sign, done, stride, two_level):
-    """The rows that the bench keeps: every stride-th 1 ps input, then each refined interval at 1 ps,
-    or at 2 ps followed by its 1 ps gaps."""
-    coarse = np.arange(0, intended.size, stride)
-    keep = set(coarse.tolist())
-
-    def nearest(value):
-        return int(np.argmin(np.abs(intended - value)))
-
-    for low, high in refine_intervals(intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES):
-        keep.update(nearest(value) for value in (pitch_inputs(low, high) if two_level else fine_inputs(low, high)))
-    if two_level:
-        rows = np.array(sorted(keep))
-        for low, high in one_ps_intervals(intended[rows], count[rows], sign[rows], done[rows], STAGES):
-            keep.update(nearest(value) for value in fine_inputs(low, high))
-    return np.array(sorted(keep))
+SIGN_POINTS = [-3900.25, -2000.25, -600.25, 600.25, 2000.25, 3900.25]
 
 
-@pytest.mark.parametrize("two_level", [False, True])
-def test_fill_gives_the_full_ramps_figures_on_a_recorded_run(two_level):
-    print(f"recorded 1 ps ramp against its own 6 ps points with the fill, two levels {two_level}")
+def converter(step=8.0, zero=1.0, stray=()):
+    """An ideal vernier with zero codes of the given width in steps; stray holds (low, high, count, sign)
+    readings laid over it."""
+    def convert(inputs):
+        x = np.asarray(inputs, dtype=float)
+        count = np.clip(np.floor(np.abs(x) / step + 1.0 - zero), 0, STAGES).astype(int)
+        sign = (x > 0).astype(int)
+        for low, high, stray_count, stray_sign in stray:
+            inside = (x > low) & (x < high)
+            count[inside] = stray_count
+            sign[inside] = stray_sign
+        return count, sign, np.ones_like(count)
+    return convert
+
+
+def dense(convert, span=260.0):
+    """Every 0.25 ps input, placed so that an edge on a whole ps lies midway between two of them."""
+    inputs = np.concatenate([SIGN_POINTS[:3], np.arange(-span - 0.125, span, 0.25), SIGN_POINTS[3:]])
+    return (inputs, *convert(inputs))
+
+
+def bisected(convert, every_edge, stride=6, reach=216):
+    """The coarse ramp of the bench with its sign points, then bisected down to 0.25 ps."""
+    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-reach, reach + 1, stride)] + SIGN_POINTS[3:])
+    rounds = []
+
+    def convert_round(number, midpoints):
+        rounds.append(midpoints)
+        return convert(midpoints)
+
+    inputs, count, sign, done, taken = bisect(convert_round, coarse, *convert(coarse), STAGES, every_edge)
+    assert taken == len(rounds)
+    return inputs, count, sign, done, rounds
+
+
+def measured(inputs, count, sign, done, widths):
+    return figures(inputs, count, sign, done, STAGES, inputs=inputs, widths=widths)
+
+
+def test_ideal_transfer_has_codes_one_step_wide():
+    print("ideal 8 ps converter, every 0.25 ps input")
+    result = measured(*dense(converter()), "every")
+    assert result["step_ps"] == pytest.approx(8.0)
+    for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
+        assert result[key] == pytest.approx(1.0), key
+    assert result["width_codes"] == 40
+    assert result["edge_tol_ps"] == pytest.approx(0.25)
+    assert result["missing_codes"] == 0
+
+
+def test_narrow_zero_codes():
+    print("zero codes 0.3 step wide on each side")
+    result = measured(*dense(converter(zero=0.3)), "every")
+    assert result["step_ps"] == pytest.approx(8.0)
+    assert result["zero_neg_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["zero_pos_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["narrow_code_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert result["wide_code_lsb"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_zero_code_read_in_two_stretches():
+    print("negative zero code read again from +2 to +3 ps, past the sign flip")
+    result = measured(*dense(converter(stray=[(2.0, 3.0, 0, 0)])), "every")
+    assert result["narrow_code_lsb"] == pytest.approx(1.0 / 8.0)
+    assert result["wide_code_lsb"] == pytest.approx(1.0)
+    assert result["zero_pos_lsb"] == pytest.approx(1.0)
+    assert result["width_codes"] == 42
+    assert result["sign_errors"] == 2
+
+
+def test_missing_code_gives_no_width():
+    print("code +5 replaced by +6 in mid-line")
+    result = measured(*dense(converter(stray=[(40.0, 48.0, 6, 1)])), "every")
+    assert result["missing_codes"] == 1
+    assert result["narrow_code_lsb"] == 0.0
+    assert result["wide_code_lsb"] == pytest.approx(2.0)
+
+
+def test_width_that_cannot_be_formed_fails():
+    print("coarse ramp alone, no edge located")
+    convert = converter()
+    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
+    for widths in ("every", "located"):
+        with pytest.raises(TdcOutputError, match="more than 0.25 ps apart"):
+            measured(coarse, *convert(coarse), widths)
+    with pytest.raises(TdcOutputError, match="width rule"):
+        measured(coarse, *convert(coarse), "some")
+
+
+def test_unbisected_bracket_that_could_hide_a_code_fails():
+    print("a 6 ps bracket across a missing code, left unsplit")
+    inputs, count, sign, done = dense(converter(stray=[(40.0, 48.0, 6, 1)]))
+    keep = (inputs < 38.0) | (inputs > 44.0)
+    with pytest.raises(TdcOutputError, match=r"edge from code \+4.5 to \+6.5"):
+        measured(inputs[keep], count[keep], sign[keep], done[keep], "located")
+
+
+def test_measured_dt_scatter_does_not_reorder_inputs():
+    print("measured dt scattered by 0.6 ps around inputs 0.25 ps apart")
+    inputs, count, sign, done = dense(converter())
+    scatter = 0.6 * np.where(np.arange(inputs.size) % 2, 1.0, -1.0) + 0.3
+    result = figures(inputs + scatter, count, sign, done, STAGES, inputs=inputs, widths="every")
+    assert result["sign_errors"] == 0
+    assert result["narrow_code_lsb"] == pytest.approx(1.0)
+    with pytest.raises(TdcOutputError, match="converted twice"):
+        figures(inputs[[0, 0]], count[[0, 0]], sign[[0, 0]], done[[0, 0]], STAGES, inputs=inputs[[0, 0]])
+
+
+# Brackets that bisection splits
+
+def test_corner_brackets_are_every_edge_in_range():
+    print("coarse 6 ps ramp of an ideal 8 ps converter, corner")
+    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
+    brackets = open_brackets(coarse, *converter()(coarse), STAGES, every_edge=True)
+    edges = [8.0 * m for m in range(-20, 21)]
+    assert brackets == [(low, low + 6.0) for low in coarse[:-1] for edge in edges if low < edge < low + 6.0]
+    assert len(brackets) == 41
+    assert (-161.75, -155.75) in brackets and (156.25, 162.25) in brackets
+
+
+def test_sample_brackets_are_the_zero_codes_and_hidden_codes():
+    print("coarse 6 ps ramp, code +10 one ps wide, mismatch sample")
+    convert = converter(stray=[(81.0, 88.0, 11, 1)])
+    coarse = np.array([k + 0.25 for k in range(-216, 217, 6)])
+    brackets = open_brackets(coarse, *convert(coarse), STAGES, every_edge=False)
+    assert brackets == [(-17.75, -11.75), (-11.75, -5.75), (-5.75, 0.25), (6.25, 12.25), (12.25, 18.25), (78.25, 84.25)]
+
+    # Split the hidden code's bracket until each part holds one change
+    inputs = np.concatenate([coarse, [81.25]])
+    brackets = open_brackets(inputs, *convert(inputs), STAGES, every_edge=False)
+    assert (78.25, 81.25) in brackets and (81.25, 84.25) not in brackets
+    inputs = np.concatenate([inputs, [79.75, 80.5]])
+    assert not [b for b in open_brackets(inputs, *convert(inputs), STAGES, every_edge=False) if b[0] > 70]
+
+
+def test_corner_bisection_locates_every_edge():
+    print("ideal 8 ps converter bisected from a 6 ps ramp, corner")
+    inputs, count, sign, done, rounds = bisected(converter(), every_edge=True)
+    assert len(rounds) == 5
+    assert sum(len(midpoints) for midpoints in rounds) == 41 * 5
+    assert all(midpoints == sorted(midpoints) for midpoints in rounds)
+    result = measured(inputs, count, sign, done, "every")
+    assert result["edge_tol_ps"] == pytest.approx(0.1875)
+    assert result["width_codes"] == 40
+    for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
+        assert result[key] == pytest.approx(1.0, abs=0.03), key
+    assert result["step_ps"] == pytest.approx(8.0, abs=0.2)
+
+
+def test_sample_bisection_locates_the_zero_codes():
+    print("zero codes 0.3 step wide, bisected from a 6 ps ramp, mismatch sample")
+    inputs, count, sign, done, rounds = bisected(converter(zero=0.3), every_edge=False)
+    result = measured(inputs, count, sign, done, "located")
+    assert result["zero_neg_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["zero_pos_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["narrow_code_lsb"] == pytest.approx(0.3, abs=0.03)
+    assert result["width_codes"] == 4
+    assert sum(len(midpoints) for midpoints in rounds) < 40
+    with pytest.raises(TdcOutputError, match="more than 0.25 ps apart"):
+        measured(inputs, count, sign, done, "every")
+
+
+@pytest.mark.parametrize("every_edge", [True, False])
+@pytest.mark.parametrize("width, missing", [(2.0, 0), (1.0, 0), (0.0, 1)])
+def test_bisection_finds_a_narrow_code_and_a_missing_one(width, missing, every_edge):
+    print(f"code +7 {width} ps wide between two coarse points, every edge {every_edge}")
+    low, high = 62.9 - width / 2, 62.9 + width / 2
+    stray = [(50.0, low, 6, 1), (low, high, 7, 1), (high, 72.0, 8, 1)]
+    inputs, count, sign, done, rounds = bisected(converter(stray=stray), every_edge)
+    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
+    assert figures(coarse, *converter(stray=stray)(coarse), STAGES)["missing_codes"] >= 1
+    result = measured(inputs, count, sign, done, "every" if every_edge else "located")
+    assert result["missing_codes"] == missing
+    if missing:
+        assert result["narrow_code_lsb"] == 0.0
+    elif every_edge:
+        assert result["narrow_code_lsb"] == pytest.approx(width / 8.0, abs=0.03)
+
+
+def test_bisection_needs_a_sign_change_and_full_scale():
+    convert = converter()
+    coarse = np.array([k + 0.25 for k in range(-216, 217, 6)])
+    count, sign, done = convert(coarse)
+    with pytest.raises(TdcOutputError, match="sign never changes"):
+        open_brackets(coarse, count, np.ones_like(sign), done, STAGES, every_edge=True)
+    with pytest.raises(TdcOutputError, match="full scale on the positive side"):
+        open_brackets(coarse[coarse < 100], count[coarse < 100], sign[coarse < 100], done[coarse < 100], STAGES, True)
+    with pytest.raises(TdcOutputError, match="still wider"):
+        bisect(lambda number, midpoints: convert(midpoints), coarse, count, sign, done, STAGES, True, rounds=3)
+
+
+# Bisection against a recorded 1 ps ramp
+
+def test_bisection_gives_the_full_ramps_figures_on_a_recorded_run():
+    print("recorded 1 ps ramp against its own 8 ps points bisected to 1 ps, both rules")
     table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
     dt, count, sign, done = (table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int))
-    ramp = np.nonzero(np.abs(dt) < 235)[0]
-    assert np.all(np.diff(ramp) == 1)
-    intended = -232.75 + np.arange(ramp.size)
-    rows = np.concatenate([np.nonzero(np.abs(dt) >= 235)[0], ramp[_fill(intended, count[ramp], sign[ramp], done[ramp], 6, two_level)]])
-    assert rows.size < 0.4 * dt.size
-    full = figures(dt, count, sign, done, STAGES)
-    part = figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)
-    for key in ("step_ps", "range_ps", "missing_codes", "sign_errors", "skew_ps"):
-        assert part[key] == full[key], key
+    ramp = np.abs(dt) < 235
+    assert np.all(np.diff(np.nonzero(ramp)[0]) == 1)
+    intended = np.where(ramp, 0.0, np.sign(dt) * (np.round(np.abs(dt) - 0.25) + 0.25))
+    intended[ramp] = -232.75 + np.arange(np.count_nonzero(ramp))
+    row_of = {value: row for row, value in enumerate(intended)}
 
+    def convert(number, midpoints):
+        rows = [row_of[value] for value in midpoints]
+        return count[rows], sign[rows], done[rows]
 
-@pytest.mark.parametrize("two_level", [False, True])
-@pytest.mark.parametrize("width, missing", [(2.0, 0), (1.0, 0), (0.0, 1)])
-def test_fill_finds_a_narrow_code_and_a_missing_one(width, missing, two_level):
-    print(f"code 7 {width} ps wide on the positive side, between two 6 ps points")
-    dt, count, sign, done = ideal(9.0, span=260)
-    ramp = np.nonzero(np.abs(dt) < 261)[0]
-    count = count.copy()
-    low, high = 67 - width / 2, 67 + width / 2
-    count[(dt > 63) & (dt < low)] = 6
-    count[(dt >= high) & (dt < 72)] = 8
-    coarse_only = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[::6]])
-    rows = np.concatenate([np.nonzero(np.abs(dt) >= 261)[0], ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6, two_level)]])
-    assert figures(dt, count, sign, done, STAGES)["missing_codes"] == missing
-    assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["missing_codes"] == missing
-    if width > 0:
-        assert figures(dt[coarse_only], count[coarse_only], sign[coarse_only], done[coarse_only], STAGES)["missing_codes"] >= 1
-
-
-def test_two_level_fill_does_not_look_for_a_reading_out_of_order():
-    print("an unsaturated reading 1 ps beyond full scale, between two 2 ps points")
-    dt, count, sign, done = ideal(9.0, span=260)
-    ramp = np.nonzero(np.abs(dt) < 261)[0]
-    outside = np.nonzero(np.abs(dt) >= 261)[0]
-    count = count.copy()
-    count[np.argmin(np.abs(dt - 181.25))] = STAGES - 1
-    assert figures(dt, count, sign, done, STAGES)["sign_errors"] == 1
-    for two_level, seen in ((False, 1), (True, 0)):
-        rows = np.concatenate([outside, ramp[_fill(dt[ramp], count[ramp], sign[ramp], done[ramp], 6, two_level)]])
-        assert figures(dt[rows], count[rows], sign[rows], done[rows], STAGES)["sign_errors"] == seen
-
-
-def test_fill_needs_an_ascending_ramp_with_a_sign_change():
-    dt, count, sign, done = ideal(9.0)
-    ramp = np.abs(dt) < 261
-    with pytest.raises(TdcOutputError, match="ascend"):
-        refine_intervals(dt[ramp][::-1], count[ramp], sign[ramp], done[ramp], STAGES)
-    with pytest.raises(TdcOutputError, match="sign never changes"):
-        refine_intervals(dt[ramp], count[ramp], np.ones_like(sign[ramp]), done[ramp], STAGES)
-    with pytest.raises(TdcOutputError, match="grid"):
-        fine_inputs(0.25, 6.75)
-    with pytest.raises(TdcOutputError, match="whole ps"):
-        pitch_inputs(0.25, 6.75)
-    with pytest.raises(TdcOutputError, match="whole ps"):
-        pitch_inputs(0.25, 1.25)
-
-
-def test_two_ps_pitch_keeps_the_last_short_gap():
-    assert pitch_inputs(0.25, 6.25) == [2.25, 4.25]
-    assert pitch_inputs(0.25, 9.25) == [2.25, 4.25, 6.25, 8.25]
-    assert pitch_inputs(-8.75, -0.75) == [-6.75, -4.75, -2.75]
+    coarse = np.nonzero(~ramp | (np.abs((intended + 232.75) % 8) < 1e-9))[0]
+    full = figures(dt, count, sign, done, STAGES, inputs=intended, widths="every", tolerance_ps=1.0)
+    for every_edge in (True, False):
+        inputs, *_ = bisect(convert, intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge,
+                            tolerance_ps=1.0)
+        rows = np.array([row_of[value] for value in inputs])
+        assert rows.size < (0.9 if every_edge else 0.4) * dt.size
+        part = figures(dt[rows], count[rows], sign[rows], done[rows], STAGES, inputs=intended[rows],
+                       widths="every" if every_edge else "located", tolerance_ps=1.0)
+        assert part["missing_codes"] == full["missing_codes"] == 0
+        assert part["sign_errors"] == full["sign_errors"] == 0
+        if every_edge:
+            for key in ("step_ps", "range_ps", "skew_ps", "zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
+                assert part[key] == pytest.approx(full[key]), key
+        else:
+            # A sample's last code edges stay at the coarse stride, so its step reads up to a stride / 19 high
+            assert 0 <= part["step_ps"] - full["step_ps"] <= 8.0 / 19
+            for key in ("zero_neg_lsb", "zero_pos_lsb"):
+                assert part[key] * part["step_ps"] == pytest.approx(full[key] * full["step_ps"]), key
