@@ -488,3 +488,40 @@ def test_bisection_gives_the_full_ramps_figures_on_a_recorded_run():
             assert 0 <= part["step_ps"] - full["step_ps"] <= 8.0 / 19
             for key in ("zero_neg_lsb", "zero_pos_lsb"):
                 assert part[key] * part["step_ps"] == pytest.approx(full[key] * full["step_ps"]), key
+
+
+# Recorded bisection at the typical corner
+
+def _recorded_bisection():
+    table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_bisection.csv"), delimiter=",", names=True)
+    columns = [table[key] for key in ("input_ps", "dt_ps", "count", "sign", "done", "conversion_ns")]
+    return table["round"].astype(int), columns[0], columns[1], *(column.astype(int) for column in columns[2:5]), columns[5]
+
+
+def test_recorded_bisection_gives_the_printed_figures():
+    print("typical corner, today's sampler, 0.25 ps bisection recorded from the tdc bench")
+    rounds, inputs, dt, count, sign, done, conversion = _recorded_bisection()
+    result = figures(dt, count, sign, done, STAGES, conversion, inputs=inputs, widths="every")
+    printed = dict(step_ps=8.319, missing_codes=0, range_ps=162.3, sign_errors=0, skew_ps=-0.3997, lin_max_lsb=2.209,
+                   conversion_ns=2.006, zero_neg_lsb=1.037, zero_pos_lsb=0.9917, narrow_code_lsb=0.6311,
+                   wide_code_lsb=3.381, edge_tol_ps=0.1875, width_codes=40)
+    for key, value in printed.items():
+        assert result[key] == pytest.approx(value, rel=1e-3, abs=1e-9), key
+
+
+def test_recorded_bisection_replays_round_by_round():
+    print("recorded readings as the converter, bisected again from the coarse ramp")
+    rounds, inputs, dt, count, sign, done, conversion = _recorded_bisection()
+    row_of = {value: row for row, value in enumerate(inputs)}
+    seen = []
+
+    def convert(number, midpoints):
+        seen.append(midpoints)
+        assert midpoints == sorted(inputs[rounds == number]), number
+        rows = [row_of[value] for value in midpoints]
+        return count[rows], sign[rows], done[rows]
+
+    coarse = rounds == 0
+    *_, taken = bisect(convert, inputs[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge=True)
+    assert taken == rounds.max() == 5
+    assert [len(midpoints) for midpoints in seen] == [41] * 5
