@@ -24,7 +24,7 @@ STRIDE_PS = 6
 STRIDE_SHARE = 0.75
 SCAN_PS = 1.0
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
-OPTIONS = "method=trap trtol=1 klu"
+OPTIONS = "method=trap trtol=0.35 klu"
 # A 1 TOhm shunt on every node, for a run whose deck ngspice could not solve without it: it costs
 # about a fifth of the CPU time, so a run sets it only after a deck fails (doc/failure_tdc_floating_hold.md)
 SHUNT = "rshunt=1e12"

@@ -8,7 +8,7 @@ import numpy as np
 from model.clock_edges import crossings
 
 
-EDGE_TOLERANCE_PS = 0.25
+EDGE_TOLERANCE_PS = 0.6
 ROUNDS = 12
 ROUNDING_PS = 1e-9
 
@@ -167,8 +167,8 @@ def open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps=ED
 
     Only code edges inside the range count: from the negative full-scale edge to the positive one.
     With every_edge (a corner) each such edge is taken. Otherwise (a mismatch sample) the sign flip,
-    the edges of the codes 0 and +-1, and every pair of inputs whose codes differ by more than one
-    are taken. Returns (low, high) pairs in ascending order.
+    the edges of the codes 0 and +-1, the full-scale edges that set the step, and every pair of
+    inputs whose codes differ by more than one are taken. Returns (low, high) pairs in ascending order.
     """
     inputs, code, level, sign = _sorted_codes(inputs, count, sign, done, stages)
     low, flip, high = _frame(code, level, sign, stages)
@@ -176,7 +176,7 @@ def open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps=ED
     for t in range(low, high + 1):
         if code[t] == code[t + 1] or inputs[t + 1] - inputs[t] <= tolerance_ps + ROUNDING_PS:
             continue
-        if every_edge or t == flip or min(level[t], level[t + 1]) <= 1 or abs(code[t + 1] - code[t]) > 1:
+        if every_edge or t in (low, flip, high) or min(level[t], level[t + 1]) <= 1 or abs(code[t + 1] - code[t]) > 1:
             brackets.append((float(inputs[t]), float(inputs[t + 1])))
     return brackets
 

@@ -1,6 +1,7 @@
 * kdc_tdc vernier time-to-digital converter
 
 .include ../build/xschem/kdc_tdc_pfd.spice
+.include ../build/xschem/kdc_tdc_steer.spice
 .include ../build/xschem/kdc_tdc_pulse.spice
 .include ../build/xschem/kdc_tdc_mutex.spice
 .include ../build/xschem/kdc_tdc_stage.spice
@@ -10,9 +11,12 @@
 .subckt kdc_tdc ref div therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 sign done up dn vdd vss
 
 * Phase detector and flags
-xpfd ref div up dn start stop vdd vss kdc_tdc_pfd $ one PFD, START and STOP
+xpfd ref div up dn vdd vss kdc_tdc_pfd $ one PFD
+xmutex up dn window_n g_up g_dn sign vdd vss kdc_tdc_mutex $ one decision gives the sign and steers the edges
+xsteer up dn g_up g_dn start stop vdd vss kdc_tdc_steer $ START and STOP through identical gates, whichever edge leads
 xpulse start window_n vdd vss kdc_tdc_pulse $ one window for sign and done
-xmutex up dn window_n sign vdd vss kdc_tdc_mutex $ sign from the same up and dn as START and STOP
+xstopload1 stop_load1 stop vdd vss sg13g2_inv_1 $ gives stop the load that xpulse puts on start
+xstopload2 stop_load2 stop vss vdd vss sg13g2_nand2_1 $ the second input of that load
 xdone start20 stop20 window_n done vdd vss kdc_tdc_done $ ends both lines like a further stage
 xpre ref pre_n vdd vss kdc_tdc_precharge $ the samplers hold from STOP until after the capture edge
 xdivload div_load div vdd vss sg13g2_inv_1 $ gives div the load that xpre puts on ref, so both edges are slowed alike
@@ -42,6 +46,8 @@ xstage19 start19 stop19 start20 stop20 therm19 pre_n vdd vss kdc_tdc_stage
 * Wire loads
 cup up vss 3f $ wire estimate, PFD to gates and mutex
 cdn dn vss 3f $ wire estimate, PFD to gates and mutex
+cgup g_up vss 3f $ wire estimate, mutex to the steering gates
+cgdn g_dn vss 3f $ wire estimate, mutex to the steering gates
 cstart start vss 2f $ wire estimate
 cstop stop vss 2f $ wire estimate
 cpre pre_n vss 8f $ wire estimate, runs along the line to every sampler

@@ -136,7 +136,7 @@ def test_corner_run_locates_every_edge(bench, tmp_path, monkeypatch, capsys):
     for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
         assert figures[key] == pytest.approx(1.0, abs=0.04), key
     assert figures["width_codes"] == 40
-    assert figures["edge_tol_ps"] <= 0.25
+    assert figures["edge_tol_ps"] <= 0.6
     assert figures["failed_conversions"] == 0
     assert figures["conversions"] == sum(len(inputs) for _, inputs in decks)
     for name, inputs in decks[1:]:

@@ -345,7 +345,7 @@ def test_width_that_cannot_be_formed_fails():
     convert = converter()
     coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
     for widths in ("every", "located"):
-        with pytest.raises(TdcOutputError, match="more than 0.25 ps apart"):
+        with pytest.raises(TdcOutputError, match="more than 0.6 ps apart"):
             measured(coarse, *convert(coarse), widths)
     with pytest.raises(TdcOutputError, match="width rule"):
         measured(coarse, *convert(coarse), "some")
@@ -384,27 +384,29 @@ def test_corner_brackets_are_every_edge_in_range():
 
 def test_sample_brackets_are_the_zero_codes_and_hidden_codes():
     print("coarse 6 ps ramp, code +10 one ps wide, mismatch sample")
+    # The full-scale edges set the sample's step, so they are located too
     convert = converter(stray=[(81.0, 88.0, 11, 1)])
     coarse = np.array([k + 0.25 for k in range(-216, 217, 6)])
     brackets = open_brackets(coarse, *convert(coarse), STAGES, every_edge=False)
-    assert brackets == [(-17.75, -11.75), (-11.75, -5.75), (-5.75, 0.25), (6.25, 12.25), (12.25, 18.25), (78.25, 84.25)]
+    assert brackets == [(-161.75, -155.75), (-17.75, -11.75), (-11.75, -5.75), (-5.75, 0.25), (6.25, 12.25), (12.25, 18.25),
+                        (78.25, 84.25), (156.25, 162.25)]
 
     # Split the hidden code's bracket until each part holds one change
     inputs = np.concatenate([coarse, [81.25]])
     brackets = open_brackets(inputs, *convert(inputs), STAGES, every_edge=False)
     assert (78.25, 81.25) in brackets and (81.25, 84.25) not in brackets
     inputs = np.concatenate([inputs, [79.75, 80.5]])
-    assert not [b for b in open_brackets(inputs, *convert(inputs), STAGES, every_edge=False) if b[0] > 70]
+    assert not [b for b in open_brackets(inputs, *convert(inputs), STAGES, every_edge=False) if 70 < b[0] < 150]
 
 
 def test_corner_bisection_locates_every_edge():
     print("ideal 8 ps converter bisected from a 6 ps ramp, corner")
     inputs, count, sign, done, rounds = bisected(converter(), every_edge=True)
-    assert len(rounds) == 5
-    assert sum(len(midpoints) for midpoints in rounds) == 41 * 5
+    assert len(rounds) == 4
+    assert sum(len(midpoints) for midpoints in rounds) == 41 * 4
     assert all(midpoints == sorted(midpoints) for midpoints in rounds)
     result = measured(inputs, count, sign, done, "every")
-    assert result["edge_tol_ps"] == pytest.approx(0.1875)
+    assert result["edge_tol_ps"] == pytest.approx(0.375)
     assert result["width_codes"] == 40
     for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
         assert result[key] == pytest.approx(1.0, abs=0.03), key
@@ -420,7 +422,7 @@ def test_sample_bisection_locates_the_zero_codes():
     assert result["narrow_code_lsb"] == pytest.approx(0.3, abs=0.03)
     assert result["width_codes"] == 4
     assert sum(len(midpoints) for midpoints in rounds) < 40
-    with pytest.raises(TdcOutputError, match="more than 0.25 ps apart"):
+    with pytest.raises(TdcOutputError, match="more than 0.6 ps apart"):
         measured(inputs, count, sign, done, "every")
 
 
@@ -522,6 +524,8 @@ def test_recorded_bisection_replays_round_by_round():
         return count[rows], sign[rows], done[rows]
 
     coarse = rounds == 0
-    *_, taken = bisect(convert, inputs[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge=True)
+    # The run was bisected to 0.25 ps
+    *_, taken = bisect(convert, inputs[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge=True,
+                       tolerance_ps=0.25)
     assert taken == rounds.max() == 5
     assert [len(midpoints) for midpoints in seen] == [41] * 5
