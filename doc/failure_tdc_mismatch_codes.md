@@ -49,3 +49,127 @@ The hold latch and its isolating inverters were removed, and the amplifier now p
 Sample 8's run failed its operating point in that run. The figures in its row come from the bench run by hand on the sample's own header and netlist with `rshunt=1e12`, which a `tdc` run now sets after a deck fails without it (`failure_tdc_floating_hold.md`).
 
 Five of ten samples still miss codes (seven of ten before), and the step stays at most 13.40 ps. Two causes remain. In samples 1, 7 and 9 the zero codes are lost, because the nominal slow zero code is narrow (count 0 from −8.5 to +0.9 ps) and mismatch moves stage 0's threshold by more than that. In samples 6, 7 and 8 a stage in the middle of the line decides before the stage in front of it, so one code vanishes. Its threshold moves by more than a step, which the input pair's offset (about 0.5 ps at the START edge's slew) cannot explain. The amplifier decides while the START edge is still moving, and its outcome is then set by the regeneration, that is, by the mismatch of its cross-coupled devices. A sampler whose decision is dominated by its input pair, or larger cross-coupled devices, is the way on. That changes the load on both lines and so the step. `tdc_missing_mismatch` stays in `signoff/pending` with this best figure.
+
+## Diagnosis on one slow sample
+
+Slow mismatch sample 7 misses both zero codes and code +15.5, so it shows both faults. The sign-off tool numbers its samples from seed 1 when `--seed` is 0, and the sample's header sets `.option seed=7`. Its own bench run gave a step of 11.4 ps, 3 missing codes (±0.5 and +15.5) and `skew_ps` +10.98:
+
+    signoff sim signoff/kudriftclock.toml tdc --corner slow --samples 7 -j 3 --out build/signoff/slow7
+
+In that run the nominal slow run and samples 1 and 2 were ended by SIGTERM from outside the bench (exit −15) about 40 s after they started, so they gave no figures. Samples 3 to 7 ran to the end. Every figure in this section comes from the schematic netlist at the slow corner (ss, 1.14 V, 105 °C).
+
+### Method
+
+The sample's `header.spice` and `cells.spice` (in `build/signoff/slow7/spec/tdc/slow_sample_7`) were copied as `header_s7.spice` and `cells_s7.spice`, and mm_ok=0 was set on groups of instances in copies of the netlist. A driver kept outside the repository (`scan.py`, with `variants.py` for the netlists) writes and runs each deck through `write_deck` and `simulate` of `benches/tdc.py` and reads it with `sample_conversions` and `decode` of `model/tdc_measure.py`. Each deck holds the bench's two warm-up inputs (+30.25 and −30.25 ps) followed by one ascending scan at 1 ps pitch on the bench's grid, so `zero:-50:50` converts −49.75 to +50.25 ps. The kit's `.spiceinit` is copied beside the decks and `PDK=ihp-sg13g2` is set.
+
+| Variant | Instances with mm_ok=0 |
+|---|---|
+| a | none |
+| b | the sampler of every stage (MT, MIP, MIN, MXP, MXN, MYP, MYN, MRP, MRN, MRL, MRR, and the two kit inverters x4 and x5 through a copy of sg13g2_inv_1) |
+| c | the lines of every stage (MS1, MS2, MD, MF1, MF2, N and P) |
+| d | the 20 START and STOP gate transistors of the PFD (XMON1/2, XMOP1 to 4, XMOI1/2, XMAP1/2, XMAN1 to 4, XMAI1/2, XMOD1 to 4) |
+
+Variant d was added after a, b and c had all lost the zero codes. The mid-line window of c lies 22 ps higher than that of a and b because its lines have no mismatch and its step is 12.4 ps. The window was placed from the stage delays of the check deck. The commands, run from the driver's folder:
+
+```
+python3 variants.py cells_s7.spice sampler keep cells_s7_sampler_keep.spice
+python3 variants.py cells_s7.spice lines keep cells_s7_lines_keep.spice
+python3 variants.py cells_s7.spice edges keep cells_s7_edges_keep.spice
+python3 variants.py cells_s7.spice sampler plain cells_s7_sampler_plain.spice
+python3 variants.py cells_s7.spice lines plain cells_s7_lines_plain.spice
+python3 scan.py --variant a --header header_s7.spice --netlist cells_s7.spice --folder runs/a --check
+python3 scan.py --variant b0 --header header_s7.spice --netlist cells_s7_sampler_plain.spice --folder runs/b0 --check
+python3 scan.py --variant c0 --header header_s7.spice --netlist cells_s7_lines_plain.spice --folder runs/c0 --check
+python3 scan.py --variant b --header header_s7.spice --netlist cells_s7_sampler_keep.spice --folder runs/b --check
+python3 scan.py --variant c --header header_s7.spice --netlist cells_s7_lines_keep.spice --folder runs/c --check
+python3 scan.py --variant a --header header_s7.spice --netlist cells_s7.spice --folder runs/a zero:-50:50
+python3 scan.py --variant b --header header_s7.spice --netlist cells_s7_sampler_keep.spice --folder runs/b zero:-50:50
+python3 scan.py --variant c --header header_s7.spice --netlist cells_s7_lines_keep.spice --folder runs/c zero:-50:50
+python3 scan.py --variant a --header header_s7.spice --netlist cells_s7.spice --folder runs/a mid:154:200
+python3 scan.py --variant b --header header_s7.spice --netlist cells_s7_sampler_keep.spice --folder runs/b mid:154:200
+python3 scan.py --variant c --header header_s7.spice --netlist cells_s7_lines_keep.spice --folder runs/c mid:176:222
+python3 scan.py --variant d --header header_s7.spice --netlist cells_s7_edges_keep.spice --folder runs/d --check zero:-2:28
+python3 analyse.py runs a,b,c zero
+python3 analyse.py runs a,b mid
+python3 analyse.py runs c mid
+python3 analyse.py runs d zero
+```
+
+Variant a reproduces the signoff run. At the 21 inputs that both converted, the code is the same and the measured input agrees within 0.02 ps.
+
+### Random draws
+
+ngspice draws no random number for a device with mm_ok=0, so every later device takes the draws meant for the one before it. A deck of four diode-connected NMOS at 10 µA (mos_ss_mismatch, seed 7) shows this. With mm_ok=0 on the second device, the third and fourth read exactly the gate voltages that the second and third read with full mismatch (569.70 and 573.29 mV). The variants b, c and d therefore place a copy of each quieted device just before it, with the same model and size and all four pins on vss. The copy takes the device's draws and carries no signal. With such a copy in the four-device deck, the other three devices read their full-mismatch values to all seven printed digits. Variants b0 and c0 are b and c without the copies.
+
+On the converter, a check deck with the scout's inputs (+30.25, −30.25 and +60.25 ps) measures the START and STOP delay of every stage and the tail voltage of every sampler 50 ps before the last reference edge. During precharge the tail is charged through MIN alone, so its level is set by the sampler's own devices and not by the lines. Its spread over the 20 stages of a is 9.5 mV (standard deviation).
+
+| Against a | START line (ps) | STOP line (ps) | Stage delays 1 to 19, START, rms / max (ps) | Stage delays 1 to 19, STOP, rms / max (ps) | Tails, rms / max (mV) |
+|---|---|---|---|---|---|
+| b | −0.25 | +1.27 | 0.28 / 0.67 | 0.69 / 1.57 | sampler mismatch off |
+| b0 | +23.14 | −1.06 | 3.34 / 7.57 | 3.16 / 7.01 | sampler mismatch off |
+| c | line mismatch off | line mismatch off | line mismatch off | line mismatch off | 0.33 / 1.02 |
+| c0 | line mismatch off | line mismatch off | line mismatch off | line mismatch off | 12.29 / 22.87 |
+| d | +1.56 | +0.34 | 0.28 / 0.57 | 0.78 / 1.57 | 0.15 / 0.33 |
+
+The draws do move without the copies. In b0 the delays of stage 0 still agree with a (−0.11 and −0.13 ps) and the change starts at stage 1, right after the first quieted sampler. In c0 the tail of stage 0 already moves by 12 mV. With the copies, the lines of b and the samplers of c and d keep the draws of a. The remaining 0.3 ps (START) and 0.7 to 0.8 ps (STOP) a stage is also seen in d, whose stage devices are untouched, so it does not come from the draws.
+
+### Code widths
+
+A width is the number of 1 ps inputs that gave the code, which is the distance between its two edges taken halfway between inputs. "≥" marks a code cut by the end of the scan. Widths are counted on the asked inputs. The bench's measured input (div rise minus ref rise after the bench's inverters) differs from the asked one by −2.9 to +0.4 ps in these decks.
+
+Codes around zero (a, b and c from −49.75 to +50.25 ps, d from −1.75 to +28.25 ps):
+
+| Code | a (ps) | b (ps) | c (ps) | d (ps) |
+|---|---|---|---|---|
+| −6.5 | outside | ≥1 | outside | outside |
+| −5.5 | ≥6 | 5 | outside | outside |
+| −4.5 | 11 | 9 | ≥3 | outside |
+| −3.5 | 4 | 8, in two runs | 5 | outside |
+| −2.5 | 8 | 5, in two runs | 12 | outside |
+| −1.5 | 36 | 37 | 45 | ≥6 |
+| −0.5 | missing | missing | missing | 11 |
+| +0.5 | missing | missing | missing | 5 |
+| +1.5 | 32 | 33 | ≥36 | ≥9 |
+| +2.5 | ≥4 | ≥3 | outside | outside |
+
+In b the code is −2.5 at −27.75 ps and −3.5 again at −26.75 ps, a bubble of one input.
+
+Codes around the mid-line fault (a and b from 154.25 to 200.25 ps, c from 176.25 to 222.25 ps):
+
+| Code | a (ps) | b (ps) | c (ps) |
+|---|---|---|---|
+| +13.5 | ≥7 | ≥9 | ≥6 |
+| +14.5 | 15 | 9 | 14 |
+| +15.5 | missing | 12 | 5 |
+| +16.5 | 19 | 10 | 18 |
+| +17.5 | ≥6 | ≥7 | ≥4 |
+| Step from the line delays | 11.12 | 11.04 | 12.44 |
+
+The step is (START line − STOP line) / 19 from the check deck, as the bench's scout takes it. Variant d has a step of 11.18 ps.
+
+### Skew at zero
+
+The sign flips between +14.25 and +15.25 ps in all four variants. In a, b and c count 0 never appears and count 1 starts at the flip on both sides, so each zero bin is shorter than 1 ps. The bench's skew (the step less the zero bin, on the side where it is larger) is then about +10.6 ps in a, +10.5 ps in b and +11.9 ps in c. In d count 0 runs from +4.25 to +19.25 ps, which gives zero bins of 11 ps below the flip and 5 ps above it, and a skew of +6.2 ps.
+
+### Conclusion
+
+The lost zero codes do not come from the stages. With the mismatch of every sampler (b) or of every line device (c) turned off, both zero codes are still missing, codes ±1.5 stay 32 to 45 ps wide and the sign flip does not move. With the mismatch of the PFD's 20 START and STOP gate transistors turned off (d), both zero codes come back (11 and 5 ps) while the flip stays in place. In this sample the zero codes are lost to the mismatch of the PFD's OR and AND gates and its START delay inverters, which set the offset between START and STOP at the line input. The data do not support the cross-coupled devices as the cause of the lost zero codes. Which of the PFD's gates carries the offset was not tried.
+
+The lost mid-line code comes mostly from the samplers. With the samplers' mismatch off (b), +15.5 returns at 12 ps and its neighbours are 9 and 10 ps wide, close to the 11.0 ps step. With the lines' mismatch off (c), +15.5 returns but is only 5 ps wide against a 12.4 ps step, and +16.5 grows to 18 ps. Read against the step, the samplers alone put the count-16 edge (stage 15) about 6 ps low and the count-15 edge (stage 14) about 2 ps high, and the line mismatch of this sample closes the rest. This supports the sampler as the cause of the mid-line loss. Variant b turned off the input pair, tail and precharge devices together with the cross-coupled pair, so these scans do not show whether the cross-coupled devices (MXP, MXN, MYP, MYN) alone carry it. A mid-line scan with only those four quieted would show it, at about 50 conversions.
+
+### CPU time
+
+The ngspice CPU time of each deck, as the driver reads it:
+
+| Deck | Conversions | CPU (s) | CPU a conversion (s) |
+|---|---|---|---|
+| a, zero | 103 | 421.2 | 4.09 |
+| a, mid | 49 | 239.7 | 4.89 |
+| b, zero | 103 | 733.3 | 7.12 |
+| b, mid | 49 | 388.8 | 7.93 |
+| c, zero | 103 | 633.4 | 6.15 |
+| c, mid | 49 | 352.3 | 7.19 |
+| d, zero | 33 | 182.7 | 5.54 |
+| Check decks a, b0, c0, b, c, d | 18 | 110.1 | 4.8 to 8.2 |
+
+Three decks ran side by side on a machine shared with other jobs. The copies that hold the draws add 300 transistors in b, 200 in c and 20 in d, which raises the cost of a conversion. Two earlier rounds of check decks with other probes (21 conversions, 123 CPU-s logged for 6 of their 7 decks) were discarded. In all, 528 conversions were simulated for this section.
