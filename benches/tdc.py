@@ -22,9 +22,16 @@ RAMP_OFFSET_PS = 0.25
 CHUNK = 120
 STRIDE_PS = 6
 STRIDE_SHARE = 0.75
+STRIDE_MAX_PS = 8
 SCAN_PS = 1.0
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
-OPTIONS = "method=trap trtol=0.35 klu"
+# The coarse ramp and the sign points take the looser time step; the edges are located with the tighter one
+# With trtol=1 the simulated START-STOP difference scatters by about 0.7 ps from one input to the
+# next, which can put a stretch of the wrong code inside a 1 ps bracket; trtol=0.35 follows the input
+# smoothly for about 1.5 times the CPU a conversion. A coarse point read wrongly by that much only
+# moves the located edge by as much, because the tighter decks bisect between the coarse points.
+OPTIONS = "method=trap trtol=1 klu"
+OPTIONS_FINE = "method=trap trtol=0.35 klu"
 # A 1 TOhm shunt on every node, for a run whose deck ngspice could not solve without it: it costs
 # about a fifth of the CPU time, so a run sets it only after a deck fails (doc/failure_tdc_floating_hold.md)
 SHUNT = "rshunt=1e12"
@@ -42,7 +49,7 @@ def pwl(points):
 
 # Build one deck
 
-def write_deck(folder, name, dt_list, vdd, probes=()):
+def write_deck(folder, name, dt_list, vdd, probes=(), fine=False):
     ref = [(0.0, 0.0)]
     div = [(0.0, 0.0)]
     for k, dt in enumerate(dt_list):
@@ -63,7 +70,7 @@ def write_deck(folder, name, dt_list, vdd, probes=()):
         "DIV_PWL": pwl(div),
         "THERM": " ".join(therm),
         "LOADS": loads,
-        "OPTIONS": f"{OPTIONS} {SHUNT}" if shunted else OPTIONS,
+        "OPTIONS": (OPTIONS_FINE if fine else OPTIONS) + f" {SHUNT}" * shunted,
         "STOP": f"{stop:.7e}",
         "MAXSTEP": "1n",
         "RAW": f"{name}.raw",
@@ -94,9 +101,9 @@ def run_deck(folder, name):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def simulate(folder, name, dt_list, vdd, probes=()):
+def simulate(folder, name, dt_list, vdd, probes=(), fine=False):
     global shunted
-    columns = write_deck(folder, name, dt_list, vdd, probes)
+    columns = write_deck(folder, name, dt_list, vdd, probes, fine)
     try:
         seconds = run_deck(folder, name)
     except TdcOutputError as error:
@@ -105,7 +112,7 @@ def simulate(folder, name, dt_list, vdd, probes=()):
         # Solve this deck again with the shunt, and keep it for the rest of the run
         shunted = True
         log(f"{name} failed without {SHUNT} ({error}); this deck and the rest of the run set it")
-        columns = write_deck(folder, name, dt_list, vdd, probes)
+        columns = write_deck(folder, name, dt_list, vdd, probes, fine)
         seconds = run_deck(folder, name)
     raw = read_raw(os.path.join(folder, f"{name}.raw"), list(columns.values()))
     waves = {"time": raw["time"]}
@@ -137,12 +144,12 @@ class Tally:
 
 # Convert inputs in decks that each start with the warm-ups
 
-def convert(folder, phase, tag, inputs, vdd, tally, kept):
+def convert(folder, phase, tag, inputs, vdd, tally, kept, fine=False):
     sampled_rows = {key: [] for key in ("count", "sign", "done", "dt_ps", "conversion_ns")}
     for index, first in enumerate(range(0, len(inputs), CHUNK)):
         chunk = list(inputs[first:first + CHUNK])
         deck = WARMUP_PS + chunk
-        waves, seconds = simulate(folder, f"{tag}{index}", deck, vdd)
+        waves, seconds = simulate(folder, f"{tag}{index}", deck, vdd, fine=fine)
         sampled = sample_conversions(waves, vdd, STAGES, len(deck))
         failed = int(np.count_nonzero(sampled["failed"]))
         tally.add(phase, len(deck), seconds, failed)
@@ -211,9 +218,10 @@ def main():
 
     # Choose the ramp to pass full scale on both sides
     step = scout(folder, vdd, tally)
-    reach = int(np.ceil(1.15 * STAGES * step + 20))
-    # Space the coarse points by three quarters of a step, at least 6 ps
-    stride = max(STRIDE_PS, int(STRIDE_SHARE * step))
+    reach = int(np.ceil(1.08 * STAGES * step + 12))
+    # Space the coarse points by three quarters of a step, 6 to 8 ps
+    # Three rounds of bisection then close every bracket to 1 ps.
+    stride = min(STRIDE_MAX_PS, max(STRIDE_PS, int(STRIDE_SHARE * step)))
     reach = stride * int(np.ceil(reach / stride))
     ramp = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1, stride)]
     # Convert the sign points beyond the ramp at the corners alone
@@ -236,7 +244,7 @@ def main():
         # Convert every 1 ps input of the ramp that the coarse ramp left out
         taken = set(points)
         fine = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1) if k + RAMP_OFFSET_PS not in taken]
-        convert(folder, "scan", "scan", fine, vdd, tally, kept)
+        convert(folder, "scan", "scan", fine, vdd, tally, kept, fine=True)
         tolerance, widths = SCAN_PS, "every"
     else:
         # Locate the code edges by bisection
@@ -244,7 +252,7 @@ def main():
         # of the codes 0 and +-1 and every bracket that could hide a code.
         def round_of(number, midpoints):
             log(f"bisection round {number}: {len(midpoints)} midpoints")
-            return convert(folder, f"bisection round {number}", f"round{number}_", midpoints, vdd, tally, kept)
+            return convert(folder, f"bisection round {number}", f"round{number}_", midpoints, vdd, tally, kept, fine=True)
 
         *_, rounds = bisect(round_of, inputs, count, sign, done, STAGES, every_edge=not sample)
         log(f"bisection: {rounds} rounds")

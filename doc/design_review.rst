@@ -268,3 +268,133 @@ kit decks.
      - weakens the CI time
      - Each added run's CPU time is measured and listed in the README's CPU table.
      - README, CPU table of run R.
+
+Review of the converter around zero
+-----------------------------------
+
+The design of the converter that replaced the sense-amplifier stage was reviewed before it was
+built, by a reviewer who had no part in it and was given only the requirements and the design
+description of the time (a NOR and a NAND of ``up`` and ``dn`` for START and STOP, each through
+one inverter, and the precharged arbiter sampler of ``doc/tdc.md``). The review worked failing
+cases by hand, with no simulation. Its first finding was also found at the same time in the
+prototype decks, and it changed the design: START and STOP now come from one mutex decision
+through identical gates. The items of the design review of the built loop that this converter
+answers (BR1 to BR4, AR3) are listed with the review's own (Z1 to Z7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - With START and STOP from a NOR and a NAND of ``up`` and ``dn``, the NOR speeds up and the
+       NAND slows down when both edges arrive together, so START gains and STOP loses against
+       a large input. Prototype decks at typ measured START−STOP of −7.7 ps at zero input
+       against +6.5 ps of offset at ±30 ps. Count 1 then spans two to four steps and the zero
+       codes shrink to a picosecond or vanish.
+     - blocks the design
+     - No OR and AND in the timing path. The mutex's grants steer the two edges, delayed by
+       six inverters each, through two AND-OR-INVERT gates of the same transistors
+       (``kdc_tdc_steer``). Each gate input has its own driver, so the state of the other gate
+       cannot load the later edge.
+     - ``tdc`` bench ``zero_neg_lsb``, ``zero_pos_lsb``, ``narrow_code_lsb`` and
+       ``wide_code_lsb`` at every corner and slow mismatch sample (rows ``tdc_zero_neg``,
+       ``tdc_zero_pos``, ``tdc_code_narrow``, ``tdc_code_wide`` and their mismatch rows).
+   * - Z2
+     - The precharge ends with the reference edge, and the first taps follow it by a few gate
+       delays (estimated 135 against 170 ps at slow), so a stage whose taps both arrive during
+       the precharge decides by mismatch.
+     - must fix
+     - Measured rather than estimated: the precharge ends 630 ps (typ) and 880 ps (slow) before
+       the steered START reaches stage 0, because the steering delay adds to the PFD's. A divider
+       edge that leads by more than that reaches stage 0's START tap during the precharge, while
+       its STOP tap, from the reference, still comes after it, so the stage reads START first as
+       it should.
+     - ``tdc`` bench ``sign_errors`` and ``missing_codes`` with inputs out to ±3.9 ns.
+   * - Z3
+     - The grants fall at the PFD's reset, long before the capture edge, and nothing in the
+       description held the sign. A mutex offset against a narrow zero code could read −1½ for
+       a positive input.
+     - must fix
+     - The sign is held in a latch that the window opens (``kdc_tdc_mutex``, as before). Count and
+       sign come from the same decision, so inputs between the mutex's flip and true balance are
+       steered the other way and read count 0 with the mutex's sign, and the transfer stays
+       monotonic across zero.
+     - ``tdc`` bench ``sign_errors`` and the zero-code widths at every corner and sample.
+   * - Z4
+     - The precharge started about 0.33 ns after the capture edge at fast, while the capture
+       flip-flops sit behind the logic's clock tree.
+     - must fix
+     - A second long kit delay cell in ``kdc_tdc_precharge``: the outputs hold about twice as long
+       after the capture edge. The clock tree's delay is checked when the logic goes through the
+       flow, which is not built yet.
+     - Not covered yet: the flow's rows are pending.
+   * - Z5
+     - The sampler's two sides could see different loads, and a tap's load could depend on the
+       decision.
+     - watch
+     - ``b`` drives the same kit inverter as ``a``. Both tap NMOS pull their own series node down
+       when their tap rises, whichever side has won, so the load on a tap does not depend on the
+       decision.
+     - ``tdc`` bench ``narrow_code_lsb``, ``wide_code_lsb`` and ``missing_codes`` at the corners
+       and on the ten slow mismatch samples.
+   * - Z6
+     - A decision still open when the taps fall could fall back to 0.
+     - watch
+     - The hold NMOS keep a node that has crossed its inverter's threshold, and the taps stay high
+       for about 180 ps after STOP rises at typ. A conversion whose output sits between 0.2 and
+       0.8 vdd at the capture edge is counted as failed.
+     - ``tdc`` bench ``failed_conversions`` (rows ``tdc_failed`` and ``tdc_failed_mismatch``).
+   * - Z7
+     - In lock the detector reads only ±½, a bang-bang detector, and a die without zero codes
+       runs a limit cycle.
+     - watch
+     - The model shows the loop on the narrowest zero codes that the rows allow and on a die with
+       both zero codes missing (``doc/loop_weak_die.md``). The gain in lock is the subject of the
+       gain servo, which is not built yet.
+     - ``python3 -m model.weak_die`` and ``tests/test_weak_die.py``.
+   * - BR1
+     - Samples 1, 7 and 9 at slow lost both zero codes, so every reading in lock was ±3/2 and the
+       loop ran a triangle with a tone near −31 dBc while LOCK stayed high.
+     - breaks ``jitter`` and ``ref_spur`` on 3 of 10 dies
+     - The diagnosis of sample 7 (``doc/failure_tdc_mismatch_codes.md``) placed the lost zero codes
+       in the PFD's OR and AND gates. The steering cell replaces them, and the zero codes are
+       bounded on every sample.
+     - ``tdc_missing_mismatch``, ``tdc_zero_neg_mismatch`` and ``tdc_zero_pos_mismatch`` on 10
+       slow samples; the model's case of a die with both zero codes missing
+       (``doc/loop_weak_die.md``).
+   * - BR2
+     - START passed two more inverters than STOP, a fixed delay standing in for the sampler's
+       decision time, so the zero codes moved with the corner, and count 1 was three to four steps
+       wide.
+     - breaks ``tdc_missing`` by grid luck
+     - No fixed delay: both edges pass the same gates, and the zero codes are set by stage 0's
+       vernier pair as every other code is. Every code edge inside the range is bisected at the
+       corners, so no code is met by where the ramp's grid falls.
+     - ``tdc`` bench ``zero_neg_lsb``, ``zero_pos_lsb``, ``narrow_code_lsb`` and
+       ``wide_code_lsb`` at every corner.
+   * - BR3
+     - The sampler raced START against its own output and froze an unfinished decision when the
+       STOP pulse ended.
+     - breaks ``tdc_missing_mismatch``
+     - Diagnosed on sample 7 with mismatch off on the samplers, then on the lines: the lost mid-line
+       code came mostly from the samplers. The new sampler is a latch whose decision is static
+       once taken, with no aperture offset by construction.
+     - ``tdc_missing_mismatch`` and ``tdc_code_narrow_mismatch`` on 10 slow samples.
+   * - BR4
+     - The bench read every output at vdd/2, so a frozen half decision read as a clean bit.
+     - hides BR2 and BR3
+     - An output between 0.2 and 0.8 vdd at the capture edge is a failed conversion, counted over
+       every conversion that a run makes.
+     - ``tdc`` bench ``failed_conversions`` at every corner and sample;
+       ``tests/test_tdc_measure.py`` holds the count to a waveform with an output parked at vdd/2.
+   * - AR3
+     - An extra unsampled stage ahead of stage 0 adds a step, or keeps the START-delay residual.
+     - the planned repair fails
+     - No extra stage and no fixed START delay. The samplers have zero aperture by construction,
+       and the edges are steered through identical gates.
+     - ``tdc`` bench zero-code widths at every corner and sample.

@@ -8,7 +8,7 @@ import numpy as np
 from model.clock_edges import crossings
 
 
-EDGE_TOLERANCE_PS = 0.6
+EDGE_TOLERANCE_PS = 1.0
 ROUNDS = 12
 ROUNDING_PS = 1e-9
 

@@ -74,7 +74,7 @@ def behavioural(module, step=8.0, parked=()):
     parked names (deck, conversion) pairs whose therm7 sits at half the supply at the capture edge."""
     decks = []
 
-    def simulate(folder, name, dt_list, vdd, probes=()):
+    def simulate(folder, name, dt_list, vdd, probes=(), fine=False):
         decks.append((name, list(dt_list)))
         period, edge = module.PERIOD, module.EDGE
         dt = np.asarray(dt_list, dtype=float) * 1e-12
@@ -134,9 +134,9 @@ def test_corner_run_locates_every_edge(bench, tmp_path, monkeypatch, capsys):
     assert figures["missing_codes"] == 0
     assert figures["sign_errors"] == 0
     for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
-        assert figures[key] == pytest.approx(1.0, abs=0.04), key
+        assert figures[key] == pytest.approx(1.0, abs=1.0 / 8.0), key
     assert figures["width_codes"] == 40
-    assert figures["edge_tol_ps"] <= 0.6
+    assert figures["edge_tol_ps"] <= 1.0
     assert figures["failed_conversions"] == 0
     assert figures["conversions"] == sum(len(inputs) for _, inputs in decks)
     for name, inputs in decks[1:]:
@@ -148,7 +148,7 @@ def test_sample_run_takes_the_zero_codes(bench, tmp_path, monkeypatch, capsys):
     print("mismatch sample run of an ideal 8 ps converter")
     figures, decks = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3")
     assert figures["width_codes"] == 4
-    assert figures["zero_neg_lsb"] == pytest.approx(1.0, abs=0.04)
+    assert figures["zero_neg_lsb"] == pytest.approx(1.0, abs=1.0 / 8.0)
     assert figures["missing_codes"] == 0
     assert figures["conversions"] < 120
 
@@ -164,7 +164,7 @@ def test_scan_converts_every_ps(bench, tmp_path, monkeypatch, capsys):
     print("corner run with TDC_SCAN=corner")
     figures, decks = run_bench(bench, tmp_path, monkeypatch, capsys, scan="corner")
     converted = sorted(value for name, inputs in decks if name.startswith(("sweep", "scan")) for value in inputs[2:])
-    assert [value for value in converted if abs(value) < 200] == [k + 0.25 for k in range(-200, 200)]
+    assert [value for value in converted if abs(value) < 180] == [k + 0.25 for k in range(-180, 180)]
     assert figures["edge_tol_ps"] == 1.0
     assert figures["narrow_code_lsb"] == pytest.approx(1.0, abs=0.15)
 

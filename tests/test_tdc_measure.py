@@ -345,7 +345,7 @@ def test_width_that_cannot_be_formed_fails():
     convert = converter()
     coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
     for widths in ("every", "located"):
-        with pytest.raises(TdcOutputError, match="more than 0.6 ps apart"):
+        with pytest.raises(TdcOutputError, match="more than 1.0 ps apart"):
             measured(coarse, *convert(coarse), widths)
     with pytest.raises(TdcOutputError, match="width rule"):
         measured(coarse, *convert(coarse), "some")
@@ -402,14 +402,14 @@ def test_sample_brackets_are_the_zero_codes_and_hidden_codes():
 def test_corner_bisection_locates_every_edge():
     print("ideal 8 ps converter bisected from a 6 ps ramp, corner")
     inputs, count, sign, done, rounds = bisected(converter(), every_edge=True)
-    assert len(rounds) == 4
-    assert sum(len(midpoints) for midpoints in rounds) == 41 * 4
+    assert len(rounds) == 3
+    assert sum(len(midpoints) for midpoints in rounds) == 41 * 3
     assert all(midpoints == sorted(midpoints) for midpoints in rounds)
     result = measured(inputs, count, sign, done, "every")
-    assert result["edge_tol_ps"] == pytest.approx(0.375)
+    assert result["edge_tol_ps"] == pytest.approx(0.75)
     assert result["width_codes"] == 40
     for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
-        assert result[key] == pytest.approx(1.0, abs=0.03), key
+        assert result[key] == pytest.approx(1.0, abs=1.0 / 8.0), key
     assert result["step_ps"] == pytest.approx(8.0, abs=0.2)
 
 
@@ -422,7 +422,7 @@ def test_sample_bisection_locates_the_zero_codes():
     assert result["narrow_code_lsb"] == pytest.approx(0.3, abs=0.03)
     assert result["width_codes"] == 4
     assert sum(len(midpoints) for midpoints in rounds) < 40
-    with pytest.raises(TdcOutputError, match="more than 0.6 ps apart"):
+    with pytest.raises(TdcOutputError, match="more than 1.0 ps apart"):
         measured(inputs, count, sign, done, "every")
 
 
@@ -440,7 +440,8 @@ def test_bisection_finds_a_narrow_code_and_a_missing_one(width, missing, every_e
     if missing:
         assert result["narrow_code_lsb"] == 0.0
     elif every_edge:
-        assert result["narrow_code_lsb"] == pytest.approx(width / 8.0, abs=0.03)
+        # Each edge lies within half the 1 ps bracket
+        assert result["narrow_code_lsb"] == pytest.approx(width / 8.0, abs=1.0 / 8.0 + 1e-9)
 
 
 def test_bisection_needs_a_sign_change_and_full_scale():
@@ -452,7 +453,7 @@ def test_bisection_needs_a_sign_change_and_full_scale():
     with pytest.raises(TdcOutputError, match="full scale on the positive side"):
         open_brackets(coarse[coarse < 100], count[coarse < 100], sign[coarse < 100], done[coarse < 100], STAGES, True)
     with pytest.raises(TdcOutputError, match="still wider"):
-        bisect(lambda number, midpoints: convert(midpoints), coarse, count, sign, done, STAGES, True, rounds=3)
+        bisect(lambda number, midpoints: convert(midpoints), coarse, count, sign, done, STAGES, True, rounds=2)
 
 
 # Bisection against a recorded 1 ps ramp

@@ -148,9 +148,9 @@ In lock the phase error is well below one TDC step, so the TDC reads ±½ step i
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with an ascending ramp of input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The ramp is first simulated every 6 ps (three quarters of the step where that is more, 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The 1 ps inputs are then simulated wherever two neighbouring points differ by two codes or more, across the sign change, and around each side's first and last code edge. Each such stretch is preceded by its lower coarse point, so that its first input follows a lower one, as on a continuous ramp. A sampler next to its threshold can follow the conversion just before, but hand-run decks at typ and slow showed no effect of the one before that (`doc/failure_tdc_deck_cost.md`). Between two neighbours that differ by at most one code, every code between them was produced. The missing codes, step, range, skew and sign errors are therefore those of a 1 ps ramp, and `tests/test_tdc_measure.py` checks this against a recorded full 1 ps ramp of an earlier stage. A single wrong conversion between two coarse points that agree would not be seen. `lin_max_lsb` takes its inner code edges from the coarse points. With an earlier stage the bench was run both ways at the typical corner on the same netlist: the full 1 ps ramp (482 conversions, 3982 CPU-s) and the filled 6 ps ramp (147 conversions, 1197 CPU-s) gave the same step, missing codes, range, sign errors, skew and conversion time.
+The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. A coarse ramp is simulated first, every 6 ps (three quarters of the step where that is more, 8 to 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The code edges are then located by bisection in rounds: every round converts the midpoints of all open brackets, in ascending order, until each bracket is at most 0.6 ps wide, and a bracket whose ends differ by more than one code is split until each part holds one change. At a corner every code edge inside the range is located, so the zero codes and the narrowest and widest codes are measured on every code. In a mismatch sample the sign flip, the edges of codes 0 and ±1 on both sides, the two full-scale edges and every bracket that could hide a code are located, and the widths are taken over the codes whose two edges were located (`width_codes` says how many). A code is missing when no input inside the range produced it, with every bracket that could hide it split to 0.6 ps. Every deck starts with two warm-up conversions, and the samplers precharge before every conversion, so no conversion depends on the one before it.
 
-A mismatch sample is judged on its step and missing codes alone, so it converts each stretch at 2 ps first and then each 1 ps input only in the 2 ps gaps where the code jumps by two, the sign changes or a first or last code edge lies. A code 2 ps wide or more always holds a 2 ps point. Against 1 ps stretches on the same netlist at slow, this gave the same missing codes in nine samples and steps within 0.09 ps, with 101 to 136 conversions a sample instead of 129 to 200 in the earlier run, which also held three conversions of history before each stretch and eight sign points. A reading that breaks the order of the codes between two 2 ps points is not looked for in a sample, so the corners keep every 1 ps input (`doc/failure_tdc_deck_cost.md`).
+A conversion with any thermometer, sign or done output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`), over every conversion that the run makes, and its bits are read at vdd/2 for the other figures. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to the first edge of count 1 on each side, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest stretches of one code between two located edges; all four are shares of the mean step. A code read in two stretches gives two stretches, so a transfer that is not monotonic shows as a narrow one. The bench's decks use `trtol=0.35`: with `trtol=1` the simulated START−STOP difference scattered by about ±0.7 ps from one input to the next, enough to put a stretch of the wrong code inside a 0.6 ps bracket, and at 0.35 it moves smoothly with the input, for about 1.5 times the CPU a conversion. `make tdc-scan CORNER=slow` converts every 1 ps input of the range at one corner, and `make tdc-scan CORNER=slow SEED=n` of a mismatch sample (with the samples before it, which signoff runs alongside), for a check of the bisection outside CI.
 
 ## The pair width
 
@@ -180,7 +180,7 @@ The width therefore follows the start-up rule: the smallest width whose negative
 | `kdc_bias` | `bias/` | reference current from a kit resistor, start-up, output mirror into the DCO's tail diode (1.97 to 3.41 mA in the tail over the corners) |
 | `kdc_clkbuf` | `clkbuf/` | AC-coupled self-biased input stage on both tank nodes, tapered chain into 150 fF at `clk_adc`, a separate tap for the divider |
 | `kdc_div` | `div/` | TSPC ÷2, TSPC ÷3 and a static ÷5 of kit cells, all with reset |
-| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, START/STOP gates, 20 vernier stages of 25 transistors whose sense amplifiers hold their decisions until a precharge after the capture edge, mutual-exclusion sign latch, done latch |
+| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, a mutual-exclusion latch whose one decision holds the sign and steers the delayed edges into START and STOP through identical gates, 20 vernier stages of 24 transistors whose precharged latches hold their decisions until a precharge after the capture edge, done latch (`doc/tdc.md`) |
 | `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer with a bias wait and the filter switch, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
 
 Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`), in the logic's preset mode. The register map is one table, `regs/kdc_regs.csv`, from which `make regs` (`regs/gen_regs.tcl`) generates `rtl/kdc_regs_pkg.sv`, `sw/kdc_regs.h` and `model/kdc_regs.py`. The phase-domain model is `model/plant.py` (DCO, divider and TDC) and `model/pll_model.py` (the loop with the logic's arithmetic), described in `doc/model.md`.
