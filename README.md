@@ -20,6 +20,7 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
 - R: the `.ci/run` of revision 12558de on a clean clone with an empty HOME (66.1 minutes, SIGNOFF OPEN, 33 of 40 items met).
+- T: the `tdc` bench of revision 762523b alone, `signoff sim signoff/kudriftclock.toml tdc --corner C --samples 0` at typ and fast and `--corner slow --samples 10` at slow, each in a clone of its own, sharing one 8-core machine. The converter's figures of the `model`, `loop` and `spur` rows below are still those of run R, made with the converter before the steering cell; the `.ci/run` of this revision measures them again.
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
 |---|---|---|---|---|---|---|
@@ -37,13 +38,19 @@ Every figure below comes from transistor-level schematics in ngspice (no block i
 | Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | R | met |
 | Peak phase error in that ramp (model) | ≤ 20 ps | 6.7 / 2.7 / 7.4 ps | typ / slow / fast | `model` | R | met |
 | Lock from cold start, bias wait included (model, stretch) | ≤ 3 µs | 8.94 µs (8.92 / 8.82 / 8.94) | fast | `model` | R | missed, gates nothing |
-| TDC step | ≤ 15 ps | 12.37 ps (8.31 / 12.37 / 6.59) | slow | `tdc` | R | met |
-| TDC missing codes | 0 | 0 | every corner | `tdc` | R | met |
-| TDC range | ≥ 80 ps | 127.2 ps | fast | `tdc` | R | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | R | met |
-| TDC START/STOP skew | printed | −1.0 / +11.8 / +1.7 ps | typ / slow / fast | `tdc` | R | printed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 13.33 ps (sample 3) | slow | `tdc` | R | met |
-| TDC missing codes, 10 mismatch samples | 0 | 3 (in 5 of 10 samples) | slow | `tdc` | R | missed |
+| TDC step | ≤ 15 ps | 11.16 ps (8.13 / 11.16 / 6.24) | slow | `tdc` | T | met |
+| TDC missing codes | 0 | 0 | every corner | `tdc` | T | met |
+| TDC range | ≥ 80 ps | 124.7 ps | fast | `tdc` | T | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | T | met |
+| TDC START/STOP skew | printed | −1.36 / −0.45 / −1.64 ps | typ / slow / fast | `tdc` | T | printed |
+| TDC zero code below / above the sign flip (project rows) | ≥ 0.5 step | 0.99 / 0.99 steps (1.11 / 1.02 typ, 1.08 / 1.20 fast) | slow | `tdc` | T | met |
+| TDC narrowest / widest code inside the range (project rows) | ≥ 0.5 / ≤ 1.5 step | 0.54 / 1.43 steps (0.83 / 1.29 typ, 0.72 / 1.20 fast) | slow | `tdc` | T | met |
+| TDC failed conversions (project row) | 0 | 1 (done at 0.78 vdd at +1000 ps, beyond full scale; 0 at typ and fast) | slow | `tdc` | T | missed |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 12.53 ps (sample 4) | slow | `tdc` | T | met |
+| TDC missing codes, 10 mismatch samples | 0 | 1 (−17.5 in sample 8; 0 in the other nine) | slow | `tdc` | T | missed |
+| TDC zero codes, 10 mismatch samples (project rows) | ≥ 0.5 step | 0.19 below (sample 8), 0.16 above (sample 4) | slow | `tdc` | T | missed |
+| TDC narrowest / widest located code, 10 mismatch samples (project rows) | ≥ 0.5 / ≤ 1.5 step | 0 (sample 8) / 2.81 (sample 7) | slow | `tdc` | T | missed |
+| TDC failed conversions, 10 mismatch samples (project row) | 0 | 0 | slow | `tdc` | T | met |
 | Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | R | met |
 | ADC clock duty cycle into 150 fF, buffer on the DCO's tank | 45 to 55 % | 50.67 % (50.05 / 49.36 / 50.67) | fast | `clkbuf` | R | met |
 | ADC clock duty cycle, 10 mismatch samples (project row) | 45 to 55 % | 46.12 % (sample 5; 46.12 to 52.20) | slow | `clkbuf` | R | met |
@@ -148,10 +155,19 @@ In lock the phase error is well below one TDC step, so the TDC reads ±½ step i
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. A coarse ramp is simulated first, every 6 ps (three quarters of the step where that is more, 8 to 9 ps at slow) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The code edges are then located by bisection in rounds: every round converts the midpoints of all open brackets, in ascending order, until each bracket is at most 0.6 ps wide, and a bracket whose ends differ by more than one code is split until each part holds one change. At a corner every code edge inside the range is located, so the zero codes and the narrowest and widest codes are measured on every code. In a mismatch sample the sign flip, the edges of codes 0 and ±1 on both sides, the two full-scale edges and every bracket that could hide a code are located, and the widths are taken over the codes whose two edges were located (`width_codes` says how many). A code is missing when no input inside the range produced it, with every bracket that could hide it split to 0.6 ps. Every deck starts with two warm-up conversions, and the samplers precharge before every conversion, so no conversion depends on the one before it.
+The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. A coarse ramp is simulated first, every 6 ps (three quarters of the step where that is more, at most 8 ps) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The code edges are then located by bisection in rounds: every round converts the midpoints of all open brackets, in ascending order, until each bracket is at most 1 ps wide (three rounds), and a bracket whose ends differ by more than one code is split until each part holds one change. At a corner every code edge inside the range is located, so the zero codes and the narrowest and widest codes are measured on every code. In a mismatch sample the sign flip, the edges of codes 0 and ±1 on both sides, the two full-scale edges and every bracket that could hide a code are located, and the widths are taken over the codes whose two edges were located (`width_codes` says how many). A code is missing when no input inside the range produced it, with every bracket that could hide it split to 1 ps. Every deck starts with two warm-up conversions, and the samplers precharge before every conversion, so no conversion depends on the one before it.
 
-A conversion with any thermometer, sign or done output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`), over every conversion that the run makes, and its bits are read at vdd/2 for the other figures. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to the first edge of count 1 on each side, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest stretches of one code between two located edges; all four are shares of the mean step. A code read in two stretches gives two stretches, so a transfer that is not monotonic shows as a narrow one. The bench's decks use `trtol=0.35`: with `trtol=1` the simulated START−STOP difference scattered by about ±0.7 ps from one input to the next, enough to put a stretch of the wrong code inside a 0.6 ps bracket, and at 0.35 it moves smoothly with the input, for about 1.5 times the CPU a conversion. `make tdc-scan CORNER=slow` converts every 1 ps input of the range at one corner, and `make tdc-scan CORNER=slow SEED=n` of a mismatch sample (with the samples before it, which signoff runs alongside), for a check of the bisection outside CI.
+A conversion with any thermometer, sign or done output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`), over every conversion that the run makes, and its bits are read at vdd/2 for the other figures. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to the first edge of count 1 on each side, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest stretches of one code between two located edges; all four are shares of the mean step. A code read in two stretches gives two stretches, so a transfer that is not monotonic shows as a narrow one. The bisection decks use `trtol=0.35` and the coarse ramp `trtol=1`: with `trtol=1` the simulated START−STOP difference scattered by about ±0.7 ps from one input to the next, enough to put a stretch of the wrong code inside a 1 ps bracket, and at 0.35 it moves smoothly with the input, for about 1.5 times the CPU a conversion (`doc/failure_tdc_sim_accuracy.md`). `make tdc-scan CORNER=slow` converts every 1 ps input of the range at one corner, and `make tdc-scan CORNER=slow SEED=n` of a mismatch sample (with the samples before it, which signoff runs alongside), for a check of the bisection outside CI.
 
+
+The bench was also run once outside CI at the block's crossings (run T, same revision, `--at temp=-40` and `--at temp=105 --at vdd=1.14`):
+
+| Crossing | Step | Missing codes | Range | Sign errors | Zero codes below / above | Narrowest / widest | Failed conversions | Conversion time |
+|---|---|---|---|---|---|---|---|---|
+| slow, −40 °C | 10.64 ps | 0 | 210.3 ps | 0 | 1.15 / 1.07 | 0.66 / 1.56 (misses `tdc_code_wide`) | 0 | 2.83 ns |
+| fast, 105 °C, 1.14 V | 7.93 ps | 0 | 158.5 ps | 0 | 1.04 / 1.23 | 0.85 / 1.23 | 1 (done at 0.78 vdd at +2000 ps, beyond full scale) | 1.98 ns |
+
+In run T a corner run converted 215 to 231 inputs for 1762 to 1842 CPU-s and a mismatch sample 100 to 109 inputs for 545 to 748 CPU-s, so the bench's 13 runs took 201 CPU-minutes, against 177 in run R. The edges at the tighter time step cost most of it. A sample's widths are taken over the codes 0 and ±1, whose both edges it locates (`width_codes` 4 to 6).
 ## The pair width
 
 The `model` bench sweeps the pair width with the tail mirror fed from `kdc_bias` through the filter, as every other DCO deck is: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bias generator's current does not depend on the pair width, so the sweep holds the tail reference constant, which is the reference paper's condition ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section III), while the tail current itself follows the bias generator over the corners. The bank bits are static in this sweep, so bench sources hold them. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair (same paper, section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.

@@ -173,3 +173,7 @@ The ngspice CPU time of each deck, as the driver reads it:
 | Check decks a, b0, c0, b, c, d | 18 | 110.1 | 4.8 to 8.2 |
 
 Three decks ran side by side on a machine shared with other jobs. The copies that hold the draws add 300 transistors in b, 200 in c and 20 in d, which raises the cost of a conversion. Two earlier rounds of check decks with other probes (21 conversions, 123 CPU-s logged for 6 of their 7 decks) were discarded. In all, 528 conversions were simulated for this section.
+
+## Steered converter
+
+The diagnosis above placed the lost zero codes in the PFD's OR and AND gates, so the converter now steers START and STOP through identical gates from one mutex decision and samples each stage with a static latch (`doc/tdc.md`). In run T (`signoff sim signoff/kudriftclock.toml tdc --corner slow --samples 10`, schematic) nine of the ten slow samples have no missing code and sample 8 misses −17.5, in mid-line: one code in one sample, against 3 in 5 of 10 in attempt 3. Every sample keeps both zero codes, but they spread from 0.16 to 2.81 steps (`failure_tdc_zero_mismatch.md`). `tdc_missing_mismatch` stays in `signoff/pending` with this figure, as the fourth recorded attempt on it.
