@@ -243,8 +243,8 @@ def main():
     if scan:
         # Convert every 1 ps input of the ramp that the coarse ramp left out
         taken = set(points)
-        fine = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1) if k + RAMP_OFFSET_PS not in taken]
-        convert(folder, "scan", "scan", fine, vdd, tally, kept, fine=True)
+        scan_inputs = [k + RAMP_OFFSET_PS for k in range(-reach, reach + 1) if k + RAMP_OFFSET_PS not in taken]
+        convert(folder, "scan", "scan", scan_inputs, vdd, tally, kept, fine=True)
         tolerance, widths = SCAN_PS, "every"
     else:
         # Locate the code edges by bisection
