@@ -13,7 +13,7 @@ RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rt
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl test typ logic regs width-sweep tdc-scan plots clean
+.PHONY: all netlists rtl test typ logic regs width-sweep tdc-scan mutex plots clean
 
 all: netlists rtl
 
@@ -63,6 +63,13 @@ width-sweep: all
 tdc-scan: all
 	TDC_SCAN=$(if $(SEED),$(SEED),corner) signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) \
 		--samples $(if $(SEED),$(shell [ $(SEED) -gt 2 ] && echo $(SEED) || echo 2),0)
+
+# Run the converter's front end across the sign flip at slow, -40 and 105 C, outside CI
+# The decks take the slow corner's header from a signoff run, so a short bias run makes one first.
+MUTEX_HEADER ?= build/signoff/kudriftclock.sim.bias/spec/bias/slow/header.spice
+mutex: netlists
+	[ -f $(MUTEX_HEADER) ] || signoff sim signoff/kudriftclock.toml bias --corner slow
+	$(PYTHON) benches/mutex.py --header $(MUTEX_HEADER)
 
 # Redraw the datasheet plots from the last signoff run
 RUN := build/signoff/kudriftclock/spec

@@ -50,6 +50,7 @@ FIELDS = {
         "BAND_FAIL": (6, 1, "ro"),
         "CAL_FAIL": (7, 1, "ro"),
         "DRIFT_LIMIT": (8, 1, "ro"),
+        "TDC_DONE": (9, 1, "ro"),
     },
     "COARSE": {
         "CODE": (0, 5, "rw"),

@@ -6,7 +6,7 @@
 //   din[23]     clk_ref
 //   din[22]     rst_n
 //   din[21]     sign
-//   din[20]     done
+//   din[20]     done, read only into the status register
 //   din[19:0]   therm[19:0]
 //
 // Output dout[68:0], split into dout2 (68:64), dout1 (63:32) and dout0 (31:0)

@@ -39,6 +39,7 @@ module kdc_apb_regs
     input  logic               band_fail,
     input  logic               cal_fail,
     input  logic               drift_limit,
+    input  logic               tdc_done,
     input  logic [4:0]         coarse,
     input  logic [5:0]         units,
     input  logic [6:0]         fine,
@@ -123,6 +124,7 @@ module kdc_apb_regs
                 prdata[StatusBandFailLsb]   = band_fail;
                 prdata[StatusCalFailLsb]    = cal_fail;
                 prdata[StatusDriftLimitLsb] = drift_limit;
+                prdata[StatusTdcDoneLsb]    = tdc_done;
             end
             AddrCoarse:  prdata[CoarseCodeLsb +: CoarseCodeWidth] = coarse;
             AddrAcq:     prdata[AcqUnitsLsb +: AcqUnitsWidth] = units;

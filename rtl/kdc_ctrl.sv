@@ -55,6 +55,7 @@ module kdc_ctrl (
     logic [6:0]  fine_code;
     logic [11:0] groups_retimed;
     logic        sign_retimed;
+    logic        done_synced;
     logic [5:0]  magnitude;
     logic        half_step;
 
@@ -143,7 +144,8 @@ module kdc_ctrl (
         .valid          (measure_valid),
         .groups_retimed (groups_retimed),
         .sign_retimed   (sign_retimed),
-        .valid_retimed  (e_valid)
+        .valid_retimed  (e_valid),
+        .done_synced    (done_synced)
     );
 
     kdc_tdc_decode decode (
@@ -268,6 +270,7 @@ module kdc_ctrl (
         .band_fail      (band_fail),
         .cal_fail       (cal_fail),
         .drift_limit    (drift_limit),
+        .tdc_done       (done_synced),
         .coarse         (coarse),
         .units          (units),
         .fine           (fine),

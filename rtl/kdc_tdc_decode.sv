@@ -14,7 +14,6 @@ module kdc_tdc_decode (
     assign count = (5'(groups[2:0]) + 5'(groups[5:3])) + (5'(groups[8:6]) + 5'(groups[11:9]));
 
     // Place the code mid-rise in half steps
-    // A conversion still running at capture arrives as 20 stages, so it reads 20.5 steps.
     assign magnitude = {count, 1'b1};
     assign e = sign ? $signed({1'b0, magnitude}) : -$signed({1'b0, magnitude});
 

@@ -60,6 +60,9 @@
 /* drift tracking reached an acquisition end */
 #define KDC_STATUS_DRIFT_LIMIT_LSB 8u
 #define KDC_STATUS_DRIFT_LIMIT_MASK 0x0100u
+/* the last conversion left the end of the lines (synchronised and never decoded) */
+#define KDC_STATUS_TDC_DONE_LSB    9u
+#define KDC_STATUS_TDC_DONE_MASK   0x0200u
 /* coarse bank code (written in manual mode) */
 #define KDC_COARSE_CODE_LSB        0u
 #define KDC_COARSE_CODE_MASK       0x001Fu

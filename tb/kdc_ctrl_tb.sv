@@ -96,7 +96,7 @@ module kdc_ctrl_tb;
     endfunction
 
     function automatic int half_steps(input int count, input bit s, input bit d);
-        int magnitude = d ? 2 * count + 1 : 41;
+        int magnitude = 2 * count + 1;
         return s ? magnitude : -magnitude;
     endfunction
 
@@ -209,7 +209,7 @@ module kdc_ctrl_tb;
         #100 check(coarse == 5'd16, "coarse follows its preset");
 
         // Decode every count with both signs through the capture
-        $display("decode: counts 0 to 20, both signs, done and not done");
+        $display("decode: counts 0 to 20, both signs, done high and low");
         restart(64, 1'b0);
         for (int c = 0; c <= 20; c++)
             for (int k = 0; k < 4; k++) begin
@@ -223,9 +223,9 @@ module kdc_ctrl_tb;
         cycle(13, 1'b1, 1'b0);
         check(e == 7'sd1, "count 0, sign 1 reads +0.5");
         cycle(2, 1'b0, 1'b0);
-        check(e == 7'sd41, "not done, sign 1 reads +20.5");
+        check(e == 7'sd27, "13 stages with done low, sign 1 reads +13.5");
         cycle(0, 1'b0, 1'b1);
-        check(e == -7'sd41, "not done, sign 0 reads -20.5");
+        check(e == -7'sd5, "2 stages with done low, sign 0 reads -2.5");
 
         // Capture on the falling edge only
         $display("capture: falling edge");

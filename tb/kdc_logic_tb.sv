@@ -33,7 +33,7 @@ module kdc_logic_tb;
 
     reg [8*160-1:0] line;
     int             fields;
-    int             value_rst_n, value_therm, value_sign, value_done;
+    int             value_rst_n, value_therm, value_sign, value_done, value_toggle;
     int             value_psel, value_penable, value_pwrite, value_paddr, value_pwdata;
     int             units;
     int             unknown;
@@ -80,14 +80,17 @@ module kdc_logic_tb;
     endfunction
 
     // Apply one cycle's inputs, then report the outputs after the next rising edge
-    // Each stdin line holds rst_n, therm, sign, done, psel, penable, pwrite, paddr and pwdata.
+    // Each stdin line holds rst_n, therm, sign, done, psel, penable, pwrite, paddr, pwdata and
+    // toggle. With toggle set, done goes unknown at the capture edge and then settles inverted, as
+    // a conversion that ends on the edge would leave it.
     initial begin
         forever begin
             fields = $fgets(line, Stdin);
             if (fields > 0)
-                fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d", value_rst_n, value_therm, value_sign,
-                                 value_done, value_psel, value_penable, value_pwrite, value_paddr, value_pwdata);
-            if (fields != 9)
+                fields = $sscanf(line, "%d %d %d %d %d %d %d %d %d %d", value_rst_n, value_therm, value_sign,
+                                 value_done, value_psel, value_penable, value_pwrite, value_paddr, value_pwdata,
+                                 value_toggle);
+            if (fields != 10)
                 $finish;
             rst_n   = 1'(value_rst_n);
             therm   = 20'(value_therm);
@@ -100,6 +103,12 @@ module kdc_logic_tb;
             pwdata  = 16'(value_pwdata);
             #1;
             unknown = rst_n ? 0 : unknown_outputs(1'b0);
+            if (value_toggle != 0) begin
+                @(negedge clk_ref);
+                done = 1'bx;
+                #200;
+                done = !1'(value_done);
+            end
             @(posedge clk_ref);
             read_data = prdata;
             #100;

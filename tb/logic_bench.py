@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -85,6 +86,7 @@ class Harness:
         self.rst_n = 0
         self.apb = (0, 0, 0, 0, 0)
         self.reading = Reading(therm=(1 << STAGES) - 1, sign=0, done=0, error=np.nan)
+        self.toggle = 0
         self.out = None
         self.previous = None
         self.cycles = 0
@@ -106,7 +108,8 @@ class Harness:
         """Run one reference cycle and move the plant to the edge that ends it."""
         r = self.reading
         psel, penable, pwrite, paddr, pwdata = self.apb
-        self.process.stdin.write(f"{self.rst_n} {r.therm} {r.sign} {r.done} {psel} {penable} {pwrite} {paddr} {pwdata}\n")
+        self.process.stdin.write(f"{self.rst_n} {r.therm} {r.sign} {r.done} {psel} {penable} {pwrite} {paddr} {pwdata} "
+                                 f"{self.toggle}\n")
         self.process.stdin.flush()
         line = self.process.stdout.readline()
         values = line.split()
@@ -523,6 +526,84 @@ def case_dead_dco(case, corner):
         harness.close()
 
 
+def manual_conversions(harness, readings, toggle=0):
+    """Apply each reading in manual mode with the divider running; return the code read on its edge."""
+    codes = []
+    for reading in readings:
+        harness.toggle = toggle
+        harness.reading = reading
+        out = harness.step()
+        harness.toggle = 0
+        codes.append((out["e"], out["e_valid"], out["unknown"]))
+    return codes
+
+
+def start_manual(harness):
+    harness.power_up()
+    harness.write("CTRL", kdc_regs.place("CTRL", "ENABLE", 1) | kdc_regs.place("CTRL", "MANUAL", 1))
+    harness.run(4)
+
+
+def half_steps(reading):
+    magnitude = 2 * bin(reading.therm).count("1") + 1
+    return magnitude if reading.sign else -magnitude
+
+
+def case_runt_conversion(case, corner):
+    """Lines that stopped part way, with done low at capture, read their stage count."""
+    harness = Harness(corner)
+    try:
+        start_manual(harness)
+        readings = [Reading(therm=(1 << stages) - 1, sign=sign, done=0, error=np.nan)
+                    for stages in (0, 1, 3, 7, 12, 19) for sign in (0, 1)]
+        readings.append(Reading(therm=0b1011, sign=1, done=0, error=np.nan))
+        codes = manual_conversions(harness, readings)
+        for reading, (e, valid, unknown) in zip(readings, codes):
+            expected = half_steps(reading)
+            case.check(valid == 1 and e == expected,
+                       f"therm {reading.therm:05x} sign {reading.sign} done 0 read {e} (valid {valid}), expected {expected}")
+            case.check(abs(e) != 2 * STAGES + 1 or bin(reading.therm).count("1") == STAGES,
+                       f"therm {reading.therm:05x} read full scale")
+            case.check(unknown == 0, f"{unknown} unknown outputs after therm {reading.therm:05x}")
+        case.note(f"{len(readings)} runt readings, codes {[code[0] for code in codes]}")
+    finally:
+        harness.close()
+
+
+def case_done_at_capture(case, corner):
+    """done changing on the capture edge leaves the code as the thermometer gives it."""
+    rng = np.random.default_rng(7)
+    readings = []
+    for _ in range(40):
+        stages = int(rng.integers(0, STAGES + 1))
+        readings.append(Reading(therm=(1 << stages) - 1, sign=int(rng.integers(0, 2)), done=int(rng.integers(0, 2)),
+                                error=np.nan))
+    runs = {}
+    for toggle in (0, 1):
+        harness = Harness(corner)
+        try:
+            start_manual(harness)
+            runs[toggle] = manual_conversions(harness, readings, toggle)
+            if toggle:
+                # Hold done high across three edges, then read it behind the synchroniser
+                settled = replace(readings[-1], done=1)
+                manual_conversions(harness, [settled] * 3)
+                high = harness.status()["tdc_done"]
+                manual_conversions(harness, [replace(settled, done=0)] * 3)
+                low = harness.status()["tdc_done"]
+                case.check((high, low) == (1, 0), f"TDC_DONE read {high} with done high and {low} with it low")
+        finally:
+            harness.close()
+    steady, toggled = runs[0], runs[1]
+    changed = sum(a[0] != b[0] for a, b in zip(steady, toggled))
+    unknown = sum(code[2] for code in toggled)
+    wrong = sum(code[0] != half_steps(reading) for reading, code in zip(readings, toggled))
+    case.check(changed == 0, f"{changed} codes changed when done toggled at the capture edge")
+    case.check(wrong == 0, f"{wrong} codes differ from the thermometer's count")
+    case.check(unknown == 0, f"{unknown} unknown outputs with done unknown at the capture edge")
+    case.note(f"{len(readings)} conversions with done unknown at the capture edge and inverted after it")
+
+
 def run_case(results, corner_name, name, function, *arguments):
     case = Case(corner_name, name)
     started = time.process_time()
@@ -577,6 +658,8 @@ def main():
         run_case(results, name, "early_enable", case_early_enable, corner)
         run_case(results, name, "dead_dco", case_dead_dco, corner)
     run_case(results, "slow", "acq_unit_error", case_acq_unit_error, corners["slow"])
+    run_case(results, "typ", "runt_conversion", case_runt_conversion, corners["typ"])
+    run_case(results, "typ", "done_at_capture", case_done_at_capture, corners["typ"])
 
     # Take the fast corner's tracking step at 105 C (414.88 against 288.39 kHz in the dco bench),
     # the top of the gain spread, where the calibration pulses come nearest to saturation

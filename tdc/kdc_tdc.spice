@@ -11,7 +11,7 @@
 .subckt kdc_tdc ref div therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 sign done up dn vdd vss
 
 * Phase detector and flags
-xpfd ref div up dn vdd vss kdc_tdc_pfd $ one PFD
+xpfd ref div g_up g_dn up dn vdd vss kdc_tdc_pfd $ one PFD, reset only after a grant
 xmutex up dn window_n g_up g_dn sign vdd vss kdc_tdc_mutex $ one decision gives the sign and steers the edges
 xsteer up dn g_up g_dn start stop vdd vss kdc_tdc_steer $ START and STOP through identical gates, whichever edge leads
 xpulse start window_n vdd vss kdc_tdc_pulse $ one window for sign and done

@@ -72,6 +72,7 @@ def test_harness_fails_on_a_garbled_line(line):
     harness.process = FakeProcess(line)
     harness.reading = Plant(Corner()).first()
     harness.rst_n, harness.apb, harness.cycles, harness.unknown, harness.errors = 0, (0, 0, 0, 0, 0), 0, 0, []
+    harness.toggle = 0
     with pytest.raises(logic_bench.SimulationError):
         harness.step()
 

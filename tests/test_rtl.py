@@ -37,9 +37,9 @@ def test_yosys_synthesises(tmp_path):
     flops = {kind: int(count) for count, kind in re.findall(r"^\s+(\d+)\s+(\$_DFF\w*)$", statistics, re.M)}
     print(f"kdc_ctrl: {cells[1]} cells, {sum(flops.values())} flip-flops {flops}")
 
-    # Expect exactly the capture flops on the falling edge (20 stages, sign, done, valid)
+    # Expect exactly the capture flops on the falling edge (20 stages, sign, valid)
     falling = sum(count for kind, count in flops.items() if re.match(r"\$_DFFE?_N", kind))
-    assert falling == flops.get("$_DFF_NN0_", 0) == 23
+    assert falling == flops.get("$_DFF_NN0_", 0) == 22
     assert int(cells[1]) > 1000
     assert "error" not in output.lower().replace("0 errors", "")
 

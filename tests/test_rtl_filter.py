@@ -234,7 +234,7 @@ class WrapperReference:
         self.div_age = 0 if not self.div_rst_n else min(self.div_age + 1, 2)
         self.div_rst_n, self.release_sync, self.started = self.release_sync, 1, 1
         therm, sign, done, valid = self.captured
-        self.count = bin(therm | (0 if done else (1 << 20) - 1)).count("1")
+        self.count = bin(therm).count("1")
         self.sign, self.valid = sign, valid
         self.coarse_q, self.acq_q = p.coarse, acq_word(p.acq)
 
@@ -264,7 +264,7 @@ class WrapperReference:
 
 
 def wrapper_stimulus(cycles, seed):
-    """Power-up reset, then TDC words with many half-step codes, saturated runs and one reset."""
+    """Power-up reset, then TDC words with many half-step codes, runs with done low and one reset."""
     rng = np.random.default_rng(seed)
     lines = []
     for k in range(cycles):

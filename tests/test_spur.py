@@ -87,18 +87,15 @@ def test_combine_adds_equal_offsets_in_phase_in_both_orders():
 
 
 def test_conversions_read_counts_and_signs():
-    print("reading two conversions, and refusing one that never finished or lies past the run")
+    print("reading two conversions from count and sign alone, and refusing one that lies past the run")
     time = np.linspace(0, 30e-9, 3001)
     edges = np.array([2e-9, 10e-9])
     count = np.where(time < 9e-9, 5.0, 12.0)
     sign = np.where(time < 9e-9, 1.2, 0.0)
-    done = np.full(time.size, 1.2)
-    counts, signs = spur.conversions(time, count, sign, done, edges, 1.2)
+    counts, signs = spur.conversions(time, count, sign, edges, 1.2)
     assert list(counts) == [5, 12] and list(signs) == [1, -1]
     with pytest.raises(clock_edges.WaveformError):
-        spur.conversions(time, count, sign, np.where(time > 12e-9, 0.0, 1.2), edges, 1.2)
-    with pytest.raises(clock_edges.WaveformError):
-        spur.conversions(time, count, sign, done, np.array([2e-9, 28e-9]), 1.2)
+        spur.conversions(time, count, sign, np.array([2e-9, 28e-9]), 1.2)
 
 
 def test_deck_shares_one_supply_network():

@@ -1,6 +1,6 @@
 # Loop control logic
 
-`kdc_ctrl` runs on the 125 MHz reference clock. It captures the TDC result on the falling edge, retimes it on the rising edge, decodes it mid-rise in half steps and filters it onto the DCO banks. A sequencer brings the loop up from reset: it waits for the DCO and its bias to start, searches the coarse band, acquires the frequency on the acquisition bank, settles on the tracking bank, measures its own loop gain and the acquisition unit, and then tracks. In tracking it recentres the tracking bank with the acquisition bank as the die temperature moves, and it declares lock and loss of lock. Software sees all of it through a 16-bit APB register block.
+`kdc_ctrl` runs on the 125 MHz reference clock. It captures the TDC result on the falling edge, retimes it on the rising edge, decodes it mid-rise in half steps from the thermometer and the sign and filters it onto the DCO banks. A sequencer brings the loop up from reset: it waits for the DCO and its bias to start, searches the coarse band, acquires the frequency on the acquisition bank, settles on the tracking bank, measures its own loop gain and the acquisition unit, and then tracks. In tracking it recentres the tracking bank with the acquisition bank as the die temperature moves, and it declares lock and loss of lock. Software sees all of it through a 16-bit APB register block.
 
 ## Ports
 
@@ -14,7 +14,7 @@
 | `pready`, `pslverr` | out | 1 | always 1 and 0 |
 | `therm` | in | 20 | TDC thermometer word |
 | `sign` | in | 1 | 1 when the divider edge came after the reference edge (DCO late) |
-| `done` | in | 1 | 0 when the conversion was still running at the capture edge |
+| `done` | in | 1 | 1 once STOP has left the end of the lines; status only, behind a two-flop synchroniser into `STATUS.TDC_DONE` |
 | `preset_mode` | in | 1 | preset mode for the transistor loop runs, tied to 0 on the chip |
 | `preset_enable`, `preset_coarse`, `preset_acq`, `preset_fine`, `preset_alpha`, `preset_beta` | in | 1, 5, 6, 7, 8, 10 | codes and gains of preset mode |
 | `coarse` | out | 5 | coarse bank, binary, code 0 is the highest frequency |
@@ -25,7 +25,11 @@
 | `bias_fast` | out | 1 | 1 closes the switch across the DCO's bias filter resistor, from a flip-flop that resets to 1 |
 | `e`, `e_valid`, `integral` | out | 7, 1, 18 | decoded error, its valid flag and the tracking integrator, for observation |
 
-Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
+Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits.
+
+## Decode
+
+The 20 thermometer bits and `sign` are captured on the falling reference edge with no logic in front of the flip-flops. The count is the number of captured bits that are set, added in groups of five before the rising edge, and e = ±(2·count + 1) half steps, positive for a late DCO. `done` takes no part in it. Beyond full scale every stage has already decided when the capture edge comes, so the thermometer reads 20 without it, while `done` itself can still be moving on that edge (STOP leaves the lines about 2.9 ns after the later edge, so a divider edge about 1.1 ns late puts it on the capture edge at slow). A conversion whose START and STOP die part way down the lines reads the stages they passed, not full scale. `done` goes through two flip-flops on the rising edge into `STATUS.TDC_DONE`, which shows on the bench whether conversions reach the end of the lines. It is kept for that, because a converter whose lines stop short otherwise gives no sign of it beyond small codes. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
 
 ## Start-up and tracking
 
@@ -103,6 +107,7 @@ The register table `regs/kdc_regs.csv` generates the SystemVerilog package `rtl/
 | | | BAND_FAIL | 6 | ro | 0 | no band reaches the target, or the DCO did not start |
 | | | CAL_FAIL | 7 | ro | 0 | gain or ratio calibration failed |
 | | | DRIFT_LIMIT | 8 | ro | 0 | drift tracking reached an acquisition end |
+| | | TDC_DONE | 9 | ro | 0 | the last conversion left the end of the lines, synchronised, never decoded |
 | 0x08 | COARSE | CODE | 4:0 | rw | 16 | coarse code, written in manual mode |
 | 0x0C | ACQ | UNITS | 5:0 | rw | 24 | acquisition units, written in manual mode |
 | 0x10 | FINE | CODE | 6:0 | rw | 64 | tracking code, written in manual mode |
@@ -123,7 +128,7 @@ COARSE, ACQ and FINE read back the bank words in every mode.
 
 ## Logic bench
 
-The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`. In every case the bench also checks `bias_fast` on every cycle against the state (1 in RESET, WAIT, BAND and ACQUIRE, 0 from SETTLE to TRACK).
+The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. A flag on the line makes the harness drive `done` unknown at the capture edge and then inverted. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`. In every case the bench also checks `bias_fast` on every cycle against the state (1 in RESET, WAIT, BAND and ACQUIRE, 0 from SETTLE to TRACK).
 
 | Case | Run at | What it checks |
 |---|---|---|
@@ -139,6 +144,8 @@ The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the 
 | dead_dco | each corner | a DCO that never starts: `BAND_FAIL` from the WAIT time-out, only RESET and WAIT reached, no lock |
 | acq_unit_error | slow | acquisition units 1.7 times the short decks' value: lock, measured ratio within 25 %, and the ramp run the other way, cooling from 105 to −40 °C, where drift tracking moves the wide units |
 | fine_step_at_105C | fast | cold start with the fast corner's tracking step at 105 °C, 1.44 times its step at −40 °C, where the calibration pulses come nearest to saturation |
+| runt_conversion | typ | in manual mode, partial thermometers (0 to 19 stages, and one with a gap) with `done` low at capture read their own count with either sign, never full scale |
+| done_at_capture | typ | 40 conversions with `done` unknown at the capture edge and inverted 200 ps after it give the codes of the same conversions with `done` steady, with no unknown output; `TDC_DONE` follows a held `done` |
 
 The ramp heats at 1000 °C/ms (100 times the specification's rate) until the tracking code reaches the edge of its window or about 97 °C, then at the specification's 10 °C/ms for 100,000 cycles (0.8 ms, 8 °C), then at 1000 °C/ms to 105 °C. The whole range at 10 °C/ms would take 1.8 million cycles a corner, beyond the bench's time. Only the slow corner drifts far enough (0.35 tracking steps per degree) for its tracking code to reach the window edge within −40 to 105 °C. The bench checks that no reading saturates in lock, that the phase stays within 3 TDC steps of the reference, and that the loop never loses lock. The largest peak in these runs is 2.1 steps (28 ps at slow, TDC offset of 13 ps included), in the 1000 °C/ms stretch. There the drift outruns the integrator's ±½ steps (0.001 tracking step a cycle), so the phase walks out to the first linear reading before the gains act. At 10 °C/ms and across the drift move the slow corner stays within 15 ps, offset included.
 

@@ -1,10 +1,10 @@
 # The TDC
 
-The converter measures the time between the reference and divider edges once a reference cycle. A phase-frequency detector of two kit flip-flops gives `up` and `dn`. A mutual-exclusion latch on `up` and `dn` decides which came first, and that one decision gives the sign and steers both edges: after a delay that outlasts the decision, the earlier edge leaves the steering cell as START and the later one as STOP, each through the same gates. Both run into 20 vernier stages. Each stage delays START by two inverters with a gate load on their middle node and STOP by two inverters without it, so STOP gains one step on START in every stage. A latch at the end of the lines gives `done` when STOP has left the last stage. The logic reads e = sign·(count + ½) when `done` is high and the full scale with the sign when it is low.
+The converter measures the time between the reference and divider edges once a reference cycle. A phase-frequency detector of two kit flip-flops gives `up` and `dn`. A mutual-exclusion latch on `up` and `dn` decides which came first, and that one decision gives the sign and steers both edges: after a delay that outlasts the decision, the earlier edge leaves the steering cell as START and the later one as STOP, each through the same gates. Both run into 20 vernier stages. Each stage delays START by two inverters with a gate load on their middle node and STOP by two inverters without it, so STOP gains one step on START in every stage. A latch at the end of the lines gives `done` when STOP has left the last stage. The logic reads e = sign·(count + ½) from the captured thermometer and sign alone, and `done` is only a status bit (`doc/logic.md`).
 
 | Cell | Contents |
 |---|---|
-| `kdc_tdc_pfd` | two `dfrbp_1` flip-flops, `buf_16` drivers, a NAND and delay in the reset |
+| `kdc_tdc_pfd` | two `dfrbp_1` flip-flops, `buf_16` drivers, a reset that waits for a grant (NAND3 of `up`, `dn` and the OR of `g_up` and `g_dn`) and a delay after it |
 | `kdc_tdc_mutex` | NAND latch, filter and grant buffers (`g_up`, `g_dn`), sign hold latch opened by the window |
 | `kdc_tdc_steer` | two delay lines of six inverters, two steering gates, START and STOP drivers |
 | `kdc_tdc_stage` | the two vernier pairs and the sampler, 24 transistors |
@@ -18,9 +18,49 @@ Each of `up` and `dn` passes four long-channel inverters and one short one, and 
 
 The separate drivers matter. With one driver a side, a delayed edge also drove the other gate's idle input, whose load depends on whether that gate had already switched, and the later edge came out up to 7 ps slower than the earlier one (prototype decks at typ, `failure_tdc_steer_loading.md`). The START and STOP drivers are twice a line inverter, because they also drive the window cell and its matching load on `stop`; with drivers of a line inverter's size stage 0 gave about 1.2 steps instead of one.
 
-The delay lines take about 340 ps at typ and 470 ps at slow, against 190 ps and 270 ps for the grant. A decision near balance that is still open when the delayed edges arrive holds both of them until it resolves, and they leave together, which reads as count 0. Only inputs within a small fraction of a picosecond of balance see this, and count 0 is the right answer for them.
+The delay lines take about 340 ps at typ and 470 ps at slow, against 190 ps and 270 ps for the grant at a large input. Near balance the mutex takes longer by its time constant for every factor of e closer, about 45 ps at slow and 105 °C and about 100 ps at slow and −40 °C (table below). A decision that is still open when the delayed edges arrive holds both of them until it resolves, and they leave together, which reads as count 0. This reaches further from balance than a small fraction of a picosecond: at slow the delayed edges wait for the grant below about 1 ps of input at 105 °C and below about 3 ps at −40 °C (nominal die, table below; CR2 of the design review gives the same bounds over 24 mismatch seeds). Count 0 is the right answer for these inputs, as long as the grant comes before the PFD resets.
 
-START and STOP return low when the PFD resets and the grants fall, about 180 ps after STOP rises at typ.
+## Reset after a grant
+
+The PFD's reset starts only when both `up` and `dn` are high and one of the two grants has come, (up·dn)·(g_up + g_dn), and then passes the same two inverters and delay cell as before, which the kit flip-flops need for a clean reset. A request is therefore never withdrawn before it is granted. With a reset on up·dn alone the PFD dropped `up` and `dn` at a fixed time after the later edge, whatever the mutex was doing. In the front-end deck of `benches/mutex.py` at slow and −40 °C with that PFD, the reset came 1.27 ns after the later edge, and for inputs from 0.1 ps below to 0.01 ps above the new design's flip the grant came at 1.17 to 1.26 ns and START and STOP reached stage 0 only 0.04 to 0.13 ns after the reset, as pulses already ending (`failure_tdc_reset_before_grant.md`). Closer to balance a runt grant could launch pulses that died in the lines, `done` stayed low and the old decode read full scale.
+
+At a large input the grant comes about 160 ps after the later request at typ, so the reset now starts that much later. In a nine-conversion deck of the whole converter (`benches/tdc_sweep.sp` driven by hand with the bench's own deck writer, `trtol=0.35`, schematic) `up` falls 1.19 ns after the later edge at ±30 ps and typ against 0.92 ns before, and 1.68 ns against 1.29 ns at slow. Beyond full scale (+500 ps) the grant has long been there, and the reset moves by 31 ps at typ and 44 ps at slow, from the slower NAND3. The samplers are static and the window that holds `sign` and `done` is timed from START, so nothing in the converter depends on when START and STOP fall. The codes of that deck are the same before and after the change at typ and at slow:
+
+| Input (ps) | −30.25 (warm-up) | −5 | −2 | −0.5 | +0.5 | +2 | +5 | +30.25 (warm-up) | +500 |
+|---|---|---|---|---|---|---|---|---|---|
+| Count and sign, typ | 3, 0 | 0, 0 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 3, 1 | 20, 1 |
+| Count and sign, slow | 2, 0 | 0, 0 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 2, 1 | 20, 1 |
+
+The sign flips between −5 and −2 ps at both corners, with the mutex's offset and the input paths, and every conversion is within 0.2 vdd of a rail at the capture edge. The deck costs 80 to 88 CPU-s at typ and 69 to 73 CPU-s at slow for its nine conversions, with the machine shared.
+
+## Mutex across the flip
+
+`make mutex` runs `benches/mutex.py`, which drives plain ngspice decks of the front end (PFD, mutex, steering, window, precharge and three stages, with the loads of `kdc_tdc`) at slow with the corner header's `.temp` moved to −40 °C and to 105 °C, two decks at once and one thread each. It finds the sign flip by bisection to 0.1 fs and converts at 30 ps to 1 fs on either side of it. Grant, START, STOP and reset are the times after the later input edge at which the first grant crosses vdd/2, START and STOP reach 0.8 vdd at stage 0's inputs, and `up` or `dn` falls through vdd/2. The table comes from `make mutex` of this revision (schematic, nominal die):
+
+| From the flip | Grant, −40 °C | START / STOP, −40 °C | Reset, −40 °C | Grant, 105 °C | START / STOP, 105 °C | Reset, 105 °C |
+|---|---|---|---|---|---|---|
+| −30 ps | 0.69 ns | 0.93 / 0.96 ns | 1.64 ns | 0.69 ns | 1.02 / 1.05 ns | 1.67 ns |
+| −10 ps | 0.76 | 0.95 / 0.96 | 1.71 | 0.76 | 1.04 / 1.05 | 1.74 |
+| −3 ps | 0.87 | 1.01 / 1.01 | 1.83 | 0.83 | 1.04 / 1.05 | 1.81 |
+| −1 ps | 0.99 | 1.12 / 1.12 | 1.94 | 0.89 | 1.05 / 1.05 | 1.87 |
+| −300 fs | 1.11 | 1.25 / 1.25 | 2.07 | 0.96 | 1.10 / 1.10 | 1.94 |
+| −100 fs | 1.23 | 1.36 / 1.36 | 2.18 | 1.02 | 1.17 / 1.17 | 2.00 |
+| −30 fs | 1.35 | 1.49 / 1.49 | 2.31 | 1.08 | 1.22 / 1.22 | 2.06 |
+| −10 fs | 1.47 | 1.61 / 1.61 | 2.43 | 1.12 | 1.27 / 1.27 | 2.11 |
+| −3 fs | 1.55 | 1.68 / 1.68 | 2.51 | 1.16 | 1.30 / 1.30 | 2.14 |
+| −1 fs | 1.51 | 1.65 / 1.65 | 2.47 | 1.18 | 1.33 / 1.33 | 2.17 |
+| +1 fs | 1.76 | 1.90 / 1.90 | 2.73 | 1.34 | 1.48 / 1.48 | 2.32 |
+| +3 fs | 1.76 | 1.89 / 1.89 | 2.72 | 1.27 | 1.41 / 1.42 | 2.25 |
+| +10 fs | 1.52 | 1.66 / 1.66 | 2.48 | 1.20 | 1.35 / 1.35 | 2.20 |
+| +30 fs | 1.37 | 1.50 / 1.50 | 2.33 | 1.14 | 1.29 / 1.29 | 2.14 |
+| +100 fs | 1.23 | 1.37 / 1.37 | 2.19 | 1.03 | 1.17 / 1.17 | 2.02 |
+| +300 fs | 1.12 | 1.25 / 1.25 | 2.08 | 0.96 | 1.11 / 1.11 | 1.95 |
+| +1 ps | 0.99 | 1.12 / 1.12 | 1.95 | 0.89 | 1.06 / 1.06 | 1.88 |
+| +3 ps | 0.87 | 1.01 / 1.01 | 1.84 | 0.83 | 1.06 / 1.06 | 1.82 |
+| +10 ps | 0.76 | 0.96 / 0.97 | 1.72 | 0.76 | 1.05 / 1.06 | 1.75 |
+| +30 ps | 0.69 | 0.94 / 0.97 | 1.65 | 0.70 | 1.03 / 1.06 | 1.69 |
+
+The flip lies at −3.0618 ps (div minus ref) at −40 °C and −3.1507 ps at 105 °C. In every one of the 40 conversions both START and STOP reach stage 0 before the PFD resets, at least 0.63 ns before it, and stage 0 and the sign are within 0.2 vdd of a rail at the capture edge. Stage 0 reads 1 at ±30 ps and 0 from ±10 ps inwards. The sign reads as its side of the flip down to ±10 fs. At +3 fs (both temperatures) and +1 fs (105 °C) it reads 0, and at −40 °C the grant time stops growing below 3 fs, so the simulator resolves the decision to a few femtoseconds and no finer, and the bisection's last rounds were not monotonic. The run took 1015 CPU-s at −40 °C and 859 CPU-s at 105 °C (76 conversions each, 11 to 13 CPU-s a conversion with `reltol=1e-4`, `trtol=0.35` and a 20 ps step limit, two decks at once on a shared machine).
 
 ## Stage sampler
 
