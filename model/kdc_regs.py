@@ -51,6 +51,8 @@ FIELDS = {
         "CAL_FAIL": (7, 1, "ro"),
         "DRIFT_LIMIT": (8, 1, "ro"),
         "TDC_DONE": (9, 1, "ro"),
+        "DCO_DEAD": (10, 1, "ro"),
+        "SETTLE_FAIL": (11, 1, "ro"),
     },
     "COARSE": {
         "CODE": (0, 5, "rw"),

@@ -37,6 +37,8 @@ module kdc_apb_regs
     input  logic               lock,
     input  logic               lol,
     input  logic               band_fail,
+    input  logic               dco_dead,
+    input  logic               settle_fail,
     input  logic               cal_fail,
     input  logic               drift_limit,
     input  logic               tdc_done,
@@ -125,6 +127,8 @@ module kdc_apb_regs
                 prdata[StatusCalFailLsb]    = cal_fail;
                 prdata[StatusDriftLimitLsb] = drift_limit;
                 prdata[StatusTdcDoneLsb]    = tdc_done;
+                prdata[StatusDcoDeadLsb]    = dco_dead;
+                prdata[StatusSettleFailLsb] = settle_fail;
             end
             AddrCoarse:  prdata[CoarseCodeLsb +: CoarseCodeWidth] = coarse;
             AddrAcq:     prdata[AcqUnitsLsb +: AcqUnitsWidth] = units;

@@ -76,6 +76,8 @@ module kdc_ctrl (
     logic [3:0]  state;
     logic        lol;
     logic        band_fail;
+    logic        dco_dead;
+    logic        settle_fail;
     logic        cal_fail;
     logic        drift_limit;
     logic [15:0] gain;
@@ -225,6 +227,8 @@ module kdc_ctrl (
         .lock           (sequenced_lock),
         .lol            (lol),
         .band_fail      (band_fail),
+        .dco_dead       (dco_dead),
+        .settle_fail    (settle_fail),
         .cal_fail       (cal_fail),
         .drift_limit    (drift_limit),
         .bias_fast      (bias_fast),
@@ -268,6 +272,8 @@ module kdc_ctrl (
         .lock           (lock),
         .lol            (lol),
         .band_fail      (band_fail),
+        .dco_dead       (dco_dead),
+        .settle_fail    (settle_fail),
         .cal_fail       (cal_fail),
         .drift_limit    (drift_limit),
         .tdc_done       (done_synced),

@@ -42,6 +42,8 @@ module kdc_sequencer (
     output logic               lock,
     output logic               lol,
     output logic               band_fail,
+    output logic               dco_dead,
+    output logic               settle_fail,
     output logic               cal_fail,
     output logic               drift_limit,
     output logic               bias_fast,
@@ -67,7 +69,10 @@ module kdc_sequencer (
     // Timing of the search, the settles and the calibrations, in reference cycles
     // Bias settling: the bias bench settles within 0.35 us of its supply ramp, and 128 edges are 1.02 us
     localparam int BiasWait       = 128;
-    localparam int WaitTimeout    = 4 * BiasWait;
+    // A DCO whose supply comes up 100 us after ENABLE gives no edge for 12500 cycles, so WAIT
+    // declares it dead only after 32768 cycles (262 us) without one
+    localparam int DeadLimit      = 32768;
+    localparam int SettleTries    = 4;
     localparam int BandVotes      = 48;
     localparam int BandEarlyVotes = 8;
     localparam int AcquireGood    = 32;
@@ -108,6 +113,9 @@ module kdc_sequencer (
     logic [6:0]          good;
     logic [6:0]          outward;
     logic [8:0]          edges;
+    logic [14:0]         dead_count;
+    logic [1:0]          settle_count;
+    logic [7:0]          manual_count;
     logic                timed_out;
     logic [1:0]          hold_count;
     logic                holding;
@@ -143,6 +151,7 @@ module kdc_sequencer (
     logic                in_window;
     logic                in_acquire_window;
     logic                in_lock_window;
+    logic                lost;
     logic                edge_seen;
     logic signed [6:0]   e;
     logic signed [19:0]  ratio_change;
@@ -165,6 +174,7 @@ module kdc_sequencer (
     assign in_window      = measured && magnitude <= 6'd3;
     assign in_acquire_window = measured && magnitude <= 6'(AcquireWindow);
     assign in_lock_window = measured && magnitude <= {2'b00, lock_threshold} && !saturated;
+    assign lost           = saturated && 5'(lol_count) + 5'd1 >= 5'(lol_cycles);
 
     // Count a divider edge only when a reading proves one
     // Without divider edges the PFD holds up, so the reference wins the sign latch and the
@@ -266,6 +276,9 @@ module kdc_sequencer (
             good            <= '0;
             outward         <= '0;
             edges           <= '0;
+            dead_count      <= '0;
+            settle_count    <= '0;
+            manual_count    <= '0;
             timed_out       <= 1'b0;
             hold_count      <= '0;
             holding         <= 1'b0;
@@ -293,6 +306,8 @@ module kdc_sequencer (
             lock            <= 1'b0;
             lol             <= 1'b0;
             band_fail       <= 1'b0;
+            dco_dead        <= 1'b0;
+            settle_fail     <= 1'b0;
             cal_fail        <= 1'b0;
             drift_limit     <= 1'b0;
             bias_fast       <= 1'b1;
@@ -321,15 +336,20 @@ module kdc_sequencer (
                 end
             end
 
+            manual_count <= '0;
+
+            // Open the bias filter in manual mode once the bias has had the start-up wait
+            // Open-loop codes are how the DCO's phase noise is measured, which needs the filter in.
             if (manual) begin
-                current    <= Reset;
-                coarse     <= manual_coarse;
-                acq_load   <= 1'b1;
-                acq_preset <= manual_units;
-                div_run    <= 1'b1;
-                holding    <= 1'b0;
-                lock       <= 1'b0;
-                bias_fast  <= 1'b1;
+                current      <= Reset;
+                coarse       <= manual_coarse;
+                acq_load     <= 1'b1;
+                acq_preset   <= manual_units;
+                div_run      <= 1'b1;
+                holding      <= 1'b0;
+                lock         <= 1'b0;
+                manual_count <= (manual_count == 8'(BiasWait)) ? manual_count : manual_count + 1'b1;
+                bias_fast    <= (manual_count != 8'(BiasWait));
             end else if (!enable) begin
                 current    <= Reset;
                 coarse     <= 5'd16;
@@ -339,18 +359,23 @@ module kdc_sequencer (
                 holding    <= 1'b0;
                 lock       <= 1'b0;
                 band_fail  <= 1'b0;
+                dco_dead   <= 1'b0;
+                settle_fail <= 1'b0;
+                settle_count <= '0;
                 calculating <= 1'b0;
                 bias_fast  <= 1'b1;
             end else begin
                 case (current)
 
                     Reset: begin
+                        bias_fast  <= 1'b1;
                         coarse     <= 5'd16;
                         acq_load   <= 1'b1;
                         acq_preset <= 6'd24;
                         div_run    <= 1'b0;
-                        if (!band_fail) begin
+                        if (!band_fail && !dco_dead && !settle_fail) begin
                             current     <= Wait;
+                            dead_count  <= '0;
                             cal_fail    <= 1'b0;
                             drift_limit <= 1'b0;
                             coarse      <= 5'd0;
@@ -367,6 +392,7 @@ module kdc_sequencer (
                     Wait: begin
                         if (edge_seen)
                             edges <= edges + 1'b1;
+                        dead_count <= edge_seen ? '0 : dead_count + 1'b1;
 
                         if (edges == 9'(BiasWait)) begin
                             current    <= Band;
@@ -381,10 +407,10 @@ module kdc_sequencer (
                             div_run    <= 1'b0;
                             hold_count <= '0;
                             holding    <= 1'b1;
-                        end else if (timer == 11'(WaitTimeout - 1)) begin
-                            band_fail <= 1'b1;
-                            current   <= Reset;
-                            div_run   <= 1'b0;
+                        end else if (!edge_seen && dead_count == 15'(DeadLimit - 1)) begin
+                            dco_dead <= 1'b1;
+                            current  <= Reset;
+                            div_run  <= 1'b0;
                         end
                     end
 
@@ -462,6 +488,8 @@ module kdc_sequencer (
                     end
 
                     // Settle on the tracking bank with the register gains
+                    // Every return to BAND from here counts, and the last allowed one stops in
+                    // RESET with SETTLE_FAIL, so a die that can never settle does not loop for ever.
                     Settle: begin
                         if (in_window)
                             good <= good + 1'b1;
@@ -469,40 +497,35 @@ module kdc_sequencer (
                             good <= '0;
                         lol_count <= saturated ? lol_count + 1'b1 : (measured ? '0 : lol_count);
 
-                        if (saturated && 5'(lol_count) + 5'd1 >= 5'(lol_cycles)) begin
-                            lol        <= 1'b1;
+                        if (lost || timer == 11'(SettleTimeout)) begin
+                            if (lost)
+                                lol <= 1'b1;
                             bias_fast  <= 1'b1;
-                            current    <= Band;
-                            bit_index  <= 3'd4;
-                            result     <= '0;
-                            coarse     <= 5'd16;
                             acq_load   <= 1'b1;
                             acq_preset <= 6'd24;
-                            votes      <= '0;
-                            early      <= '0;
+                            coarse     <= 5'd16;
                             div_run    <= 1'b0;
-                            hold_count <= '0;
-                            holding    <= 1'b1;
+                            if (settle_count == 2'(SettleTries - 1)) begin
+                                settle_fail <= 1'b1;
+                                current     <= Reset;
+                            end else begin
+                                settle_count <= settle_count + 1'b1;
+                                current      <= Band;
+                                bit_index    <= 3'd4;
+                                result       <= '0;
+                                votes        <= '0;
+                                early        <= '0;
+                                hold_count   <= '0;
+                                holding      <= 1'b1;
+                            end
                         end else if (good == 7'(SettleGood)) begin
-                            current    <= GainCal;
-                            step       <= '0;
-                            pair_sum   <= '0;
-                            pairs_kept <= '0;
-                            pair_bad   <= 1'b0;
-                            calculating <= 1'b0;
-                        end else if (timer == 11'(SettleTimeout)) begin
-                            bias_fast  <= 1'b1;
-                            current    <= Band;
-                            bit_index  <= 3'd4;
-                            result     <= '0;
-                            coarse     <= 5'd16;
-                            acq_load   <= 1'b1;
-                            acq_preset <= 6'd24;
-                            votes      <= '0;
-                            early      <= '0;
-                            div_run    <= 1'b0;
-                            hold_count <= '0;
-                            holding    <= 1'b1;
+                            current      <= GainCal;
+                            settle_count <= '0;
+                            step         <= '0;
+                            pair_sum     <= '0;
+                            pairs_kept   <= '0;
+                            pair_bad     <= 1'b0;
+                            calculating  <= 1'b0;
                         end
                     end
 

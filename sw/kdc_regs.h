@@ -51,7 +51,7 @@
 /* loss of lock since last cleared */
 #define KDC_STATUS_LOL_LSB         5u
 #define KDC_STATUS_LOL_MASK        0x0020u
-/* band search found no band or the DCO did not start */
+/* no band reaches the target */
 #define KDC_STATUS_BAND_FAIL_LSB   6u
 #define KDC_STATUS_BAND_FAIL_MASK  0x0040u
 /* gain or ratio calibration failed */
@@ -63,6 +63,12 @@
 /* the last conversion left the end of the lines (synchronised and never decoded) */
 #define KDC_STATUS_TDC_DONE_LSB    9u
 #define KDC_STATUS_TDC_DONE_MASK   0x0200u
+/* no divider edge for 32768 cycles in WAIT */
+#define KDC_STATUS_DCO_DEAD_LSB    10u
+#define KDC_STATUS_DCO_DEAD_MASK   0x0400u
+/* four settles on the tracking bank in a row failed */
+#define KDC_STATUS_SETTLE_FAIL_LSB 11u
+#define KDC_STATUS_SETTLE_FAIL_MASK 0x0800u
 /* coarse bank code (written in manual mode) */
 #define KDC_COARSE_CODE_LSB        0u
 #define KDC_COARSE_CODE_MASK       0x001Fu

@@ -114,9 +114,10 @@ module kdc_logic_tb;
             #100;
             unknown += unknown_outputs(rst_n);
             units = thermometer(acq);
-            $fdisplay(Stdout, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", coarse, units, fine,
-                      div_rst_n, lock, dut.state, dut.lol, dut.band_fail, dut.cal_fail, dut.drift_limit,
-                      read_data, e, e_valid, integral, dut.drift_moves, bias_fast, unknown);
+            $fdisplay(Stdout, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", coarse, units,
+                      fine, div_rst_n, lock, dut.state, dut.lol, dut.band_fail, dut.cal_fail, dut.drift_limit,
+                      read_data, e, e_valid, integral, dut.drift_moves, bias_fast, dut.dco_dead, dut.settle_fail,
+                      unknown);
             $fflush(Stdout);
         end
     end

@@ -25,7 +25,8 @@ STATES = {"reset": 0, "band": 1, "acquire": 2, "settle": 3, "gaincal": 4, "ratio
 BIAS_FAST_STATES = {STATES[name] for name in ("reset", "wait", "band", "acquire")}
 NOMINAL_G0 = 0.032
 COLUMNS = ("coarse", "units", "fine", "div_rst_n", "lock", "state", "lol", "band_fail", "cal_fail",
-           "drift_limit", "prdata", "e", "e_valid", "integral", "moves", "bias_fast", "unknown")
+           "drift_limit", "prdata", "e", "e_valid", "integral", "moves", "bias_fast", "dco_dead", "settle_fail",
+           "unknown")
 
 # Heating rates in degrees per reference cycle
 SPEC_RATE = 10.0 / 1e-3 * T_REF
@@ -36,9 +37,10 @@ SPEC_STRETCH = 100_000
 # quantised loop reaches about 2 steps, TDC offset included, while heating at 1000 C/ms.
 PEAK_STEPS = 3
 
-# WAIT counts this many cycles with divider edges and gives up after four times as many
+# WAIT counts this many cycles with divider edges, and declares the DCO dead after DEAD_LIMIT cycles
+# without one; manual mode opens the bias filter after BIAS_WAIT cycles
 BIAS_WAIT = 128
-WAIT_TIMEOUT = 4 * BIAS_WAIT
+DEAD_LIMIT = 32768
 
 
 class SimulationError(RuntimeError):
@@ -87,6 +89,8 @@ class Harness:
         self.apb = (0, 0, 0, 0, 0)
         self.reading = Reading(therm=(1 << STAGES) - 1, sign=0, done=0, error=np.nan)
         self.toggle = 0
+        self.manual_since = None
+        self.bias_skip_until = 0
         self.out = None
         self.previous = None
         self.cycles = 0
@@ -126,9 +130,15 @@ class Harness:
         self.cycles += 1
 
         # Check the bias filter bypass against the state
+        # In manual mode it opens BIAS_WAIT cycles after the mode is written; the edge itself is
+        # the manual case's own check.
         state = out["state"]
         self.state_cycles[state] = self.state_cycles.get(state, 0) + 1
-        if out["bias_fast"] != (state in BIAS_FAST_STATES):
+        expected = state in BIAS_FAST_STATES if self.cycles >= self.bias_skip_until else None
+        if self.manual_since is not None:
+            elapsed = self.cycles - self.manual_since
+            expected = None if BIAS_WAIT - 2 <= elapsed <= BIAS_WAIT + 4 else elapsed < BIAS_WAIT
+        if expected is not None and out["bias_fast"] != expected:
             self.bias_errors.append(f"bias_fast {out['bias_fast']} in state {state} at cycle {self.cycles}")
 
         # Convert the phase of this edge
@@ -142,6 +152,13 @@ class Harness:
             self.reading = self.plant.first()
         else:
             self.reading = self.plant.advance(*codes, temp=self.temp)
+            # Slip a cycle once the divider edge is a whole period off, as the PFD does
+            # The PFD then pairs the divider edge with the next reference edge, so a DCO far slow
+            # of the target still gives a reading inside the range now and then.
+            slip = self.plant.released and self.plant.running and abs(self.plant.error) >= T_REF
+            if slip:
+                self.plant.error -= np.sign(self.plant.error) * T_REF
+                self.reading = self.plant.tdc.convert(self.plant.error, self.plant.rng if self.plant.noise else None)
         self.previous, self.out = self.out, out
         return out
 
@@ -154,6 +171,14 @@ class Harness:
 
     def write(self, register, value):
         address = kdc_regs.ADDRESS[register]
+        if register == "CTRL":
+            manual = kdc_regs.field("CTRL", "MANUAL", value)
+            if not manual:
+                if self.manual_since is not None:
+                    self.bias_skip_until = self.cycles + 4
+                self.manual_since = None
+            elif self.manual_since is None:
+                self.manual_since = self.cycles
         self.apb = (1, 0, 1, address, value)
         self.step()
         self.apb = (1, 1, 1, address, value)
@@ -308,8 +333,10 @@ def case_no_band(case, corner):
     try:
         harness.power_up()
         harness.enable()
-        locked = harness.run(4000, until=lambda out: out["lock"] == 1 or out["band_fail"] == 1)
+        locked = harness.run(12_000, until=lambda out: out["lock"] == 1 or out["band_fail"] == 1)
         case.check(harness.out["band_fail"] == 1, "band_fail not set")
+        case.check(harness.out["dco_dead"] == 0, "dco_dead set on a running DCO")
+        case.check(STATES["band"] in harness.state_cycles, "band search never reached")
         case.check(harness.out["lock"] == 0, "lock declared")
         more = harness.run(1000, until=lambda out: out["lock"] == 1)
         case.check(not more and harness.out["state"] == STATES["reset"], "sequencer did not stop in RESET")
@@ -492,7 +519,7 @@ def case_early_enable(case, corner):
             case.check(locked, f"{label} enable: no lock within 12000 cycles (state {harness.out['state']})")
             case.check(not flagged[0], f"{label} enable: band_fail set")
             wait = harness.state_cycles.get(STATES["wait"], 0)
-            case.check(BIAS_WAIT <= wait < WAIT_TIMEOUT, f"{label} enable: {wait} cycles in WAIT")
+            case.check(BIAS_WAIT <= wait < 4 * BIAS_WAIT, f"{label} enable: {wait} cycles in WAIT")
             if locked:
                 chosen[label] = harness.read("COARSE")
                 check_good_lock(case, harness, harness.cycles - start)
@@ -506,22 +533,112 @@ def case_early_enable(case, corner):
 
 
 def case_dead_dco(case, corner):
-    """A DCO that never starts: WAIT times out, sets band_fail and never locks."""
+    """A DCO that never starts: WAIT sets DCO_DEAD after its no-edge limit and never locks."""
     harness = Harness(corner.with_(start_time=np.inf))
     try:
         harness.power_up()
         harness.enable()
         start = harness.cycles
-        harness.run(WAIT_TIMEOUT + 100, until=lambda out: out["band_fail"] == 1 or out["lock"] == 1)
+        harness.run(DEAD_LIMIT + 100, until=lambda out: out["dco_dead"] == 1 or out["band_fail"] == 1
+                    or out["lock"] == 1)
         elapsed = harness.cycles - start
-        case.check(harness.out["band_fail"] == 1, "band_fail not set")
+        case.check(harness.out["dco_dead"] == 1, "dco_dead not set")
+        case.check(harness.out["band_fail"] == 0, "band_fail set for a DCO that never started")
+        case.check(DEAD_LIMIT <= elapsed <= DEAD_LIMIT + 4, f"dco_dead {elapsed} cycles after the enable write")
         case.check(harness.previous is not None and harness.previous["state"] == STATES["wait"],
-                   "band_fail not set from WAIT")
+                   "dco_dead not set from WAIT")
         more = harness.run(1000, until=lambda out: out["lock"] == 1)
         case.check(not more and harness.out["state"] == STATES["reset"], "sequencer did not stop in RESET")
         seen = set(harness.state_cycles)
         case.check(seen <= {STATES["reset"], STATES["wait"]}, f"states {sorted(seen)} reached")
-        case.note(f"band_fail {elapsed} cycles after the enable write, states {sorted(seen)}")
+        status = harness.status()
+        case.check(status["dco_dead"] == 1 and status["band_fail"] == 0,
+                   f"STATUS reads dco_dead {status['dco_dead']}, band_fail {status['band_fail']}")
+        case.note(f"dco_dead {elapsed} cycles after the enable write, states {sorted(seen)}")
+    finally:
+        harness.close()
+
+
+def case_late_dco(case, corner, delay):
+    """A DCO whose supply comes up some time after ENABLE: WAIT holds on, then the loop locks."""
+    harness = Harness(corner.with_(start_time=delay + 10 * T_REF, start_error=-0.02, start_tau=60e-9))
+    try:
+        harness.power_up()
+        harness.enable()
+        start = harness.cycles
+        flags = [False, False]
+
+        def watch(out):
+            flags[0] |= out["band_fail"] == 1
+            flags[1] |= out["dco_dead"] == 1
+            return out["lock"] == 1 or out["dco_dead"] == 1
+
+        locked = harness.run(int(delay / T_REF) + 12_000, until=watch)
+        case.check(locked and harness.out["lock"] == 1, f"no lock (state {harness.out['state']})")
+        case.check(not flags[0], "band_fail set")
+        case.check(not flags[1], "dco_dead set")
+        wait = harness.state_cycles.get(STATES["wait"], 0)
+        case.check(wait >= delay / T_REF, f"{wait} cycles in WAIT, fewer than the DCO's delay")
+        if harness.out["lock"] == 1:
+            check_good_lock(case, harness, harness.cycles - start)
+        case.note(f"DCO from {delay * 1e6:.0f} us after ENABLE, {wait} cycles in WAIT, "
+                  f"lock {harness.cycles - start} cycles after the enable write")
+    finally:
+        harness.close()
+
+
+def case_never_settles(case, corner):
+    """A tracking bank eight times too strong and the wrong way round: SETTLE fails four times in a row,
+    then SETTLE_FAIL stops the sequencer in RESET."""
+    harness = Harness(corner.with_(k_fine=-8 * corner.k_fine))
+    try:
+        harness.power_up()
+        harness.enable()
+        entries = [0]
+
+        def watch(out):
+            if out["state"] == STATES["settle"] and (harness.previous is None
+                                                     or harness.previous["state"] != STATES["settle"]):
+                entries[0] += 1
+            return out["settle_fail"] == 1 or out["lock"] == 1
+
+        failed = harness.run(40_000, until=watch)
+        case.check(failed and harness.out["settle_fail"] == 1, f"settle_fail not set (state {harness.out['state']})")
+        case.check(entries[0] == 4, f"{entries[0]} settles before settle_fail")
+        case.check(STATES["gaincal"] not in harness.state_cycles, "GAINCAL reached")
+        more = harness.run(1000, until=lambda out: out["state"] != STATES["reset"])
+        case.check(not more, "sequencer left RESET with settle_fail set")
+        status = harness.status()
+        case.check(status["settle_fail"] == 1 and status["band_fail"] == 0 and status["dco_dead"] == 0,
+                   f"STATUS flags {status}")
+        case.check(harness.out["bias_fast"] == 1, "bias filter open in RESET")
+        harness.write("CTRL", 0)
+        harness.run(2)
+        case.check(harness.status()["settle_fail"] == 0, "settle_fail not cleared with ENABLE")
+        case.note(f"settle_fail after {entries[0]} settles and {harness.cycles} cycles")
+    finally:
+        harness.close()
+
+
+def case_manual_bias(case, corner):
+    """Manual mode closes the bias switch for the start-up wait and then opens it."""
+    harness = Harness(corner)
+    try:
+        harness.power_up()
+        written = harness.cycles
+        harness.write("CTRL", kdc_regs.place("CTRL", "ENABLE", 1) | kdc_regs.place("CTRL", "MANUAL", 1))
+        trace = [harness.step()["bias_fast"] for _ in range(3 * BIAS_WAIT)]
+        closed = trace.index(0) if 0 in trace else None
+        case.check(closed is not None, "bias_fast did not open")
+        case.check(closed is not None and not any(trace[closed:]), "bias_fast closed again in manual mode")
+        opened_after = None if closed is None else harness.cycles - len(trace) + closed - written
+        case.check(opened_after is not None and BIAS_WAIT <= opened_after <= BIAS_WAIT + 4,
+                   f"bias_fast opened {opened_after} cycles after the MANUAL write")
+        harness.write("CTRL", kdc_regs.place("CTRL", "ENABLE", 1))
+        harness.run(3)
+        case.check(harness.out["bias_fast"] == 1 and harness.out["state"] == STATES["wait"],
+                   f"leaving manual mode gave state {harness.out['state']}, bias_fast {harness.out['bias_fast']}")
+        case.note(f"bias_fast opened {opened_after} cycles after the MANUAL write")
     finally:
         harness.close()
 
@@ -657,9 +774,13 @@ def main():
         run_case(results, name, "release_1p11ns", case_cold_start, corner, 1.11e-9)
         run_case(results, name, "early_enable", case_early_enable, corner)
         run_case(results, name, "dead_dco", case_dead_dco, corner)
+        run_case(results, name, "dco_after_5us", case_late_dco, corner, 5e-6)
+        run_case(results, name, "dco_after_100us", case_late_dco, corner, 100e-6)
+        run_case(results, name, "never_settles", case_never_settles, corner)
     run_case(results, "slow", "acq_unit_error", case_acq_unit_error, corners["slow"])
     run_case(results, "typ", "runt_conversion", case_runt_conversion, corners["typ"])
     run_case(results, "typ", "done_at_capture", case_done_at_capture, corners["typ"])
+    run_case(results, "typ", "manual_bias", case_manual_bias, corners["typ"])
 
     # Take the fast corner's tracking step at 105 C (414.88 against 288.39 kHz in the dco bench),
     # the top of the gain spread, where the calibration pulses come nearest to saturation

@@ -97,16 +97,16 @@ def test_wait_leaves_for_band_search_once_the_divider_runs(built):
         start = harness.cycles
         harness.run(1)
         assert (harness.out["coarse"], harness.out["units"], harness.out["fine"]) == (0, 0, 0)
-        left = harness.run(logic_bench.WAIT_TIMEOUT, until=lambda out: out["state"] != logic_bench.STATES["wait"])
+        left = harness.run(4 * logic_bench.BIAS_WAIT, until=lambda out: out["state"] != logic_bench.STATES["wait"])
         assert left and harness.out["state"] == logic_bench.STATES["band"]
-        assert logic_bench.BIAS_WAIT < harness.cycles - start < logic_bench.WAIT_TIMEOUT
+        assert logic_bench.BIAS_WAIT < harness.cycles - start < 4 * logic_bench.BIAS_WAIT
         assert harness.out["band_fail"] == 0 and harness.out["bias_fast"] == 1 and not harness.bias_errors
     finally:
         harness.close()
 
 
-def test_wait_times_out_on_a_dco_that_never_starts(built):
-    print("enabling with a dead DCO: WAIT times out after four times BiasWait cycles")
+def test_wait_declares_a_dco_that_never_starts_dead(built):
+    print("enabling with a dead DCO: WAIT sets DCO_DEAD after DEAD_LIMIT cycles without an edge")
     harness = logic_bench.Harness(built.with_(start_time=float("inf")))
     try:
         harness.power_up()
@@ -114,10 +114,11 @@ def test_wait_times_out_on_a_dco_that_never_starts(built):
         harness.run(1)
         assert harness.out["state"] == logic_bench.STATES["wait"]
         start = harness.cycles
-        harness.run(logic_bench.WAIT_TIMEOUT + 10, until=lambda out: out["band_fail"] == 1)
-        assert harness.out["band_fail"] == 1 and harness.out["state"] == logic_bench.STATES["reset"]
-        assert harness.cycles - start == logic_bench.WAIT_TIMEOUT
-        assert harness.status()["band_fail"] == 1 and harness.status()["state"] == 0
+        harness.run(logic_bench.DEAD_LIMIT + 10, until=lambda out: out["dco_dead"] == 1 or out["band_fail"] == 1)
+        assert harness.out["dco_dead"] == 1 and harness.out["state"] == logic_bench.STATES["reset"]
+        assert harness.cycles - start == logic_bench.DEAD_LIMIT
+        status = harness.status()
+        assert status["dco_dead"] == 1 and status["band_fail"] == 0 and status["state"] == 0
         assert not harness.bias_errors
     finally:
         harness.close()

@@ -35,22 +35,22 @@ The 20 thermometer bits and `sign` are captured on the falling reference edge wi
 
 | State | Code | Action | Exit |
 |---|---|---|---|
-| RESET | 0 | banks at coarse 16, acquisition 24, tracking 64, divider held | `ENABLE` set and no `BAND_FAIL` |
-| WAIT | 7 | banks at their top frequency (codes 0), divider running, readings that prove a divider edge counted | BAND after 128 such readings; time-out 512 cycles sets `BAND_FAIL` and returns to RESET |
+| RESET | 0 | banks at coarse 16, acquisition 24, tracking 64, divider held | `ENABLE` set and none of `BAND_FAIL`, `DCO_DEAD` and `SETTLE_FAIL` |
+| WAIT | 7 | banks at their top frequency (codes 0), divider running, readings that prove a divider edge counted | BAND after 128 such readings; 32768 cycles without one set `DCO_DEAD` and return to RESET |
 | BAND | 1 | five trials of successive approximation on the coarse bank | ACQUIRE at the chosen code |
 | ACQUIRE | 2 | PI loop on the acquisition bank | \|e\| ≤ 5 (\|code\| ≤ 2.5) for 32 cycles; time-out 512 cycles |
-| SETTLE | 3 | PI loop on the tracking bank with `ALPHA`, `BETA` and `BANG` | \|e\| ≤ 3 for 64 cycles; time-out 1024 cycles |
+| SETTLE | 3 | PI loop on the tracking bank with `ALPHA`, `BETA` and `BANG` | \|e\| ≤ 3 for 64 cycles; time-out 1024 cycles or loss of lock returns to BAND, the fourth in a row sets `SETTLE_FAIL` and returns to RESET |
 | GAINCAL | 4 | four pulse pairs on the tracking bank, integrator held | `ALPHA`, `BETA` and `GAIN` written, or `CAL_FAIL` |
 | RATIOCAL | 5 | settle, step one acquisition unit, settle | `RATIO` written, or `CAL_FAIL` |
 | TRACK | 6 | PI loop, drift tracking, lock detection | loss of lock returns to BAND |
 
-The DCO's tail mirror has an RC filter on its gate (about 400 kΩ and 10 pF, 2.4 to 6.7 µs over the corners), which is far slower than the band search. `bias_fast` bypasses it in RESET, WAIT, BAND and ACQUIRE and goes to 0 on the edge that enters SETTLE, so the filter is in through GAINCAL, RATIOCAL and TRACK. Every return to RESET or BAND sets it to 1 on the same edge as the state. It is 1 while `rst_n` is asserted and in manual mode, and 0 from the first edge in preset mode.
+The DCO's tail mirror has an RC filter on its gate (about 400 kΩ and 10 pF, 2.4 to 6.7 µs over the corners), which is far slower than the band search. `bias_fast` bypasses it in RESET, WAIT, BAND and ACQUIRE and goes to 0 on the edge that enters SETTLE, so the filter is in through GAINCAL, RATIOCAL and TRACK. Every return to RESET or BAND sets it to 1 on the same edge as the state. It is 1 while `rst_n` is asserted and in RESET. In manual mode it is 1 for the first 128 cycles, the same wait that WAIT gives the bias, and 0 after them, so the filter is in while you measure the DCO's open-loop phase noise at manual codes. It is 0 from the first edge in preset mode.
 
-Clearing `ENABLE` returns to RESET from any state and clears `BAND_FAIL`. The first ACQUIRE time-out repeats the band search, and the second sets `BAND_FAIL`. `BAND_FAIL` is also set when the acquisition bank sits at an end with the TDC saturated outward for 64 cycles. With `BAND_FAIL` set the sequencer stays in RESET until you clear and set `ENABLE` again.
+Clearing `ENABLE` returns to RESET from any state and clears `BAND_FAIL`, `DCO_DEAD` and `SETTLE_FAIL`. The first ACQUIRE time-out repeats the band search, and the second sets `BAND_FAIL`. `BAND_FAIL` is also set when the acquisition bank sits at an end with the TDC saturated outward for 64 cycles. A SETTLE that times out or loses lock returns to the band search, and the fourth such return in a row (none of them reaching GAINCAL) sets `SETTLE_FAIL`. With any of the three flags set the sequencer stays in RESET until you clear and set `ENABLE` again.
 
 ### Start-up wait
 
-WAIT gives the bias 128 reference cycles with divider edges (1.02 µs) to settle before the band search starts. The `bias` bench finds the tail current within 0.6 % of its value 0.35 µs after the end of its supply ramp at the worst corner (slow, −40 °C), with the filter bypassed, and its row `bias_settle` holds that time to 1.0 µs. The logic has no divider input and must learn of edges from the TDC. A DCO that has not started leaves the PFD with up set and no reset, so the reference wins the sign latch and the conversion never ends. That reads as saturated late, exactly like a divider edge beyond full scale. The sequencer therefore counts only readings that prove an edge, which are an early sign or a finished conversion. To make a running DCO give such readings, the banks are placed at their top frequency during WAIT. Every die that can reach the target then runs fast there, so its divider edges come early once the release delay and the first slow cycles have been worked off. A DCO that never starts, or one that is slow of the target even at the top codes, times out after 512 cycles and sets `BAND_FAIL`. The band search then starts from coarse 16, acquisition 24 and tracking 64 as before, with the divider held for two cycles.
+WAIT gives the bias 128 reference cycles with divider edges (1.02 µs) to settle before the band search starts. The `bias` bench finds the tail current within 0.6 % of its value 0.35 µs after the end of its supply ramp at the worst corner (slow, −40 °C), with the filter bypassed, and its row `bias_settle` holds that time to 1.0 µs. The logic has no divider input and must learn of edges from the TDC. A DCO that has not started leaves the PFD with up set and no reset, so the reference wins the sign latch and the conversion never ends. That reads as saturated late, exactly like a divider edge beyond full scale. The sequencer therefore counts only readings that prove an edge, which are an early sign or a finished conversion. To make a running DCO give such readings, the banks are placed at their top frequency during WAIT. Every die that can reach the target then runs fast there, so its divider edges come early once the release delay and the first slow cycles have been worked off. The band search then starts from coarse 16, acquisition 24 and tracking 64 as before, with the divider held for two cycles. WAIT has no overall time-out. A DCO whose supply comes up late (100 µs after `ENABLE` or more) gives no edge at first, so only 32768 consecutive cycles (262 µs) without a proving reading set `DCO_DEAD` and return to RESET. A DCO that runs but is slow of the target even at the top codes still proves edges: once its divider edge is a whole period late the PFD pairs it with the next reference edge, and the reading then falls inside the range now and then. It therefore reaches the band search, and ACQUIRE sets `BAND_FAIL` for it, so `BAND_FAIL` means that no band reaches the target and `DCO_DEAD` that the DCO gives no edges.
 
 ### Band search
 
@@ -104,10 +104,12 @@ The register table `regs/kdc_regs.csv` generates the SystemVerilog package `rtl/
 | 0x04 | STATUS | STATE | 3:0 | ro | 0 | sequencer state (0 RESET to 6 TRACK and 7 WAIT) |
 | | | LOCK | 4 | ro | 0 | lock declared |
 | | | LOL | 5 | w1c | 0 | loss of lock since last cleared |
-| | | BAND_FAIL | 6 | ro | 0 | no band reaches the target, or the DCO did not start |
+| | | BAND_FAIL | 6 | ro | 0 | no band reaches the target |
 | | | CAL_FAIL | 7 | ro | 0 | gain or ratio calibration failed |
 | | | DRIFT_LIMIT | 8 | ro | 0 | drift tracking reached an acquisition end |
 | | | TDC_DONE | 9 | ro | 0 | the last conversion left the end of the lines, synchronised, never decoded |
+| | | DCO_DEAD | 10 | ro | 0 | no divider edge for 32768 cycles in WAIT |
+| | | SETTLE_FAIL | 11 | ro | 0 | four settles on the tracking bank in a row failed |
 | 0x08 | COARSE | CODE | 4:0 | rw | 16 | coarse code, written in manual mode |
 | 0x0C | ACQ | UNITS | 5:0 | rw | 24 | acquisition units, written in manual mode |
 | 0x10 | FINE | CODE | 6:0 | rw | 64 | tracking code, written in manual mode |
@@ -128,23 +130,26 @@ COARSE, ACQ and FINE read back the bank words in every mode.
 
 ## Logic bench
 
-The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. A flag on the line makes the harness drive `done` unknown at the capture edge and then inverted. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`. In every case the bench also checks `bias_fast` on every cycle against the state (1 in RESET, WAIT, BAND and ACQUIRE, 0 from SETTLE to TRACK).
+The `logic` bench (`tb/logic_bench.py`) closes every loop of the RTL around the phase-domain plant `model/plant.py`. Icarus runs the harness `tb/kdc_logic_tb.sv`, which exchanges one line a reference cycle with the Python plant over a pipe, so the plant's own equations drive the logic. A flag on the line makes the harness drive `done` unknown at the capture edge and then inverted. The harness pairs a divider edge that has fallen a whole period behind (or ahead) with the next reference edge, as the PFD does, so a DCO far off the target gives a reading inside the range now and then. The corner parameters come from `tests/cases/corner_parameters.json`, which `tests/cases/corner_parameters.tcl` makes from the `dco` and `div` benches of `signoff sim` (schematic) and the TDC figures of the README. Run it with `signoff sim signoff/kudriftclock.toml logic --corner typ` or `python3 tb/logic_bench.py`. It prints one line a case, then `failures`, `cases` and `unknown_outputs`. In every case the bench also checks `bias_fast` on every cycle against the state (1 in RESET, WAIT, BAND and ACQUIRE, 0 from SETTLE to TRACK, and in manual mode 1 for 128 cycles and 0 after them).
 
 | Case | Run at | What it checks |
 |---|---|---|
 | cold_start | typ, slow, fast | lock, no fail flag, chosen coarse code within one of the nearest, measured G0 within 30 % and ratio within 25 % of the plant's, no saturation in 2000 cycles of lock |
 | band_top, band_bottom | each corner | the same with the target between codes 0 and 1, and 0.2 steps above code 31 |
-| no_band | each corner | a DCO 3 % below the target at every bank's top sets `BAND_FAIL` (from the WAIT time-out) and never locks |
+| no_band | each corner | a DCO 3 % below the target at every bank's top reaches the band search, sets `BAND_FAIL` and not `DCO_DEAD`, and never locks |
 | cal_fail | each corner | a TDC step five times the design's sets `CAL_FAIL`, keeps `ALPHA` 28 and `BETA` 20, and the loop still locks |
 | ramp | each corner | lock at −40 °C, heat to 105 °C without loss of lock or saturation, tracking code within 16 to 111, and a move at 10 °C/ms once the tracking code reaches the window edge |
 | relock | each corner | a 1 ns phase jump raises `LOL`, the loop locks again, writing 1 clears `LOL` |
 | reset_midcal | each corner | reset in GAINCAL gives mid codes and a held divider, the registers return to reset, disabling in RATIOCAL returns to RESET, and the loop locks again |
 | release_0p69ns, release_1p11ns | each corner | cold start with the divider's release delay of fast and slow |
 | early_enable | each corner | `ENABLE` written right after reset, with a DCO that starts 1 µs after power-up 2 % low and settles with 60 ns: the same coarse code as an enable 1000 cycles later, lock, no `BAND_FAIL` at any time |
-| dead_dco | each corner | a DCO that never starts: `BAND_FAIL` from the WAIT time-out, only RESET and WAIT reached, no lock |
+| dead_dco | each corner | a DCO that never starts: `DCO_DEAD` 32768 cycles after the enable write, `BAND_FAIL` clear, only RESET and WAIT reached, no lock |
+| dco_after_5us, dco_after_100us | each corner | a DCO that starts 5 µs or 100 µs after `ENABLE`, 2 % low and settling with 60 ns: WAIT holds on, no fail flag at any time, lock as in cold_start |
+| never_settles | each corner | a tracking bank eight times too strong and the wrong way round: four settles fail in a row, `SETTLE_FAIL` is set, GAINCAL is never reached, the sequencer stays in RESET with `bias_fast` 1, and clearing `ENABLE` clears the flag |
 | acq_unit_error | slow | acquisition units 1.7 times the short decks' value: lock, measured ratio within 25 %, and the ramp run the other way, cooling from 105 to −40 °C, where drift tracking moves the wide units |
 | fine_step_at_105C | fast | cold start with the fast corner's tracking step at 105 °C, 1.44 times its step at −40 °C, where the calibration pulses come nearest to saturation |
 | runt_conversion | typ | in manual mode, partial thermometers (0 to 19 stages, and one with a gap) with `done` low at capture read their own count with either sign, never full scale |
+| manual_bias | typ | `bias_fast` opens 128 to 132 cycles after `MANUAL` is written and stays open, and closes again in WAIT when manual mode is left |
 | done_at_capture | typ | 40 conversions with `done` unknown at the capture edge and inverted 200 ps after it give the codes of the same conversions with `done` steady, with no unknown output; `TDC_DONE` follows a held `done` |
 
 The ramp heats at 1000 °C/ms (100 times the specification's rate) until the tracking code reaches the edge of its window or about 97 °C, then at the specification's 10 °C/ms for 100,000 cycles (0.8 ms, 8 °C), then at 1000 °C/ms to 105 °C. The whole range at 10 °C/ms would take 1.8 million cycles a corner, beyond the bench's time. Only the slow corner drifts far enough (0.35 tracking steps per degree) for its tracking code to reach the window edge within −40 to 105 °C. The bench checks that no reading saturates in lock, that the phase stays within 3 TDC steps of the reference, and that the loop never loses lock. The largest peak in these runs is 2.1 steps (28 ps at slow, TDC offset of 13 ps included), in the 1000 °C/ms stretch. There the drift outruns the integrator's ±½ steps (0.001 tracking step a cycle), so the phase walks out to the first linear reading before the gains act. At 10 °C/ms and across the drift move the slow corner stays within 15 ps, offset included.
