@@ -22,6 +22,9 @@ FINE_SWITCH = 25.3e-9
 STOP = 45.5e-9
 CODES = (16, 24)
 STEP = 5e-12
+# A deck that ngspice stops with "Timestep too small" is solved again at this step. With the PFD's
+# reset waiting for a grant the typical deck stopped at 25.43 ns at 5 ps and ran through at 4 ps.
+CAREFUL_STEP = 4e-12
 
 # Supply network shared by every block: package resistance and inductance, on-chip decoupling
 R_PACKAGE, L_PACKAGE, C_DECOUPLING = 0.2, 0.5e-9, 50e-12
@@ -42,7 +45,7 @@ def bank_bits():
     return [f"coarse{i}" for i in range(5)] + [f"acq{i}" for i in range(48)] + [f"fine{i}" for i in range(7)]
 
 
-def deck(run, kit):
+def deck(run, kit, step=STEP):
     """The DCO, coil, bias and clock buffer beside the converting TDC, on one supply network."""
     vdd = run["vdd"]
     coarse, acq = CODES
@@ -84,7 +87,7 @@ def deck(run, kit):
               "xqs qs sign vdd 0 sg13g2_buf_1", "xqd qd done vdd 0 sg13g2_buf_1",
               f"bcount count 0 v = ({' + '.join(f'v(therm{i})' for i in range(THERM))})/{vdd}",
               ".ic v(outp)={0.5*vdd+0.1} v(outn)={0.5*vdd-0.1}",
-              f".tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e}",
+              f".tran {step:.3e} {STOP:.4e} 0 {step:.3e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage time",
               "wrdata spur.dat v(outp) v(outn) v(count) v(sign) v(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n", edges
@@ -226,7 +229,19 @@ def main():
     (workdir / "spur.sp").write_text(text)
     before = os.times()
     log("running the DCO beside the converting TDC on the shared supply")
-    spice_io.run(workdir / "spur.sp", workdir)
+    figures["careful"] = 0
+    try:
+        spice_io.run(workdir / "spur.sp", workdir)
+    except spice_io.SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        # Keep the stopped run's log and solve the deck again at the finer step
+        (workdir / "spur.log").replace(workdir / "spur_failed.log")
+        log(f"ngspice stopped before the end (spur_failed.log); solving again at {CAREFUL_STEP * 1e12:g} ps")
+        figures["careful"] = 1
+        text, edges = deck(run, kit, CAREFUL_STEP)
+        (workdir / "spur.sp").write_text(text)
+        spice_io.run(workdir / "spur.sp", workdir)
     after = os.times()
     figures["ngspice_cpu_s"] = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     names = ["v(outp)", "v(outn)", "v(count)", "v(sign)", "v(vdd)"]

@@ -6,4 +6,4 @@ The PFD's reset started from up·dn alone and reached the flip-flops a fixed tim
 
 ## Fix
 
-The reset now starts from (up·dn)·(g_up + g_dn), a kit NAND3 of `up`, `dn` and an OR2 of the grants, ahead of the unchanged delay, so no request is withdrawn before it is granted and the reset still lasts as long as the kit flip-flops need. The logic also decodes the count from the thermometer alone, so a conversion cut short reads the stages it passed. In `make mutex` of the fixed revision both edges reach stage 0 at least 0.63 ns before the reset in all 40 conversions from 30 ps to 1 fs on both sides of the flip, at slow with −40 °C and 105 °C (`doc/tdc.md`).
+The reset now starts from (up·dn)·(g_up + g_dn), a kit NAND3 of `up`, `dn` and an OR2 of the grants, ahead of the unchanged delay, so no request is withdrawn before it is granted and the reset still lasts as long as the kit flip-flops need. The logic also decodes the count from the thermometer alone, so a conversion cut short reads the stages it passed. In `make mutex` at revision e9073bd both edges reach stage 0 at least 0.63 ns before the reset in all 40 conversions from 30 ps to 1 fs on both sides of the flip, at slow with −40 °C and 105 °C (`doc/tdc.md`).

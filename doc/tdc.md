@@ -24,7 +24,7 @@ The delay lines take about 340 ps at typ and 470 ps at slow, against 190 ps and 
 
 The PFD's reset starts only when both `up` and `dn` are high and one of the two grants has come, (up·dn)·(g_up + g_dn), and then passes the same two inverters and delay cell as before, which the kit flip-flops need for a clean reset. A request is therefore never withdrawn before it is granted. With a reset on up·dn alone the PFD dropped `up` and `dn` at a fixed time after the later edge, whatever the mutex was doing. In the front-end deck of `benches/mutex.py` at slow and −40 °C with that PFD, the reset came 1.27 ns after the later edge, and for inputs from 0.1 ps below to 0.01 ps above the new design's flip the grant came at 1.17 to 1.26 ns and START and STOP reached stage 0 only 0.04 to 0.13 ns after the reset, as pulses already ending (`failure_tdc_reset_before_grant.md`). Closer to balance a runt grant could launch pulses that died in the lines, `done` stayed low and the old decode read full scale.
 
-At a large input the grant comes about 160 ps after the later request at typ, so the reset now starts that much later. In a nine-conversion deck of the whole converter (`benches/tdc_sweep.sp` driven by hand with the bench's own deck writer, `trtol=0.35`, schematic) `up` falls 1.19 ns after the later edge at ±30 ps and typ against 0.92 ns before, and 1.68 ns against 1.29 ns at slow. Beyond full scale (+500 ps) the grant has long been there, and the reset moves by 31 ps at typ and 44 ps at slow, from the slower NAND3. The samplers are static and the window that holds `sign` and `done` is timed from START, so nothing in the converter depends on when START and STOP fall. The codes of that deck are the same before and after the change at typ and at slow:
+At a large input the grant comes about 160 ps after the later request at typ, so the reset now starts that much later. In a nine-conversion deck of the whole converter (`benches/tdc_sweep.sp` driven by hand with the bench's own deck writer, `trtol=0.35`, schematic, revision e9073bd against da64eef) `up` falls 1.19 ns after the later edge at ±30 ps and typ against 0.92 ns before, and 1.68 ns against 1.29 ns at slow. Beyond full scale (+500 ps) the grant has long been there, and the reset moves by 31 ps at typ and 44 ps at slow, from the slower NAND3. The samplers are static and the window that holds `sign` and `done` is timed from START, so nothing in the converter depends on when START and STOP fall. The `tdc` bench at typ on revision 722d7b1 (`signoff sim signoff/kudriftclock.toml tdc --corner typ --samples 0`, 231 conversions, 2201 CPU-s on a shared machine) meets every row: step 8.05 ps, no missing code, range 160.6 ps, zero codes 1.12 and 1.21 steps, narrowest and widest codes 0.84 and 1.40 steps, START/STOP skew −2.07 ps and no failed conversion, against 8.13 ps, 1.11 and 1.02, 0.83 and 1.29, and −1.36 ps in run T. The slow and fast corners and the mismatch samples were not run with the new reset. The codes of that deck are the same before and after the change at typ and at slow:
 
 | Input (ps) | −30.25 (warm-up) | −5 | −2 | −0.5 | +0.5 | +2 | +5 | +30.25 (warm-up) | +500 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The sign flips between −5 and −2 ps at both corners, with the mutex's offset
 
 ## Mutex across the flip
 
-`make mutex` runs `benches/mutex.py`, which drives plain ngspice decks of the front end (PFD, mutex, steering, window, precharge and three stages, with the loads of `kdc_tdc`) at slow with the corner header's `.temp` moved to −40 °C and to 105 °C, two decks at once and one thread each. It finds the sign flip by bisection to 0.1 fs and converts at 30 ps to 1 fs on either side of it. Grant, START, STOP and reset are the times after the later input edge at which the first grant crosses vdd/2, START and STOP reach 0.8 vdd at stage 0's inputs, and `up` or `dn` falls through vdd/2. The table comes from `make mutex` of this revision (schematic, nominal die):
+`make mutex` runs `benches/mutex.py`, which drives plain ngspice decks of the front end (PFD, mutex, steering, window, precharge and three stages, with the loads of `kdc_tdc`) at slow with the corner header's `.temp` moved to −40 °C and to 105 °C, two decks at once and one thread each. It finds the sign flip by bisection to 0.1 fs and converts at 30 ps to 1 fs on either side of it. Grant, START, STOP and reset are the times after the later input edge at which the first grant crosses vdd/2, START and STOP reach 0.8 vdd at stage 0's inputs, and `up` or `dn` falls through vdd/2. The table comes from `make mutex` at revision e9073bd (schematic, nominal die):
 
 | From the flip | Grant, −40 °C | START / STOP, −40 °C | Reset, −40 °C | Grant, 105 °C | START / STOP, 105 °C | Reset, 105 °C |
 |---|---|---|---|---|---|---|
