@@ -25,11 +25,11 @@
 | `bias_fast` | out | 1 | 1 closes the switch across the DCO's bias filter resistor, from a flip-flop that resets to 1 |
 | `e`, `e_valid`, `integral` | out | 7, 1, 18 | decoded error, its valid flag and the tracking integrator, for observation |
 
-Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits.
+Every bank word comes straight from a flip-flop, so a code change cannot glitch the other bits. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
 
 ## Decode
 
-The 20 thermometer bits and `sign` are captured on the falling reference edge with no logic in front of the flip-flops. The count is the number of captured bits that are set, added in groups of five before the rising edge, and e = ±(2·count + 1) half steps, positive for a late DCO. `done` takes no part in it. Beyond full scale every stage has already decided when the capture edge comes, so the thermometer reads 20 without it, while `done` itself can still be moving on that edge (STOP leaves the lines about 2.9 ns after the later edge, so a divider edge about 1.1 ns late puts it on the capture edge at slow). A conversion whose START and STOP die part way down the lines reads the stages they passed, not full scale. `done` goes through two flip-flops on the rising edge into `STATUS.TDC_DONE`, which shows on the bench whether conversions reach the end of the lines. It is kept for that, because a converter whose lines stop short otherwise gives no sign of it beyond small codes. In preset mode the sequencer is idle and the logic behaves exactly as the loop deck's wrapper `pll/kdc_cosim.sv` expects: the banks show the preset codes from time zero, the divider leaves reset on the second edge, and the PI filter runs on the tracking bank with the preset gains and the reset values of `BANG`.
+The 20 thermometer bits and `sign` are captured on the falling reference edge with no logic in front of the flip-flops. The count is the number of captured bits that are set, added in groups of five before the rising edge, and e = ±(2·count + 1) half steps, positive for a late DCO. `done` takes no part in it. Beyond full scale every stage has already decided when the capture edge comes, so the thermometer reads 20 without it, while `done` itself can still be moving on that edge (STOP leaves the lines about 2.9 ns after the later edge, so a divider edge about 1.1 ns late puts it on the capture edge at slow). A conversion whose START and STOP die part way down the lines reads the stages they passed, not full scale. `done` goes through two flip-flops on the rising edge into `STATUS.TDC_DONE`, which shows during bring-up whether conversions reach the end of the lines. It is kept for that, because a converter whose lines stop short otherwise gives no sign of it beyond small codes.
 
 ## Start-up and tracking
 
