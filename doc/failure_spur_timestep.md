@@ -7,4 +7,4 @@ After the PFD's reset was made to wait for a grant, `signoff sim signoff/kudrift
 ## Fix
 
 `benches/spur.py` solves a deck that ngspice stops with "Timestep too small" once more at a 4 ps step and prints `careful = 1` for that run (0 otherwise). Any other ngspice error, or a second stop, still fails the run.
-`signoff sim signoff/kudriftclock.toml spur --corner typ` on revision 722d7b1 with this change then ended with `careful = 1`, `ref_spur_dbc` −53.07 dBc (row met) and 606 CPU-s of ngspice for both decks. The slow and fast corners were not run.
+`signoff sim signoff/kudriftclock.toml spur --corner typ` on revision 722d7b1 with this change then ended with `careful = 1`, `ref_spur_dbc` −53.07 dBc (row met) and 606 CPU-s of ngspice for both decks. The same bench at slow and fast on revision 8bb7967 ran through at 5 ps (`careful = 0`) with −53.24 and −52.94 dBc, in 358 and 366 CPU-s of ngspice.
