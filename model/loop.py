@@ -1,7 +1,12 @@
 """Closed-loop bench on the corner's transistors"""
 
+import copy
+import os
 import re
 import sys
+import threading
+from time import monotonic
+from concurrent.futures import Future, InvalidStateError, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +43,41 @@ XTRTOL = 7
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_inv_2"]
 
 
-def simulate(deck, workdir, name):
+# Simulators at once: one for each chain, within the cores that signoff gives the bench
+CHAINS = 2
+simulators = threading.BoundedSemaphore(1)
+
+
+def allotted_cores(environment=os.environ):
+    """The bench's cores: signoff's OMP_NUM_THREADS, or LOOP_CORES for a run by hand, at most one a chain."""
+    for key in ("LOOP_CORES", "OMP_NUM_THREADS"):
+        if environment.get(key):
+            return max(1, min(CHAINS, int(environment[key])))
+    return 1
+
+
+class Halted(RuntimeError):
+    """A deck not run, or ended, because the bench's other chain failed."""
+
+
+def simulate(deck, workdir, name, context=None):
+    """Run one deck, as many at a time as the bench has cores; its CPU seconds go to the context's chain."""
     path = Path(workdir) / f"{name}.sp"
     path.write_text(deck)
-    return spice_io.run(path, workdir)
+    context = {} if context is None else context
+    halt = context.get("halt") or threading.Event()
+    spent = []
+    with simulators:
+        if halt.is_set():
+            raise Halted(f"{name} was not started, since the other chain failed")
+        try:
+            return spice_io.run(path, workdir, usage=spent, running=context.setdefault("running", set()))
+        except spice_io.SpiceError as problem:
+            if halt.is_set():
+                raise Halted(f"{name} was ended, since the other chain failed") from problem
+            raise
+        finally:
+            context["cpu_s"] = context.get("cpu_s", 0.0) + sum(spent)
 
 
 # A deck that ngspice stops is solved again one level more carefully, and the rest of the run keeps
@@ -52,6 +88,7 @@ SHUNT = "rshunt=1e12"
 OPTIONS = ".options method=trap klu"
 TRANSISTOR_STEPS = (4e-12, 3e-12, 2.5e-12)
 CAREFUL_LEVELS = len(TRANSISTOR_STEPS) - 1
+CHECK_LEVEL = 1
 
 
 def simulate_with_retry(build, workdir, name, run, least=0):
@@ -60,7 +97,7 @@ def simulate_with_retry(build, workdir, name, run, least=0):
     while True:
         deck = build(level)
         try:
-            return simulate(deck, workdir, name)
+            return simulate(deck, workdir, name, run)
         except spice_io.SpiceError:
             # A deck that the next level leaves as it is would stop again the same way
             if level >= CAREFUL_LEVELS or build(level + 1) == deck:
@@ -200,7 +237,7 @@ def dco_frequency(run, coarse, acq, fine, name):
         ".endc",
         ".end",
     ])
-    text = simulate(deck, run["workdir"], name)
+    text = simulate(deck, run["workdir"], name, run)
     return spice_io.read_values(text, ["f_osc"])["f_osc"]
 
 
@@ -270,8 +307,12 @@ def tdc_transfer(run):
     measures = []
     for name, at in zip(names, sample):
         measures += [f"meas tran {name}_n find v(count) at={at:.6e}", f"meas tran {name}_s find v(sign) at={at:.6e}",
-                     f"meas tran {name}_d find v(done) at={at:.6e}"]
+                     f"meas tran {name}_m find v(mid) at={at:.6e}"]
     count = " + ".join(f"v(therm{i})" for i in range(THERM))
+    # Count the outputs between 0.2 and 0.8 vdd, as the tdc bench does, since the code comes from
+    # the thermometer and sign alone
+    mid = " + ".join(f"u(v({node})-0.2*v(vdd))*u(0.8*v(vdd)-v({node}))"
+                     for node in [f"therm{i}" for i in range(THERM)] + ["sign"])
     # The time-step settings are the tdc bench's (trtol=1, at most 1 ns between the edges), so that
     # both benches measure the same converter; a fixed 5 ps step made this deck the slowest of the bench.
     def deck(careful):
@@ -294,6 +335,7 @@ def tdc_transfer(run):
             "xqs qs sign vdd 0 sg13g2_buf_1",
             "xqd qd done vdd 0 sg13g2_buf_1",
             f"bcount count 0 v = ({count})/v(vdd)",
+            f"bmid mid 0 v = {mid}",
             f".tran 5p {edges[-1] + T_REF:.6e} 0 1n",
             ".control", "set num_threads=1",
             "run",
@@ -307,12 +349,13 @@ def tdc_transfer(run):
     text = simulate_with_retry(deck, run["workdir"], "tdc_step", run)
     pins = spice_io.read_values(text, ["t_ref_pin", "t_div_pin"])
     pin_skew = pins["t_div_pin"] - pins["t_ref_pin"] - offsets[0]
-    found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsd"])
+    found = spice_io.read_values(text, [f"{name}_{part}" for name in names for part in "nsm"])
     vdd = run["vdd"]
     counts, signs = [], []
     for name in names:
-        if found[f"{name}_d"] < 0.5 * vdd:
-            raise spice_io.SpiceError(f"the TDC had not finished the in-range conversion {name}")
+        if found[f"{name}_m"] > 0.5:
+            raise spice_io.SpiceError(f"the TDC's conversion {name} had {found[f'{name}_m']:.0f} thermometer or "
+                                      f"sign outputs between 0.2 and 0.8 vdd at the sample time")
         counts.append(round(found[f"{name}_n"]))
         signs.append(1 if found[f"{name}_s"] > 0.5 * vdd else -1)
     counts, signs = np.array(counts), np.array(signs)
@@ -375,12 +418,14 @@ def max_step(behavioural, careful=0):
     return TRANSISTOR_STEPS[careful]
 
 
-def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None, least=0):
-    """Run the loop from reset; reference edges from the first compared one on move by shift."""
+def loop_deck(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None):
+    """The loop deck from reset as a function of the care level, its compared edge, stop time and vectors."""
     edges, compared = reference_edges(cycles, shift)
     stop = edges[compared] + (cycles + 0.5) * T_REF
-    words = {"enable": int(enable), "coarse": presets["coarse"], "acq": presets["acq"], "fine": presets["fine"],
-             "alpha": presets["alpha"], "beta": presets["beta"]}
+    words = {"enable": int(enable), "coarse": presets["coarse"], "acq": presets["acq"], "fine": presets["fine"]}
+    # Leave the gains at the logic's own values while the loop is open, so the open runs need no TDC step
+    if enable:
+        words.update(alpha=presets["alpha"], beta=presets["beta"])
     subckt = "kdc_pll"
     if behavioural:
         subckt = ("kdc_pll_behav params: " + " ".join(f"{key}={value:.9g}" for key, value in fitted.items()))
@@ -412,6 +457,12 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
             ".end",
         ])
 
+    return deck, edges[compared], stop, saved
+
+
+def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=True, fitted=None, least=0):
+    """Run the loop from reset; reference edges from the first compared one on move by shift."""
+    deck, compared, stop, saved = loop_deck(run, presets, cycles, shift, name, behavioural, enable, fitted)
     text = simulate_with_retry(deck, run["workdir"], name, run, least)
     # The run's own analysis time, since another run may share this process's children
     spent = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
@@ -420,7 +471,7 @@ def closed_loop(run, presets, cycles, shift, name, behavioural=False, enable=Tru
     cpu = float(spent.group(1))
     data = spice_io.read_table(Path(run["workdir"]) / f"{name}.dat", ["time"] + saved, min_rows=100)
     data = np.column_stack([data[key] for key in ["time"] + saved])
-    return {"data": data, "compared": edges[compared], "stop": stop, "cpu": cpu,
+    return {"data": data, "compared": compared, "stop": stop, "cpu": cpu,
             "i_avg": spice_io.read_values(text, ["i_avg"])["i_avg"], "vdd": run["vdd"]}
 
 
@@ -565,23 +616,75 @@ def agreement(measured, modelled):
 
 # The bench
 
-def run(header, netlist, workdir, corner, vdd, temp, root):
-    context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "root": root}
-    figures = {}
+def settle(future, result=None, exception=None):
+    """Give a hand-over its result or failure, unless a failed chain has already given it one."""
+    try:
+        if exception is None:
+            future.set_result(result)
+        else:
+            future.set_exception(exception)
+    except InvalidStateError:
+        pass
 
-    # Measure the DCO and the TDC
-    log(f"measuring the DCO gains at {corner}")
-    presets = presets_for_target(context)
+
+def publish(future, measure, context):
+    """Measure, and hand a copy of the result to the other chain, or the failure."""
+    try:
+        result = measure(context)
+    except BaseException as problem:
+        settle(future, exception=problem)
+        raise
+    settle(future, copy.deepcopy(result))
+    return result
+
+
+def settling_chain(context, presets_ready, step_ready, temp):
+    """The TDC step, then the settling run from the short decks' codes and the model on the same step."""
     log("measuring the TDC step")
-    step, tdc_zero, tdc_points = tdc_transfer(context)
-    log(f"the TDC reads zero at {tdc_zero * 1e12:.2f} ps at its pins")
-    figures["tdc_zero_ps"] = tdc_zero * 1e12
+    started = monotonic()
+    measured = publish(step_ready, tdc_transfer, context)
+    step, tdc_zero, tdc_points = measured
+    figures = {"tdc_zero_ps": tdc_zero * 1e12, "tdc_step_ps": step * 1e12, "tdc_step_cpu_s": context["cpu_s"]}
+    log(f"TDC step {step * 1e12:.2f} ps; the TDC reads zero at {tdc_zero * 1e12:.2f} ps at its pins")
+
+    # Settle from a phase error with the oscillator and divider fitted to this corner
+    presets = presets_ready.result()
     presets["alpha"], presets["beta"] = loop_gains(step, presets["k_fine"])
-    log(f"TDC step {step * 1e12:.2f} ps, alpha {presets['alpha']}/16, beta {presets['beta']}/1024")
-    figures.update({"f_preset_ghz": presets["f_preset"] / 1e9, "kfine_khz": presets["k_fine"] / 1e3,
-                    "kacq_mhz": presets["k_acq"] / 1e6, "kcoarse_mhz": presets["k_coarse"] / 1e6,
-                    "tdc_step_ps": step * 1e12, "alpha": presets["alpha"] / 16, "beta": presets["beta"] / 1024,
-                    "coarse_code": presets["coarse"], "acq_code": presets["acq"], "fine_code": presets["fine"]})
+    log("running the settling loop with the fitted oscillator and divider")
+    fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
+              "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
+              "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
+    settle = closed_loop(context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
+
+    ref, errors = phase_errors(settle)
+    decoded = logic_errors(settle, ref)
+    hold = errors[-HOLD_CYCLES:]
+    figures.update({"start_error_ps": abs(errors[0]) * 1e12, "hold_error_ps": float(np.max(np.abs(hold))) * 1e12,
+                    "hold_pp_ps": float(np.ptp(hold)) * 1e12, "settle_sign_errors": sign_errors(errors, decoded, step),
+                    "settled_cycle": settled_cycle(errors, step), "settle_cpu_s": settle["cpu"],
+                    "settle_fine_code": presets["fine"], "settle_acq_code": presets["acq"]})
+
+    # Compare the loop model on the same phase step
+    model_errors = model_step(presets, temp, step, tdc_points, errors[0], len(errors) - 1)
+    figures["agree_pct"] = agreement(errors, model_errors)
+    figures["model_hold_error_ps"] = float(np.max(np.abs(model_errors[-HOLD_CYCLES:]))) * 1e12
+    log(f"model against the settling run: largest gap {figures['agree_pct']:.1f} % of the step")
+    if figures["settled_cycle"] > SETTLE_CYCLES - HOLD_CYCLES:
+        log(f"the settling run entered two TDC steps of lock only at cycle {figures['settled_cycle']}, "
+            f"inside the last {HOLD_CYCLES} cycles")
+    figures["settling_chain_cpu_s"] = context["cpu_s"]
+    figures["settling_chain_wall_s"] = monotonic() - started
+    return figures
+
+
+def check_chain(context, presets_ready, step_ready, corner):
+    """The DCO gains, the start phase on transistors, then ten cycles on transistors started in lock."""
+    log(f"measuring the DCO gains at {corner}")
+    started = monotonic()
+    presets = publish(presets_ready, presets_for_target, context)
+    figures = {"f_preset_ghz": presets["f_preset"] / 1e9, "kfine_khz": presets["k_fine"] / 1e3,
+               "kacq_mhz": presets["k_acq"] / 1e6, "kcoarse_mhz": presets["k_coarse"] / 1e6,
+               "coarse_code": presets["coarse"], "dco_cpu_s": context["cpu_s"]}
 
     # Find the start phase and the loop's own frequency on transistors, moving the acquisition bank while needed
     def measure(acq, fine, number):
@@ -604,16 +707,13 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures.update({"f_loop_ghz": presets["f_preset"] / 1e9, "acq_code": acq, "fine_code": fine,
                     "start_phase_ps": natural * 1e12, "acq_moves": len(points) - 1})
 
-    # Settle from a phase error with the oscillator and divider fitted to this corner
-    log("running the settling loop with the fitted oscillator and divider")
-    fitted = {"f0": presets["f_preset"], "kfine": presets["k_fine"], "kacq": presets["k_acq"],
-              "kcoarse": presets["k_coarse"], "fine0": presets["fine"], "acq0": presets["acq"],
-              "coarse0": presets["coarse"], "tfirst": FIRST_EDGE + START_ERROR}
-    settle = closed_loop(context, presets, SETTLE_CYCLES, 0.0, "settling", behavioural=True, fitted=fitted)
-
     # Check ten cycles on transistors, started in lock
-    log("running ten reference cycles on transistors, started in lock")
-    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors", least=1)
+    step = step_ready.result()[0]
+    presets["alpha"], presets["beta"] = loop_gains(step, presets["k_fine"])
+    figures.update({"alpha": presets["alpha"] / 16, "beta": presets["beta"] / 1024})
+    log(f"running ten reference cycles on transistors, started in lock, alpha {presets['alpha']}/16, "
+        f"beta {presets['beta']}/1024")
+    check = closed_loop(context, presets, CHECK_CYCLES, natural, "transistors", least=CHECK_LEVEL)
 
     ref, errors = phase_errors(check)
     decoded = logic_errors(check, ref)
@@ -622,29 +722,65 @@ def run(header, netlist, workdir, corner, vdd, temp, root):
     figures["sign_errors"] = sign_errors(errors, decoded, step)
     figures["check_error_ps"] = float(np.max(np.abs(errors))) * 1e12
     figures["check_start_ps"] = float(abs(errors[0])) * 1e12
-    figures["power_mw"] = check["i_avg"] * vdd * 1e3
+    figures["power_mw"] = check["i_avg"] * check["vdd"] * 1e3
     figures["cpu_s_per_ns"] = check["cpu"] / (check["stop"] * 1e9)
     settle_ns = (SETTLE_CYCLES * T_REF + check["compared"]) * 1e9
     figures["projected_settle_min"] = figures["cpu_s_per_ns"] * settle_ns / 60
     figures["check_cpu_s"] = check["cpu"]
+    figures["check_chain_cpu_s"] = context["cpu_s"]
+    figures["check_chain_wall_s"] = monotonic() - started
+    return figures
 
-    ref, errors = phase_errors(settle)
-    decoded = logic_errors(settle, ref)
-    hold = errors[-HOLD_CYCLES:]
-    figures["start_error_ps"] = abs(errors[0]) * 1e12
-    figures["hold_error_ps"] = float(np.max(np.abs(hold))) * 1e12
-    figures["hold_pp_ps"] = float(np.ptp(hold)) * 1e12
-    figures["settle_sign_errors"] = sign_errors(errors, decoded, step)
-    figures["settled_cycle"] = settled_cycle(errors, step)
-    figures["settle_cpu_s"] = settle["cpu"]
-    figures["careful"] = context.get("careful", 0)
 
-    # Compare the loop model on the same phase step
-    model_errors = model_step(presets, temp, step, tdc_points, errors[0], len(errors) - 1)
-    figures["agree_pct"] = agreement(errors, model_errors)
-    figures["model_hold_error_ps"] = float(np.max(np.abs(model_errors[-HOLD_CYCLES:]))) * 1e12
-    log(f"model against the settling run: largest gap {figures['agree_pct']:.1f} % of the step")
-    if figures["settled_cycle"] > SETTLE_CYCLES - HOLD_CYCLES:
-        log(f"the settling run entered two TDC steps of lock only at cycle {figures['settled_cycle']}, "
-            f"inside the last {HOLD_CYCLES} cycles")
+def run_chains(chains, context, cores):
+    """Run chain(context, presets_ready, step_ready) for each chain side by side, with at most cores simulators.
+
+    Each chain gets its own copy of the context, which adds up its simulators' CPU seconds. A chain that
+    fails ends the other's simulator and stops it before its next deck, and the first failure is raised.
+    """
+    global simulators
+    simulators = threading.BoundedSemaphore(cores)
+    halt = threading.Event()
+    presets_ready, step_ready = Future(), Future()
+    contexts = {name: dict(context, cpu_s=0.0, halt=halt, running=set()) for name in chains}
+
+    def guarded(name):
+        try:
+            return chains[name](contexts[name], presets_ready, step_ready)
+        except BaseException as problem:
+            # End the other chain's simulator too, since the bench has failed
+            halt.set()
+            for future in (presets_ready, step_ready):
+                settle(future, exception=Halted(f"the {name} chain failed first"))
+            for other in contexts.values():
+                for process in list(other["running"]):
+                    process.terminate()
+            if not isinstance(problem, Halted):
+                log(f"the {name} chain failed: {type(problem).__name__}: {problem}")
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        futures = {name: pool.submit(guarded, name) for name in chains}
+    failures = [future.exception() for future in futures.values() if future.exception() is not None]
+    if failures:
+        raise next((problem for problem in failures if not isinstance(problem, Halted)), failures[0])
+    return {name: future.result() for name, future in futures.items()}, contexts
+
+
+def run(header, netlist, workdir, corner, vdd, temp, root):
+    context = {"header": header, "netlist": netlist, "workdir": workdir, "vdd": vdd, "root": root}
+    started = monotonic()
+    kit_file(context)
+
+    # Run the two chains side by side, one simulator each; each hands the other its first measurement
+    cores = allotted_cores()
+    log(f"{cores} simulator(s) at a time for the settling and check chains")
+    chains = {"settling": lambda own, presets, step: settling_chain(own, presets, step, temp),
+              "check": lambda own, presets, step: check_chain(own, presets, step, corner)}
+    results, contexts = run_chains(chains, context, cores)
+    figures = {}
+    for name in chains:
+        figures.update(results[name])
+    figures["careful"] = max(own.get("careful", 0) for own in contexts.values())
+    figures["wall_s"] = monotonic() - started
     return figures

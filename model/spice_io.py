@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -21,16 +22,33 @@ ERROR_LINE = re.compile(
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*error: measure\s+(\S+)", re.I | re.M)
 
 
-def run(deck, cwd, log=None):
-    """Run a deck in batch mode and return its log; raise SpiceError on any error line or failed measure."""
+def run(deck, cwd, log=None, usage=None, running=None):
+    """Run a deck in batch mode and return its log; raise SpiceError on any error line or failed measure.
+
+    usage, a list, receives the run's own CPU seconds, which stay apart from those of runs beside it.
+    running, a set, holds the ngspice process while it runs, so that another thread can end it.
+    """
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True, text=True, env=dict(os.environ))
-    text = done.stdout + done.stderr
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=stdout, stderr=stderr, text=True,
+                                   env=dict(os.environ))
+        if running is not None:
+            running.add(process)
+        # Reap the child here, since wait4 alone gives one child's own CPU time
+        _, status, spent = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if running is not None:
+            running.discard(process)
+        stdout.seek(0)
+        stderr.seek(0)
+        text = stdout.read() + stderr.read()
+    if usage is not None:
+        usage.append(spent.ru_utime + spent.ru_stime)
     log.write_text(text)
     check_log(text, log)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck.name}; see {log}")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode} on {deck.name}; see {log}")
     return text
 
 

@@ -1,6 +1,8 @@
 """Known answers for the loop bench's measurements"""
 
 import os
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -240,7 +242,7 @@ def fake_spice(monkeypatch, failures):
     """A simulator that fails the given number of decks, recording each deck's name and text."""
     seen = []
 
-    def run(path, cwd, log=None):
+    def run(path, cwd, log=None, usage=None, running=None):
         seen.append((os.path.basename(str(path)), open(path).read()))
         open(str(path)[:-3] + ".log", "w").write("log\n")
         if len(seen) <= failures:
@@ -345,3 +347,140 @@ def test_start_phase_counts_the_clock_not_the_late_first_edge():
     phase, frequency = loop.start_phase({"data": data, "vdd": vdd, "compared": second - 20e-12})
     assert phase == pytest.approx(20e-12, abs=0.5e-12)
     assert frequency == pytest.approx(f_dco, rel=2e-4)
+
+
+def counting_spice(monkeypatch, seconds=0.02, fail=()):
+    """A simulator that counts the runs at once, charges each 2 CPU seconds and fails the decks named in fail."""
+    state = {"now": 0, "most": 0, "started": []}
+    lock = threading.Lock()
+
+    def run(path, cwd, log=None, usage=None, running=None):
+        name = os.path.basename(str(path))[:-3]
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+            state["started"].append(name)
+        time.sleep(seconds)
+        with lock:
+            state["now"] -= 1
+        usage.append(2.0)
+        if name in fail:
+            raise spice_io.SpiceError(f"ngspice reported 'Timestep too small' in {name}")
+        return "ok"
+
+    monkeypatch.setattr(spice_io, "run", run)
+    return state
+
+
+def chain_of(prefix, decks, hand_over=None, wait_for=None):
+    """A chain that runs its decks, gives its first result to one hand-over and waits for the other."""
+    def chain(context, presets_ready, step_ready):
+        futures = {"presets": presets_ready, "step": step_ready}
+        for number in range(decks):
+            loop.simulate("deck", context["workdir"], f"{prefix}{number}", context)
+            if number == 0 and hand_over:
+                loop.settle(futures[hand_over], number)
+            if number == 0 and wait_for:
+                futures[wait_for].result()
+        return {f"{prefix}_cpu_s": context["cpu_s"]}
+    return chain
+
+
+@pytest.mark.parametrize("cores", [1, 2])
+def test_chains_never_run_more_simulators_than_cores(tmp_path, monkeypatch, cores):
+    print(f"two chains of four decks each on {cores} core(s)")
+    state = counting_spice(monkeypatch)
+    chains = {"settling": chain_of("settle", 4, hand_over="step", wait_for="presets"),
+              "check": chain_of("check", 4, hand_over="presets", wait_for="step")}
+    results, contexts = loop.run_chains(chains, {"workdir": tmp_path}, cores)
+    assert state["most"] == cores
+    assert len(state["started"]) == 8
+    assert results["settling"]["settle_cpu_s"] == results["check"]["check_cpu_s"] == 8.0
+
+
+def test_failed_chain_fails_the_bench_and_stops_the_other(tmp_path, monkeypatch):
+    print("a check chain whose second deck fails, beside a settling chain of twenty decks")
+    state = counting_spice(monkeypatch, fail={"check1"})
+    chains = {"settling": chain_of("settle", 20), "check": chain_of("check", 4)}
+    with pytest.raises(spice_io.SpiceError, match="check1"):
+        loop.run_chains(chains, {"workdir": tmp_path}, 2)
+    assert "check2" not in state["started"]
+    assert len([name for name in state["started"] if name.startswith("settle")]) < 20
+
+
+def test_chain_waiting_for_a_failed_hand_over_fails_with_its_cause(tmp_path, monkeypatch):
+    print("a check chain that fails before it hands the codes to the settling chain")
+    state = counting_spice(monkeypatch, fail={"check0"})
+    chains = {"settling": chain_of("settle", 3, wait_for="presets"), "check": chain_of("check", 3, hand_over="presets")}
+    with pytest.raises(spice_io.SpiceError, match="check0"):
+        loop.run_chains(chains, {"workdir": tmp_path}, 2)
+    assert "settle1" not in state["started"]
+
+
+def test_bench_cores_come_from_signoff_or_a_hand_run():
+    print("the bench's cores from its environment")
+    assert loop.allotted_cores({}) == 1
+    assert loop.allotted_cores({"OMP_NUM_THREADS": "1"}) == 1
+    assert loop.allotted_cores({"OMP_NUM_THREADS": "2"}) == 2
+    assert loop.allotted_cores({"OMP_NUM_THREADS": "8"}) == 2
+    assert loop.allotted_cores({"OMP_NUM_THREADS": "1", "LOOP_CORES": "2"}) == 2
+
+
+def test_open_loop_decks_leave_the_gains_out(tmp_path):
+    print("a start-phase deck and a check deck")
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "kdc_cosim.vvp").write_text("logic")
+    (tmp_path / "kit_cells.spice").write_text("")
+    run = {"root": tmp_path, "workdir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
+    words = {"coarse": 16, "acq": 24, "fine": 64}
+    open_deck = loop.loop_deck(run, words, 0, 0.0, "start_phase", enable=False)[0](0)
+    closed_deck = loop.loop_deck(run, dict(words, alpha=8, beta=6), 10, 1e-10, "transistors")[0](0)
+    assert "+alpha" not in open_deck and '"+enable=0"' in open_deck
+    assert '"+alpha=8" "+beta=6"' in closed_deck
+
+
+def tdc_log(mid_at=None, vdd=1.2):
+    """A TDC-step log of an ideal 6 ps converter, with one output between the levels at conversion mid_at."""
+    offsets = np.arange(-140e-12, 141e-12, 10e-12)
+    counts, signs = ideal_tdc(offsets, 6e-12)
+    lines = ["t_ref_pin = 2.0e-08", f"t_div_pin = {2.0e-08 + offsets[0]:.6e}"]
+    for number, (count, sign) in enumerate(zip(counts, signs)):
+        lines += [f"s{number}_n = {count:.4f}", f"s{number}_s = {vdd if sign > 0 else 0.0:.4f}",
+                  f"s{number}_m = {1.0 if number == mid_at else 0.0:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_tdc_transfer_reads_count_and_sign_alone(tmp_path, monkeypatch):
+    print("an ideal converter's log without any done output")
+    monkeypatch.setattr(loop, "simulate_with_retry", lambda build, workdir, name, run, least=0: tdc_log())
+    run = {"workdir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
+    (tmp_path / "kit_cells.spice").write_text("")
+    step, zero, _ = loop.tdc_transfer(run)
+    assert step == pytest.approx(6e-12, rel=0.05)
+    assert abs(zero) < 1e-12
+
+
+def test_tdc_transfer_fails_on_an_output_between_the_levels(tmp_path, monkeypatch):
+    print("one conversion with a thermometer output at mid level")
+    monkeypatch.setattr(loop, "simulate_with_retry", lambda build, workdir, name, run, least=0: tdc_log(mid_at=14))
+    run = {"workdir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"}
+    (tmp_path / "kit_cells.spice").write_text("")
+    with pytest.raises(spice_io.SpiceError, match="s14"):
+        loop.tdc_transfer(run)
+
+
+def test_tdc_deck_counts_the_outputs_between_the_levels(tmp_path, monkeypatch):
+    print("the TDC-step deck as written")
+    decks = []
+
+    def capture(build, workdir, name, run, least=0):
+        decks.append(build(0))
+        return tdc_log()
+
+    monkeypatch.setattr(loop, "simulate_with_retry", capture)
+    (tmp_path / "kit_cells.spice").write_text("")
+    loop.tdc_transfer({"workdir": tmp_path, "vdd": 1.2, "header": "h", "netlist": "n"})
+    assert "v(done)" not in decks[0]
+    assert "u(v(therm19)-0.2*v(vdd))*u(0.8*v(vdd)-v(therm19))" in decks[0]
+    assert "u(v(sign)-0.2*v(vdd))" in decks[0]
+    assert "find v(mid)" in decks[0]

@@ -136,7 +136,7 @@ The 60 minutes that a CI run may take are missed by 6.1 minutes, and the 30 that
 
 ## How the loop is signed off
 
-The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps), the TDC step and the TDC's zero on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice, in its preset mode.
+The `loop` bench measures the corner's own DCO gains (coarse, acquisition and tracking steps), the TDC step and the TDC's zero on transistors, presets the banks for 3.75 GHz, and sets the proportional and integral gains from those measurements with the z-domain sizing of the plan (g = 0.056 and g_i = 6.6e-4 per reference cycle, two cycles of latency). The whole loop deck (`pll/kdc_pll.spice`) holds every analog block on transistors, kit buffers between the logic and the banks, and kit inverters on the reference and divider paths into the TDC. The logic runs in Icarus inside ngspice, in its preset mode. The TDC-step deck reads each conversion from the thermometer count and the sign alone, as the logic decodes it, and a thermometer or sign output between 0.2 and 0.8 vdd at the sample time fails the deck.
 
 A settling run of the whole transistor deck would cost several hours a corner, which is over the 30 minutes a corner that the specification allows, so two runs stand in for it, and each figure names its run:
 
@@ -147,7 +147,7 @@ A settling run of the whole transistor deck would cost several hours a corner, w
 
 The transistor check starts in lock. Short runs find the phase of the first compared edge and the loop's own frequency, counted on the oscillator's edges at the divider's input over the divider's first period (the first divider edge after release comes up to 45 ps late at slow, so timing that period read the frequency up to 21 MHz high, `doc/failure_loop_first_divider_period.md`). Where the tracking bank cannot reach the target, the acquisition bank is moved, the run is repeated at the new codes, and later moves take the unit from the last two measured points (a secant step), at most three times (`doc/failure_loop_acquisition_move.md`). `check_start_ps` is the phase error at the check's first compared edge. The settling run starts with the divider about 60 ps late. Phase error is the divider edge minus the reference edge at the TDC's inputs, taken at each reference edge. `agree_pct` is the largest gap between the settling run and the loop model (`model/pll_figures.step_response`) on the same phase step, with the same codes and gains and the converter's transfer measured by the bench's TDC deck, as a share of the step. The model drops the first compared edge's reading, as the logic does.
 
-Every deck of the bench runs after the one before, because `signoff` gives each bench one core. ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`). The start-phase runs step at most 4 ps. The transistor check stops now and then with "Timestep too small" at 4 ps, for a cause not found, so it starts with `rshunt=1e12` and a 3 ps step. A deck that ngspice stops is solved again one level more carefully (the shunt and 3 ps, then 2.5 ps), the rest of the run keeps that level, and the run prints the level as `careful` (`doc/failure_loop_check_timestep.md`).
+The bench runs as two chains. The settling chain measures the TDC step, runs the settling run from the short decks' preset codes and compares the model. The check chain measures the DCO gains, finds the start phase and runs the transistor check. Each chain hands its first measurement to the other (the gains to the settling run, the TDC step to the check's loop gains), and the start-phase runs leave the gains at the logic's own values, since the loop is open there. The chains run side by side with as many simulators at once as the bench has cores: the `OMP_NUM_THREADS` that `signoff` sets, at most two, or `LOOP_CORES` for a run by hand. The installed `signoff` has no `cores` setting for a bench and gives every bench one core, so in CI the two chains still share one simulator and the bench's wall time equals its CPU time (`doc/failure_loop_wall_time.md`). A chain that fails ends the other chain's simulator and fails the bench. The run prints each chain's CPU seconds (`settling_chain_cpu_s`, `check_chain_cpu_s`) and its wall time (`wall_s`). ngspice lowers `trtol` to 1 in any deck that holds an XSPICE device, so the transistor decks set `xtrtol=7`. The settling run keeps `trtol` 1, because its phase errors moved by up to 3 ps at 7 (`doc/failure_loop_bench_cost.md`). The start-phase runs step at most 4 ps. The transistor check stops now and then with "Timestep too small" at 4 ps, for a cause not found (`doc/failure_loop_check_timestep.md`), so it starts with `rshunt=1e12` and a 3 ps step. A deck that ngspice stops is solved again one level more carefully (the shunt and 3 ps, then 2.5 ps), the rest of the chain keeps that level, and the run prints the highest level of the two chains as `careful`.
 
 ## The loop filter in lock
 
