@@ -53,3 +53,26 @@ Copies of that check were run by hand, several side by side, each with one chang
 Every stop ended at ngspice's smallest time step (5e-24 s). Before the stop at 85.22 ns the solver took a step of 3.95 ps and one of 0.06 ps, with the converter's outputs, the reference and the logic's words all quiet, 10.3 ns after the tracking code moved from 74 to 75. Since `itl4` did not move the stop by a time step, the iteration limit is not what ends it. Any change of the solution path moves the stop or removes it, and none of the changes removed it on every deck, so the cause is still not found.
 
 The check therefore starts at the careful level (the shunt and a 3 ps step). That level has finished every check that it was given (typ and fast in runs M and N, typ here). A check that still stops is solved once more with a 2.5 ps step, and the run prints `careful = 2`. `careful` now names the level that a stop forced on the run, so a check that finishes at its own starting level leaves it at 0. The start-phase runs keep the 4 ps step, because they are 30 ns long and their stops are rare. The settling run and the TDC-step deck gain only the shunt from level 1 on, so a stop of either at level 1 ends the run at once instead of solving the same deck again.
+
+## The stop at fast in the two-chain revision
+
+The check of the `signoff sim signoff/kudriftclock.toml loop --corner fast` run at the start of this work (codes 19, 22 and 71, start phase 699.4 ps, alpha 8/16, beta 6/1024) was rebuilt from that run's folder and run by hand, as the bench writes it and with one change at a time, each bounded by its simulated time. Its logic outputs were also dumped as a VCD (`eprvcd`) in one copy.
+
+| Run | Change | Result |
+|---|---|---|
+| c0 | none, level 0 (4 ps) | stopped at 62.63 ns (`vss#branch`), 623 CPU-s |
+| c1 | none, level 1 (the shunt and 3 ps), as the bench starts the check | stopped at 58.80 ns (`vss#branch`), 711 CPU-s, which is where the stop of the whole CI run came |
+| d0 | c0 with the VCD of every digital node | stopped at 62.63 ns, as c0 |
+| b0 | `d_cosim` delay 1 ns, so that it never shortens a time step | stopped at 1.14 ns (`xpll.outn`), 145 ps after the logic's first words switched every bank bit at once |
+| q5 | b0 with 200 ps bridge ramps instead of 20 ps, to 3 ns | finished |
+| q6 | b0 without `xtrtol=7` (`trtol` 1), to 3 ns | finished |
+| v7 | c0 with 200 ps bridge ramps, whole check | stopped at 77.44 ns (`xpll.outp`), 806 CPU-s |
+| v8 | c1 with 200 ps bridge ramps, whole check | finished, 1389 CPU-s |
+
+Every stop of c0, c1 and v7 came after a reference edge at which the logic's outputs changed and `d_cosim` printed "XSPICE time is behind vtime", 0.08 to 3.9 ns later. Each of these runs printed that message at five reference edges, and only the last of them was followed by a stop. In c0 the tracking code moved at 50.73 ns (71 to 70) and 58.73 ns (70 to 71), and the stop came at 62.63 ns. The VCD shows no digital event between the converter's `done` at 60.33 ns and the stop, and the solver had taken even 4 ps steps up to the stop, so the stop itself does not fall on an event of the logic or the bridges. From the last 4 ps step the step then fell to 5e-24 s without another accepted point, so even a vanishing step found no solution there.
+
+A switch of every bank bit while the tank oscillates (b0) stops the deck at once, and a slower bridge ramp or a tighter truncation tolerance lets that short deck pass. On the whole check the slower ramp removed the stop at level 1 (v8) but only moved it at level 0 (v7), where the tracking code then moved the other way (71 to 72 at 50.82 ns, 72 to 73 at 74.82 ns). That is what every earlier change did, so the 200 ps ramps were not taken.
+
+The cause was not found in these eight runs. What is known: the stop follows a move of the logic's outputs by up to 4 ns, it is not on an event, and it depends on the bank words' edges and on the truncation tolerance as much as on the step. The check therefore keeps its careful start and the retry ladder. Candidates for the next round are the PSP devices' internal noise node (`NOI`), which `I(NOIR) <+ V(NOIR)/mig` ties to ground through a conductance that moves over many decades with bias and which ngspice already reported as singular at the operating point (`xpll.xtdc.xmutex`), and registering the logic's words so that they change at a fixed, breakpointed time after the reference edge.
+
+The `signoff sim signoff/kudriftclock.toml loop --corner fast` run of the two-chain revision wrote the same check as c1, stopped it at 58.80 ns and finished it at level 2 in 1514 CPU-s, with count errors 0 and sign errors 0 (`doc/failure_loop_wall_time.md`).
