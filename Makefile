@@ -13,7 +13,7 @@ RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rt
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl test typ logic regs width-sweep tdc-scan plots clean
+.PHONY: all netlists rtl test typ logic regs width-sweep tdc-scan tdc-collision tdc-front-check plots clean
 
 all: netlists rtl
 
@@ -63,6 +63,14 @@ width-sweep: all
 tdc-scan: all
 	TDC_SCAN=$(if $(SEED),$(SEED),corner) signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) \
 		--samples $(if $(SEED),$(shell [ $(SEED) -gt 2 ] && echo $(SEED) || echo 2),0)
+
+# Convert every 5 ps across the inputs at which STOP leaves the line and done rises at the capture edge, outside CI
+tdc-collision: all
+	TDC_COLLISION=1 signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) --samples 0
+
+# Locate the zero region and the first stages in the whole converter too, at typ, against the front-end deck
+tdc-front-check: all
+	TDC_FRONT_CHECK=1 signoff sim signoff/kudriftclock.toml tdc --corner typ --samples 0
 
 # Redraw the datasheet plots from the last signoff run
 RUN := build/signoff/kudriftclock/spec

@@ -83,17 +83,17 @@ def check_log(text):
 def sample_conversions(waves, vdd, stages, conversions):
     """Read every conversion at its capture edge, the falling reference edge.
 
-    Returns arrays of the measured input dt (div rise minus ref rise, ps), count,
-    sign, done, the conversion time (later edge to done, ns; nan when done
-    did not rise before the capture edge) and failed, which marks a conversion
-    with any output between 0.2 and 0.8 of the supply at the capture edge.
+    Returns arrays of the measured input dt (div rise minus ref rise, ps), count (ones of the
+    thermometer), therm, sign, done, the conversion time (later edge to done, ns; nan when done
+    did not rise before the capture edge or is not in waves), failed, which marks a conversion with
+    a thermometer or sign output between 0.2 and 0.8 of the supply at the capture edge, and
+    done_mid, the same test on done alone.
     """
     time = waves["time"]
     half = vdd / 2
     ref_rise = crossings(time, waves["ref"], half, True)
     ref_fall = crossings(time, waves["ref"], half, False)
     div_rise = crossings(time, waves["div"], half, True)
-    done_rise = crossings(time, waves["done"], half, True)
     for label, edges in (("ref rising", ref_rise), ("ref falling", ref_fall), ("div rising", div_rise)):
         if len(edges) != conversions:
             raise TdcOutputError(f"expected {conversions} {label} edges, found {len(edges)}")
@@ -101,36 +101,43 @@ def sample_conversions(waves, vdd, stages, conversions):
         raise TdcOutputError("reference edges are out of order")
 
     # A real capture flop decides at half the supply, so a level in between is read as it would be
-    outputs = [f"therm{k}" for k in range(stages)] + ["sign", "done"]
+    outputs = [f"therm{k}" for k in range(stages)] + ["sign"]
     levels = {name: np.interp(ref_fall, time, waves[name]) for name in outputs}
     bits = {name: (value > half).astype(int) for name, value in levels.items()}
-    therm = np.array([bits[f"therm{k}"] for k in range(stages)]).T
+    therm = np.array([bits[f"therm{k}"] for k in range(stages)]).T.reshape(conversions, stages)
 
-    # Flag outputs left between the logic levels
-    failed = np.any([(value > 0.2 * vdd) & (value < 0.8 * vdd) for value in levels.values()], axis=0)
+    def midlevel(value):
+        return (value > 0.2 * vdd) & (value < 0.8 * vdd)
 
-    later = np.maximum(ref_rise, div_rise)
+    # Flag outputs that can change the code, and done apart
+    failed = np.any([midlevel(value) for value in levels.values()], axis=0)
     conversion = np.full(conversions, np.nan)
-    for k in range(conversions):
-        after = done_rise[(done_rise > later[k]) & (done_rise < ref_fall[k])]
-        if after.size:
-            conversion[k] = (after[0] - later[k]) * 1e9
+    done = np.zeros(conversions, dtype=int)
+    done_mid = np.zeros(conversions, dtype=bool)
+    if "done" in waves:
+        done_level = np.interp(ref_fall, time, waves["done"])
+        done = (done_level > half).astype(int)
+        done_mid = midlevel(done_level)
+        done_rise = crossings(time, waves["done"], half, True)
+        later = np.maximum(ref_rise, div_rise)
+        for k in range(conversions):
+            after = done_rise[(done_rise > later[k]) & (done_rise < ref_fall[k])]
+            if after.size:
+                conversion[k] = (after[0] - later[k]) * 1e9
     dt_ps = (div_rise - ref_rise) * 1e12
-    return dict(dt_ps=dt_ps, count=therm.sum(axis=1), therm=therm, sign=bits["sign"], done=bits["done"],
-                conversion_ns=conversion, failed=failed)
+    return dict(dt_ps=dt_ps, count=therm.sum(axis=1), therm=therm, sign=bits["sign"], done=done,
+                conversion_ns=conversion, failed=failed, done_mid=done_mid)
 
 
 # Decode and measure
 
-def decode(count, sign, done, stages):
-    """Mid-rise code: sign*(count + 1/2) when done, else full scale with the sign."""
-    count = np.asarray(count)
+def decode(count, sign):
+    """Mid-rise code from the ones of the thermometer: sign*(count + 1/2)."""
     polarity = np.where(np.asarray(sign) > 0, 1.0, -1.0)
-    magnitude = np.where(np.asarray(done) > 0, count + 0.5, stages + 0.5)
-    return polarity * magnitude
+    return polarity * (np.asarray(count) + 0.5)
 
 
-def _frame(code, level, sign, stages):
+def _frame(code, count, sign, stages):
     """Transition indices of the sign flip and of each side's full-scale edge, on sorted inputs.
 
     Transition t lies between inputs t and t + 1. The full-scale edge of a side is where the count
@@ -140,69 +147,12 @@ def _frame(code, level, sign, stages):
     if flips.size == 0:
         raise TdcOutputError("sign never changes over the input range")
     flip = int(flips[0])
-    above = np.nonzero(level[flip + 1:] >= stages)[0]
-    below = np.nonzero(level[:flip + 1][::-1] >= stages)[0]
+    above = np.nonzero(count[flip + 1:] >= stages)[0]
+    below = np.nonzero(count[:flip + 1][::-1] >= stages)[0]
     for side, found in (("positive", above), ("negative", below)):
         if found.size == 0:
             raise TdcOutputError(f"the ramp never reaches full scale on the {side} side")
     return flip - int(below[0]), flip, flip + int(above[0])
-
-
-def _sorted_codes(inputs, count, sign, done, stages):
-    inputs = np.asarray(inputs, dtype=float)
-    count = np.asarray(count, dtype=int)
-    sign = np.asarray(sign, dtype=int)
-    done = np.asarray(done, dtype=int)
-    if not (inputs.shape == count.shape == sign.shape == done.shape) or inputs.size < 2:
-        raise TdcOutputError("inputs, count, sign and done need two or more points of equal length")
-    if np.unique(inputs).size != inputs.size:
-        raise TdcOutputError("an input was converted twice")
-    order = np.argsort(inputs)
-    count, sign, done = count[order], sign[order], done[order]
-    return inputs[order], decode(count, sign, done, stages), np.where(done > 0, count, stages), sign
-
-
-def open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps=EDGE_TOLERANCE_PS):
-    """Neighbouring converted inputs, wider than the tolerance, that the next round must split.
-
-    Only code edges inside the range count: from the negative full-scale edge to the positive one.
-    With every_edge (a corner) each such edge is taken. Otherwise (a mismatch sample) the sign flip,
-    the edges of the codes 0 and +-1, the full-scale edges that set the step, and every pair of
-    inputs whose codes differ by more than one are taken. Returns (low, high) pairs in ascending order.
-    """
-    inputs, code, level, sign = _sorted_codes(inputs, count, sign, done, stages)
-    low, flip, high = _frame(code, level, sign, stages)
-    brackets = []
-    for t in range(low, high + 1):
-        if code[t] == code[t + 1] or inputs[t + 1] - inputs[t] <= tolerance_ps + ROUNDING_PS:
-            continue
-        if every_edge or t in (low, flip, high) or min(level[t], level[t + 1]) <= 1 or abs(code[t + 1] - code[t]) > 1:
-            brackets.append((float(inputs[t]), float(inputs[t + 1])))
-    return brackets
-
-
-def bisect(convert, inputs, count, sign, done, stages, every_edge, tolerance_ps=EDGE_TOLERANCE_PS, rounds=ROUNDS):
-    """Split the open brackets at their midpoints, round by round, until none is left.
-
-    convert(round, midpoints) converts the ascending midpoints and returns their count, sign and
-    done. Returns every input with its count, sign and done, and the number of rounds taken.
-    """
-    inputs, count, sign, done = (np.asarray(values) for values in (inputs, count, sign, done))
-    for number in range(1, rounds + 2):
-        brackets = open_brackets(inputs, count, sign, done, stages, every_edge, tolerance_ps)
-        if not brackets:
-            return inputs, count, sign, done, number - 1
-        if number > rounds:
-            break
-        midpoints = sorted(0.5 * (low + high) for low, high in brackets)
-        new_count, new_sign, new_done = (np.asarray(values) for values in convert(number, midpoints))
-        if not (new_count.size == new_sign.size == new_done.size == len(midpoints)):
-            raise TdcOutputError(f"round {number} converted {new_count.size} of {len(midpoints)} midpoints")
-        inputs = np.concatenate([inputs, midpoints])
-        count = np.concatenate([count, new_count])
-        sign = np.concatenate([sign, new_sign])
-        done = np.concatenate([done, new_done])
-    raise TdcOutputError(f"{len(brackets)} brackets are still wider than {tolerance_ps} ps after {rounds} rounds")
 
 
 def _first_at_least(dt, count, level):
@@ -210,9 +160,9 @@ def _first_at_least(dt, count, level):
     return dt[hit[0]] if hit.size else math.nan
 
 
-def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.0, inputs=None, widths=None,
+def figures(dt_ps, count, sign, stages, conversion_ns=None, limit_ps=3900.0, inputs=None, widths=None,
             tolerance_ps=EDGE_TOLERANCE_PS):
-    """Figures of one signed transfer.
+    """Figures of one signed transfer read on a ramp (the 1 ps scan).
 
     dt_ps > 0 means the reference edge leads and must give a positive code.
     Inputs need not be sorted. The ramp must reach full scale on both sides.
@@ -223,9 +173,8 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
     dt = np.asarray(dt_ps, dtype=float)
     count = np.asarray(count, dtype=int)
     sign = np.asarray(sign, dtype=int)
-    done = np.asarray(done, dtype=int)
-    if not (dt.shape == count.shape == sign.shape == done.shape) or dt.size == 0:
-        raise TdcOutputError("dt, count, sign and done differ in length or are empty")
+    if not (dt.shape == count.shape == sign.shape) or dt.size == 0:
+        raise TdcOutputError("dt, count and sign differ in length or are empty")
     if not np.all(np.isfinite(dt)):
         raise TdcOutputError("dt holds nan")
     if np.any((count < 0) | (count > stages)):
@@ -244,9 +193,9 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
             raise TdcOutputError("an input was converted twice")
         dt = inputs + float(np.median(dt - inputs))
     order = np.argsort(dt)
-    dt, count, sign, done = dt[order], count[order], sign[order], done[order]
-    code = decode(count, sign, done, stages)
-    saturated = np.abs(code) > stages
+    dt, count, sign = dt[order], count[order], sign[order]
+    code = decode(count, sign)
+    saturated = count >= stages
 
     # Locate the sign flip
     flips = np.nonzero(np.diff(sign) != 0)[0]
@@ -263,20 +212,16 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
     full_scale = {}
     for side, mask, direction in (("positive", positive, 1.0), ("negative", negative, -1.0)):
         side_dt = direction * (dt[mask] - flip)
-        side_count = np.where(done[mask] > 0, count[mask], stages)
+        side_count = count[mask]
         index = np.argsort(side_dt)
         side_dt, side_count = side_dt[index], side_count[index]
         edges[side] = np.array([_first_at_least(side_dt, side_count, c) for c in range(1, stages + 1)])
         if math.isnan(edges[side][-1]):
             raise TdcOutputError(f"the ramp never reaches full scale on the {side} side")
         full_scale[side] = abs(edges[side][-1] + direction * flip)
-    range_ps = min(full_scale["positive"], full_scale["negative"])
-
-    steps = {side: (edges[side][-1] - edges[side][0]) / (stages - 1) for side in edges}
-    step_ps = max(steps.values())
 
     # Missing codes inside the range
-    linear = (np.abs(code) < stages) & (dt > -full_scale["negative"]) & (dt < full_scale["positive"])
+    linear = ~saturated & (dt > -full_scale["negative"]) & (dt < full_scale["positive"])
     produced = set(code[linear].tolist())
     wanted = [c + 0.5 for c in range(stages)] + [-(c + 0.5) for c in range(stages)]
     missing_codes = sum(1 for c in wanted if c not in produced)
@@ -287,44 +232,58 @@ def figures(dt_ps, count, sign, done, stages, conversion_ns=None, limit_ps=3900.
     wrong = (beyond_positive & ~(saturated & (code > 0))) | (beyond_negative & ~(saturated & (code < 0)))
     sign_errors = int(np.count_nonzero(wrong)) + int(extra_flips)
 
-    # Skew: each side's zero bin against that side's step
-    skews = [steps["positive"] - edges["positive"][0], steps["negative"] - edges["negative"][0]]
-    skew_ps = max(skews, key=abs)
-
-    # Linearity of the signed code edges
-    positions = np.concatenate([flip - edges["negative"][::-1], [flip], flip + edges["positive"]])
-    levels = np.arange(positions.size, dtype=float)
-    slope, offset = np.polyfit(levels, positions, 1)
-    lin_max_lsb = float(np.max(np.abs(positions - (slope * levels + offset))) / slope)
-
-    result = dict(step_ps=float(step_ps), missing_codes=int(missing_codes), range_ps=float(range_ps),
-                  sign_errors=sign_errors, skew_ps=float(skew_ps), lin_max_lsb=lin_max_lsb)
+    result = transfer_figures(flip, edges["positive"], edges["negative"], full_scale, stages)
+    result.update(missing_codes=int(missing_codes), sign_errors=sign_errors)
     if widths is not None:
-        level = np.where(done > 0, count, stages)
-        result.update(code_widths(dt, code, level, sign, stages, step_ps, missing_codes, widths == "every", tolerance_ps))
+        result.update(code_widths(dt, code, count, sign, stages, result["step_ps"], missing_codes, widths == "every",
+                                  tolerance_ps))
 
     # Conversion time at the largest input inside the range
     if conversion_ns is not None:
         conversion = np.asarray(conversion_ns, dtype=float)[order]
-        times = []
-        for mask in (linear & (dt > flip), linear & (dt < flip)):
-            candidates = np.nonzero(mask)[0]
-            if candidates.size:
-                largest = candidates[np.argmax(np.abs(dt[candidates]))]
-                times.append(conversion[largest])
-        if not times or not np.all(np.isfinite(times)):
-            raise TdcOutputError("done did not rise before capture at the largest in-range input")
-        result["conversion_ns"] = float(max(times))
+        result["conversion_ns"] = largest_conversion(dt, conversion, linear, flip)
     return result
 
 
-def code_widths(dt, code, level, sign, stages, step_ps, missing_codes, every_edge, tolerance_ps=EDGE_TOLERANCE_PS):
-    """Widths of the zero codes and of the stretches of one signed code, in shares of the step.
+def transfer_figures(flip, positive, negative, full_scale, stages):
+    """Step, range, skew and linearity from each side's 20 code edges, as distances from the flip (ps)."""
+    range_ps = min(full_scale["positive"], full_scale["negative"])
+    steps = {side: (edges[-1] - edges[0]) / (stages - 1) for side, edges in (("positive", positive),
+                                                                              ("negative", negative))}
+    step_ps = max(steps.values())
+
+    # Skew: each side's zero bin against that side's step
+    skews = [steps["positive"] - positive[0], steps["negative"] - negative[0]]
+    skew_ps = max(skews, key=abs)
+
+    # Linearity of the signed code edges
+    positions = np.concatenate([flip - np.asarray(negative)[::-1], [flip], flip + np.asarray(positive)])
+    levels = np.arange(positions.size, dtype=float)
+    slope, offset = np.polyfit(levels, positions, 1)
+    lin_max_lsb = float(np.max(np.abs(positions - (slope * levels + offset))) / slope)
+    return dict(step_ps=float(step_ps), range_ps=float(range_ps), skew_ps=float(skew_ps), lin_max_lsb=lin_max_lsb)
+
+
+def largest_conversion(dt, conversion, linear, flip):
+    """Conversion time at the largest input inside the range on either side, the longer of the two."""
+    times = []
+    for mask in (linear & (dt > flip), linear & (dt < flip)):
+        candidates = np.nonzero(mask)[0]
+        if candidates.size:
+            largest = candidates[np.argmax(np.abs(dt[candidates]))]
+            times.append(conversion[largest])
+    if not times or not np.all(np.isfinite(times)):
+        raise TdcOutputError("done did not rise before capture at the largest in-range input")
+    return float(max(times))
+
+
+def code_widths(dt, code, count, sign, stages, step_ps, missing_codes, every_edge, tolerance_ps=EDGE_TOLERANCE_PS):
+    """Widths of the zero codes and of the stretches of one signed code on a ramp, in shares of the step.
 
     dt is sorted. An edge is located where its two inputs lie at most the tolerance apart, and is
     placed midway. A stretch runs between two neighbouring code edges inside the range.
     """
-    low, flip, high = _frame(code, level, sign, stages)
+    low, flip, high = _frame(code, count, sign, stages)
     spans = np.diff(dt)
     located = spans <= tolerance_ps + ROUNDING_PS
     middle = 0.5 * (dt[:-1] + dt[1:])
@@ -344,8 +303,8 @@ def code_widths(dt, code, level, sign, stages, step_ps, missing_codes, every_edg
 
     # Measure the zero codes from the sign flip
     zero = place(flip, "the sign flip")
-    up = flip + int(np.nonzero(level[flip + 1:] >= 1)[0][0])
-    down = flip - int(np.nonzero(level[:flip + 1][::-1] >= 1)[0][0])
+    up = flip + int(np.nonzero(count[flip + 1:] >= 1)[0][0])
+    down = flip - int(np.nonzero(count[:flip + 1][::-1] >= 1)[0][0])
     zero_pos = (place(up, "the positive edge of count 1") - zero) / step_ps
     zero_neg = (zero - place(down, "the negative edge of count 1")) / step_ps
 
@@ -360,3 +319,198 @@ def code_widths(dt, code, level, sign, stages, step_ps, missing_codes, every_edg
     return dict(zero_neg_lsb=float(zero_neg), zero_pos_lsb=float(zero_pos),
                 narrow_code_lsb=0.0 if missing_codes else float(min(stretches)), wide_code_lsb=float(max(stretches)),
                 edge_tol_ps=float(max(used)), width_codes=len(stretches))
+
+
+# Locate edges one output at a time
+
+class Edge:
+    """The input at which one test of a conversion turns true, going the way of direction.
+
+    test(reading) takes one conversion's count, sign and therm and is false below the edge and
+    true above it (below and above in direction * input). Every conversion of the same deck
+    narrows the bracket. A false reading above a true one marks the output reversed.
+
+    An edge set by one stage's sampler (stage) also reads the lead of START over STOP at that
+    stage's taps (reading["lead"], ps), which places the edge at the input minus the lead plus the
+    samplers' common aperture. The next round then converts a bracket of the tolerance around it.
+    """
+
+    def __init__(self, name, deck, test, guess, direction=1.0, first_step=EDGE_TOLERANCE_PS, stage=None,
+                 aperture=0.0):
+        self.name, self.deck, self.test, self.guess = name, deck, test, float(guess)
+        self.direction, self.first_step = float(direction), float(first_step)
+        self.stage, self.aperture = stage, float(aperture)
+        self.low = None
+        self.high = None
+        self.reversed = False
+        self.guessed = False
+        self.searches = 0
+        self.estimate = None
+        self.nearest = math.inf
+        self.fresh = False
+
+    def read(self, value, reading):
+        u = self.direction * value
+        if self.test(reading):
+            self.high = u if self.high is None else min(self.high, u)
+        else:
+            self.low = u if self.low is None else max(self.low, u)
+        if self.low is not None and self.high is not None and self.low >= self.high:
+            self.reversed = True
+
+        # Place the edge from the taps of the conversion nearest to it
+        # The lines' delays depend on which stages have decided, so only a lead taken near the edge
+        # predicts it well.
+        lead = reading.get("lead")
+        if self.stage is not None and lead is not None and self.stage < len(lead) and np.isfinite(lead[self.stage]):
+            estimate = u - lead[self.stage] + self.aperture
+            if abs(u - estimate) < self.nearest:
+                self.estimate, self.nearest, self.fresh = estimate, abs(u - estimate), True
+
+    def probe(self, tolerance_ps):
+        """The next inputs to convert, none once the bracket is closed."""
+        if self.reversed:
+            return []
+        guess = self.guess * self.direction
+        low = -math.inf if self.low is None else self.low
+        high = math.inf if self.high is None else self.high
+        if high - low <= tolerance_ps + ROUNDING_PS:
+            return []
+        if not self.guessed:
+            self.guessed = True
+            if low < guess < high:
+                return [self.guess]
+
+        # Convert a bracket of the tolerance around a new estimate from the taps
+        if self.fresh and low < self.estimate < high:
+            self.fresh = False
+            half = 0.5 * tolerance_ps
+            below, above = self.estimate - half, self.estimate + half
+            wanted = []
+            if below > low and high - below > tolerance_ps + ROUNDING_PS:
+                wanted.append(below)
+            if above < high and above - low > tolerance_ps + ROUNDING_PS:
+                wanted.append(above)
+            if wanted:
+                return [self.direction * u for u in wanted]
+
+        # Step out from the end nearer the guess, doubling each time, until the bracket is that short
+        # A reading far from the guess, made for another edge, bounds the edge only loosely.
+        reach = self.first_step * 2 ** self.searches
+        if high - low <= 2 * reach:
+            u = 0.5 * (low + high)
+        else:
+            u = high - reach if abs(high - guess) <= abs(low - guess) else low + reach
+            self.searches += 1
+        return [self.direction * u]
+
+    def located(self):
+        return self.low is not None and self.high is not None
+
+    def bracket(self):
+        """(low, high) inputs around the edge, in ascending input order."""
+        ends = sorted((self.direction * self.low, self.direction * self.high))
+        return ends[0], ends[1]
+
+    def position(self):
+        low, high = self.bracket()
+        return 0.5 * (low + high)
+
+    def width(self):
+        return abs(self.high - self.low)
+
+
+def locate(convert, edges, tolerance_ps=EDGE_TOLERANCE_PS, rounds=ROUNDS, readings=(), first_round=1):
+    """Convert every open edge's next inputs, deck by deck and round by round, until all are closed.
+
+    convert(number, deck, inputs) converts the ascending inputs in a deck of that kind and returns
+    one reading (a dict with count, sign and therm, and lead where the deck has the taps) for each.
+    readings holds earlier (deck, input, reading) triples, which narrow the edges first, and
+    first_round numbers the first round. Returns every (deck, input, reading) and the number of rounds.
+    """
+    taken = list(readings)
+    for deck, value, reading in taken:
+        for edge in edges:
+            if edge.deck == deck:
+                edge.read(value, reading)
+    for number in range(first_round, first_round + rounds + 1):
+        wanted = {}
+        for edge in edges:
+            for value in edge.probe(tolerance_ps):
+                wanted.setdefault(edge.deck, set()).add(round(value, 6))
+        if not wanted:
+            return taken, number - first_round
+        if number >= first_round + rounds:
+            break
+        for deck, values in sorted(wanted.items()):
+            inputs = sorted(values)
+            results = convert(number, deck, inputs)
+            if len(results) != len(inputs):
+                raise TdcOutputError(f"round {number} converted {len(results)} of {len(inputs)} inputs")
+            for value, reading in zip(inputs, results):
+                taken.append((deck, value, reading))
+                for edge in edges:
+                    if edge.deck == deck:
+                        edge.read(value, reading)
+    still = [edge.name for edge in edges if edge.probe(tolerance_ps)]
+    raise TdcOutputError(f"{', '.join(still)} still open after {rounds} rounds")
+
+
+def edge_figures(flip, positive, negative_first, negative_full, stages, offset_ps=0.0):
+    """Figures of the transfer from located edges.
+
+    flip is the sign flip's Edge, positive the Edges of every thermometer bit on the positive side,
+    negative_first and negative_full the Edges of count 1 and of full scale on the negative side,
+    all in programmed input ps, which offset_ps moves to the measured input. Every other negative edge
+    is a positive one moved by the shift between the two sides' count-1 edges, and full scale checks
+    that shift. Returns the figures and every code edge as (level, low, high) in ascending input,
+    level -20 to 20 with the flip at 0 and the measured negative full scale at -20.
+    """
+    edges = [flip, negative_first, negative_full] + list(positive)
+    if not all(edge.located() for edge in edges):
+        raise TdcOutputError("an edge was not located")
+
+    def moved(edge):
+        low, high = edge.bracket()
+        return low + offset_ps, high + offset_ps
+
+    zero = flip.position() + offset_ps
+    brackets = sorted((moved(edge) for edge in positive), key=lambda pair: pair[0] + pair[1])
+    reversed_bits = sum(1 for edge in positive if edge.reversed)
+
+    # Place the negative side by the shift of count 1
+    first_low, first_high = moved(negative_first)
+    shift = 0.5 * (first_low + first_high) + 0.5 * (brackets[0][0] + brackets[0][1])
+    mirrored = [(shift - high, shift - low) for low, high in brackets]
+    mirrored[0] = (first_low, first_high)
+    predicted = 0.5 * (mirrored[-1][0] + mirrored[-1][1])
+    measured = negative_full.position() + offset_ps
+
+    def middle(pair):
+        return 0.5 * (pair[0] + pair[1])
+
+    # Distances from the flip, count 1 to full scale, with the measured negative full scale
+    positive_distance = np.array([middle(pair) - zero for pair in brackets])
+    negative_distance = np.array([zero - middle(pair) for pair in mirrored])
+    negative_distance[-1] = zero - measured
+    full_scale = {"positive": abs(middle(brackets[-1])), "negative": abs(measured)}
+    result = transfer_figures(zero, positive_distance, negative_distance, full_scale, stages)
+    step = result["step_ps"]
+
+    # Codes between neighbouring edges, each side from the flip to full scale
+    flip_bracket = moved(flip)
+    codes = []
+    for side in (brackets, [(-high, -low) for low, high in mirrored]):
+        bounds = [flip_bracket if side is brackets else (-flip_bracket[1], -flip_bracket[0])] + list(side)
+        for left, right in zip(bounds, bounds[1:]):
+            codes.append((middle(right) - middle(left), right[0] - left[1]))
+    widths = np.array([width for width, _ in codes]) / step
+    missing = sum(1 for _, gap in codes if gap < -ROUNDING_PS) + 2 * reversed_bits
+    used = [edge.width() for edge in edges]
+    result.update(missing_codes=int(missing), zero_pos_lsb=float(widths[0]), zero_neg_lsb=float(widths[stages]),
+                  narrow_code_lsb=0.0 if missing else float(widths.min()), wide_code_lsb=float(widths.max()),
+                  edge_tol_ps=float(max(used)), width_codes=len(codes), shift_check_ps=float(measured - predicted),
+                  reversed_bits=int(reversed_bits))
+    table = [(-(k + 1), *pair) for k, pair in enumerate(mirrored[:-1])] + [(-stages, *moved(negative_full))]
+    table = table[::-1] + [(0, *flip_bracket)] + [(k + 1, *pair) for k, pair in enumerate(brackets)]
+    return result, table

@@ -11,8 +11,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.tdc_measure import (TdcOutputError, bisect, check_log, decode, figures, open_brackets, read_raw,  # noqa: E402
-                               sample_conversions)
+from model.tdc_measure import (EDGE_TOLERANCE_PS, Edge, TdcOutputError, check_log, decode, edge_figures,  # noqa: E402
+                               figures, locate, read_raw, sample_conversions)
 
 STAGES = 20
 
@@ -24,8 +24,7 @@ def ideal(step_positive, step_negative=None, skew=0.0, flip=0.0, span=260, stage
     sign = (dt > flip).astype(int)
     step = np.where(dt > flip, step_positive, step_negative)
     count = np.clip(np.floor((np.abs(dt - flip) + skew) / step), 0, stages).astype(int)
-    done = np.where(dt > 3000.0, 0, 1)
-    return dt, count, sign, done
+    return dt, count, sign
 
 
 # Known answers
@@ -49,40 +48,41 @@ def test_skew_is_measured():
     assert result["missing_codes"] == 0
 
 
-def test_decode_is_mid_rise():
-    codes = decode([0, 0, 3, 7], [1, 0, 0, 1], [1, 1, 1, 0], STAGES)
-    assert list(codes) == [0.5, -0.5, -3.5, 20.5]
+def test_decode_is_mid_rise_from_the_thermometer_alone():
+    print("decode of counts 0, 0, 3, 7 and 20")
+    codes = decode([0, 0, 3, 7, 20], [1, 0, 0, 1, 0])
+    assert list(codes) == [0.5, -0.5, -3.5, 7.5, -20.5]
 
 
 # Swapped sign and swapped edges
 
 def test_swapped_sign_is_caught():
     print("sign output inverted")
-    dt, count, sign, done = ideal(8.0)
-    result = figures(dt, count, 1 - sign, done, STAGES)
+    dt, count, sign = ideal(8.0)
+    result = figures(dt, count, 1 - sign, STAGES)
     assert result["sign_errors"] >= 6
 
 
 def test_swapped_edges_are_caught():
     print("ref and div exchanged")
-    dt, count, sign, done = ideal(8.0)
-    result = figures(-dt, count, sign, done, STAGES)
+    dt, count, sign = ideal(8.0)
+    result = figures(-dt, count, sign, STAGES)
     assert result["sign_errors"] >= 6
 
 
 def test_missing_code_is_counted():
     print("code 5 removed on the positive side")
-    dt, count, sign, done = ideal(8.0)
+    dt, count, sign = ideal(8.0)
     count = count.copy()
     count[(dt > 0) & (count == 5)] = 6
-    assert figures(dt, count, sign, done, STAGES)["missing_codes"] == 1
+    assert figures(dt, count, sign, STAGES)["missing_codes"] == 1
 
 
 def test_unsaturated_output_beyond_full_scale_is_an_error():
-    dt, count, sign, done = ideal(8.0)
+    dt, count, sign = ideal(8.0)
     count = count.copy()
     count[dt == 600.0] = 3
-    assert figures(dt, count, sign, done, STAGES)["sign_errors"] == 1
+    assert figures(dt, count, sign, STAGES)["sign_errors"] == 1
 
 
 # Worst side picked in both orders
@@ -104,7 +104,7 @@ def _short_ramp():
     dt = np.arange(-100, 101) + 0.25
     sign = (dt > 0).astype(int)
     count = np.clip(np.floor(np.abs(dt) / 8.0), 0, STAGES).astype(int)
-    return dt, count, sign, np.ones_like(count)
+    return dt, count, sign
 
 
 # Sampling the waveforms
@@ -247,8 +247,8 @@ def test_bench_exits_nonzero_on_garbled_output(tmp_path):
 def test_recorded_typical_run():
     print("typical corner transfer recorded from the tdc bench")
     table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
-    result = figures(table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int),
-                     STAGES, table["conversion_ns"])
+    result = figures(table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), STAGES,
+                     table["conversion_ns"])
     assert result["step_ps"] == pytest.approx(8.711, abs=0.01)
     assert result["range_ps"] == pytest.approx(192.4, abs=0.1)
     assert result["missing_codes"] == 0
@@ -273,7 +273,7 @@ def converter(step=8.0, zero=1.0, stray=()):
             inside = (x > low) & (x < high)
             count[inside] = stray_count
             sign[inside] = stray_sign
-        return count, sign, np.ones_like(count)
+        return count, sign
     return convert
 
 
@@ -283,22 +283,8 @@ def dense(convert, span=260.0):
     return (inputs, *convert(inputs))
 
 
-def bisected(convert, every_edge, stride=6, reach=216):
-    """The coarse ramp of the bench with its sign points, then bisected down to 0.25 ps."""
-    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-reach, reach + 1, stride)] + SIGN_POINTS[3:])
-    rounds = []
-
-    def convert_round(number, midpoints):
-        rounds.append(midpoints)
-        return convert(midpoints)
-
-    inputs, count, sign, done, taken = bisect(convert_round, coarse, *convert(coarse), STAGES, every_edge)
-    assert taken == len(rounds)
-    return inputs, count, sign, done, rounds
-
-
-def measured(inputs, count, sign, done, widths):
-    return figures(inputs, count, sign, done, STAGES, inputs=inputs, widths=widths)
+def measured(inputs, count, sign, widths):
+    return figures(inputs, count, sign, STAGES, inputs=inputs, widths=widths)
 
 
 def test_ideal_transfer_has_codes_one_step_wide():
@@ -353,180 +339,163 @@ def test_width_that_cannot_be_formed_fails():
 
 def test_unbisected_bracket_that_could_hide_a_code_fails():
     print("a 6 ps bracket across a missing code, left unsplit")
-    inputs, count, sign, done = dense(converter(stray=[(40.0, 48.0, 6, 1)]))
+    inputs, count, sign = dense(converter(stray=[(40.0, 48.0, 6, 1)]))
     keep = (inputs < 38.0) | (inputs > 44.0)
     with pytest.raises(TdcOutputError, match=r"edge from code \+4.5 to \+6.5"):
-        measured(inputs[keep], count[keep], sign[keep], done[keep], "located")
+        measured(inputs[keep], count[keep], sign[keep], "located")
 
 
 def test_measured_dt_scatter_does_not_reorder_inputs():
     print("measured dt scattered by 0.6 ps around inputs 0.25 ps apart")
-    inputs, count, sign, done = dense(converter())
+    inputs, count, sign = dense(converter())
     scatter = 0.6 * np.where(np.arange(inputs.size) % 2, 1.0, -1.0) + 0.3
-    result = figures(inputs + scatter, count, sign, done, STAGES, inputs=inputs, widths="every")
+    result = figures(inputs + scatter, count, sign, STAGES, inputs=inputs, widths="every")
     assert result["sign_errors"] == 0
     assert result["narrow_code_lsb"] == pytest.approx(1.0)
     with pytest.raises(TdcOutputError, match="converted twice"):
-        figures(inputs[[0, 0]], count[[0, 0]], sign[[0, 0]], done[[0, 0]], STAGES, inputs=inputs[[0, 0]])
+        figures(inputs[[0, 0]], count[[0, 0]], sign[[0, 0]], STAGES, inputs=inputs[[0, 0]])
 
 
-# Brackets that bisection splits
-
-def test_corner_brackets_are_every_edge_in_range():
-    print("coarse 6 ps ramp of an ideal 8 ps converter, corner")
-    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
-    brackets = open_brackets(coarse, *converter()(coarse), STAGES, every_edge=True)
-    edges = [8.0 * m for m in range(-20, 21)]
-    assert brackets == [(low, low + 6.0) for low in coarse[:-1] for edge in edges if low < edge < low + 6.0]
-    assert len(brackets) == 41
-    assert (-161.75, -155.75) in brackets and (156.25, 162.25) in brackets
-
-
-def test_sample_brackets_are_the_zero_codes_and_hidden_codes():
-    print("coarse 6 ps ramp, code +10 one ps wide, mismatch sample")
-    # The full-scale edges set the sample's step, so they are located too
-    convert = converter(stray=[(81.0, 88.0, 11, 1)])
-    coarse = np.array([k + 0.25 for k in range(-216, 217, 6)])
-    brackets = open_brackets(coarse, *convert(coarse), STAGES, every_edge=False)
-    assert brackets == [(-161.75, -155.75), (-17.75, -11.75), (-11.75, -5.75), (-5.75, 0.25), (6.25, 12.25), (12.25, 18.25),
-                        (78.25, 84.25), (156.25, 162.25)]
-
-    # Split the hidden code's bracket until each part holds one change
-    inputs = np.concatenate([coarse, [81.25]])
-    brackets = open_brackets(inputs, *convert(inputs), STAGES, every_edge=False)
-    assert (78.25, 81.25) in brackets and (81.25, 84.25) not in brackets
-    inputs = np.concatenate([inputs, [79.75, 80.5]])
-    assert not [b for b in open_brackets(inputs, *convert(inputs), STAGES, every_edge=False) if 70 < b[0] < 150]
+def test_done_at_half_supply_is_not_a_failed_conversion():
+    print("done held at vdd/2 at the capture edge of the first conversion")
+    waves = waveforms([40.0, 60.0], codes=[(5, True), (7, True)])
+    capture = (waves["time"] > 2e-9 + 3e-9) & (waves["time"] < 2e-9 + 5e-9)
+    waves["done"][capture] = 0.6
+    sampled = sample_conversions(waves, 1.2, STAGES, 2)
+    assert not np.any(sampled["failed"])
+    assert list(sampled["done_mid"]) == [True, False]
+    assert list(sampled["count"]) == [5, 7]
 
 
-def test_corner_bisection_locates_every_edge():
-    print("ideal 8 ps converter bisected from a 6 ps ramp, corner")
-    inputs, count, sign, done, rounds = bisected(converter(), every_edge=True)
-    assert len(rounds) == 3
-    assert sum(len(midpoints) for midpoints in rounds) == 41 * 3
-    assert all(midpoints == sorted(midpoints) for midpoints in rounds)
-    result = measured(inputs, count, sign, done, "every")
-    assert result["edge_tol_ps"] == pytest.approx(0.75)
+def test_sign_at_half_supply_is_a_failed_conversion():
+    waves = waveforms([40.0, 60.0], codes=[(5, True), (7, True)])
+    capture = (waves["time"] > 2e-9 + 8e-9 + 3e-9) & (waves["time"] < 2e-9 + 8e-9 + 5e-9)
+    waves["sign"][capture] = 0.6
+    assert list(sample_conversions(waves, 1.2, STAGES, 2)["failed"]) == [False, True]
+
+
+def test_front_end_without_done_reads_its_own_stages():
+    waves = waveforms([40.0], codes=[(3, True)])
+    del waves["done"]
+    sampled = sample_conversions(waves, 1.2, 5, 1)
+    assert list(sampled["count"]) == [3]
+    assert np.isnan(sampled["conversion_ns"][0])
+
+
+# Edges located one output at a time
+
+# Stage thresholds of a synthetic converter, in ps: 8 ps steps with a code of 0.4 ps after bit 6
+THRESHOLDS = np.array([8.0, 16.3, 23.6, 32.2, 40.0, 47.7, 56.1, 56.5, 71.9, 80.2,
+                       88.0, 95.6, 104.4, 112.0, 120.3, 127.8, 136.1, 144.0, 151.7, 160.4])
+POSITIVE_OFFSET = -1.5
+NEGATIVE_OFFSET = 2.0
+FLIP = 0.7
+
+
+def synthetic(thresholds=THRESHOLDS, reversed_bit=None):
+    """A converter whose bit k is set where the side's START lead passes stage k's threshold."""
+    calls = []
+
+    def reading(x):
+        positive = x > FLIP
+        lead = x + POSITIVE_OFFSET if positive else -x + NEGATIVE_OFFSET
+        therm = (lead > thresholds).astype(int)
+        if reversed_bit is not None and positive and 30.0 < x < 31.0:
+            therm[reversed_bit] = 1 - therm[reversed_bit]
+        return {"count": int(therm.sum()), "sign": int(positive), "therm": therm}
+
+    def convert(number, deck, inputs):
+        calls.append((number, deck, list(inputs)))
+        return [reading(x) for x in inputs]
+
+    return convert, calls
+
+
+def transfer_edges(guess_error=2.3):
+    def bit(k):
+        return lambda r: r["sign"] == 1 and r["therm"][k] > 0
+    flip = Edge("flip", "front", lambda r: r["sign"] > 0, 0.0, first_step=2.0)
+    first = Edge("negative count 1", "front", lambda r: r["sign"] == 0 and r["count"] >= 1,
+                 -(THRESHOLDS[0] - NEGATIVE_OFFSET) + guess_error, direction=-1.0)
+    bits = [Edge(f"bit {k}", "front" if k < 4 else "full", bit(k),
+                 THRESHOLDS[k] - POSITIVE_OFFSET + guess_error * (-1) ** k) for k in range(STAGES)]
+    full = Edge("negative full scale", "full", lambda r: r["sign"] == 0 and r["count"] >= STAGES,
+                -(THRESHOLDS[-1] - NEGATIVE_OFFSET) - guess_error, direction=-1.0)
+    return flip, first, bits, full
+
+
+def test_edges_of_a_synthetic_converter_are_located():
+    print("20 thresholds, side offsets -1.5 and +2.0 ps, sign flip at +0.7 ps, guesses 2.3 ps off")
+    convert, calls = synthetic()
+    flip, first, bits, full = transfer_edges()
+    taken, rounds = locate(convert, [flip, first] + bits + [full])
+    for k, edge in enumerate(bits):
+        low, high = edge.bracket()
+        assert high - low <= EDGE_TOLERANCE_PS + 1e-9
+        assert low <= THRESHOLDS[k] - POSITIVE_OFFSET <= high, edge.name
+    assert flip.bracket()[0] <= FLIP <= flip.bracket()[1]
+    assert first.bracket()[0] <= -(THRESHOLDS[0] - NEGATIVE_OFFSET) <= first.bracket()[1]
+    assert full.bracket()[0] <= -(THRESHOLDS[-1] - NEGATIVE_OFFSET) <= full.bracket()[1]
+    assert len(taken) == sum(len(inputs) for _, _, inputs in calls)
+    assert rounds <= 7
+    for number, deck, inputs in calls:
+        assert inputs == sorted(inputs)
+        # Each deck converts at most one input for each of its open edges
+        assert len(inputs) <= (6 if deck == "front" else 17)
+
+
+def test_synthetic_converter_gives_its_known_figures():
+    print("figures of the synthetic converter from its located edges")
+    convert, _ = synthetic()
+    flip, first, bits, full = transfer_edges()
+    locate(convert, [flip, first] + bits + [full])
+    result, table = edge_figures(flip, bits, first, full, STAGES)
+    step = max((THRESHOLDS[-1] - THRESHOLDS[0]) / 19, (THRESHOLDS[-1] - THRESHOLDS[0]) / 19)
+    assert result["step_ps"] == pytest.approx(step, abs=0.1)
+    assert result["zero_pos_lsb"] == pytest.approx((THRESHOLDS[0] - POSITIVE_OFFSET - FLIP) / step, abs=0.1)
+    assert result["zero_neg_lsb"] == pytest.approx((THRESHOLDS[0] - NEGATIVE_OFFSET + FLIP) / step, abs=0.1)
+    assert result["range_ps"] == pytest.approx(THRESHOLDS[-1] - NEGATIVE_OFFSET, abs=0.5)
+    assert result["shift_check_ps"] == pytest.approx(0.0, abs=1.0)
+    # The 0.4 ps code lies inside the tolerance: missing on both sides unless a reading fell on it, and narrow
+    assert result["missing_codes"] in (0, 2)
+    assert result["narrow_code_lsb"] < (0.4 + EDGE_TOLERANCE_PS) / step
+    assert result["wide_code_lsb"] == pytest.approx(15.4 / step, abs=0.15)
     assert result["width_codes"] == 40
-    for key in ("zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
-        assert result[key] == pytest.approx(1.0, abs=1.0 / 8.0), key
-    assert result["step_ps"] == pytest.approx(8.0, abs=0.2)
+    assert result["edge_tol_ps"] <= EDGE_TOLERANCE_PS + 1e-9
+    assert [level for level, _, _ in table] == list(range(-STAGES, STAGES + 1))
+    assert all(low < high for _, low, high in table)
+    for level, low, high in table:
+        if level < 0:
+            assert low - 1.0 <= -(THRESHOLDS[-level - 1] - NEGATIVE_OFFSET) <= high + 1.0, level
+        elif level > 0:
+            assert low <= THRESHOLDS[level - 1] - POSITIVE_OFFSET <= high, level
 
 
-def test_sample_bisection_locates_the_zero_codes():
-    print("zero codes 0.3 step wide, bisected from a 6 ps ramp, mismatch sample")
-    inputs, count, sign, done, rounds = bisected(converter(zero=0.3), every_edge=False)
-    result = measured(inputs, count, sign, done, "located")
-    assert result["zero_neg_lsb"] == pytest.approx(0.3, abs=0.03)
-    assert result["zero_pos_lsb"] == pytest.approx(0.3, abs=0.03)
-    assert result["narrow_code_lsb"] == pytest.approx(0.3, abs=0.03)
-    assert result["width_codes"] == 4
-    assert sum(len(midpoints) for midpoints in rounds) < 40
-    with pytest.raises(TdcOutputError, match="more than 1.0 ps apart"):
-        measured(inputs, count, sign, done, "every")
+def test_synthetic_converter_without_the_narrow_code():
+    print("the same converter with the code after bit 6 one step wide")
+    thresholds = THRESHOLDS.copy()
+    thresholds[7] = 64.0
+    convert, _ = synthetic(thresholds)
+    flip, first, bits, full = transfer_edges()
+    locate(convert, [flip, first] + bits + [full])
+    result, _ = edge_figures(flip, bits, first, full, STAGES)
+    assert result["missing_codes"] == 0
+    assert result["narrow_code_lsb"] == pytest.approx(7.3 / result["step_ps"], abs=0.15)
 
 
-@pytest.mark.parametrize("every_edge", [True, False])
-@pytest.mark.parametrize("width, missing", [(2.0, 0), (1.0, 0), (0.0, 1)])
-def test_bisection_finds_a_narrow_code_and_a_missing_one(width, missing, every_edge):
-    print(f"code +7 {width} ps wide between two coarse points, every edge {every_edge}")
-    low, high = 62.9 - width / 2, 62.9 + width / 2
-    stray = [(50.0, low, 6, 1), (low, high, 7, 1), (high, 72.0, 8, 1)]
-    inputs, count, sign, done, rounds = bisected(converter(stray=stray), every_edge)
-    coarse = np.array(SIGN_POINTS[:3] + [k + 0.25 for k in range(-216, 217, 6)] + SIGN_POINTS[3:])
-    assert figures(coarse, *converter(stray=stray)(coarse), STAGES)["missing_codes"] >= 1
-    result = measured(inputs, count, sign, done, "every" if every_edge else "located")
-    assert result["missing_codes"] == missing
-    if missing:
-        assert result["narrow_code_lsb"] == 0.0
-    elif every_edge:
-        # Each edge lies within half the 1 ps bracket
-        assert result["narrow_code_lsb"] == pytest.approx(width / 8.0, abs=1.0 / 8.0 + 1e-9)
+def test_reversed_bit_counts_as_missing():
+    print("bit 2 reads the other way between 30 and 31 ps")
+    convert, _ = synthetic(reversed_bit=2)
+    edge = Edge("bit 2", "full", lambda r: r["sign"] == 1 and r["therm"][2] > 0, 30.5)
+    earlier = [("full", x, reading) for x, reading in zip((28.0, 30.5), convert(0, "full", [28.0, 30.5]))]
+    taken, rounds = locate(convert, [edge], readings=earlier)
+    assert edge.reversed
+    assert rounds == 0
+    assert edge.probe(EDGE_TOLERANCE_PS) == []
 
 
-def test_bisection_needs_a_sign_change_and_full_scale():
-    convert = converter()
-    coarse = np.array([k + 0.25 for k in range(-216, 217, 6)])
-    count, sign, done = convert(coarse)
-    with pytest.raises(TdcOutputError, match="sign never changes"):
-        open_brackets(coarse, count, np.ones_like(sign), done, STAGES, every_edge=True)
-    with pytest.raises(TdcOutputError, match="full scale on the positive side"):
-        open_brackets(coarse[coarse < 100], count[coarse < 100], sign[coarse < 100], done[coarse < 100], STAGES, True)
-    with pytest.raises(TdcOutputError, match="still wider"):
-        bisect(lambda number, midpoints: convert(midpoints), coarse, count, sign, done, STAGES, True, rounds=2)
-
-
-# Bisection against a recorded 1 ps ramp
-
-def test_bisection_gives_the_full_ramps_figures_on_a_recorded_run():
-    print("recorded 1 ps ramp against its own 8 ps points bisected to 1 ps, both rules")
-    table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_transfer.csv"), delimiter=",", names=True)
-    dt, count, sign, done = (table["dt_ps"], table["count"].astype(int), table["sign"].astype(int), table["done"].astype(int))
-    ramp = np.abs(dt) < 235
-    assert np.all(np.diff(np.nonzero(ramp)[0]) == 1)
-    intended = np.where(ramp, 0.0, np.sign(dt) * (np.round(np.abs(dt) - 0.25) + 0.25))
-    intended[ramp] = -232.75 + np.arange(np.count_nonzero(ramp))
-    row_of = {value: row for row, value in enumerate(intended)}
-
-    def convert(number, midpoints):
-        rows = [row_of[value] for value in midpoints]
-        return count[rows], sign[rows], done[rows]
-
-    coarse = np.nonzero(~ramp | (np.abs((intended + 232.75) % 8) < 1e-9))[0]
-    full = figures(dt, count, sign, done, STAGES, inputs=intended, widths="every", tolerance_ps=1.0)
-    for every_edge in (True, False):
-        inputs, *_ = bisect(convert, intended[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge,
-                            tolerance_ps=1.0)
-        rows = np.array([row_of[value] for value in inputs])
-        assert rows.size < (0.9 if every_edge else 0.4) * dt.size
-        part = figures(dt[rows], count[rows], sign[rows], done[rows], STAGES, inputs=intended[rows],
-                       widths="every" if every_edge else "located", tolerance_ps=1.0)
-        assert part["missing_codes"] == full["missing_codes"] == 0
-        assert part["sign_errors"] == full["sign_errors"] == 0
-        if every_edge:
-            for key in ("step_ps", "range_ps", "skew_ps", "zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb"):
-                assert part[key] == pytest.approx(full[key]), key
-        else:
-            # A sample's last code edges stay at the coarse stride, so its step reads up to a stride / 19 high
-            assert 0 <= part["step_ps"] - full["step_ps"] <= 8.0 / 19
-            for key in ("zero_neg_lsb", "zero_pos_lsb"):
-                assert part[key] * part["step_ps"] == pytest.approx(full[key] * full["step_ps"]), key
-
-
-# Recorded bisection at the typical corner
-
-def _recorded_bisection():
-    table = np.genfromtxt(os.path.join(ROOT, "tests", "cases", "tdc_typ_bisection.csv"), delimiter=",", names=True)
-    columns = [table[key] for key in ("input_ps", "dt_ps", "count", "sign", "done", "conversion_ns")]
-    return table["round"].astype(int), columns[0], columns[1], *(column.astype(int) for column in columns[2:5]), columns[5]
-
-
-def test_recorded_bisection_gives_the_printed_figures():
-    print("typical corner, today's sampler, 0.25 ps bisection recorded from the tdc bench")
-    rounds, inputs, dt, count, sign, done, conversion = _recorded_bisection()
-    result = figures(dt, count, sign, done, STAGES, conversion, inputs=inputs, widths="every")
-    printed = dict(step_ps=8.319, missing_codes=0, range_ps=162.3, sign_errors=0, skew_ps=-0.3997, lin_max_lsb=2.209,
-                   conversion_ns=2.006, zero_neg_lsb=1.037, zero_pos_lsb=0.9917, narrow_code_lsb=0.6311,
-                   wide_code_lsb=3.381, edge_tol_ps=0.1875, width_codes=40)
-    for key, value in printed.items():
-        assert result[key] == pytest.approx(value, rel=1e-3, abs=1e-9), key
-
-
-def test_recorded_bisection_replays_round_by_round():
-    print("recorded readings as the converter, bisected again from the coarse ramp")
-    rounds, inputs, dt, count, sign, done, conversion = _recorded_bisection()
-    row_of = {value: row for row, value in enumerate(inputs)}
-    seen = []
-
-    def convert(number, midpoints):
-        seen.append(midpoints)
-        assert midpoints == sorted(inputs[rounds == number]), number
-        rows = [row_of[value] for value in midpoints]
-        return count[rows], sign[rows], done[rows]
-
-    coarse = rounds == 0
-    # The run was bisected to 0.25 ps
-    *_, taken = bisect(convert, inputs[coarse], count[coarse], sign[coarse], done[coarse], STAGES, every_edge=True,
-                       tolerance_ps=0.25)
-    assert taken == rounds.max() == 5
-    assert [len(midpoints) for midpoints in seen] == [41] * 5
+def test_edge_that_never_closes_fails():
+    convert, _ = synthetic()
+    edge = Edge("never", "full", lambda r: False, 10.0)
+    with pytest.raises(TdcOutputError, match="still open"):
+        locate(convert, [edge], rounds=5)

@@ -50,3 +50,61 @@ With mismatch at slow every code is produced in nine of ten samples, but the zer
 ## Sizes and cost
 
 The stage has 24 transistors against 25 in the sense-amplifier stage that it replaces: 10 in the two lines, 10 in the sampler and two kit inverters. The steering cell has 48 transistors and the mutex 14 and seven kit cells. A conversion costs about 4.3 CPU-s in the bench's coarse decks (`trtol=1`) and about 6.6 CPU-s in its bisection decks (`trtol=0.35`, `failure_tdc_sim_accuracy.md`), with the machine otherwise idle.
+
+## Bench
+
+The `tdc` bench (`benches/tdc.py`) feeds the converter through kit inverters and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), where count is the number of ones among the 20 thermometer bits, so `done` does not enter it. Every code edge is then the threshold of one stage. Stage k reads one when START leads STOP at its own taps, which on the positive side happens above an input P_k, and on the negative side below −(P_k + D), where D is the difference of the two sides' front-end offsets. The bench locates each P_k on the positive side, and on the negative side only the sign flip, the count-1 edge and the full-scale edge. The shift between the two count-1 edges places every other negative edge, and the measured negative full scale checks it.
+
+### Steps
+
+| Step | Deck | Located |
+|---|---|---|
+| scout | whole converter, ±300.25 ps, all 42 line taps saved | first guesses of every threshold, the step, the collision inputs |
+| front end | PFD, mutex, steering, pulse, precharge, stages 0 to 4 | sign flip, negative count-1 edge, positive bits 0 to 3 |
+| lines | whole converter, all taps saved | positive bits 4 to 19, then the negative full scale |
+| sign points | whole converter, corners only | saturation and sign from the full scale out to ±3.9 ns |
+
+Each edge is bracketed to 1 ps (`EDGE_TOLERANCE_PS`), with the bracket's middle as the edge. A round converts the next inputs of every open edge of one deck, in ascending order, after a warm-up conversion at −30.25 ps, and every conversion of a deck narrows every edge of that deck. An edge's first input is its guess. After that, the lead of START over STOP at the edge's own taps in the conversion nearest to it places the edge (the input minus the lead, plus the samplers' aperture), and the next round converts 1 ps around that place. Where that misses, the bracket is widened in doubling steps and then halved. The edges and the decks use `trtol=0.35` (`failure_tdc_sim_accuracy.md`), and only the sign points and the collision scan use `trtol=1`.
+
+The guesses come from the scout, whose conversions also count as sign points. The scout's taps alone place the later stages up to 1.4 steps too high, because a stage that has just decided loads its taps otherwise than one that decided long before, so the bench moves them by a share of the step for each stage (`PROFILE_STEPS`, from the first runs at the three corners). Only the tap lead taken near an edge is trusted (`failure_tdc_edge_bench.md`). The negative full scale is guessed where the shift of count 1 puts it. If the measured one lies more than 2 ps from there, the run fails, because the shift would not then describe the converter.
+
+### Front-end deck
+
+The front-end deck is cut from the `kdc_tdc` subcircuit of `$SIGNOFF_NETLIST` at run time, so it follows every change of the converter. Stages 5 to 19 and their wire loads are dropped, and stage 4 stays as the load of stage 3. Two parts are kept on purpose:
+
+- The done cell stays in its place, with its inputs tied low. The kit draws each device's mismatch in the order of the instances, and without the done cell every later device got another draw (6.5 ps at stage 4 in a slow mismatch deck).
+- Each dropped stage leaves its `pre_n` devices behind (`kdc_tdc_stage_load`, cut from the stage's own netlist). That load reaches the reference edge through the precharge cell, and without it START−STOP moved by 0.4 ps in a slow mismatch deck.
+
+A front-end conversion costs about a third of a whole one. `make tdc-front-check` locates the front end's edges in the whole converter too. At typ (run V-check below) they agreed within the 1 ps tolerance:
+
+| Edge | Front end (ps) | Whole converter (ps) | Apart (ps) |
+|---|---|---|---|
+| sign flip | −2.50 | −2.00 | −0.50 |
+| negative count 1 | −10.83 | −11.45 | +0.62 |
+| positive bit 0 | 6.59 | 7.09 | −0.50 |
+| positive bit 1 | 16.41 | 15.91 | +0.50 |
+| positive bit 2 | 25.40 | 24.90 | +0.50 |
+| positive bit 3 | 33.18 | 32.68 | +0.50 |
+
+Each side is a 1 ps bracket, so two brackets around one edge can lie up to 1 ps apart.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| `step_ps` | larger of the two sides' (full-scale edge − count-1 edge)/19 |
+| `range_ps` | smaller of the two full-scale inputs |
+| `missing_codes` | codes inside the range whose two edges' brackets overlap, so that no converted input is known to give them; a code narrower than the tolerance can count |
+| `sign_errors` | conversions of the wrong sign outside the flip's bracket, and unsaturated ones beyond full scale out to 3.9 ns |
+| `skew_ps` | each side's step minus its zero code, the larger in size |
+| `lin_max_lsb` | largest distance of the 41 signed code edges from their straight line, in steps |
+| `zero_neg_lsb`, `zero_pos_lsb` | flip to each side's count-1 edge, in steps |
+| `narrow_code_lsb`, `wide_code_lsb` | narrowest and widest of the 40 codes inside the range, in steps; 0 for the narrowest when a code is missing |
+| `width_codes` | codes measured, 40 in every run |
+| `edge_tol_ps` | widest bracket |
+| `conversion_ns` | later edge to `done` at the largest input inside the range |
+| `failed_conversions` | conversions with a thermometer or sign output between 0.2 and 0.8 vdd at the capture edge |
+| `done_midlevel` | the same test on `done`, a status figure that no row bounds |
+| `conversions`, `shunted`, `cpu_s` | conversions simulated, whether `rshunt` was needed, CPU of the run and its simulators |
+
+Every mismatch sample measures every code, as the corners do. The run also writes `edges.csv` with the bracket of each of the 41 signed code edges, and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI.

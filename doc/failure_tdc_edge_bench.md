@@ -1,0 +1,19 @@
+# TDC: locating each stage's edge from the line taps
+
+The `tdc` bench locates every code edge as one stage's threshold, in a whole-converter deck for the later stages and in a front-end deck cut from the product netlist for the zero region (`doc/tdc.md`). Three things went wrong on the way, each in hand-run decks or in the first runs of the new bench.
+
+## The scout's taps do not place the later stages
+
+The first version predicted every stage's threshold from one conversion a side at ±60.25 ps, as that input minus the lead of START over STOP at the stage's taps. At typ the located edges of stages 0 to 4 lay 2.2 ps above the prediction, but stage 10 lay 7 ps and stage 19 10 ps below it, and the negative full scale 15 ps below. Every stage then needed four to eight conversions instead of two, and the typical run took 1304 CPU-s (`signoff sim ... tdc --corner typ --samples 0`, first version).
+
+Cause: the lines' delays depend on which stages have decided. In the conversion at 60 ps STOP has passed START by stage 7, so the later stages decide for STOP, while at each stage's own edge every stage before it has decided for START. A scout at ±300.25 ps, where every stage decides for START, moved the error but did not remove it: at typ its predictions lay 4 ps below the edges of stages 0 to 4 and 7.5 ps above those of stages 12 to 19.
+
+Fix: the whole-converter decks save the 42 taps of every conversion, and an edge is placed from the lead at its own taps in the conversion nearest to it, where the stages before it are in the state that the edge sees. In a typical deck with inputs 2.25 ps above and 2.75 ps below five known edges, the edge placed this way lay within −0.8 to +1.1 ps of the bisected one. The next round converts 1 ps around that place. The scout at ±300.25 ps still gives the first guesses, moved by the offset that stages 1 to 3 show in the front end, and its two conversions count as sign points.
+
+## Removing the done cell gave the front end another die
+
+The kit draws each device's mismatch (`agauss`) in the order in which ngspice expands the instances. The done cell comes before the precharge cell and the stages in `kdc_tdc`, so a front end without it gave every later device another draw. In a slow mismatch deck (seed 8, hand-run) the lead of START over STOP at stage 4 was 41.93 ps in the whole converter and 35.39 ps in that front end. The front end now keeps the done cell in place, with its inputs tied low, and keeps every instance before the cut in its order.
+
+## The precharge load reaches the reference edge
+
+With the done cell kept, the same deck still gave 42.34 ps at stage 4 (0.41 ps more than the whole converter), and the START−STOP difference at the line input moved by 0.43 ps, against 0.08 ps in the nominal slow deck. A front end whose stages 5 to 19 stayed in place with their line inputs tied low gave 41.91 ps, so the difference is a load and not a draw: the later stages' precharge devices load `pre_n`, whose driver in `kdc_tdc_precharge` hangs on the reference input. Each cut stage is now replaced by the devices of `kdc_tdc_stage` that `pre_n` gates (`kdc_tdc_stage_load`, cut from the stage's own netlist, drains at their rail), and the same deck gave 41.91 ps at stage 4 and 0.15 ps at the line input. That front end costs about 0.3 of a whole-converter conversion.
