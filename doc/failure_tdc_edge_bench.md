@@ -1,6 +1,6 @@
 # TDC: locating each stage's edge from the line taps
 
-The `tdc` bench locates every code edge as one stage's threshold, in a whole-converter deck for the later stages and in a front-end deck cut from the product netlist for the zero region (`doc/tdc.md`). Three things went wrong on the way, each in hand-run decks or in the first runs of the new bench.
+The `tdc` bench locates every code edge as one stage's threshold, in a whole-converter deck for the later stages and in a front-end deck cut from the product netlist for the zero region (`doc/tdc.md`). Four things went wrong on the way, each in hand-run decks or in runs of the new bench.
 
 ## The scout's taps do not place the later stages
 
@@ -17,3 +17,7 @@ The kit draws each device's mismatch (`agauss`) in the order in which ngspice ex
 ## The precharge load reaches the reference edge
 
 With the done cell kept, the same deck still gave 42.34 ps at stage 4 (0.41 ps more than the whole converter), and the START−STOP difference at the line input moved by 0.43 ps, against 0.08 ps in the nominal slow deck. A front end whose stages 5 to 19 stayed in place with their line inputs tied low gave 41.91 ps, so the difference is a load and not a draw: the later stages' precharge devices load `pre_n`, whose driver in `kdc_tdc_precharge` hangs on the reference input. Each cut stage is now replaced by the devices of `kdc_tdc_stage` that `pre_n` gates (`kdc_tdc_stage_load`, cut from the stage's own netlist, drains at their rail), and the same deck gave 41.91 ps at stage 4 and 0.15 ps at the line input. That front end costs about 0.3 of a whole-converter conversion.
+
+## The shift of count 1 does not place the negative side to 1 ps
+
+The bench places every negative code edge by moving the positive one by the shift between the two sides' count-1 edges, and checks the move at the negative full scale. At slow (run V of `doc/tdc.md`) the full scale agreed within 1.00 ps, but fresh whole-converter conversions put the negative edges of counts 7 and 9 at −79.5 and −98.5 ps, where the shift put them at −82.0 and −100.8 ps. The lines' pattern-dependent delays (first section) differ between the two sides in mid-line, so one shift cannot describe both. Fix, not yet made: locate every negative stage's edge in the same rounds as the positive ones, with its own taps, and drop the shift.

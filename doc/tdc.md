@@ -53,7 +53,7 @@ The stage has 24 transistors against 25 in the sense-amplifier stage that it rep
 
 ## Bench
 
-The `tdc` bench (`benches/tdc.py`) feeds the converter through kit inverters and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), where count is the number of ones among the 20 thermometer bits, so `done` does not enter it. Every code edge is then the threshold of one stage. Stage k reads one when START leads STOP at its own taps, which on the positive side happens above an input P_k, and on the negative side below −(P_k + D), where D is the difference of the two sides' front-end offsets. The bench locates each P_k on the positive side, and on the negative side only the sign flip, the count-1 edge and the full-scale edge. The shift between the two count-1 edges places every other negative edge, and the measured negative full scale checks it.
+The `tdc` bench (`benches/tdc.py`) feeds the converter through kit inverters and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), where count is the number of ones among the 20 thermometer bits, so `done` does not enter it. Every code edge is then the threshold of one stage. Stage k reads one when START leads STOP at its own taps, which on the positive side happens above an input P_k, and on the negative side below −(P_k + D), where D is the difference of the two sides' front-end offsets. The bench locates each P_k on the positive side, and on the negative side only the sign flip, the count-1 edge and the full-scale edge. The shift between the two count-1 edges places every other negative edge, and the measured negative full scale checks it. At slow that shift missed mid-line negative edges by up to 2.5 ps while the full-scale check passed, so the negative side is not yet measured to the tolerance (see "Against the bench before").
 
 ### Steps
 
@@ -108,3 +108,54 @@ Each side is a 1 ps bracket, so two brackets around one edge can lie up to 1 ps 
 | `conversions`, `shunted`, `cpu_s` | conversions simulated, whether `rshunt` was needed, CPU of the run and its simulators |
 
 Every mismatch sample measures every code, as the corners do. The run also writes `edges.csv` with the bracket of each of the 41 signed code edges, and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI.
+
+### Runs and results
+
+Run V is `signoff sim signoff/kudriftclock.toml tdc --corner C --samples 0` of revision 1ea56b1 at typ, slow and fast, schematic, each in a clone of its own and the three side by side on the shared 8-core machine, the slow one with `TDC_COLLISION=1` (`make tdc-collision`). Run U is the same command at slow of revision da64eef, the bench before this one. The front-end check above (run V-check) is `make tdc-front-check` of the version just before 1ea56b1, with the same front end and the lines guessed from the scout alone. No mismatch sample was run with this bench, so the sample figures still come from run T in the README.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| `step_ps` | 8.108 | 11.04 | 6.248 |
+| `range_ps` | 160.5 | 219.6 | 124.3 |
+| `missing_codes` | 0 | 0 | 0 |
+| `sign_errors` | 0 | 0 | 0 |
+| `skew_ps` | −0.98 | −2.29 | −0.92 |
+| `lin_max_lsb` | 0.45 | 0.40 | 0.52 |
+| `zero_neg_lsb` / `zero_pos_lsb` | 1.03 / 1.12 | 1.03 / 1.21 | 1.14 / 1.15 |
+| `narrow_code_lsb` / `wide_code_lsb` | 0.83 / 1.28 | 0.81 / 1.21 | 0.75 / 1.19 |
+| `conversion_ns` | 2.13 | 2.98 | 1.54 |
+| `failed_conversions` / `done_midlevel` | 0 / 0 | 0 / 9 | 0 / 0 |
+| negative full scale against the shift of count 1 | +1.00 ps | +1.00 ps | 0.00 ps |
+| conversions | 101 | 117 (188 with the collision scan) | 95 |
+| `cpu_s` | 808.7 | 881 (1376.2 with the collision scan) | 798.3 |
+
+CPU by step in run V, in CPU-s (conversions):
+
+| Step | typ | slow | fast |
+|---|---|---|---|
+| scout | 27.8 (3) | 26.2 (3) | 27.9 (3) |
+| front end | 81.1 (23) | 79.3 (26) | 74.6 (20) |
+| lines | 488.1 (46) | 582.6 (59) | 476.9 (43) |
+| sign points | 211.3 (29) | 193.4 (29) | 218.5 (29) |
+| collision scan | | 494.4 (71) | |
+
+A mismatch sample makes the scout, front end and lines alone, about 690 CPU-s at slow on this load. Three corners and ten samples would then take about 157 CPU-minutes of a whole CI run, against 296 in the clean-clone CI run of da64eef, and the 100 CPU-minutes that CI allows the bench are not met. A whole-converter conversion at `trtol=0.35` cost 8 to 11 CPU-s in these runs, and bracketing 16 stages and the full scale to 1 ps needs at least two conversions each; the lines took 2.5 to 3.3 at the three corners. Run U took 1773.5 CPU-s for 230 conversions at slow.
+
+### The capture collision
+
+STOP leaves the line 2.744 ns and `done` rises 2.970 ns after the divider edge at slow (run V scout), so they reach the capture edge for inputs of about 1260 and 1033 ps. Run V converted every 5 ps from 975.25 to 1320.25 ps at slow (`trtol=1`). Every one of the 71 conversions read count 20 and a positive sign, and no thermometer or sign output lay between 0.2 and 0.8 vdd at the capture edge. `done` was mid-level in 8 of them and at one sign point, which no longer fails a conversion.
+
+### Against the bench before
+
+Run V's 41 signed code edges at slow lie within 1 ps of run U's in 24 cases, and between 1 and 6.3 ps apart in 17. A whole-converter deck of fresh conversions at slow (`trtol=0.35`, one warm-up, hand-run with this bench's deck writer) settles the positive side in favour of run V:
+
+| Edge | Run U (ps) | Run V (ps) | Fresh conversions |
+|---|---|---|---|
+| count 1 | 7.50 | 9.88 | count 0 at 7.25, 8.25 and 9.25 ps, count 1 at 10.25 ps |
+| count 4 | 48.50 | 45.68 | count 4 from 46.25 ps, three at 45.25 ps |
+| count 17 | 184.50 | 182.74 | count 17 at 183.25 ps |
+| count 18 | 200.50 | 194.20 | count 18 from 194.25 to 201.25 ps, count 17 at 193.25 ps |
+
+On the negative side the same deck read count 9 at −98.25 ps and count 6 at −79.25 ps and 7 at −80.25 ps, so there run U's edges (−98.5 and −79.5 ps) are right and run V's (−100.8 and −82.0 ps) lie 2.3 and 2.5 ps too far out. Run V places the negative edges by moving the positive ones by the shift of count 1, and that shift is not constant along the line to 1 ps at slow: it holds at count 1 and at full scale (+1.00 ps), which is all the bench checks, and misses by up to 2.5 ps in mid-line. The negative side's codes in run V are therefore not measured to the 1 ps tolerance, and the bench must locate every negative stage's edge as it does the positive ones (about 40 more whole-converter conversions a run) before its figures stand. That change is not made yet.
+
+Run U bisected only between the points of its coarse ramp, which ran at `trtol=1`, and that ramp read count 17 at 200.25 ps and count 1 at 8.25 ps. Its edges and the figures built on them (0.54 narrowest code at slow in runs T and U) carry the coarse ramp's error, which reaches 6 ps at the end of the line at slow, well beyond the 0.7 ps that `failure_tdc_sim_accuracy.md` found near zero.
