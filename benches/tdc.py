@@ -373,23 +373,19 @@ def front_edges(thresholds):
                   -(min(thresholds["negative"]) + APERTURE_GUESS_PS), direction=-1.0, stage=0)]
     edges += [Edge(f"positive bit {k}", "front", on_side(1, bit(k)), thresholds["positive"][k] + APERTURE_GUESS_PS,
                    stage=k) for k in range(FRONT_STAGES)]
+    edges += [Edge(f"negative bit {k}", "front", on_side(0, bit(k)), -(thresholds["negative"][k] + APERTURE_GUESS_PS),
+                   direction=-1.0, stage=k) for k in range(1, FRONT_STAGES)]
     return edges
 
 
-def line_edges(thresholds, step, offset, aperture):
-    """Edges of the later stages, guessed from the scout moved by offset and the profile, placed from their
-    taps with aperture."""
-    return [Edge(f"positive bit {k}", "full", on_side(1, bit(k)),
-                 thresholds["positive"][k] + offset + PROFILE_STEPS[k] * step, stage=k, aperture=aperture)
+def line_edges(side, thresholds, step, offset, aperture):
+    """Edges of one side's later stages, guessed from the scout moved by offset and the profile, placed
+    from their taps with aperture."""
+    sign, direction = (1, 1.0) if side == "positive" else (0, -1.0)
+    return [Edge(f"{side} bit {k}", "full", on_side(sign, bit(k)),
+                 direction * (thresholds[side][k] + offset + PROFILE_STEPS[k] * step), direction=direction,
+                 stage=k, aperture=aperture)
             for k in range(FRONT_STAGES, STAGES)]
-
-
-def full_scale_edge(guess):
-    """The negative full-scale edge, whose first round converts 1 ps around its guess."""
-    edge = Edge("negative full scale", "full", on_side(0, lambda reading: reading["count"] >= STAGES), guess,
-                direction=-1.0)
-    edge.guessed, edge.estimate, edge.fresh = True, -guess, True
-    return edge
 
 
 def main():
@@ -458,28 +454,23 @@ def main():
                 log(f"front check: {edge.name} {found.position():.2f} ps in the front end, {edge.position():.2f} ps in "
                     f"the whole converter, {found.position() - edge.position():+.2f} ps apart")
 
-        # Take the scout's offset and the samplers' common aperture from stages 1 to 3
-        bits = front[2:2 + FRONT_STAGES]
-        offset = float(np.mean([bits[k].position() - thresholds["positive"][k] for k in range(1, FRONT_STAGES)]))
-        aperture = float(np.mean([bits[k].position() - bits[k].estimate for k in range(1, FRONT_STAGES)
-                                  if bits[k].estimate is not None] or [0.0]))
-        log(f"edges lie {offset:+.2f} ps from the scout's taps, and samplers decide {aperture:+.2f} ps from the "
-            "crossing of their own taps")
+        # Take each side's offset from the scout and the samplers' common aperture from stages 1 to 3
+        # Each is kept in the side's own magnitude of input.
+        sides = {"positive": front[2:2 + FRONT_STAGES], "negative": [front[1]] + front[2 + FRONT_STAGES:]}
+        lines = []
+        for side, bits in sides.items():
+            offset = float(np.mean([abs(bits[k].position()) - thresholds[side][k] for k in range(1, FRONT_STAGES)]))
+            aperture = float(np.mean([abs(bits[k].position()) - bits[k].estimate for k in range(1, FRONT_STAGES)
+                                      if bits[k].estimate is not None] or [0.0]))
+            log(f"{side} edges lie {offset:+.2f} ps from the scout's taps, and samplers decide {aperture:+.2f} ps "
+                "from the crossing of their own taps")
+            lines += line_edges(side, thresholds, step, offset, aperture)
 
-        # Locate every later stage's threshold and the negative full scale in the whole converter
-        lines = line_edges(thresholds, step, offset, aperture)
+        # Locate every later stage's threshold on both sides in the whole converter
         scouted = [("full", reading["input"], reading) for reading in scout_readings]
         taken, rounds = locate(convert_round, lines, readings=scouted)
-        log(f"lines: {rounds} rounds; " + ", ".join(f"{edge.name} {edge.position():.2f}" for edge in lines))
-
-        # Locate the negative full scale from where the shift of count 1 puts it
-        # The scout's taps missed it by up to 15 ps, for the reason given for the lines above.
-        first = min(edge.position() for edge in bits + lines)
-        shift = front[1].position() + first
-        lines.append(full_scale_edge(shift - max(edge.position() for edge in bits + lines)))
-        _, more = locate(convert_round, lines[-1:], readings=taken, first_round=rounds + 1)
         tally.report("lines")
-        log(f"negative full scale: {more} rounds, {lines[-1].position():.2f} ps")
+        log(f"lines: {rounds} rounds; " + ", ".join(f"{edge.name} {edge.position():.2f}" for edge in lines))
 
         # Convert the sign points beyond full scale at the corners alone
         # The scout's own two conversions stand for the points at its input
@@ -492,20 +483,17 @@ def main():
         # Measure from the edges, placed by the median offset of the measured inputs
         kept = converter.kept
         measured = float(np.median([r["dt_ps"] - r["input"] for r in kept]))
-        flip, positive = front[0], bits + lines[:-1]
-        result, table = edge_figures(flip, positive, front[1], lines[-1], STAGES, offset_ps=measured)
-        log(f"negative full scale {lines[-1].position() + measured:.2f} ps, {result['shift_check_ps']:+.2f} ps from "
-            f"the shift of count 1")
-        if abs(result["shift_check_ps"]) > 2 * EDGE_TOLERANCE_PS:
-            raise TdcOutputError(f"the negative full scale lies {result['shift_check_ps']:+.2f} ps from the positive "
-                                 "edges moved by the shift of count 1")
+        flip = front[0]
+        positive = sides["positive"] + [edge for edge in lines if edge.direction > 0]
+        negative = sides["negative"] + [edge for edge in lines if edge.direction < 0]
+        result, table = edge_figures(flip, positive, negative, STAGES, offset_ps=measured)
         np.savetxt(os.path.join(folder, "edges.csv"), np.array(table), delimiter=",", fmt="%.4f", comments="",
                    header="level,low_ps,high_ps")
 
         # Check the sign of every conversion and the saturation beyond full scale
         low, high = flip.bracket()
         full_positive = max(edge.bracket()[1] for edge in positive)
-        full_negative = lines[-1].bracket()[0]
+        full_negative = min(edge.bracket()[0] for edge in negative)
         wrong = 0
         for reading in kept:
             value = reading["input"]

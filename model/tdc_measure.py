@@ -361,8 +361,9 @@ class Edge:
         # Place the edge from the taps of the conversion nearest to it
         # The lines' delays depend on which stages have decided, so only a lead taken near the edge
         # predicts it well.
+        # A conversion of the other side also has a lead at the stage, which says nothing of this side.
         lead = reading.get("lead")
-        if self.stage is not None and lead is not None and self.stage < len(lead) and np.isfinite(lead[self.stage]):
+        if self.stage is not None and u > 0 and lead is not None and self.stage < len(lead) and np.isfinite(lead[self.stage]):
             estimate = u - lead[self.stage] + self.aperture
             if abs(u - estimate) < self.nearest:
                 self.estimate, self.nearest, self.fresh = estimate, abs(u - estimate), True
@@ -456,17 +457,17 @@ def locate(convert, edges, tolerance_ps=EDGE_TOLERANCE_PS, rounds=ROUNDS, readin
     raise TdcOutputError(f"{', '.join(still)} still open after {rounds} rounds")
 
 
-def edge_figures(flip, positive, negative_first, negative_full, stages, offset_ps=0.0):
+def edge_figures(flip, positive, negative, stages, offset_ps=0.0):
     """Figures of the transfer from located edges.
 
-    flip is the sign flip's Edge, positive the Edges of every thermometer bit on the positive side,
-    negative_first and negative_full the Edges of count 1 and of full scale on the negative side,
-    all in programmed input ps, which offset_ps moves to the measured input. Every other negative edge
-    is a positive one moved by the shift between the two sides' count-1 edges, and full scale checks
-    that shift. Returns the figures and every code edge as (level, low, high) in ascending input,
-    level -20 to 20 with the flip at 0 and the measured negative full scale at -20.
+    flip is the sign flip's Edge, positive and negative the Edges of every thermometer bit on each
+    side, all in programmed input ps, which offset_ps moves to the measured input. The two sides pass
+    the same lines, but their stages are not placed by one shift: at slow, mid-line edges of the
+    negative side lay up to 2.5 ps from the positive ones moved by the shift of count 1, so each side's
+    bits are located on their own. Returns the figures and every code edge as (level, low, high) in
+    ascending input, level -20 to 20 with the flip at 0.
     """
-    edges = [flip, negative_first, negative_full] + list(positive)
+    edges = [flip] + list(positive) + list(negative)
     if not all(edge.located() for edge in edges):
         raise TdcOutputError("an edge was not located")
 
@@ -474,34 +475,26 @@ def edge_figures(flip, positive, negative_first, negative_full, stages, offset_p
         low, high = edge.bracket()
         return low + offset_ps, high + offset_ps
 
-    zero = flip.position() + offset_ps
-    brackets = sorted((moved(edge) for edge in positive), key=lambda pair: pair[0] + pair[1])
-    reversed_bits = sum(1 for edge in positive if edge.reversed)
-
-    # Place the negative side by the shift of count 1
-    first_low, first_high = moved(negative_first)
-    shift = 0.5 * (first_low + first_high) + 0.5 * (brackets[0][0] + brackets[0][1])
-    mirrored = [(shift - high, shift - low) for low, high in brackets]
-    mirrored[0] = (first_low, first_high)
-    predicted = 0.5 * (mirrored[-1][0] + mirrored[-1][1])
-    measured = negative_full.position() + offset_ps
-
     def middle(pair):
         return 0.5 * (pair[0] + pair[1])
 
-    # Distances from the flip, count 1 to full scale, with the measured negative full scale
-    positive_distance = np.array([middle(pair) - zero for pair in brackets])
-    negative_distance = np.array([zero - middle(pair) for pair in mirrored])
-    negative_distance[-1] = zero - measured
-    full_scale = {"positive": abs(middle(brackets[-1])), "negative": abs(measured)}
+    zero = flip.position() + offset_ps
+    above = sorted((moved(edge) for edge in positive), key=middle)
+    below = sorted((moved(edge) for edge in negative), key=middle, reverse=True)
+    reversed_bits = sum(1 for edge in list(positive) + list(negative) if edge.reversed)
+
+    # Distances from the flip, count 1 to full scale
+    positive_distance = np.array([middle(pair) - zero for pair in above])
+    negative_distance = np.array([zero - middle(pair) for pair in below])
+    full_scale = {"positive": abs(middle(above[-1])), "negative": abs(middle(below[-1]))}
     result = transfer_figures(zero, positive_distance, negative_distance, full_scale, stages)
     step = result["step_ps"]
 
     # Codes between neighbouring edges, each side from the flip to full scale
     flip_bracket = moved(flip)
     codes = []
-    for side in (brackets, [(-high, -low) for low, high in mirrored]):
-        bounds = [flip_bracket if side is brackets else (-flip_bracket[1], -flip_bracket[0])] + list(side)
+    for side in (above, [(-high, -low) for low, high in below]):
+        bounds = [flip_bracket if side is above else (-flip_bracket[1], -flip_bracket[0])] + list(side)
         for left, right in zip(bounds, bounds[1:]):
             codes.append((middle(right) - middle(left), right[0] - left[1]))
     widths = np.array([width for width, _ in codes]) / step
@@ -509,8 +502,7 @@ def edge_figures(flip, positive, negative_first, negative_full, stages, offset_p
     used = [edge.width() for edge in edges]
     result.update(missing_codes=int(missing), zero_pos_lsb=float(widths[0]), zero_neg_lsb=float(widths[stages]),
                   narrow_code_lsb=0.0 if missing else float(widths.min()), wide_code_lsb=float(widths.max()),
-                  edge_tol_ps=float(max(used)), width_codes=len(codes), shift_check_ps=float(measured - predicted),
-                  reversed_bits=int(reversed_bits))
-    table = [(-(k + 1), *pair) for k, pair in enumerate(mirrored[:-1])] + [(-stages, *moved(negative_full))]
-    table = table[::-1] + [(0, *flip_bracket)] + [(k + 1, *pair) for k, pair in enumerate(brackets)]
+                  edge_tol_ps=float(max(used)), width_codes=len(codes), reversed_bits=int(reversed_bits))
+    table = [(-(k + 1), *pair) for k, pair in enumerate(below)]
+    table = table[::-1] + [(0, *flip_bracket)] + [(k + 1, *pair) for k, pair in enumerate(above)]
     return result, table

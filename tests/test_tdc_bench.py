@@ -179,7 +179,8 @@ def test_sample_run_measures_every_code_without_sign_points(bench, tmp_path, mon
     assert figures["missing_codes"] == 0
     assert not any(name.startswith("sign") for name, _, _, _ in decks)
     whole = sum(len(inputs) for _, inputs, front, _ in decks if not front)
-    assert whole <= 4 * 17
+    # At most four whole-converter conversions for each later stage on each side
+    assert whole <= 4 * 2 * (bench.STAGES - bench.FRONT_STAGES)
 
 
 def test_mid_line_code_narrower_than_the_tolerance(bench, tmp_path, monkeypatch, capsys):

@@ -390,6 +390,8 @@ THRESHOLDS = np.array([8.0, 16.3, 23.6, 32.2, 40.0, 47.7, 56.1, 56.5, 71.9, 80.2
 POSITIVE_OFFSET = -1.5
 NEGATIVE_OFFSET = 2.0
 FLIP = 0.7
+# The negative side's stages sit apart from the positive side's by more than one shift, as at slow
+NEGATIVE_BEND = 2.5 * np.sin(np.linspace(0.0, np.pi, 20))
 
 
 def synthetic(thresholds=THRESHOLDS, reversed_bit=None):
@@ -399,7 +401,7 @@ def synthetic(thresholds=THRESHOLDS, reversed_bit=None):
     def reading(x):
         positive = x > FLIP
         lead = x + POSITIVE_OFFSET if positive else -x + NEGATIVE_OFFSET
-        therm = (lead > thresholds).astype(int)
+        therm = (lead > (thresholds if positive else thresholds + NEGATIVE_BEND)).astype(int)
         if reversed_bit is not None and positive and 30.0 < x < 31.0:
             therm[reversed_bit] = 1 - therm[reversed_bit]
         return {"count": int(therm.sum()), "sign": int(positive), "therm": therm}
@@ -411,51 +413,56 @@ def synthetic(thresholds=THRESHOLDS, reversed_bit=None):
     return convert, calls
 
 
+def negative_edge(k):
+    """Where the synthetic converter's negative bit k sets, in input ps."""
+    return -(THRESHOLDS[k] + NEGATIVE_BEND[k] - NEGATIVE_OFFSET)
+
+
 def transfer_edges(guess_error=2.3):
-    def bit(k):
-        return lambda r: r["sign"] == 1 and r["therm"][k] > 0
+    def bit(k, sign):
+        return lambda r: r["sign"] == sign and r["therm"][k] > 0
     flip = Edge("flip", "front", lambda r: r["sign"] > 0, 0.0, first_step=2.0)
-    first = Edge("negative count 1", "front", lambda r: r["sign"] == 0 and r["count"] >= 1,
-                 -(THRESHOLDS[0] - NEGATIVE_OFFSET) + guess_error, direction=-1.0)
-    bits = [Edge(f"bit {k}", "front" if k < 4 else "full", bit(k),
+    bits = [Edge(f"bit {k}", "front" if k < 4 else "full", bit(k, 1),
                  THRESHOLDS[k] - POSITIVE_OFFSET + guess_error * (-1) ** k) for k in range(STAGES)]
-    full = Edge("negative full scale", "full", lambda r: r["sign"] == 0 and r["count"] >= STAGES,
-                -(THRESHOLDS[-1] - NEGATIVE_OFFSET) - guess_error, direction=-1.0)
-    return flip, first, bits, full
+    negative = [Edge(f"negative bit {k}", "front" if k < 4 else "full", bit(k, 0),
+                     -(THRESHOLDS[k] - NEGATIVE_OFFSET) - guess_error * (-1) ** k, direction=-1.0)
+                for k in range(STAGES)]
+    return flip, bits, negative
 
 
 def test_edges_of_a_synthetic_converter_are_located():
     print("20 thresholds, side offsets -1.5 and +2.0 ps, sign flip at +0.7 ps, guesses 2.3 ps off")
     convert, calls = synthetic()
-    flip, first, bits, full = transfer_edges()
-    taken, rounds = locate(convert, [flip, first] + bits + [full])
+    flip, bits, negative = transfer_edges()
+    taken, rounds = locate(convert, [flip] + bits + negative)
     for k, edge in enumerate(bits):
         low, high = edge.bracket()
         assert high - low <= EDGE_TOLERANCE_PS + 1e-9
         assert low <= THRESHOLDS[k] - POSITIVE_OFFSET <= high, edge.name
     assert flip.bracket()[0] <= FLIP <= flip.bracket()[1]
-    assert first.bracket()[0] <= -(THRESHOLDS[0] - NEGATIVE_OFFSET) <= first.bracket()[1]
-    assert full.bracket()[0] <= -(THRESHOLDS[-1] - NEGATIVE_OFFSET) <= full.bracket()[1]
+    for k, edge in enumerate(negative):
+        low, high = edge.bracket()
+        assert high - low <= EDGE_TOLERANCE_PS + 1e-9
+        assert low <= negative_edge(k) <= high, edge.name
     assert len(taken) == sum(len(inputs) for _, _, inputs in calls)
     assert rounds <= 7
     for number, deck, inputs in calls:
         assert inputs == sorted(inputs)
         # Each deck converts at most one input for each of its open edges
-        assert len(inputs) <= (6 if deck == "front" else 17)
+        assert len(inputs) <= (2 * 6 if deck == "front" else 2 * 17)
 
 
 def test_synthetic_converter_gives_its_known_figures():
     print("figures of the synthetic converter from its located edges")
     convert, _ = synthetic()
-    flip, first, bits, full = transfer_edges()
-    locate(convert, [flip, first] + bits + [full])
-    result, table = edge_figures(flip, bits, first, full, STAGES)
+    flip, bits, negative = transfer_edges()
+    locate(convert, [flip] + bits + negative)
+    result, table = edge_figures(flip, bits, negative, STAGES)
     step = max((THRESHOLDS[-1] - THRESHOLDS[0]) / 19, (THRESHOLDS[-1] - THRESHOLDS[0]) / 19)
     assert result["step_ps"] == pytest.approx(step, abs=0.1)
     assert result["zero_pos_lsb"] == pytest.approx((THRESHOLDS[0] - POSITIVE_OFFSET - FLIP) / step, abs=0.1)
     assert result["zero_neg_lsb"] == pytest.approx((THRESHOLDS[0] - NEGATIVE_OFFSET + FLIP) / step, abs=0.1)
     assert result["range_ps"] == pytest.approx(THRESHOLDS[-1] - NEGATIVE_OFFSET, abs=0.5)
-    assert result["shift_check_ps"] == pytest.approx(0.0, abs=1.0)
     # The 0.4 ps code lies inside the tolerance: missing on both sides unless a reading fell on it, and narrow
     assert result["missing_codes"] in (0, 2)
     assert result["narrow_code_lsb"] < (0.4 + EDGE_TOLERANCE_PS) / step
@@ -466,7 +473,7 @@ def test_synthetic_converter_gives_its_known_figures():
     assert all(low < high for _, low, high in table)
     for level, low, high in table:
         if level < 0:
-            assert low - 1.0 <= -(THRESHOLDS[-level - 1] - NEGATIVE_OFFSET) <= high + 1.0, level
+            assert low <= negative_edge(-level - 1) <= high, level
         elif level > 0:
             assert low <= THRESHOLDS[level - 1] - POSITIVE_OFFSET <= high, level
 
@@ -476,9 +483,9 @@ def test_synthetic_converter_without_the_narrow_code():
     thresholds = THRESHOLDS.copy()
     thresholds[7] = 64.0
     convert, _ = synthetic(thresholds)
-    flip, first, bits, full = transfer_edges()
-    locate(convert, [flip, first] + bits + [full])
-    result, _ = edge_figures(flip, bits, first, full, STAGES)
+    flip, bits, negative = transfer_edges()
+    locate(convert, [flip] + bits + negative)
+    result, _ = edge_figures(flip, bits, negative, STAGES)
     assert result["missing_codes"] == 0
     assert result["narrow_code_lsb"] == pytest.approx(7.3 / result["step_ps"], abs=0.15)
 
