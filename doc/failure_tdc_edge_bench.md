@@ -20,4 +20,8 @@ With the done cell kept, the same deck still gave 42.34 ps at stage 4 (0.41 ps m
 
 ## The shift of count 1 does not place the negative side to 1 ps
 
-The bench places every negative code edge by moving the positive one by the shift between the two sides' count-1 edges, and checks the move at the negative full scale. At slow (run V of `doc/tdc.md`) the full scale agreed within 1.00 ps, but fresh whole-converter conversions put the negative edges of counts 7 and 9 at −79.5 and −98.5 ps, where the shift put them at −82.0 and −100.8 ps. The lines' pattern-dependent delays (first section) differ between the two sides in mid-line, so one shift cannot describe both. Fix, not yet made: locate every negative stage's edge in the same rounds as the positive ones, with its own taps, and drop the shift.
+The bench places every negative code edge by moving the positive one by the shift between the two sides' count-1 edges, and checks the move at the negative full scale. At slow (run V of `doc/tdc.md`) the full scale agreed within 1.00 ps, but fresh whole-converter conversions put the negative edges of counts 7 and 9 at −79.5 and −98.5 ps, where the shift put them at −82.0 and −100.8 ps. The lines' pattern-dependent delays (first section) differ between the two sides in mid-line, so one shift cannot describe both. Fix: every negative stage's edge is located in the same rounds as the positive ones, bits 1 to 3 in the front end and 4 to 19 in the lines, and the shift is dropped.
+
+## A tap lead from the other side
+
+With both sides in one deck, an edge first took its tap estimate from whichever conversion had the smallest lead at its stage. A conversion on the other side near its own threshold also has a small lead there, so positive edges were placed from negative conversions and the reverse, and the behavioural converter of `tests/test_tdc_bench.py` needed 155 whole-converter conversions for 32 edges instead of about 100. Fix: an edge takes estimates only from conversions on its own side of zero.

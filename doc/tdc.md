@@ -93,20 +93,22 @@ The stage has 24 transistors against 25 in the sense-amplifier stage that it rep
 
 ## Bench
 
-The `tdc` bench (`benches/tdc.py`) feeds the converter through kit inverters and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), where count is the number of ones among the 20 thermometer bits, so `done` does not enter it. Every code edge is then the threshold of one stage. Stage k reads one when START leads STOP at its own taps, which on the positive side happens above an input P_k, and on the negative side below −(P_k + D), where D is the difference of the two sides' front-end offsets. The bench locates each P_k on the positive side, and on the negative side only the sign flip, the count-1 edge and the full-scale edge. The shift between the two count-1 edges places every other negative edge, and the measured negative full scale checks it. At slow that shift missed mid-line negative edges by up to 2.5 ps while the full-scale check passed, so the negative side is not yet measured to the tolerance (see "Against the bench before").
+The `tdc` bench (`benches/tdc.py`) feeds the converter through kit inverters and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), where count is the number of ones among the 20 thermometer bits, so `done` does not enter it. Every code edge is then the threshold of one stage on one side. Stage k reads one when START leads STOP at its own taps, which on the positive side happens above an input P_k and on the negative side below −N_k. The bench locates every P_k and every N_k, so each run measures all 40 codes.
+
+The two sides pass the same lines, so N_k was first taken as P_k moved by the shift between the two count-1 edges. At slow that shift missed mid-line negative edges by up to 2.5 ps while the negative full scale still agreed with it to 1 ps (run V below), so each side's stages are now bisected on their own.
 
 ### Steps
 
 | Step | Deck | Located |
 |---|---|---|
 | scout | whole converter, ±300.25 ps, all 42 line taps saved | first guesses of every threshold, the step, the collision inputs |
-| front end | PFD, mutex, steering, pulse, precharge, stages 0 to 4 | sign flip, negative count-1 edge, positive bits 0 to 3 |
-| lines | whole converter, all taps saved | positive bits 4 to 19, then the negative full scale |
+| front end | PFD, mutex, steering, pulse, precharge, stages 0 to 4 | sign flip, bits 0 to 3 on both sides |
+| lines | whole converter, all taps saved | bits 4 to 19 on both sides |
 | sign points | whole converter, corners only | saturation and sign from the full scale out to ±3.9 ns |
 
 Each edge is bracketed to 1 ps (`EDGE_TOLERANCE_PS`), with the bracket's middle as the edge. A round converts the next inputs of every open edge of one deck, in ascending order, after a warm-up conversion at −30.25 ps, and every conversion of a deck narrows every edge of that deck. An edge's first input is its guess. After that, the lead of START over STOP at the edge's own taps in the conversion nearest to it places the edge (the input minus the lead, plus the samplers' aperture), and the next round converts 1 ps around that place. Where that misses, the bracket is widened in doubling steps and then halved. The edges and the decks use `trtol=0.35` (`failure_tdc_sim_accuracy.md`), and only the sign points and the collision scan use `trtol=1`.
 
-The guesses come from the scout, whose conversions also count as sign points. The scout's taps alone place the later stages up to 1.4 steps too high, because a stage that has just decided loads its taps otherwise than one that decided long before, so the bench moves them by a share of the step for each stage (`PROFILE_STEPS`, from the first runs at the three corners). Only the tap lead taken near an edge is trusted (`failure_tdc_edge_bench.md`). The negative full scale is guessed where the shift of count 1 puts it. If the measured one lies more than 2 ps from there, the run fails, because the shift would not then describe the converter.
+The guesses come from the scout, whose conversions also count as sign points. The scout's taps alone place the later stages up to 1.4 steps too high, because a stage that has just decided loads its taps otherwise than one that decided long before, so the bench moves them by a share of the step for each stage (`PROFILE_STEPS`, from the first runs at the three corners). Only the tap lead taken near an edge, in a conversion of the edge's own side, is trusted (`failure_tdc_edge_bench.md`). Each side's guesses are moved by the offset that its own stages 1 to 3 show in the front end.
 
 ### Front-end deck
 
@@ -196,6 +198,6 @@ Run V's 41 signed code edges at slow lie within 1 ps of run U's in 24 cases, and
 | count 17 | 184.50 | 182.74 | count 17 at 183.25 ps |
 | count 18 | 200.50 | 194.20 | count 18 from 194.25 to 201.25 ps, count 17 at 193.25 ps |
 
-On the negative side the same deck read count 9 at −98.25 ps and count 6 at −79.25 ps and 7 at −80.25 ps, so there run U's edges (−98.5 and −79.5 ps) are right and run V's (−100.8 and −82.0 ps) lie 2.3 and 2.5 ps too far out. Run V places the negative edges by moving the positive ones by the shift of count 1, and that shift is not constant along the line to 1 ps at slow: it holds at count 1 and at full scale (+1.00 ps), which is all the bench checks, and misses by up to 2.5 ps in mid-line. The negative side's codes in run V are therefore not measured to the 1 ps tolerance, and the bench must locate every negative stage's edge as it does the positive ones (about 40 more whole-converter conversions a run) before its figures stand. That change is not made yet.
+On the negative side the same deck read count 9 at −98.25 ps and count 6 at −79.25 ps and 7 at −80.25 ps, so there run U's edges (−98.5 and −79.5 ps) are right and run V's (−100.8 and −82.0 ps) lie 2.3 and 2.5 ps too far out. Run V places the negative edges by moving the positive ones by the shift of count 1, and that shift is not constant along the line to 1 ps at slow: it holds at count 1 and at full scale (+1.00 ps), which is all the bench checks, and misses by up to 2.5 ps in mid-line. The negative side's codes in run V are therefore not measured to the 1 ps tolerance, and the bench now locates every negative stage's edge as it does the positive ones.
 
 Run U bisected only between the points of its coarse ramp, which ran at `trtol=1`, and that ramp read count 17 at 200.25 ps and count 1 at 8.25 ps. Its edges and the figures built on them (0.54 narrowest code at slow in runs T and U) carry the coarse ramp's error, which reaches 6 ps at the end of the line at slow, well beyond the 0.7 ps that `failure_tdc_sim_accuracy.md` found near zero.
