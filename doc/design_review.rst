@@ -398,3 +398,106 @@ answers (BR1 to BR4, AR3) are listed with the review's own (Z1 to Z7).
      - No extra stage and no fixed START delay. The samplers have zero aperture by construction,
        and the edges are steered through identical gates.
      - ``tdc`` bench zero-code widths at every corner and sample.
+
+Review of the steered converter and the quiet bias
+--------------------------------------------------
+
+The converter with the steering cell and static samplers, the DCO's tail filter with its bypass
+switch, the bias bench and the sequencer's WAIT state were reviewed by two reviewers with no part
+in them, who read the schematics, benches, logic and notes and ran short decks of their own. The
+table keeps each item with what the design carries now. "Open" items are not built yet and stay
+with the loop's bandwidth, phase-noise and bias work that comes next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - In lock the detector is a sign, so the bandwidth follows the bang steps over the jitter at
+       the detector; a 1 ps tone reads it low, and slow misses 2.2 MHz as the loop runs.
+     - breaks ``loop_bw`` at slow
+     - Open. Bandwidth and peaking from small signals, and the bang steps retuned, are not built
+       yet. ``model`` still takes them from a 1 ps tone.
+     - Not covered yet.
+   * - CR2
+     - For inputs within about 10 fs of balance at −40 °C no grant had come when the PFD dropped
+       ``up`` and ``dn``, and a runt grant could launch pulses that die in the lines.
+     - full-scale kick in lock
+     - The PFD's reset starts from (up·dn)·(g_up + g_dn), so no request is withdrawn before its
+       grant (``kdc_tdc_pfd``, ``doc/failure_tdc_reset_before_grant.md``). The count comes from
+       the thermometer alone (CR3), so a conversion that dies in the lines reads the stages it
+       passed. ``doc/tdc.md`` holds the front end across the flip from 30 ps to 1 fs at slow,
+       −40 °C and 105 °C and corrects how much input sees the mutex.
+     - ``make mutex`` (``benches/mutex.py``, outside CI, recorded in ``doc/tdc.md``); logic bench
+       case with a runt conversion.
+   * - CR3
+     - STOP leaves the line about 2.9 ns after the later edge, so some input beyond full scale
+       always put ``done`` on the capture edge, and the decode read ``done``.
+     - a failed conversion on every die
+     - The logic, the loop bench, the spur bench and the ``tdc`` bench decode sign·(count + ½)
+       from the thermometer alone. ``done`` is the status bit ``STATUS.TDC_DONE`` behind a
+       two-flop synchroniser. ``failed_conversions`` counts thermometer and sign outputs only,
+       and ``done_midlevel`` is printed beside it.
+     - ``tdc_failed`` and ``tdc_failed_mismatch``; ``make tdc-collision`` at slow (every 5 ps
+       across the collision, recorded in ``doc/tdc.md``); logic bench case with ``done`` moving at
+       the capture edge. The collision scan at fast, 105 °C and 1.14 V was not run.
+   * - CR4
+     - The width rows saw 4 to 6 of the 40 codes in a mismatch sample, and the bench cost about
+       200 of the run's CPU-minutes.
+     - bench passes a bad die
+     - Every code edge is one stage's threshold on one side. The bench bisects each stage's bit
+       on both sides, the zero region and stages 0 to 3 in a front-end deck cut from the product
+       netlist, the rest in the whole converter, each from the tap lead of the nearest conversion.
+       Every corner and sample measures all 40 codes. The review's shortcut (the negative side
+       from the shift of count 1) missed mid-line edges by 2.5 ps at slow, so it was not kept
+       (``doc/failure_tdc_edge_bench.md``). The bench's cost stays over the 100 CPU-minutes that
+       the review asked for.
+     - ``tdc`` bench at every corner and sample; comparison with the bench before at slow in
+       ``doc/tdc.md``. The comparison on sample 8 and a ``make tdc-scan`` of one sample were not
+       run.
+   * - CR5
+     - Per zero code at slow the START−STOP offset has a spread of about half a step, so about one
+       zero code in six falls under half a step.
+     - zero codes below half a step on one die in six
+     - Open. Two vernier lines fed straight from ``up`` and ``dn`` are not built; the mismatch
+       rows stay pending with their attempts (``doc/failure_tdc_zero_mismatch.md``).
+     - Not covered yet.
+   * - CR6
+     - The supply pushing is left out of ``pn_1mhz_dbc``.
+     - ``dco_pn`` holds only on a noiseless supply
+     - Open.
+     - Not covered yet.
+   * - CR7
+     - Every short deck starts with the tail gate about 5 mV off its in-lock value.
+     - every short deck off the in-lock state
+     - Open.
+     - Not covered yet.
+   * - CR8
+     - WAIT's time-out set ``BAND_FAIL`` on a good die whose supply rose 5 µs after ENABLE, and
+       one bit stood for a dead DCO and for no band.
+     - false ``BAND_FAIL``
+     - WAIT has no time-out of its own. 32768 cycles without a reading that proves a divider edge
+       set ``DCO_DEAD``. SETTLE counts its returns to BAND, and the fourth in a row sets
+       ``SETTLE_FAIL`` (BR13).
+     - logic bench cases with the DCO starting 5 µs and 100 µs after ENABLE and with a DCO that
+       never settles.
+   * - CR9
+     - Manual mode kept the bias filter bypassed, so open-loop phase noise could not be measured.
+     - open-loop noise not measurable on silicon
+     - In manual mode ``bias_fast`` falls after the 128-cycle wait (``doc/logic.md``).
+     - logic bench case for manual mode.
+   * - CR10
+     - The whole run took 92.8 minutes, set by the fast ``loop`` run, whose transistor check
+       stopped and was solved again.
+     - CI past 60 minutes
+     - The ``loop`` bench runs its settling and check chains side by side when it has two cores,
+       but ``signoff`` gives a command bench one core and has no setting for more, so in CI they
+       still run one after another (pending row ``loop_two_cores``). The cause of the fast
+       check's stop was not found in eight hand-run variants
+       (``doc/failure_loop_check_timestep.md``), and the retry ladder stays.
+     - The README's CPU table from the whole clean-clone run.
