@@ -155,19 +155,17 @@ In lock the phase error is well below one TDC step, so the TDC reads ±½ step i
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. A coarse ramp is simulated first, every 6 ps (three quarters of the step where that is more, at most 8 ps) from beyond the negative full scale to beyond the positive one, with single points out to ±3.9 ns for the sign at the three corners. The code edges are then located by bisection in rounds: every round converts the midpoints of all open brackets, in ascending order, until each bracket is at most 1 ps wide (three rounds), and a bracket whose ends differ by more than one code is split until each part holds one change. At a corner every code edge inside the range is located, so the zero codes and the narrowest and widest codes are measured on every code. In a mismatch sample the sign flip, the edges of codes 0 and ±1 on both sides, the two full-scale edges and every bracket that could hide a code are located, and the widths are taken over the codes whose two edges were located (`width_codes` says how many). A code is missing when no input inside the range produced it, with every bracket that could hide it split to 1 ps. Every deck starts with two warm-up conversions, and the samplers precharge before every conversion, so no conversion depends on the one before it.
+The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), with count the number of ones among the 20 thermometer bits, as the logic decodes it, so `done` takes no part. Every code edge is then one stage's threshold on one side, and the bench bisects each of the 40 to 1 ps: the sign flip and stages 0 to 3 of both sides in a front-end deck (PFD to stage 4) that it cuts from the product netlist at run time, and stages 4 to 19 of both sides in the whole converter. A scout conversion a side at ±300.25 ps gives the first guesses from the lead of START over STOP at each stage's taps, and later guesses come from the taps of the conversion nearest to the edge. Every corner and every mismatch sample measures all 40 codes. The three corners also convert single points out to ±3.9 ns for the sign. The edge decks use `trtol=0.35` (`doc/failure_tdc_sim_accuracy.md`). The design of the bench and its checks against the bench before are in `doc/tdc.md`.
 
-A conversion with any thermometer, sign or done output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`), over every conversion that the run makes, and its bits are read at vdd/2 for the other figures. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to the first edge of count 1 on each side, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest stretches of one code between two located edges; all four are shares of the mean step. A code read in two stretches gives two stretches, so a transfer that is not monotonic shows as a narrow one. The bisection decks use `trtol=0.35` and the coarse ramp `trtol=1`: with `trtol=1` the simulated START−STOP difference scattered by about ±0.7 ps from one input to the next, enough to put a stretch of the wrong code inside a 1 ps bracket, and at 0.35 it moves smoothly with the input, for about 1.5 times the CPU a conversion (`doc/failure_tdc_sim_accuracy.md`). `make tdc-scan CORNER=slow` converts every 1 ps input of the range at one corner, and `make tdc-scan CORNER=slow SEED=n` of a mismatch sample (with the samples before it, which signoff runs alongside), for a check of the bisection outside CI.
+A conversion with a thermometer or sign output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`). `done_midlevel` counts the same for `done`, which no longer changes the code and is bounded by no row. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to each side's count-1 edge, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest of the 40 codes. All four are shares of the step. `make tdc-scan` converts every 1 ps input of the range, `make tdc-collision` converts every 5 ps across the inputs where STOP leaves the line at the capture edge, and `make mutex` runs the front end across the sign flip from 30 ps down to 1 fs at slow, −40 °C and 105 °C, all outside CI.
 
-
-The bench was also run once outside CI at the block's crossings (run T, same revision, `--at temp=-40` and `--at temp=105 --at vdd=1.14`):
+The crossings below are those of run T, made with the bench and decode before this one (`--at temp=-40` and `--at temp=105 --at vdd=1.14`). They were not run again with the grant-gated reset and this bench:
 
 | Crossing | Step | Missing codes | Range | Sign errors | Zero codes below / above | Narrowest / widest | Failed conversions | Conversion time |
 |---|---|---|---|---|---|---|---|---|
 | slow, −40 °C | 10.64 ps | 0 | 210.3 ps | 0 | 1.15 / 1.07 | 0.66 / 1.56 (misses `tdc_code_wide`) | 0 | 2.83 ns |
-| fast, 105 °C, 1.14 V | 7.93 ps | 0 | 158.5 ps | 0 | 1.04 / 1.23 | 0.85 / 1.23 | 1 (done at 0.78 vdd at +2000 ps, beyond full scale) | 1.98 ns |
+| fast, 105 °C, 1.14 V | 7.93 ps | 0 | 158.5 ps | 0 | 1.04 / 1.23 | 0.85 / 1.23 | 1 (`done` at 0.78 vdd at +2000 ps, which no longer counts) | 1.98 ns |
 
-In run T a corner run converted 215 to 231 inputs for 1762 to 1842 CPU-s and a mismatch sample 100 to 109 inputs for 545 to 748 CPU-s, so the bench's 13 runs took 201 CPU-minutes, against 177 in run R. The edges at the tighter time step cost most of it. A sample's widths are taken over the codes 0 and ±1, whose both edges it locates (`width_codes` 4 to 6).
 ## The pair width
 
 The `model` bench sweeps the pair width with the tail mirror fed from `kdc_bias` through the filter, as every other DCO deck is: five widths from 0.55 to 1.25 times the schematic's, one after another at 50 time steps a cycle, each retuned to 3.75 GHz with the DCO's own banks and loaded by the real clock buffer. The bias generator's current does not depend on the pair width, so the sweep holds the tail reference constant, which is the reference paper's condition ("Optimizing MOSFET Channel Width for Low Phase Noise in LC Oscillators", section III), while the tail current itself follows the bias generator over the corners. The bank bits are static in this sweep, so bench sources hold them. The phase noise of each point at 1 MHz is estimated from 20 charge kicks of 100 fC in one transient (the impulse sensitivity of the tank nodes) and from `.noise` of each pair device at 16 bias points of the cycle, combined with the equivalent noise current (a+b)/2 of the complementary pair (same paper, section IV). These are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. N and R of PN(W) = N·√W + R/W are fitted by least squares in linear units.
@@ -196,8 +194,8 @@ The width therefore follows the start-up rule: the smallest width whose negative
 | `kdc_bias` | `bias/` | reference current from a kit resistor, start-up, output mirror into the DCO's tail diode (1.97 to 3.41 mA in the tail over the corners) |
 | `kdc_clkbuf` | `clkbuf/` | AC-coupled self-biased input stage on both tank nodes, tapered chain into 150 fF at `clk_adc`, a separate tap for the divider |
 | `kdc_div` | `div/` | TSPC ÷2, TSPC ÷3 and a static ÷5 of kit cells, all with reset |
-| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, a mutual-exclusion latch whose one decision holds the sign and steers the delayed edges into START and STOP through identical gates, 20 vernier stages of 24 transistors whose precharged latches hold their decisions until a precharge after the capture edge, done latch (`doc/tdc.md`) |
-| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer with a bias wait and the filter switch, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
+| `kdc_tdc` | `tdc/` | PFD of kit flip-flops with a reset delay, a mutual-exclusion latch whose one decision holds the sign and steers the delayed edges into START and STOP through identical gates, 20 vernier stages of 24 transistors whose precharged latches hold their decisions until a precharge after the capture edge, done latch for status; the PFD's reset waits for the mutex's grant (`doc/tdc.md`) |
+| `kdc_ctrl` | `rtl/` | capture on the falling reference edge, retiming, mid-rise decode of the thermometer alone, PI filter with fixed half-step steps and a sigma-delta tracking code, start-up sequencer with a bias wait, the filter switch and the `DCO_DEAD` and `SETTLE_FAIL` flags, band search, acquisition, gain and ratio calibration, drift tracking, lock and loss-of-lock detection, APB registers (`doc/logic.md`) |
 
 Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xschem/`. Block tops and the loop level (`pll/kdc_pll.spice`) are hand-written SPICE. The loop logic runs inside ngspice through `d_cosim` with Icarus (`pll/kdc_cosim.sv`), in the logic's preset mode. The register map is one table, `regs/kdc_regs.csv`, from which `make regs` (`regs/gen_regs.tcl`) generates `rtl/kdc_regs_pkg.sv`, `sw/kdc_regs.h` and `model/kdc_regs.py`. The phase-domain model is `model/plant.py` (DCO, divider and TDC) and `model/pll_model.py` (the loop with the logic's arithmetic), described in `doc/model.md`.
 
