@@ -20,6 +20,7 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
 - R: the `.ci/run` of revision 12558de on a clean clone with an empty HOME (66.1 minutes, SIGNOFF OPEN, 33 of 40 items met).
+- W: the `.ci/run` of revision 55ea9da on a clean clone with an empty HOME (90.2 minutes, 670 CPU-minutes, SIGNOFF FAIL only because the pending row `tdc_zero_neg_mismatch` had nothing under it any more; the row was then removed, and every other failing item was pending). The `dco`, `clkbuf`, `div` and `bias` designs did not change, and their rows below still name run R.
 - T: the `tdc` bench of revision 762523b alone, `signoff sim signoff/kudriftclock.toml tdc --corner C --samples 0` at typ and fast and `--corner slow --samples 10` at slow, each in a clone of its own, sharing one 8-core machine. The converter's figures of the `model`, `loop` and `spur` rows below are still those of run R, made with the converter before the steering cell; the `.ci/run` of this revision measures them again.
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
@@ -32,41 +33,41 @@ Every figure below comes from transistor-level schematics in ngspice (no block i
 | PN(W) fit error | ≤ 1.5 dB | 4.23 dB (4.04 / 1.17 / 4.23 at typ / slow / fast) | fast | `model` | R | missed |
 | Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | R | missed |
 | Design width against the rule | ≤ 10 % | 2.4 % | slow | `model` | R | met |
-| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.35 / 1.34 / 1.17 MHz | typ / slow / fast | `model` | R | met |
-| Loop peaking (model) | ≤ 2 dB | 1.23 dB (1.18 / 1.17 / 1.23) | fast | `model` | R | met |
-| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.42 ps (0.29 / 0.24 / 0.42) | fast | `model` | R | met |
-| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | R | met |
-| Peak phase error in that ramp (model) | ≤ 20 ps | 6.7 / 2.7 / 7.4 ps | typ / slow / fast | `model` | R | met |
-| Lock from cold start, bias wait included (model, stretch) | ≤ 3 µs | 8.94 µs (8.92 / 8.82 / 8.94) | fast | `model` | R | missed, gates nothing |
-| TDC step | ≤ 15 ps | 11.16 ps (8.13 / 11.16 / 6.24) | slow | `tdc` | T | met |
-| TDC missing codes | 0 | 0 | every corner | `tdc` | T | met |
-| TDC range | ≥ 80 ps | 124.7 ps | fast | `tdc` | T | met |
-| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | T | met |
-| TDC START/STOP skew | printed | −1.36 / −0.45 / −1.64 ps | typ / slow / fast | `tdc` | T | printed |
-| TDC zero code below / above the sign flip (project rows) | ≥ 0.5 step | 0.99 / 0.99 steps (1.11 / 1.02 typ, 1.08 / 1.20 fast) | slow | `tdc` | T | met |
-| TDC narrowest / widest code inside the range (project rows) | ≥ 0.5 / ≤ 1.5 step | 0.54 / 1.43 steps (0.83 / 1.29 typ, 0.72 / 1.20 fast) | slow | `tdc` | T | met |
-| TDC failed conversions (project row) | 0 | 1 (done at 0.78 vdd at +1000 ps, beyond full scale; 0 at typ and fast) | slow | `tdc` | T | missed |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 12.53 ps (sample 4) | slow | `tdc` | T | met |
-| TDC missing codes, 10 mismatch samples | 0 | 1 (−17.5 in sample 8; 0 in the other nine) | slow | `tdc` | T | missed |
-| TDC zero codes, 10 mismatch samples (project rows) | ≥ 0.5 step | 0.19 below (sample 8), 0.16 above (sample 4) | slow | `tdc` | T | missed |
-| TDC narrowest / widest located code, 10 mismatch samples (project rows) | ≥ 0.5 / ≤ 1.5 step | 0 (sample 8) / 2.81 (sample 7) | slow | `tdc` | T | missed |
-| TDC failed conversions, 10 mismatch samples (project row) | 0 | 0 | slow | `tdc` | T | met |
+| Loop bandwidth, 1 ps input, quantised loop (model) | 1.0 to 2.2 MHz | 1.35 / 1.34 / 1.17 MHz | typ / slow / fast | `model` | W | met |
+| Loop peaking (model) | ≤ 2 dB | 1.23 dB (1.17 / 1.16 / 1.23) | fast | `model` | W | met |
+| Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.42 ps (0.29 / 0.24 / 0.42) | fast | `model` | W | met |
+| Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | W | met |
+| Peak phase error in that ramp (model) | ≤ 20 ps | 6.6 / 5.0 / 7.8 ps | typ / slow / fast | `model` | W | met |
+| Lock from cold start, bias wait included (model, stretch) | ≤ 3 µs | 9.42 µs (8.26 / 7.95 / 9.42) | fast | `model` | W | missed, gates nothing |
+| TDC step | ≤ 15 ps | 11.03 ps (8.04 / 11.03 / 6.25) | slow | `tdc` | W | met |
+| TDC missing codes | 0 | 0 | every corner | `tdc` | W | met |
+| TDC range | ≥ 80 ps | 124.8 ps | fast | `tdc` | W | met |
+| TDC sign errors beyond full scale | 0 | 0 | every corner | `tdc` | W | met |
+| TDC START/STOP skew | printed | −1.87 / −2.68 / −1.40 ps | typ / slow / fast | `tdc` | W | printed |
+| TDC zero code below / above the sign flip (project rows) | ≥ 0.5 step | 1.04 / 1.22 steps (1.06 / 1.24 slow, 1.12 / 1.22 fast) | typ | `tdc` | W | met |
+| TDC narrowest / widest code inside the range (project rows) | ≥ 0.5 / ≤ 1.5 step | 0.78 / 1.30 steps (0.78 / 1.24 typ, 0.84 / 1.24 slow, 0.82 / 1.30 fast) | every corner | `tdc` | W | met |
+| TDC failed conversions, thermometer and sign (project row) | 0 | 0 | every corner | `tdc` | W | met |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.09 ps (sample 10) | slow | `tdc` | W | met |
+| TDC missing codes, 10 mismatch samples | 0 | 2 (sample 7; 1 in sample 3, 0 in the other eight) | slow | `tdc` | W | missed |
+| TDC zero codes, 10 mismatch samples (project rows) | ≥ 0.5 step | 0.54 below (sample 10, met), 0.099 above (sample 6, missed) | slow | `tdc` | W | missed above |
+| TDC narrowest / widest of all 40 codes, 10 mismatch samples (project rows) | ≥ 0.5 / ≤ 1.5 step | 0 (samples 3 and 7) / 2.17 (sample 5) | slow | `tdc` | W | missed |
+| TDC failed conversions, 10 mismatch samples (project row) | 0 | 0 | slow | `tdc` | W | met |
 | Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | R | met |
 | ADC clock duty cycle into 150 fF, buffer on the DCO's tank | 45 to 55 % | 50.67 % (50.05 / 49.36 / 50.67) | fast | `clkbuf` | R | met |
 | ADC clock duty cycle, 10 mismatch samples (project row) | 45 to 55 % | 46.12 % (sample 5; 46.12 to 52.20) | slow | `clkbuf` | R | met |
 | ADC clock rise time, 20 to 80 % | ≤ 50 ps | 29.6 ps | slow | `clkbuf` | R | met |
 | Tail current settled within 0.6 % after the supply ramp (project row) | ≤ 1.0 µs | 0.35 µs (0.08 / 0.35 / 0.05) | slow, −40 °C | `bias` | R | met |
-| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −51.2 dBc (−52.2 / −51.2 / −51.3) | slow | `spur` | R | met |
-| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 12.7 ps | typ | `loop` | R | met |
-| Lock at every corner, same figure | ≤ 20 ps | 12.7 / 11.0 / 8.4 ps | typ / slow / fast | `loop` | R | met |
-| Start error of the settling run | ≥ 50 ps | 65.5 / 71.9 / 61.3 ps | typ / slow / fast | `loop` | R | met |
-| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | R | met |
-| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | R | met |
-| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.90 mW (6.29 / 10.05 at slow / fast) | typ | `loop` | R | met |
-| Phase error at the transistor check's first compared edge | printed | 11.0 / 8.5 / 11.0 ps | typ / slow / fast | `loop` | R | printed |
-| Largest phase error of the transistor check's ten cycles | printed | 30.8 / 26.1 / 42.4 ps | typ / slow / fast | `loop` | R | printed |
-| Model against transistors on the phase step | ≤ 20 % | 6.1 / 7.9 / 7.0 % | typ / slow / fast | `loop` | R | met |
-| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 38, 0 | Icarus | `logic` | R | met |
+| Reference spur (TDC and DCO bench, measured DCO gain) | ≤ −40 dBc | −52.9 dBc (−53.1 / −53.2 / −52.9) | fast | `spur` | W | met |
+| Lock at typical, peak error over the last 40 cycles (settling run) | ≤ 20 ps | 13.1 ps | typ | `loop` | W | met |
+| Lock at every corner, same figure | ≤ 20 ps | 13.1 / 16.8 / 12.4 ps | typ / slow / fast | `loop` | W | met |
+| Start error of the settling run | ≥ 50 ps | 64.9 / 71.3 / 61.0 ps | typ / slow / fast | `loop` | W | met |
+| Divider periods not 30 DCO cycles (transistor check) | 0 | 0 | every corner | `loop` | W | met |
+| Corrections of the wrong sign (transistor check) | 0 | 0 | every corner | `loop` | W | met |
+| Supply power in lock, clock buffer included (transistor check) | ≤ 90 mW | 7.90 mW (6.29 / 10.02 at slow / fast) | typ | `loop` | W | met |
+| Phase error at the transistor check's first compared edge | printed | 11.0 / 8.4 / 7.8 ps | typ / slow / fast | `loop` | W | printed |
+| Largest phase error of the transistor check's ten cycles | printed | 28.4 / 32.8 / 28.7 ps | typ / slow / fast | `loop` | W | printed |
+| Model against transistors on the phase step | ≤ 20 % | 7.7 / 8.9 / 2.3 % | typ / slow / fast | `loop` | W | met |
+| Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 50, 0 | Icarus | `logic` | W | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
 The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −306.3 / −290.9 / −303.6 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −126.1 / −94.9 / +65.7 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner, all its parts included. Gain calibration measured G0 = 0.063 / 0.042 / 0.089 and set α = 14/16, 21/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.114 ps from the TDC, 0.177 ps from the tracking bank, 0.352 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). The DCO's part grew from 0.164 ps at fast, because the DCO's phase noise there now holds the tail, bias and filter parts (−106.4 dBc/Hz against −111.0 for the pair alone). Ratio calibration leaves the phase 12.6 / 25.2 / 6.5 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. The cold start takes 8.8 to 8.9 µs, because the sequencer's own counts, the bias wait of 128 divider edges among them, add up to about 1100 reference cycles (`doc/model.md`).
@@ -118,21 +119,21 @@ make test
 
 `.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts up to 36 of the configuration's 48 bench runs at once (`signoff run -j 36`) and lets them share the eight cores. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run R took 66.1 minutes of wall time on 8 cores, of which `signoff run` took 65.9, and ended SIGNOFF OPEN. Its bench runs used 463 CPU-minutes, printed by each run as `cpu_s`:
+Run W took 90.2 minutes of wall time on 8 cores, of which `signoff run` took 89.7, and used 670 CPU-minutes (user and system time of the whole `.ci/run`). Each bench run prints its own `cpu_s`:
 
-| Bench | Runs | CPU-minutes, run R | Longest run (CPU-minutes) |
+| Bench | Runs | CPU-minutes, run W | Longest run (CPU-minutes) |
 |---|---|---|---|
-| `tdc` | 3 corners and 10 mismatch samples | 177.2 | 16.8 |
-| `loop` | 3 | 146.5 | 59.9 |
-| `model` | 3 | 70.6 | 24.2 |
-| `dco` | 6 | 28.5 | 5.5 |
-| `spur` | 3 | 17.2 | 6.0 |
-| `clkbuf` | 3 corners and 10 mismatch samples | 12.8 | 1.2 |
-| `div` | 3 | 7.8 | 3.3 |
-| `logic` | 1 | 2.2 | 2.2 |
-| `bias` | 3 | 0.4 | 0.1 |
+| `tdc` | 3 corners and 10 mismatch samples | 351.2 | 33.9 |
+| `loop` | 3 | 155.8 | 54.3 |
+| `model` | 3 | 78.7 | 27.1 |
+| `dco` | 6 | 31.8 | |
+| `spur` | 3 | 24.5 | 11.3 |
+| `clkbuf` | 3 corners and 10 mismatch samples | 13.9 | |
+| `div` | 3 | 8.8 | |
+| `logic` | 1 | 2.9 | 2.9 |
+| `bias` | 3 | 0.4 | |
 
-The 60 minutes that a CI run may take are missed by 6.1 minutes, and the 30 that CI aims at are far off. The fast `loop` run ended last: its transistor check stopped with "Timestep too small" and was solved again one level more carefully, which added about 20 CPU-minutes to the run that sets the wall time. Run Q, the same `.ci/run` of 5f2a6e5 (the revision before the loop bench counted its frequency on the oscillator), took 62.9 minutes and 490 CPU-minutes with no stopped deck. Every figure of its `model`, `dco`, `tdc`, `spur`, `div`, `clkbuf` and `bias` runs equals run R's to the last digit. Against run O the clock buffer's runs on the real tank and its ten samples add about 10 CPU-minutes and the bias bench 0.4; the model bench's tail parts did not show in its total. The same decks run 20 to 30 % slower in a whole run than alone, and the machine's own speed moves by about a tenth from run to run. Most of the time goes into evaluating the kit's PSP transistors (`doc/failure_tdc_deck_cost.md`, `doc/failure_ci_bench_time.md`); the converter with fewer transistors that the zero-code fix needs is the next large saving.
+The 60 minutes that a CI run may take are missed by 30 minutes. The `tdc` bench now bisects all 40 code edges of every corner and mismatch sample (132 to 178 conversions a run at 8 to 11 CPU-s each), which costs more than the bench before it measured with four to six codes a sample, and the `tdc` runs, niced under the loop and model runs, ended last. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`).
 
 ## How the loop is signed off
 
