@@ -70,7 +70,7 @@ Every figure below comes from transistor-level schematics in ngspice (no block i
 | Logic bench failures, cases, unknown outputs | 0, ≥ 6, 0 | 0, 50, 0 | Icarus | `logic` | W | met |
 | OpenROAD flow of the logic | slack ≥ 0, no violation | not built | | `flow` | | open |
 
-The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −306.3 / −290.9 / −303.6 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −126.1 / −94.9 / +65.7 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner, all its parts included. Gain calibration measured G0 = 0.063 / 0.042 / 0.089 and set α = 14/16, 21/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.114 ps from the TDC, 0.177 ps from the tracking bank, 0.352 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). The DCO's part grew from 0.164 ps at fast, because the DCO's phase noise there now holds the tail, bias and filter parts (−106.4 dBc/Hz against −111.0 for the pair alone). Ratio calibration leaves the phase 12.6 / 25.2 / 6.5 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. The cold start takes 8.8 to 8.9 µs, because the sequencer's own counts, the bias wait of 128 divider edges among them, add up to about 1100 reference cycles (`doc/model.md`).
+The figures in this paragraph are run R's, made before the grant-gated reset (run W measured `loop_tdc_step_ps` 7.68 / 10.04 / 6.06 ps). The model rows come from the loop model with each corner's own DCO gains, TDC transfer and heating drift (`loop_kfine_khz` −306.3 / −290.9 / −303.6 kHz, `loop_tdc_step_ps` 7.36 / 9.49 / 6.26 ps, `drift_khz_per_c` −126.1 / −94.9 / +65.7 at typ / slow / fast, from the `model` bench) and the DCO phase noise of the corner, all its parts included. Gain calibration measured G0 = 0.063 / 0.042 / 0.089 and set α = 14/16, 21/16 and 10/16. Jitter and phase noise are estimates from simulated sensitivities and device noise. The jitter parts at fast are 0.114 ps from the TDC, 0.177 ps from the tracking bank, 0.352 ps from the DCO and 0.096 ps from the reference floor (−150 dBc/Hz, stated). The DCO's part grew from 0.164 ps at fast, because the DCO's phase noise there now holds the tail, bias and filter parts (−106.4 dBc/Hz against −111.0 for the pair alone). Ratio calibration leaves the phase 12.6 / 25.2 / 6.5 ps off as it ends (`ratiocal_exit_error_ps`), and TRACK pulls that in before the ramp starts. The cold start takes 8.8 to 8.9 µs, because the sequencer's own counts, the bias wait of 128 divider edges among them, add up to about 1100 reference cycles (`doc/model.md`).
 
 The settling runs entered two TDC steps of lock at cycles 39, 44 and 30 (typ, slow, fast), so the last 40 of their 90 cycles are held. No start-phase run moved the acquisition bank, because the bench now counts the loop's frequency on the oscillator's edges; with the divider's first period, which starts from a late first edge, it had read the loop up to 21 MHz high at slow and moved the bank twice (`doc/failure_loop_first_divider_period.md`). The model follows the settling run within 6.1 / 7.9 / 7.0 % of the step. It drops the reading of the first compared edge, as the logic does after the divider's release, and reads the converter through its measured transfer. With the mean step instead, the model had settled faster than the transistor converter allows, because that converter's first code is two to four steps wide (21.5 / 30.1 / 15.2 % in an earlier run, `doc/failure_model_loop_tdc_transfer.md`).
 
