@@ -270,7 +270,7 @@ class Converter:
         self.tally.report(phase)
 
 
-# Read the lead of START over STOP at each stage's taps
+# Read START's lead over STOP at each stage's taps
 
 def leads(waves, vdd, conversions):
     """Lead (ps) of START over STOP at the outputs of each stage whose taps the deck saved, a row a conversion."""

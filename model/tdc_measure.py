@@ -330,8 +330,8 @@ class Edge:
     true above it (below and above in direction * input). Every conversion of the same deck
     narrows the bracket. A false reading above a true one marks the output reversed.
 
-    An edge set by one stage's sampler (stage) also reads the lead of START over STOP at that
-    stage's taps (reading["lead"], ps), which places the edge at the input minus the lead plus the
+    An edge set by one stage's sampler (stage) also reads START's lead over STOP at that
+    stage's taps (reading["lead"], ps), which places the edge at the input minus that lead plus the
     samplers' common aperture. The next round then converts a bracket of the tolerance around it.
     """
 

@@ -4,15 +4,15 @@ The `tdc` bench locates every code edge as one stage's threshold, in a whole-con
 
 ## The scout's taps do not place the later stages
 
-The first version predicted every stage's threshold from one conversion a side at ±60.25 ps, as that input minus the lead of START over STOP at the stage's taps. At typ the located edges of stages 0 to 4 lay 2.2 ps above the prediction, but stage 10 lay 7 ps and stage 19 10 ps below it, and the negative full scale 15 ps below. Every stage then needed four to eight conversions instead of two, and the typical run took 1304 CPU-s (`signoff sim ... tdc --corner typ --samples 0`, first version).
+The first version predicted every stage's threshold from one conversion a side at ±60.25 ps, as that input minus START's lead over STOP at the stage's taps. At typ the located edges of stages 0 to 4 lay 2.2 ps above the prediction, but stage 10 lay 7 ps and stage 19 10 ps below it, and the negative full scale 15 ps below. Every stage then needed four to eight conversions instead of two, and the typical run took 1304 CPU-s (`signoff sim ... tdc --corner typ --samples 0`, first version).
 
 Cause: the lines' delays depend on which stages have decided. In the conversion at 60 ps STOP has passed START by stage 7, so the later stages decide for STOP, while at each stage's own edge every stage before it has decided for START. A scout at ±300.25 ps, where every stage decides for START, moved the error but did not remove it: at typ its predictions lay 4 ps below the edges of stages 0 to 4 and 7.5 ps above those of stages 12 to 19.
 
-Fix: the whole-converter decks save the 42 taps of every conversion, and an edge is placed from the lead at its own taps in the conversion nearest to it, where the stages before it are in the state that the edge sees. In a typical deck with inputs 2.25 ps above and 2.75 ps below five known edges, the edge placed this way lay within −0.8 to +1.1 ps of the bisected one. The next round converts 1 ps around that place. The scout at ±300.25 ps still gives the first guesses, moved by the offset that stages 1 to 3 show in the front end, and its two conversions count as sign points.
+Fix: the whole-converter decks save the 42 taps of every conversion, and an edge is placed from START's lead at its own taps in the conversion nearest to it, where the stages before it are in the state that the edge sees. In a typical deck with inputs 2.25 ps above and 2.75 ps below five known edges, the edge placed this way lay within −0.8 to +1.1 ps of the bisected one. The next round converts 1 ps around that place. The scout at ±300.25 ps still gives the first guesses, moved by the offset that stages 1 to 3 show in the front end, and its two conversions count as sign points.
 
 ## Removing the done cell gave the front end another die
 
-The kit draws each device's mismatch (`agauss`) in the order in which ngspice expands the instances. The done cell comes before the precharge cell and the stages in `kdc_tdc`, so a front end without it gave every later device another draw. In a slow mismatch deck (seed 8, hand-run) the lead of START over STOP at stage 4 was 41.93 ps in the whole converter and 35.39 ps in that front end. The front end now keeps the done cell in place, with its inputs tied low, and keeps every instance before the cut in its order.
+The kit draws each device's mismatch (`agauss`) in the order in which ngspice expands the instances. The done cell comes before the precharge cell and the stages in `kdc_tdc`, so a front end without it gave every later device another draw. In a slow mismatch deck (seed 8, hand-run) START's lead over STOP at stage 4 was 41.93 ps in the whole converter and 35.39 ps in that front end. The front end now keeps the done cell in place, with its inputs tied low, and keeps every instance before the cut in its order.
 
 ## The precharge load reaches the reference edge
 
