@@ -106,7 +106,7 @@ The two sides pass the same lines, so N_k was first taken as P_k moved by the sh
 | lines | whole converter, all taps saved | bits 4 to 19 on both sides |
 | sign points | whole converter, corners only | saturation and sign from the full scale out to ±3.9 ns |
 
-Each edge is bracketed to 1 ps (`EDGE_TOLERANCE_PS`), with the bracket's middle as the edge. A round converts the next inputs of every open edge of one deck, in ascending order, after a warm-up conversion at −30.25 ps, and every conversion of a deck narrows every edge of that deck. An edge's first input is its guess. After that, START's lead over STOP at the edge's own taps in the conversion nearest to it places the edge (the input minus the lead, plus the samplers' aperture), and the next round converts 1 ps around that place. Where that misses, the bracket is widened in doubling steps and then halved. The edges and the decks use `trtol=0.35` (`failure_tdc_sim_accuracy.md`), and only the sign points and the collision scan use `trtol=1`.
+Each edge is bracketed to 1 ps (`EDGE_TOLERANCE_PS`), with the bracket's middle as the edge. A round converts the next inputs of every open edge of one deck, in ascending order, after a warm-up conversion at −30.25 ps, and every conversion of a deck narrows every edge of that deck. An edge's first input is its guess. After that, START's lead over STOP at the edge's own taps in the conversion nearest to it places the edge (the input minus that lead, plus the samplers' aperture), and the next round converts 1 ps around that place. Where that misses, the bracket is widened in doubling steps and then halved. The edges and the decks use `trtol=0.35` (`failure_tdc_sim_accuracy.md`), and only the sign points and the collision scan use `trtol=1`.
 
 The guesses come from the scout, whose conversions also count as sign points. The scout's taps alone place the later stages up to 1.4 steps too high, because a stage that has just decided loads its taps otherwise than one that decided long before, so the bench moves them by a share of the step for each stage (`PROFILE_STEPS`, from the first runs at the three corners). Only the tap lead taken near an edge, in a conversion of the edge's own side, is trusted (`failure_tdc_edge_bench.md`). Each side's guesses are moved by the offset that its own stages 1 to 3 show in the front end.
 
