@@ -20,7 +20,7 @@ kudriftclock is an integer-N all-digital PLL for IHP SG13G2 that multiplies a 12
 Every figure below comes from transistor-level schematics in ngspice (no block is drawn yet) or from the phase-domain model with parameters that the same bench measured on those schematics at the corner. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner. "Worst" is the worst value over the runs that the row covers, and `signoff/pending` lists each row that is not met. The Run column names the run that made the figure:
 
 - R: the `.ci/run` of revision 12558de on a clean clone with an empty HOME (66.1 minutes, SIGNOFF OPEN, 33 of 40 items met).
-- W: the `.ci/run` of revision 55ea9da on a clean clone with an empty HOME (90.2 minutes, 670 CPU-minutes, SIGNOFF FAIL only because the pending row `tdc_zero_neg_mismatch` had nothing under it any more; the row was then removed, and every other failing item was pending). The `dco`, `clkbuf`, `div` and `bias` designs did not change, and their rows below still name run R.
+- W: the `.ci/run` of revision b06ac02 on a clean clone with an empty HOME (90.2 minutes, 670 CPU-minutes, SIGNOFF FAIL only because the pending row `tdc_zero_neg_mismatch` had nothing under it any more; the row was then removed, and every other failing item was pending). The `dco`, `clkbuf`, `div` and `bias` designs did not change, and their rows below still name run R.
 - T: the `tdc` bench of revision 762523b alone, `signoff sim signoff/kudriftclock.toml tdc --corner C --samples 0` at typ and fast and `--corner slow --samples 10` at slow, each in a clone of its own, sharing one 8-core machine. The converter's figures of the `model`, `loop` and `spur` rows below are still those of run R, made with the converter before the steering cell; the `.ci/run` of this revision measures them again.
 
 | Figure | Specification | Worst | Where | Bench | Run | Status |
