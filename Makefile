@@ -13,7 +13,7 @@ RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rt
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl sw test typ logic regs flow width-sweep tdc-scan tdc-collision tdc-front-check mutex sampler plots dco-layout dco-drc clean
+.PHONY: all netlists rtl sw test typ logic regs flow width-sweep tdc-scan tdc-collision tdc-front-check mutex sampler plots dco-layout dco-drc crossings-passives clean
 
 all: netlists rtl sw dco-layout
 
@@ -92,6 +92,12 @@ SCAN_SAMPLES = $(shell echo $(SEEDS) 2 | tr ' ' '\n' | sort -n | tail -n 1)
 tdc-scan: all
 	TDC_SCAN="$(if $(SEEDS),$(SEEDS),corner)" signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) \
 		--samples $(if $(SEEDS),$(SCAN_SAMPLES),0)
+
+# Run the loop, model and spur benches with the passives of the other process corner, outside CI
+# signoff's --at sets no passive corner, so tests/cases/crossing_passives.toml adds the two crossings as corners.
+crossings-passives: all
+	signoff sim -j 6 --out build/signoff/passives tests/cases/crossing_passives.toml loop model spur \
+		--corner ss_bcs,ff_wcs --samples 0
 
 # Run the converter's front end across the sign flip at slow, -40 and 105 C, outside CI
 # The decks take the slow corner's header from a signoff run, so a short bias run makes one first.

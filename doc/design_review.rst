@@ -518,3 +518,105 @@ with the loop's bandwidth, phase-noise and bias work that comes next.
        (``doc/failure_loop_check_timestep.md``), and the retry ladder stays.
      - The README's CPU table from the whole clean-clone run (run Z: 98.0 minutes, 718
        CPU-minutes, no loop check stopped, CI still past 60 minutes, pending row ``ci_time``).
+
+Review of the in-lock gain servo
+--------------------------------
+
+The design of the in-lock gain servo (``doc/gain_servo.md``, first version) was reviewed before
+it was built, by a reviewer with no part in it who was given only the requirements and the design.
+The reviewer worked each case by hand and with a behavioural model of its own, written from the
+design text (a reference-cycle loop with a DCO random walk of 0.15 ps a cycle, white detector noise
+of 0.14 to 0.8 ps for floors of −160 to −145 dBc/Hz, a TDC step of 8 ps, the first-order
+sigma-delta, the LFSR and the update as written, fixed seeds, about 3 CPU-minutes). Every number
+below comes from that review, not from a run of the project. The second version of the design
+carries each fix. Nothing of the servo is built yet, so no run covers any item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - GS1
+     - The correction opposes the dither, so the sum of u(n + 2)·d(n) is negative. As written, G
+       stepped up in every window and reached its end after 18 windows on a normal die.
+     - ``GAIN_LIMIT`` and no lock on every die
+     - A = −Σ u(n + L)·d(n). A case on a normal die checks the settled G.
+     - Not built yet.
+   * - GS2
+     - The lag of 2 was asserted. At a true latency of 1, a bank word half a cycle late and a
+       latency of 3, the lag-2 estimate read 0.87 to 0.91, 0.50 to 0.53 and 0.02 of the true gain.
+     - bandwidth of 2.2 to 6 MHz, or G at its end
+     - Lag 3 by default (``SERVO.LAG``, 2 to 4), which read 0.89 to 1.02 of the true gain over
+       the same four cases. A model case compares the estimate with an independent phase probe.
+     - Not built yet.
+   * - GS3
+     - λ* = 77/1024 gives 1.87 MHz, not 1.5, with latency 2 and the bang path's integral share.
+     - 2.2 MHz within 18 %
+     - λ* = 62/1024 (1.50 MHz). The limits of 1.0 and 2.2 MHz lie at λ = 0.040 and 0.0875.
+     - Not built yet.
+   * - GS4
+     - G also scaled the slope that gain calibration set, so on a die with no zero code
+       (G = 8/128) a frequency step of two tracking steps gave 94 ps of phase error and four steps
+       352 ps, a cycle slip.
+     - breaks ``ramp_error`` and lock on a weak die
+     - G scales the bang steps and the count-1 step only. The slope beyond count 1 stays as
+       calibrated.
+     - Not built yet.
+   * - GS5
+     - For count-1 readings the integral share was ``BETA``/(64·``ALPHA`` + ``BETA``), 1/33 to
+       1/65, not 1/132: 2.34 MHz and 1.98 dB of peaking at ``ALPHA`` = 8/16.
+     - bandwidth and peaking on a weak die
+     - The count-1 integrator step is 1/128 of its proportional step.
+     - Not built yet.
+   * - GS6
+     - With 7 fractional bits G/64 rounds up to one LSB below G = 64/128, 12.5 to 19 % steps; G
+       wandered from 6 to 11 around 8 on a die with no zero code.
+     - bandwidth moving by ±40 % on a weak die
+     - G has 12 fractional bits.
+     - Not built yet.
+   * - GS7
+     - The estimate's scatter grows with G (about 35 % at the −145 dBc/Hz floor), and the G/8
+       gear ended 0.78 to 1.67 times off target, 2.2 ms to recover at G/64.
+     - bandwidth over 3 MHz for milliseconds
+     - The step halves at every reversal of the comparison, from G/8 to G/64.
+     - Not built yet.
+   * - GS8
+     - A window is 65.5 µs and the gear 1.6 ms, and G returned to 1.0 at every entry into
+       TRACK, so LOCK came while the loop still ran at G = 1, and the transistor check and the
+       model could not share a gain.
+     - bandwidth off target after every relock
+     - G is kept across TRACK entries and reset only by ``rst_n`` or ``ENABLE``;
+       ``SERVO_SETTLED`` shows when it holds; the transistor check and the model's phase-step
+       comparison run with the servo disabled at G = 1.
+     - Not built yet.
+   * - GS9
+     - G moves once a window, so "4096 cycles at an end" held on the first clamping window; a
+       stuck sign left the end now and then by the m-sequence's scatter and let LOCK return on a
+       dead converter.
+     - false LOCK on a dead converter
+     - ``GAIN_LIMIT`` sets at two window ends in a row at an end, is write-1-to-clear and holds
+       LOCK low until cleared.
+     - Not built yet.
+   * - GS10
+     - A dither or target of 0 let G random-walk without bound; clearing ``ENABLE`` stepped G back
+       to 1.0 at once, a 16-fold gain step on a weak die.
+     - loop gain lost or stepped
+     - G holds with the servo disabled or with a zero target or dither.
+     - Not built yet.
+   * - GS11
+     - Points left to the implementer: the drift trigger on the integrator, lock on a die that
+       reads only ±3, the units of ``ALPHA``, how the integrator's new fraction enters the sum,
+       the register names, and when the update happens.
+     - implementation guesses
+     - Each is stated in the second version.
+     - Not built yet.
+
+The review confirmed that the estimate has no bias from the sigma-delta residue or the integral
+path at the right lag (0.96 to 0.99 of the true gain over 2.46 million cycles), that the dither adds
+about 0.125 ps rms in quadrature and tones of about −85 dBc, that the LFSR is maximal, that the
+32-bit correlator cannot overflow, and that a ramp of 10 °C/ms alone, with temperature
+coefficients of 100 to 300 ppm/°C that the reviewer assumed, stays under 7.5 ps at every G it tried.

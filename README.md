@@ -176,9 +176,10 @@ Each `[[fault]]` in `signoff/kudriftclock.toml` and `signoff/kdc_dco.toml` is a 
 |---|---|---|---|
 | `logic_decode_sign` | the TDC decode gives the phase error the wrong sign | `logic_bench` | 43 of the 50 logic cases failed (no lock, `BAND_FAIL` set); the seven that passed expect no lock or test the bias filter alone; 77 CPU-s |
 | `bias_startup_gate` | the start-up kick device of `kdc_bias_core` takes its gate from `x` instead of `z` | `bias_settle` | 1.07 µs at typ (over 1.0 µs); at slow and −40 °C the bias never started; 0.23 µs at fast. In run Z the bench stopped at slow, and `signoff` counts a run with no value as an error, not as the row going from pass to fail, so the fault was not caught. The bench now reports a bias that never starts as unsettled for the whole 5 µs closed window, a lower bound (`signoff sim ... bias --corner slow` on the faulted copy: 5 µs, missed; on the product: 0.347 µs, met); the `.ci/run` of revision f7c2961 counted it as caught |
+| `fine_bank_length` | the tracking bank's two-finger devices are 1.3 µm long instead of 0.13 µm | `ref_spur`, whose figure is the loop model's tracking pattern on the K_fine and TDC step that the `spur` bench measures on the transistors | K_fine −2092 / −1627 / −2174 kHz at typ / slow / fast, about seven times the product's; the model's gain calibration ends at its bound (`pattern_cal_fail` 1) and the pattern's worst tone is +11.7 / +8.9 / +12.2 dBc, missed at every corner without a stopped run (`signoff sim signoff/kudriftclock.toml spur --corner typ`, then `--corner slow,fast`, on a patched copy of revision 8893cbf, schematic, 308 / 330 / 361 CPU-s). The same slip with the width 3 µm instead of 0.3 µm gave K_fine −887 kHz and −42.5 dBc at typ, still met, so the length slip was taken |
 | `layout_pair_drain_via` | the right half of each cross-coupled pair has no via3 from its drain bar to the `outn` trunk | `lvs` of `signoff/kdc_dco.toml` | caught in run D: the patched copy's `lvs` fails, 9 s |
 
-The hand runs were `signoff run signoff/kudriftclock.toml --only faults` on revision 79450c1 with these entries added, stopped after the faulted runs had finished, because without a whole run beside it that command also repeats the clean run of every bench. The planted fault that must move a model row is not built yet (`signoff/pending`).
+The hand runs were `signoff run signoff/kudriftclock.toml --only faults` on revision 79450c1 with these entries added, stopped after the faulted runs had finished, because without a whole run beside it that command also repeats the clean run of every bench. The fault `fine_bank_length` moves a row of the model: in the product the `spur` row's worst tone is the model's tracking pattern, 24 and 26 dB above the tones coupled through the supply in the runs with the passives of the other corner, so a wrong tracking step reaches the row through the model's loop. The rows of the `model` bench itself are not used, because a fault reruns its bench at every corner, 80 to 90 CPU-minutes.
 
 ## The loop filter in lock
 
@@ -271,6 +272,7 @@ Leaf cells are xschem schematics, netlisted by `make netlists` into `build/xsche
 
 - `doc/datasheet.md` is the datasheet for users of the PLL: pins, registers, operating conditions, results, bring-up and known limitations.
 - `doc/design_review.rst` lists the faults found in the plan, in the built loop and in the filtered bias, their fixes and the runs that cover them.
+- `doc/gain_servo.md` is the reviewed design of an in-lock gain servo that would hold the bandwidth against the detector's noise, K_fine and a weak converter. It is not built.
 - `doc/dco_layout.md` describes the DCO's layout (`make dco-layout`, `make dco-drc`), its extraction and the extracted block's frequencies against the schematic's, with `doc/kdc_dco_layout.png`.
 - `doc/tdc.md` describes the converter, its bench and the sampler's resolution near balance (`make sampler`).
 - `doc/logic.md` describes the logic's ports, states, filter and registers, and `doc/model.md` the loop model, its equations and the spur bench.

@@ -85,3 +85,17 @@ What was looked at and not taken:
 The run's CPU time is still mostly the evaluation of the kit's PSP transistors. Any further large saving needs fewer transistor evaluations in the converter.
 
 Run P, the clean-clone `.ci/run` of 037384a, which changes only how a stopped loop deck is solved again, took 57.8 minutes and 453 CPU-minutes (`tdc` 176, `loop` 147, `model` 68) and gave the same figures as run O to the last digit. No deck stopped in either run.
+
+## Seventh pass: the floor of the converter bench
+
+Since run P the converter gained the steering cell and the mutex, and the `tdc` bench now locates every code edge of every run, both sides of every stage, to 1 ps (`tdc.md`). Run K, the clean-clone `.ci/run` of 6d1ad1b, took 109.9 minutes and 812 CPU-minutes, of which `tdc` took 395. The landing CI of 8893cbf passed in 102 minutes.
+
+Where the time goes, from hand-run copies of the bench's deck writer on revision 8893cbf (schematic, slow corner header, the deck `benches/tdc_sweep.sp`, nothing else running on the machine):
+
+- A deck of a warm-up and six conversions took 54.5 to 59.4 CPU-s (3046 accepted and 1158 rejected time points, 16317 iterations). ngspice's `rusage all` gave 58.2 of its 62.8 s of analysis as device evaluation (matrix load), so the solver and the time-step control hold only a tenth of the run.
+- The same deck with `vntol=1e-5 abstol=1e-10`, `vntol=1e-4 abstol=1e-9`, `newtrunc` or `itl4=20` took 51.6 to 53.1 CPU-s against 54.5 for the unchanged deck in the same batch, within the scatter. `method=gear` took 76.2, the sparse solver 66.4 and `chgtol=1e-15` 107.9. `reltol=2e-3` took 44.0 and `trtol=1` 39.7, but they moved START−STOP by up to 0.73 and 0.92 ps against the input, which the 1 ps edges cannot take (`failure_tdc_sim_accuracy.md`). Every variant read the same codes.
+- A deck of a warm-up and seven conversions cut after stage 4, 8, 12 and 16 (the front-end cut of the bench, `front_end_netlist`) took 27.1, 36.7, 47.9 and 58.1 CPU-s against 68.7 for the whole converter, five decks at once. A stage adds about 2.6 CPU-s to such a deck, the rest of the converter about 16.
+
+What a run needs: each of the 32 line edges takes at least three whole-converter conversions (the guess, then 1 ps around the place that the taps give), and in the runs of the crossings the lines took 105 to 128 conversions with their warm-ups. The front end adds about 30 conversions at a third of the cost, and the scout three. At 8.5 CPU-s a conversion on a quiet machine that is about 15 CPU-minutes a run, or 200 CPU-minutes for the three corners and ten samples before the corners' sign points, and a whole run adds 20 to 30 % for sharing the machine. Locating each line edge in a deck cut after its group of four stages would save at most about a fifth of the lines, less each round's extra warm-ups, and it does not convert as the whole converter does: in slow mismatch sample 4 a deck cut after stage 8 and the whole converter, each a warm-up and six conversions at ±50.25, ±70.25 and ±95.25 ps, gave START's lead over STOP at the same taps up to 0.63 ps apart (already at stage 1) and read 8 against 7 at +70.25 ps, where stage 7 saw a lead of 1.19 against 0.55 ps. That is more than half the 1 ps tolerance, so the cut was not taken.
+
+So the bench cannot come within 100 CPU-minutes while every sample measures every code of both sides to 1 ps with this simulator and this converter: that needs fewer transistor evaluations, or fewer edges measured in CI. `ci_time` stays in `signoff/pending`.
