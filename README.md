@@ -226,14 +226,24 @@ Each block's bench also ran once, outside CI, where the specification's ranges c
 | `spur` | fast, 105 °C, 1.14 V | reference spur −49.6 dBc at 4.95 MHz | met |
 | `loop` | slow, −40 °C | locked at cycle 26, hold error 15.6 ps, start error 72.2 ps, model within 7.6 %, 0 count and 0 sign errors, 6.31 mW, `careful` 0, transistor check started 542.9 ps from lock | met |
 | `loop` | fast, 105 °C, 1.14 V | locked at cycle 25, hold error 10.9 ps, start error 64.6 ps, model within 3.4 %, 0 count and 0 sign errors, 8.16 mW, `careful` 0, transistor check started 4.7 ps off | met |
+| `model` | slow transistors, fast passives, 105 °C, 1.14 V | phase noise −109.44 dBc/Hz at 1 MHz, bandwidth 0.95 / 1.15 MHz at −40 / 105 °C, peaking 1.23 dB, jitter 0.33 ps, ramp error 5.23 ps with 0 slips, lock from cold start 16.47 µs, design width 28.1 % from the rule | `loop_bw` missed (0.95 MHz at −40 °C), `pn_fit` (4.21 dB) and `coldstart_stretch` (stretch) missed, `pn_min_inside` with no value |
+| `model` | fast transistors, slow passives, −40 °C, 1.26 V | phase noise −109.80 dBc/Hz at 1 MHz, bandwidth 1.91 / 1.63 MHz at −40 / 105 °C, peaking 0.92 dB, jitter 0.34 ps, ramp error 6.94 ps with 0 slips, lock from cold start 17.13 µs | met, except `pn_fit` (2.80 dB) and `coldstart_stretch` (stretch) missed and `pn_min_inside` and `pn_width` with no value |
+| `spur` | slow transistors, fast passives | reference spur −55.2 dBc at 7.13 MHz, K_fine −261.7 kHz | met |
+| `spur` | fast transistors, slow passives | reference spur −51.2 dBc at 16.85 MHz, K_fine −353.2 kHz | met |
+| `loop` | slow transistors, fast passives | locked at cycle 23, hold error 16.9 ps, start error 71.9 ps, model within 7.5 %, 0 count and 0 sign errors, 7.26 mW, `careful` 0, transistor check started 10.2 ps off | met |
+| `loop` | fast transistors, slow passives | locked at cycle 23, hold error 10.5 ps, start error 61.2 ps, model within 3.5 %, 0 count and 0 sign errors, 8.73 mW, `careful` 2 (the transistor check stopped once and was solved again), transistor check started 13.3 ps off | met |
 
-Every row of the `tdc`, `dco`, `bias`, `div` and `clkbuf` benches holds at these crossings except `tdc_failed` at slow and −40 °C, which is listed in `signoff/pending`. Three figures have less room than at the corners. The lowest frequency of the slow transistors with the fast passives is 3.653 GHz, 47 MHz under the 3.70 GHz limit. The open-start offset there is −9.4 MHz at −40 °C, so the loop's acquisition sees a larger jump when the filter switch opens than at any corner. The clock buffer at slow and −40 °C needs more than 0.25 V a side from the tank, which gives it 0.72 V. The `loop`, `model` and `spur` benches ran at the slow and the fast crossing only, not with the passives of the other corner.
+Every row of the `tdc`, `dco`, `bias`, `div` and `clkbuf` benches holds at these crossings except `tdc_failed` at slow and −40 °C, which is listed in `signoff/pending`. Three figures have less room than at the corners. The lowest frequency of the slow transistors with the fast passives is 3.653 GHz, 47 MHz under the 3.70 GHz limit. The open-start offset there is −9.4 MHz at −40 °C, so the loop's acquisition sees a larger jump when the filter switch opens than at any corner. The clock buffer at slow and −40 °C needs more than 0.25 V a side from the tank, which gives it 0.72 V.
 
 The `loop`, `model` and `spur` runs used the same two commands on revision 1494adc, one simulator each, in two clones. The `loop` and `spur` figures are from the schematic. The `model` figures are from the loop model with parameters that the same run measured on the schematic, and its phase noise comes from the schematic's width sweep and noise decks. The `loop` bench took 41.3 CPU-minutes at each crossing, the `model` bench 20.3 at slow and 24.8 at fast, and the `spur` bench 5.4 and 5.1.
 
 The `loop` and `spur` rows hold at both crossings. The `model` bench misses `pn_fit` at the fast crossing with 3.74 dB, as it does at typ and fast, and meets it at slow with 1.04 dB. It gives no `pn_min_inside` at either crossing, because the fitted curve has no minimum (R = 0), as at every corner. At the fast crossing it gives no `pn_width` either, because the smallest swept width already starts with a ratio of 3.01, which puts the start-up width below the sweep. The specification binds `pn_width` at the slow corner only, where this run meets it with 2.76 %. The stretch row `coldstart_stretch` reads 16.37 µs at slow and 16.84 µs at fast (2046 and 2105 reference cycles). Run Z read 9.35 µs at the corners on an earlier revision, and the corners were not run again on this one, so these runs do not separate the crossing from the revision.
 
 At slow and −40 °C the transistor check of the `loop` bench did not start in lock. Its first compared divider edge came 542.9 ps before the reference edge, about two oscillator periods away from the start phase that the bench predicted, where the corners in run Z started 8.4 to 11.0 ps off. Over the ten cycles the largest error was 550.9 ps, and the loop had pulled it in to 493 ps by the last cycle, with every count and sign right. The settling run at the same crossing locked at cycle 26 and held 15.6 ps. No row binds the check's phase error, and its cause is not separated. At the fast crossing the check started 4.7 ps off and stayed within 13.7 ps.
+
+The passives of the other corner ran through `make crossings-passives` on revision 8893cbf: `tests/cases/crossing_passives.toml` adds two corners to the models configuration, the slow transistors at 1.14 V and 105 °C with the fast corner's resistors, capacitors and coil (`ss_bcs`), and the fast transistors at 1.26 V and −40 °C with the slow corner's (`ff_wcs`), and `signoff sim` ran the `loop`, `model` and `spur` benches at both, six runs side by side beside other work. The `loop` runs took 45.1 and 65.9 CPU-minutes, the `model` runs 26.6 and 23.8 and the `spur` runs 6.3 and 5.7. The `loop` and `spur` figures are from the schematic, and the `model` figures from the loop model with parameters that the same run measured on the schematic.
+
+Every `loop` and `spur` row holds there. The `model` bench misses `loop_bw` with the slow transistors and the fast passives: at −40 °C the loop runs at 0.95 MHz against the specification's 1.0 to 2.2 MHz. There the tracking step is −193.5 kHz at −40 °C (−233.6 kHz at 105 °C), against −253 to −344 kHz at the corners' temperature ends, so the bank gives the loop less gain than at any corner. The same bench gives 1.91 MHz with the fast transistors and the slow passives, so the fixed bang steps cannot be moved to take both crossings with margin. The in-lock gain servo of `doc/gain_servo.md` holds the loop's gain near zero to a target instead. Its design has been reviewed but it is not built, and the miss is listed in `signoff/pending`. The width rule differs from the design width by 28.1 % with the fast passives, where the better coil needs less transconductance to start. The specification binds that row at the slow corner only.
 
 ## The pair width
 
