@@ -86,12 +86,14 @@ width-sweep: all
 
 # Convert every 1 ps input over the TDC's range at one corner, or in the mismatch samples SEEDS, outside CI
 # signoff draws two samples or more and always runs the corner too, so SEEDS="3 7" draws samples 1 to 7.
-# Every run that TDC_SCAN does not name stops at once and is reported as failed.
+# Every run that TDC_SCAN does not name stops at once and is reported as failed. The scans run under
+# tests/cases/tdc_scan.toml, which triples the time-outs (doc/failure_tdc_scan_time_limit.md).
 SEEDS ?= $(SEED)
+SCAN_JOBS ?= 4
 SCAN_SAMPLES = $(shell echo $(SEEDS) 2 | tr ' ' '\n' | sort -n | tail -n 1)
 tdc-scan: all
-	TDC_SCAN="$(if $(SEEDS),$(SEEDS),corner)" signoff sim signoff/kudriftclock.toml tdc --corner $(CORNER) \
-		--samples $(if $(SEEDS),$(SCAN_SAMPLES),0)
+	TDC_SCAN="$(if $(SEEDS),$(SEEDS),corner)" signoff sim -j $(SCAN_JOBS) tests/cases/tdc_scan.toml tdc \
+		--corner $(CORNER) --samples $(if $(SEEDS),$(SCAN_SAMPLES),0)
 
 # Run the loop, model and spur benches with the passives of the other process corner, outside CI
 # signoff's --at sets no passive corner, so tests/cases/crossing_passives.toml adds the two crossings as corners.

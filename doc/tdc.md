@@ -162,7 +162,7 @@ Each side is a 1 ps bracket, so two brackets around one edge can lie up to 1 ps 
 | `done_midlevel` | the same test on `done`, a status figure that no row bounds |
 | `conversions`, `shunted`, `cpu_s` | conversions simulated, whether `rshunt` was needed, CPU of the run and its simulators |
 
-Every mismatch sample measures every code, as the corners do. The run also writes `edges.csv` with the bracket of each of the 41 signed code edges, and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI. `make tdc-scan CORNER=slow SEEDS="3 7"` of revision 503786c (schematic) scanned the two samples with missing codes, 567 and 531 conversions and 86.6 and 81.3 CPU-minutes. Sample 3 read 39 of the 40 codes (one missing) and sample 7 read 38 (two missing), with no failed conversion, as the edge measurement of run W found. Their steps were 11.32 and 10.47 ps and their zero codes 0.62 / 1.50 and 0.67 / 1.91 steps below and above the flip, at the 1 ps tolerance of the scan. The other eight samples have not been scanned.
+Every mismatch sample measures every code, as the corners do. The run also writes `edges.csv` with the bracket of each of the 41 signed code edges, and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI. `make tdc-scan CORNER=slow SEEDS="3 7"` of revision 503786c (schematic) scanned the two samples with missing codes, 567 and 531 conversions and 86.6 and 81.3 CPU-minutes. Sample 3 read 39 of the 40 codes (one missing) and sample 7 read 38 (two missing), with no failed conversion, as the edge measurement of run W found. Their steps were 11.32 and 10.47 ps and their zero codes 0.62 / 1.50 and 0.67 / 1.91 steps below and above the flip, at the 1 ps tolerance of the scan. `TDC_SCAN="1 2 4 5 6 8 9 10"` on revision 8893cbf (the converter of run W) scanned sample 8 in 523 conversions and 81.9 CPU-minutes: all 40 codes, no failed conversion, step 10.0 ps, zero codes 1.8 and 1.8 steps, narrowest and widest codes 0.4 and 1.9 steps, as run W's edges give. The bench's time limit stopped the other seven in their last deck (`failure_tdc_scan_time_limit.md`), so samples 1, 2, 4, 5, 6, 9 and 10 have not been scanned.
 
 ### Runs and results
 
