@@ -27,6 +27,7 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 - Z: the `.ci/run` of revision 94faa1e on a clean clone with an empty HOME (98.0 minutes, 718 CPU-minutes, SIGNOFF FAIL: every failing row is pending except `ramp_error`, 20.01 ps at slow (`doc/failure_model_ramp_move.md`), and the planted fault `bias_startup_gate` was not counted as caught because its slow run stopped; the bias bench was mended after it). The DCO schematic of this revision carries the 16.45 µm fixed capacitors and the 198 fF wire estimates. Its `tdc` figures equal run W's, since the converter did not change.
 - D: `signoff run -j 6 signoff/kdc_dco.toml` whole, on revision ea066c9, with the deck's 20 ns switch hold since shortened to 10 ns (14.1 minutes wall, 71.4 CPU-minutes of user time, SIGNOFF OPEN): DRC, LVS and the layout fault pass, and `dco_fmax` is met on the extracted block, but open in `signoff/pending`, because the coil, the bias generator and the clock buffer on its bench are not drawn.
 - K: the `.ci/run` of revision 6d1ad1b on a clean clone with an empty HOME (109.9 minutes, 812 CPU-minutes). The models configuration gave SIGNOFF FAIL for one item that is not pending, `flow_setup` at −0.179 ns: the sequencer's larger netlist moved the placement, and the path from the `preset_mode` input into the filter took a chain of 29 buffers. The preset strap is now a false path in `flow/constraint.sdc`, and the `flow` bench alone then gave setup +0.236 ns and hold +0.135 ns (`doc/flow.md`). Every other failing item was pending, and both configurations' faults were caught. The drawn configuration gave SIGNOFF OPEN. The `dco`, `tdc`, `clkbuf`, `div`, `bias`, `spur` and `loop` figures of run K equal run Z's, since those designs did not change, and the rows below name run Z for them.
+- M: the `.ci/run` of revision a59a318 on a clean clone with an empty HOME (95.3 minutes, 697 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing row is pending, and all four planted faults were caught, `fine_bank_length` among them. Every figure of the rows below equals run K's, or run Z's where a row names run Z, since no design changed; `flow` gave run G's slacks. Revision cbbeb27 after it changes only documents, `signoff/pending` rows without a colon and the `tdc-scan` make target.
 - G: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 6d1ad1b with the preset strap untimed in `flow/constraint.sdc` (16.6 CPU-minutes, `doc/flow.md`).
 - F: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 94faa1e, one core (13.6 CPU-minutes, 13.8 minutes wall). Its figures come from the routed block of the stock OpenROAD flow, with the wires extracted from the routed layout and a 5 % derate, at the kit's slow and fast corners (`doc/flow.md`).
 
@@ -133,21 +134,21 @@ make test
 
 `.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts up to 36 of the configuration's 48 bench runs at once (`signoff run -j 36`) and lets them share the eight cores. Beside it, at the same priority as the `loop` and `model` runs, it runs the drawn DCO's configuration (`signoff run -j 6 signoff/kdc_dco.toml`), whose log it prints when both have ended. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
 
-Run K took 109.9 minutes of wall time on 8 cores and used 812 CPU-minutes (user and system time of the whole `.ci/run`), with the drawn DCO's configuration beside the models one. Run Z took 98.0 minutes and 718 CPU-minutes without it. Each bench run prints its own `cpu_s`:
+Run M took 95.3 minutes of wall time on 8 cores and used 697 CPU-minutes (user and system time of the whole `.ci/run`), with the drawn DCO's configuration beside the models one and the planted faults at the end (284 s, three `spur` runs among them). Run K of the same benches took 109.9 minutes and 812 CPU-minutes, so the same decks vary by about a seventh between whole runs on this machine. Each bench run prints its own `cpu_s`:
 
-| Bench | Runs | CPU-minutes, run K | Longest run (CPU-minutes) |
+| Bench | Runs | CPU-minutes, run M | Longest run (CPU-minutes) |
 |---|---|---|---|
-| `tdc` | 3 corners and 10 mismatch samples | 395.0 | 38.9 |
-| `loop` | 3 | 146.6 | 51.9 |
-| `model` | 3 | 80.6 | 27.6 |
-| `dco` | 6 | 68.5 | 13.5 |
-| `spur` | 3 | 18.8 | 6.7 |
-| `flow` | 1 | 17.2 | 17.2 |
-| `clkbuf` | 3 corners and 10 mismatch samples | 13.1 | 1.5 |
-| `div` | 3 | 8.3 | 3.4 |
-| `logic` | 1 | 3.1 | 3.1 |
+| `tdc` | 3 corners and 10 mismatch samples | 297.1 | 28.8 |
+| `loop` | 3 | 137.7 | 47.8 |
+| `model` | 3 | 85.9 | 29.0 |
+| `dco` | 6 | 56.7 | 10.8 |
+| `spur` | 3 | 17.5 | 6.2 |
+| `flow` | 1 | 14.4 | 14.4 |
+| `clkbuf` | 3 corners and 10 mismatch samples | 13.6 | 1.4 |
+| `div` | 3 | 8.7 | 3.6 |
+| `logic` | 1 | 3.2 | 3.2 |
 | `bias` | 3 | 0.4 | 0.1 |
-| `dco` of `signoff/kdc_dco.toml` (extracted) | 6 | about 37 (its two fast runs took 743 CPU-s alone) | about 6.2 |
+| `dco` of `signoff/kdc_dco.toml` (extracted) | 6 | about 37 in run K (its two fast runs took 743 CPU-s alone); its deck prints no `cpu_s` | about 6.2 |
 
 The 60 minutes that a CI run may take are missed by 50 minutes. The `tdc` bench now bisects all 40 code edges of every corner and mismatch sample (132 to 178 conversions a run at 8 to 11 CPU-s each), which costs more than the bench before it measured with four to six codes a sample, and the `tdc` runs, niced under the loop and model runs, ended last. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`). The `flow` bench took 15.5 CPU-minutes in run Z (13.6 alone in run F).
 
@@ -179,7 +180,7 @@ Each `[[fault]]` in `signoff/kudriftclock.toml` and `signoff/kdc_dco.toml` is a 
 | `fine_bank_length` | the tracking bank's two-finger devices are 1.3 µm long instead of 0.13 µm | `ref_spur`, whose figure is the loop model's tracking pattern on the K_fine and TDC step that the `spur` bench measures on the transistors | K_fine −2092 / −1627 / −2174 kHz at typ / slow / fast, about seven times the product's; the model's gain calibration ends at its bound (`pattern_cal_fail` 1) and the pattern's worst tone is +11.7 / +8.9 / +12.2 dBc, missed at every corner without a stopped run (`signoff sim signoff/kudriftclock.toml spur --corner typ`, then `--corner slow,fast`, on a patched copy of revision 8893cbf, schematic, 308 / 330 / 361 CPU-s). The same slip with the width 3 µm instead of 0.3 µm gave K_fine −887 kHz and −42.5 dBc at typ, still met, so the length slip was taken |
 | `layout_pair_drain_via` | the right half of each cross-coupled pair has no via3 from its drain bar to the `outn` trunk | `lvs` of `signoff/kdc_dco.toml` | caught in run D: the patched copy's `lvs` fails, 9 s |
 
-The hand runs were `signoff run signoff/kudriftclock.toml --only faults` on revision 79450c1 with these entries added, stopped after the faulted runs had finished, because without a whole run beside it that command also repeats the clean run of every bench. The fault `fine_bank_length` moves a row of the model: in the product the `spur` row's worst tone is the model's tracking pattern, 24 and 26 dB above the tones coupled through the supply in the runs with the passives of the other corner, so a wrong tracking step reaches the row through the model's loop. The rows of the `model` bench itself are not used, because a fault reruns its bench at every corner, 80 to 90 CPU-minutes.
+The hand runs were `signoff run signoff/kudriftclock.toml --only faults` on revision 79450c1 with these entries added, stopped after the faulted runs had finished, because without a whole run beside it that command also repeats the clean run of every bench. The fault `fine_bank_length` moves a row of the model, and run M counted it as caught: in the product the `spur` row's worst tone is the model's tracking pattern, 20 to 25 dB above the strongest tone coupled through the supply at the three corners of run M, so a wrong tracking step reaches the row through the model's loop. The rows of the `model` bench itself are not used, because a fault reruns its bench at every corner, 80 to 90 CPU-minutes.
 
 ## The loop filter in lock
 

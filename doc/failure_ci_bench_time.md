@@ -88,7 +88,7 @@ Run P, the clean-clone `.ci/run` of 037384a, which changes only how a stopped lo
 
 ## Seventh pass: the floor of the converter bench
 
-Since run P the converter gained the steering cell and the mutex, and the `tdc` bench now locates every code edge of every run, both sides of every stage, to 1 ps (`tdc.md`). Run K, the clean-clone `.ci/run` of 6d1ad1b, took 109.9 minutes and 812 CPU-minutes, of which `tdc` took 395. The landing CI of 8893cbf passed in 102 minutes.
+Since run P the converter gained the steering cell and the mutex, and the `tdc` bench now locates every code edge of every run, both sides of every stage, to 1 ps (`tdc.md`). Run K, the clean-clone `.ci/run` of 6d1ad1b, took 109.9 minutes and 812 CPU-minutes, of which `tdc` took 395. The landing CI of 8893cbf passed in 102 minutes. Run M, the clean-clone `.ci/run` of a59a318 with the same benches and one more planted fault, took 95.3 minutes and 697 CPU-minutes, of which `tdc` took 297, so the same decks vary by about a seventh from one whole run to the next.
 
 Where the time goes, from hand-run copies of the bench's deck writer on revision 8893cbf (schematic, slow corner header, the deck `benches/tdc_sweep.sp`, nothing else running on the machine):
 
