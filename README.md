@@ -27,7 +27,7 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 - Z: the `.ci/run` of revision 94faa1e on a clean clone with an empty HOME (98.0 minutes, 718 CPU-minutes, SIGNOFF FAIL: every failing row is pending except `ramp_error`, 20.01 ps at slow (`doc/failure_model_ramp_move.md`), and the planted fault `bias_startup_gate` was not counted as caught because its slow run stopped; the bias bench was mended after it). The DCO schematic of this revision carries the 16.45 µm fixed capacitors and the 198 fF wire estimates. Its `tdc` figures equal run W's, since the converter did not change.
 - D: `signoff run -j 6 signoff/kdc_dco.toml` whole, on revision ea066c9, with the deck's 20 ns switch hold since shortened to 10 ns (14.1 minutes wall, 71.4 CPU-minutes of user time, SIGNOFF OPEN): DRC, LVS and the layout fault pass, and `dco_fmax` is met on the extracted block, but open in `signoff/pending`, because the coil, the bias generator and the clock buffer on its bench are not drawn.
 - K: the `.ci/run` of revision 6d1ad1b on a clean clone with an empty HOME (109.9 minutes, 812 CPU-minutes). The models configuration gave SIGNOFF FAIL for one item that is not pending, `flow_setup` at −0.179 ns: the sequencer's larger netlist moved the placement, and the path from the `preset_mode` input into the filter took a chain of 29 buffers. The preset strap is now a false path in `flow/constraint.sdc`, and the `flow` bench alone then gave setup +0.236 ns and hold +0.135 ns (`doc/flow.md`). Every other failing item was pending, and both configurations' faults were caught. The drawn configuration gave SIGNOFF OPEN. The `dco`, `tdc`, `clkbuf`, `div`, `bias`, `spur` and `loop` figures of run K equal run Z's, since those designs did not change, and the rows below name run Z for them.
-- M: the `.ci/run` of revision a59a318 on a clean clone with an empty HOME (95.3 minutes, 697 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing row is pending, and all four planted faults were caught, `fine_bank_length` among them. Every figure of the rows below equals run K's, or run Z's where a row names run Z, since no design changed; `flow` gave run G's slacks. Revision cbbeb27 after it changes only documents, `signoff/pending` rows without a colon and the `tdc-scan` make target.
+- M: the `.ci/run` of revision a59a318 on a clean clone with an empty HOME (95.3 minutes, 697 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing row is pending, and all four planted faults were caught, `fine_bank_length` among them. Every figure of the rows below equals run K's, or run Z's where a row names run Z, since no design changed; `flow` gave run G's slacks. The revisions after it change only documents, a comment of the configuration, `signoff/pending` rows without a colon and the `tdc-scan` make target with its configuration.
 - G: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 6d1ad1b with the preset strap untimed in `flow/constraint.sdc` (16.6 CPU-minutes, `doc/flow.md`).
 - F: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 94faa1e, one core (13.6 CPU-minutes, 13.8 minutes wall). Its figures come from the routed block of the stock OpenROAD flow, with the wires extracted from the routed layout and a 5 % derate, at the kit's slow and fast corners (`doc/flow.md`).
 
