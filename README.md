@@ -205,7 +205,7 @@ The failed conversion at slow and −40 °C is a stage sampler that had not reso
 
 ## Crossings
 
-Each block's bench also ran once, outside CI, where the specification's ranges cross: the slow process at −40 °C, the fast process at 105 °C and 1.14 V, and the passives of one process corner against the transistors of the other. The `tdc` runs are in the table above. The other runs were `signoff sim -j 1 signoff/kudriftclock.toml BENCH --corner slow --at temp=-40 --samples 0` and `--corner fast --at temp=105 --at vdd=1.14 --samples 0`, on revision 9c82538 (`clkbuf` on d63414b, whose bench reports a buffer that does not toggle as a figure). `signoff` cannot cross the passives (`--at cap=bcs` becomes a SPICE parameter), so the `dco` and `bias` benches ran by hand on corner headers written as `signoff` writes them, with `mos_ss` against `res_bcs`, `cap_bcs` and the fast corner's coil (Q 12, L × 0.98) at 1.14 V, and `mos_ff` against `res_wcs`, `cap_wcs` and the slow corner's coil (Q 10, L × 1.02) at 1.26 V, at both temperature ends. All figures are from the schematic.
+Each block's bench also ran once, outside CI, where the specification's ranges cross: the slow process at −40 °C, the fast process at 105 °C and 1.14 V, and the passives of one process corner against the transistors of the other. The `tdc` runs are in the table above. The other runs were `signoff sim -j 1 signoff/kudriftclock.toml BENCH --corner slow --at temp=-40 --samples 0` and `--corner fast --at temp=105 --at vdd=1.14 --samples 0`, on revision 9c82538 (`clkbuf` on d63414b, whose bench reports a buffer that does not toggle as a figure). `signoff` cannot cross the passives (`--at cap=bcs` becomes a SPICE parameter), so the `dco` and `bias` benches ran by hand on corner headers written as `signoff` writes them (the later `loop`, `model` and `spur` runs below use `tests/cases/crossing_passives.toml` instead, which adds the same crossings as corners and serves any bench), with `mos_ss` against `res_bcs`, `cap_bcs` and the fast corner's coil (Q 12, L × 0.98) at 1.14 V, and `mos_ff` against `res_wcs`, `cap_wcs` and the slow corner's coil (Q 10, L × 1.02) at 1.26 V, at both temperature ends. All figures are from the schematic.
 
 | Bench | Crossing | Figures | Rows |
 |---|---|---|---|
