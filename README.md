@@ -43,7 +43,7 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 | PN(W) fit error | ≤ 1.5 dB | 4.14 dB (4.14 / 1.24 / 4.07 at typ / slow / fast) | typ | `model` | Z | missed |
 | Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | `model` | Z | missed |
 | Design width against the rule | ≤ 10 % | 3.9 % | slow | `model` | Z | met |
-| Loop bandwidth from the reference noise, worse of −40 and 105 °C (model) | 1.0 to 2.2 MHz | 1.71 MHz (typ 1.46 / 1.71, slow 1.40 / 1.62, fast 1.25 / 1.48 at −40 / 105 °C) | typ, 105 °C | `model` | Z | met |
+| Loop bandwidth from the reference noise, worse of −40 and 105 °C (model) | 1.0 to 2.2 MHz | 1.71 MHz (typ 1.46 / 1.71, slow 1.40 / 1.62, fast 1.25 / 1.48 at −40 / 105 °C) | typ, 105 °C | `model` | Z | met with the schematic's tracking step; fails with the drawn block's smaller tracking step (30 % smaller at typ) with the fast transistors at −40 °C |
 | Loop peaking, same runs (model) | ≤ 2 dB | 1.25 dB (typ 0.89 / 0.84, slow 0.86 / 0.79, fast 0.93 / 1.25) | fast, 105 °C | `model` | Z | met |
 | Integrated jitter, 10 kHz to 100 MHz (model estimate) | ≤ 1.5 ps (1.2 stretch) | 0.47 ps (0.31 / 0.24 / 0.47) | fast | `model` | Z | met |
 | Cycle slips, −40 to 105 °C at 10 °C/ms (model) | 0 | 0 | every corner | `model` | Z | met |

@@ -118,7 +118,7 @@ COARSE, ACQ and FINE read back the bank words in every mode. Gain calibration ov
 | Nominal loop bandwidth | 1.5 MHz (`BW_SCALE` 8) |
 | Noise of the DCO's supply at 1 MHz | ≤ 10 nV/√Hz |
 
-The supply, temperature, reference, ratio, load and bandwidth are the specification's. The supply noise is a requirement of this design on the on-chip regulator that feeds the DCO, which is not part of the PLL. The jitter figures assume a reference phase-noise floor of −150 dBc/Hz. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner.
+The supply, temperature, reference, ratio, load and bandwidth are the specification's. The supply noise is a requirement of this design on the on-chip regulator that feeds the DCO, which is not part of the PLL. The jitter and bandwidth figures assume a reference phase-noise floor of −150 dBc/Hz. The bandwidth leaves the 1.0 to 2.2 MHz window at −145 and at −160 dBc/Hz. The corners are typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 105 °C) and fast (ff, 1.26 V, −40 °C), and the DCO rows also run at −40 °C and 105 °C at every corner.
 
 ## Electrical characteristics
 
@@ -135,7 +135,7 @@ The supply, temperature, reference, ratio, load and bandwidth are the specificat
 | PN(W) fit error | ≤ 1.5 dB | 4.14 dB (4.14 / 1.24 / 4.07 at typ / slow / fast) | typ | Z | schematic sweep, fitted | missed |
 | Fitted W* inside the sweep | ≥ 10 % margin | no finite W* (R = 0) | every corner | Z | schematic sweep, fitted | missed |
 | Design width against the rule | ≤ 10 % | 3.9 % | slow | Z | schematic | met |
-| Loop bandwidth from the reference noise, worse of −40 and 105 °C | 1.0 to 2.2 MHz | 1.71 MHz (typ 1.46 / 1.71, slow 1.40 / 1.62, fast 1.25 / 1.48 at −40 / 105 °C) | typ, 105 °C | Z | model | met |
+| Loop bandwidth from the reference noise, worse of −40 and 105 °C | 1.0 to 2.2 MHz | 1.71 MHz (typ 1.46 / 1.71, slow 1.40 / 1.62, fast 1.25 / 1.48 at −40 / 105 °C) | typ, 105 °C | Z | model | met with the schematic's tracking step; fails with the drawn block's smaller tracking step (30 % smaller at typ) with the fast transistors at −40 °C |
 | Loop peaking, same runs | ≤ 2 dB | 1.06 dB (typ 1.06 / 1.01, slow 0.93 / 0.86, fast 0.83 / 0.90) | typ, −40 °C | X | model | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | ≤ 1.5 ps (1.2 stretch) | 0.47 ps (0.31 / 0.24 / 0.47) | fast | Z | model | met |
 | Cycle slips, −40 to 105 °C at 10 °C/ms | 0 | 0 | every corner | Z | model | met |
