@@ -13,7 +13,7 @@ RTL := rtl/kdc_regs_pkg.sv $(filter-out rtl/kdc_regs_pkg.sv,$(sort $(wildcard rt
 
 vpath %.sch dco tdc div clkbuf bias pll
 
-.PHONY: all netlists rtl sw test typ logic regs flow width-sweep tdc-scan tdc-collision tdc-front-check mutex sampler plots dco-layout dco-drc crossings-passives clean
+.PHONY: all netlists rtl sw test typ logic regs flow width-sweep tdc-scan tdc-codes tdc-collision tdc-front-check mutex sampler plots dco-layout dco-drc crossings-passives clean
 
 all: netlists rtl sw dco-layout
 
@@ -94,6 +94,14 @@ SCAN_SAMPLES = $(shell echo $(SEEDS) 2 | tr ' ' '\n' | sort -n | tail -n 1)
 tdc-scan: all
 	TDC_SCAN="$(if $(SEEDS),$(SEEDS),corner)" signoff sim -j $(SCAN_JOBS) tests/cases/tdc_scan.toml tdc \
 		--corner $(CORNER) --samples $(if $(SEEDS),$(SCAN_SAMPLES),0)
+
+# Bisect every code edge of the ten slow mismatch samples, outside CI, for their missing codes and code widths
+# In CI a sample bisects only the flip, count 1 and the full scale on each side. Run this whenever the
+# converter changes and record it in the README, failures included. The corner runs too, as in CI.
+CODES_JOBS ?= 8
+tdc-codes: all
+	TDC_SAMPLE_CODES=every signoff sim -j $(CODES_JOBS) --out build/signoff/tdc_codes tests/cases/tdc_scan.toml tdc \
+		--corner slow --samples 10
 
 # Run the loop, model and spur benches with the passives of the other process corner, outside CI
 # signoff's --at sets no passive corner, so tests/cases/crossing_passives.toml adds the two crossings as corners.

@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model.tdc_measure import (EDGE_TOLERANCE_PS, Edge, TdcOutputError, check_log, crossings,  # noqa: E402
-                               edge_figures, figures, largest_conversion, locate, read_raw, sample_conversions)
+                               edge_figures, end_figures, figures, largest_conversion, locate, read_raw,
+                               sample_conversions)
 
 STAGES = 20
 FRONT_STAGES = 4
@@ -51,6 +52,11 @@ OPTIONS_FINE = "method=trap trtol=0.35 klu"
 SHUNT = "rshunt=1e12"
 shunted = False
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tdc_sweep.sp")
+# What a run prints: every code edge's figures, or the step's and the zero codes' alone
+EVERY_KEYS = ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns",
+              "zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb", "edge_tol_ps", "width_codes")
+END_KEYS = ("step_ps", "range_ps", "sign_errors", "skew_ps", "conversion_ns", "zero_neg_lsb", "zero_pos_lsb",
+            "edge_tol_ps")
 TAPS = ["start", "stop"] + [f"{line}{k}" for k in range(1, STAGES + 1) for line in ("start", "stop")]
 FRONT_TAPS = TAPS[:2 * (FRONT_STAGES + 2)]
 
@@ -307,6 +313,22 @@ def scanned(environment):
     return (seed or "corner") in wanted
 
 
+# Choose whether this run bisects every code edge
+
+def every_code(environment):
+    """True where the run bisects all 40 code edges: every corner's own run, and a mismatch sample only
+    under TDC_SAMPLE_CODES=every (make tdc-codes).
+
+    In CI a sample bisects the five edges that its rows met there need: the sign flip, count 1 on
+    each side (the zero codes) and each side's full scale (the mean step). Its missing codes and code
+    widths are then not measured.
+    """
+    wanted = environment.get("TDC_SAMPLE_CODES", "").strip()
+    if wanted not in ("", "every"):
+        raise TdcOutputError(f"TDC_SAMPLE_CODES must be every or unset, not {wanted!r}")
+    return not environment.get("SIGNOFF_SEED", "").strip() or wanted == "every"
+
+
 # Read the line taps of the scout conversions
 
 def scout(converter):
@@ -379,14 +401,14 @@ def front_edges(thresholds):
     return edges
 
 
-def line_edges(side, thresholds, step, offset, aperture):
+def line_edges(side, thresholds, step, offset, aperture, stages=range(FRONT_STAGES, STAGES)):
     """Edges of one side's later stages, guessed from the scout moved by offset and the profile, placed
     from their taps with aperture."""
     sign, direction = (1, 1.0) if side == "positive" else (0, -1.0)
     return [Edge(f"{side} bit {k}", "full", on_side(sign, bit(k)),
                  direction * (thresholds[side][k] + offset + PROFILE_STEPS[k] * step), direction=direction,
                  stage=k, aperture=aperture)
-            for k in range(FRONT_STAGES, STAGES)]
+            for k in stages]
 
 
 def main():
@@ -395,6 +417,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     scan = scanned(os.environ)
+    every = every_code(os.environ)
     if os.environ.get("TDC_SCAN", "").strip() and not scan:
         # Stop a run that the scan does not name, so that only the named runs spend CPU
         log(f"TDC_SCAN={os.environ['TDC_SCAN']} does not name this run: no conversion, no figure")
@@ -402,7 +425,8 @@ def main():
     collide = os.environ.get("TDC_COLLISION", "").strip() not in ("", "0")
     check_front = os.environ.get("TDC_FRONT_CHECK", "").strip() not in ("", "0")
     log(f"corner {corner}, seed {os.environ.get('SIGNOFF_SEED', '-')}, vdd {vdd}" + ", every 1 ps input" * scan
-        + ", collision scan" * collide)
+        + ", collision scan" * collide + ("" if scan else ", every code edge" if every else
+                                          ", the flip, count 1 and full-scale edges only"))
     wall = time.time()
     tally = Tally()
     converter = Converter(folder, vdd, tally)
@@ -441,8 +465,9 @@ def main():
                          np.array([r["sign"] for r in kept]), STAGES, np.array([r["conversion_ns"] for r in kept]),
                          inputs=np.array([r["input"] for r in kept]), widths="every", tolerance_ps=SCAN_PS)
     else:
-        # Locate the zero region and the first stages in the front end
-        front = front_edges(thresholds)
+        # Locate the zero region, and the first stages where every code is measured, in the front end
+        # front_edges gives the flip and the two count-1 edges first.
+        front = front_edges(thresholds) if every else front_edges(thresholds)[:3]
         _, rounds = locate(convert_round, front)
         tally.report("front end")
         log(f"front end: {rounds} rounds; " + ", ".join(f"{edge.name} {edge.position():.2f}" for edge in front))
@@ -459,17 +484,19 @@ def main():
                 log(f"front check: {edge.name} {found.position():.2f} ps in the front end, {edge.position():.2f} ps in "
                     f"the whole converter, {found.position() - edge.position():+.2f} ps apart")
 
-        # Take each side's offset from the scout and the samplers' common aperture from stages 1 to 3
-        # Each is kept in the side's own magnitude of input.
+        # Take each side's offset from the scout and the samplers' common aperture from stages 1 to 3,
+        # or from stage 0 where those are not located. Each is kept in the side's own magnitude of input.
         sides = {"positive": front[2:2 + FRONT_STAGES], "negative": [front[1]] + front[2 + FRONT_STAGES:]}
+        known = range(1, FRONT_STAGES) if every else range(1)
         lines = []
         for side, bits in sides.items():
-            offset = float(np.mean([abs(bits[k].position()) - thresholds[side][k] for k in range(1, FRONT_STAGES)]))
-            aperture = float(np.mean([abs(bits[k].position()) - bits[k].estimate for k in range(1, FRONT_STAGES)
+            offset = float(np.mean([abs(bits[k].position()) - thresholds[side][k] for k in known]))
+            aperture = float(np.mean([abs(bits[k].position()) - bits[k].estimate for k in known
                                       if bits[k].estimate is not None] or [0.0]))
             log(f"{side} edges lie {offset:+.2f} ps from the scout's taps, and samplers decide {aperture:+.2f} ps "
                 "from the crossing of their own taps")
-            lines += line_edges(side, thresholds, step, offset, aperture)
+            lines += line_edges(side, thresholds, step, offset, aperture,
+                                range(FRONT_STAGES, STAGES) if every else [STAGES - 1])
 
         # Locate every later stage's threshold on both sides in the whole converter
         scouted = [("full", reading["input"], reading) for reading in scout_readings]
@@ -491,7 +518,12 @@ def main():
         flip = front[0]
         positive = sides["positive"] + [edge for edge in lines if edge.direction > 0]
         negative = sides["negative"] + [edge for edge in lines if edge.direction < 0]
-        result, table = edge_figures(flip, positive, negative, STAGES, offset_ps=measured)
+        if every:
+            result, table = edge_figures(flip, positive, negative, STAGES, offset_ps=measured)
+        else:
+            result, table = end_figures(flip, positive, negative, STAGES, offset_ps=measured)
+            log("missing codes, code widths and linearity are not measured: only the flip, count 1 and the full "
+                "scale were bisected (TDC_SAMPLE_CODES=every bisects every code edge)")
         np.savetxt(os.path.join(folder, "edges.csv"), np.array(table), delimiter=",", fmt="%.4f", comments="",
                    header="level,low_ps,high_ps")
 
@@ -532,8 +564,7 @@ def main():
     for phase, (number, seconds) in tally.phases.items():
         log(f"{phase}: {number} conversions, {seconds:.1f} s CPU")
     log(f"run: {conversions} conversions, {cpu:.1f} s CPU, {cpu / conversions:.2f} s a conversion, {time.time() - wall:.0f} s wall")
-    for key in ("step_ps", "missing_codes", "range_ps", "sign_errors", "skew_ps", "lin_max_lsb", "conversion_ns",
-                "zero_neg_lsb", "zero_pos_lsb", "narrow_code_lsb", "wide_code_lsb", "edge_tol_ps", "width_codes"):
+    for key in EVERY_KEYS if every or scan else END_KEYS:
         value = result[key]
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     print(f"failed_conversions = {tally.failed}")

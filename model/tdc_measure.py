@@ -245,8 +245,12 @@ def figures(dt_ps, count, sign, stages, conversion_ns=None, limit_ps=3900.0, inp
     return result
 
 
-def transfer_figures(flip, positive, negative, full_scale, stages):
-    """Step, range, skew and linearity from each side's 20 code edges, as distances from the flip (ps)."""
+def transfer_figures(flip, positive, negative, full_scale, stages, linearity=True):
+    """Step, range, skew and linearity from each side's 20 code edges, as distances from the flip (ps).
+
+    Step and skew need only each side's first and last edge; without linearity, positive and negative
+    may hold just those two.
+    """
     range_ps = min(full_scale["positive"], full_scale["negative"])
     steps = {side: (edges[-1] - edges[0]) / (stages - 1) for side, edges in (("positive", positive),
                                                                               ("negative", negative))}
@@ -255,6 +259,8 @@ def transfer_figures(flip, positive, negative, full_scale, stages):
     # Skew: each side's zero bin against that side's step
     skews = [steps["positive"] - positive[0], steps["negative"] - negative[0]]
     skew_ps = max(skews, key=abs)
+    if not linearity:
+        return dict(step_ps=float(step_ps), range_ps=float(range_ps), skew_ps=float(skew_ps))
 
     # Linearity of the signed code edges
     positions = np.concatenate([flip - np.asarray(negative)[::-1], [flip], flip + np.asarray(positive)])
@@ -505,4 +511,37 @@ def edge_figures(flip, positive, negative, stages, offset_ps=0.0):
                   edge_tol_ps=float(max(used)), width_codes=len(codes), reversed_bits=int(reversed_bits))
     table = [(-(k + 1), *pair) for k, pair in enumerate(below)]
     table = table[::-1] + [(0, *flip_bracket)] + [(k + 1, *pair) for k, pair in enumerate(above)]
+    return result, table
+
+
+def end_figures(flip, positive, negative, stages, offset_ps=0.0):
+    """Step, range, skew and both zero codes from the five edges that bound them.
+
+    positive and negative each hold one side's count-1 edge and its full-scale edge, as Edges in
+    programmed input ps, which offset_ps moves to the measured input. The step is each side's span from
+    count 1 to full scale over stages - 1, and each zero code the span from the flip to that side's
+    count 1, as edge_figures takes them. No edge between is located, so there is no missing code, code
+    width or linearity. Returns the figures and the five edges as (level, low, high) in ascending input.
+    """
+    edges = [flip] + list(positive) + list(negative)
+    if len(positive) != 2 or len(negative) != 2:
+        raise TdcOutputError("each side needs its count-1 and full-scale edges")
+    if not all(edge.located() for edge in edges):
+        raise TdcOutputError("an edge was not located")
+
+    def moved(edge):
+        low, high = edge.bracket()
+        return low + offset_ps, high + offset_ps
+
+    zero = flip.position() + offset_ps
+    above = np.array([edge.position() + offset_ps - zero for edge in positive])
+    below = np.array([zero - edge.position() - offset_ps for edge in negative])
+    full_scale = {"positive": abs(positive[1].position() + offset_ps), "negative": abs(negative[1].position() + offset_ps)}
+    result = transfer_figures(zero, above, below, full_scale, stages, linearity=False)
+    step = result["step_ps"]
+    result.update(zero_pos_lsb=float(above[0] / step), zero_neg_lsb=float(below[0] / step),
+                  edge_tol_ps=float(max(edge.width() for edge in edges)),
+                  reversed_bits=sum(1 for edge in edges[1:] if edge.reversed))
+    table = [(-stages, *moved(negative[1])), (-1, *moved(negative[0])), (0, *moved(flip)), (1, *moved(positive[0])),
+             (stages, *moved(positive[1]))]
     return result, table

@@ -135,12 +135,13 @@ def behavioural(module, thresholds=None, offsets=(-1.5, 2.0), flip=0.7, parked=(
     return simulate, decks
 
 
-def run_bench(module, tmp_path, monkeypatch, capsys, seed="", scan="", collision="", **converter):
+def run_bench(module, tmp_path, monkeypatch, capsys, seed="", scan="", collision="", codes="", **converter):
     simulate, decks = behavioural(module, **converter)
     monkeypatch.setattr(module, "simulate", simulate)
     monkeypatch.setattr(module.os, "nice", lambda increment: 0)
     for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "typ"),
-                       ("SIGNOFF_SEED", seed), ("TDC_SCAN", scan), ("TDC_COLLISION", collision)):
+                       ("SIGNOFF_SEED", seed), ("TDC_SCAN", scan), ("TDC_COLLISION", collision),
+                       ("TDC_SAMPLE_CODES", codes)):
         monkeypatch.setenv(key, value)
     assert module.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -173,8 +174,8 @@ def test_corner_run_measures_every_code(bench, tmp_path, monkeypatch, capsys):
 
 
 def test_sample_run_measures_every_code_without_sign_points(bench, tmp_path, monkeypatch, capsys):
-    print("mismatch sample run of the same converter")
-    figures, decks = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3")
+    print("mismatch sample run of the same converter with TDC_SAMPLE_CODES=every")
+    figures, decks = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3", codes="every")
     assert figures["width_codes"] == 40
     assert figures["missing_codes"] == 0
     assert not any(name.startswith("sign") for name, _, _, _ in decks)
@@ -183,11 +184,45 @@ def test_sample_run_measures_every_code_without_sign_points(bench, tmp_path, mon
     assert whole <= 4 * 2 * (bench.STAGES - bench.FRONT_STAGES)
 
 
+def test_sample_run_in_ci_bisects_the_step_and_zero_edges_alone(bench, tmp_path, monkeypatch, capsys):
+    print("mismatch sample run of the same converter without TDC_SAMPLE_CODES")
+    figures, decks = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3")
+    levels = np.loadtxt(tmp_path / "edges.csv", delimiter=",", skiprows=1)[:, 0]
+    assert list(levels) == [-20, -1, 0, 1, 20]
+    every, _ = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3", codes="every")
+    for key in ("step_ps", "range_ps", "skew_ps", "zero_neg_lsb", "zero_pos_lsb"):
+        assert figures[key] == pytest.approx(every[key], abs=1.0 / STEP), key
+    for key in ("missing_codes", "narrow_code_lsb", "wide_code_lsb", "lin_max_lsb", "width_codes"):
+        assert key not in figures, key
+    assert figures["failed_conversions"] == 0
+    assert figures["conversions"] == sum(len(inputs) for _, inputs, _, _ in decks)
+    assert figures["conversions"] < every["conversions"] / 3
+    assert not any(name.startswith("sign") for name, _, _, _ in decks)
+
+
+def test_failed_conversion_of_a_sample_in_ci_counts(bench, tmp_path, monkeypatch, capsys):
+    print("therm3 at half the supply in one front-end conversion of a sample that bisects five edges")
+    figures, _ = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3", parked=[("front1_", 1)])
+    assert figures["failed_conversions"] == 1
+
+
+@pytest.mark.parametrize("codes, seed, wanted", [("", "", True), ("", "3", False), ("every", "3", True),
+                                                 ("every", "", True)])
+def test_every_code_in_corners_and_where_asked(bench, codes, seed, wanted):
+    print(f"TDC_SAMPLE_CODES={codes!r} in the run of seed {seed!r}")
+    assert bench.every_code({"TDC_SAMPLE_CODES": codes, "SIGNOFF_SEED": seed}) == wanted
+
+
+def test_unknown_sample_codes_fail(bench):
+    with pytest.raises(bench.TdcOutputError, match="TDC_SAMPLE_CODES"):
+        bench.every_code({"TDC_SAMPLE_CODES": "some", "SIGNOFF_SEED": "3"})
+
+
 def test_mid_line_code_narrower_than_the_tolerance(bench, tmp_path, monkeypatch, capsys):
     print("bit 11 set 0.4 ps after bit 10")
     thresholds = STEP * (np.arange(bench.STAGES) + 1.0)
     thresholds[11] = thresholds[10] + 0.4
-    figures, _ = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3", thresholds=thresholds)
+    figures, _ = run_bench(bench, tmp_path, monkeypatch, capsys, seed="3", codes="every", thresholds=thresholds)
     assert figures["narrow_code_lsb"] < 1.4 / STEP
     assert figures["wide_code_lsb"] == pytest.approx(2.0 - 0.4 / STEP, abs=1.5 / STEP)
 

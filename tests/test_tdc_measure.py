@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model.tdc_measure import (EDGE_TOLERANCE_PS, Edge, TdcOutputError, check_log, decode, edge_figures,  # noqa: E402
+                               end_figures,
                                figures, locate, read_raw, sample_conversions)
 
 STAGES = 20
@@ -476,6 +477,38 @@ def test_synthetic_converter_gives_its_known_figures():
             assert low <= negative_edge(-level - 1) <= high, level
         elif level > 0:
             assert low <= THRESHOLDS[level - 1] - POSITIVE_OFFSET <= high, level
+
+
+def test_five_edges_give_the_step_and_zero_codes_of_every_edge():
+    print("the flip, count 1 and the full scale of each side alone give edge_figures' step, range, skew and zero codes")
+    convert, _ = synthetic()
+    flip, bits, negative = transfer_edges()
+    locate(convert, [flip] + bits + negative)
+    every, _ = edge_figures(flip, bits, negative, STAGES, offset_ps=0.3)
+
+    # The same converter again, bisecting only the five edges
+    convert, calls = synthetic()
+    flip, bits, negative = transfer_edges()
+    ends = [flip, bits[0], bits[-1], negative[0], negative[-1]]
+    locate(convert, ends)
+    result, table = end_figures(flip, [bits[0], bits[-1]], [negative[0], negative[-1]], STAGES, offset_ps=0.3)
+    for key in ("step_ps", "range_ps", "skew_ps", "zero_pos_lsb", "zero_neg_lsb"):
+        assert result[key] == pytest.approx(every[key], abs=0.1), key
+    for key in ("missing_codes", "narrow_code_lsb", "wide_code_lsb", "lin_max_lsb", "width_codes"):
+        assert key not in result
+    assert [level for level, _, _ in table] == [-STAGES, -1, 0, 1, STAGES]
+    assert all(low < high for _, low, high in table)
+    assert sum(len(inputs) for _, _, inputs in calls) < 40
+
+
+def test_end_figures_need_both_ends_of_each_side():
+    convert, _ = synthetic()
+    flip, bits, negative = transfer_edges()
+    locate(convert, [flip, bits[0], negative[0], negative[-1]])
+    with pytest.raises(TdcOutputError, match="count-1 and full-scale"):
+        end_figures(flip, [bits[0]], [negative[0], negative[-1]], STAGES)
+    with pytest.raises(TdcOutputError, match="not located"):
+        end_figures(flip, [bits[0], bits[-1]], [negative[0], negative[-1]], STAGES)
 
 
 def test_synthetic_converter_without_the_narrow_code():
