@@ -36,6 +36,8 @@ APERTURE_GUESS_PS = 5.0
 PROFILE_STEPS = [0.0, 0.0, 0.0, 0.0, -0.17, -0.30, -0.43, -0.66, -0.78, -0.99, -1.15, -1.25, -1.30, -1.32, -1.32,
                  -1.38, -1.36, -1.29, -1.27, -1.11]
 RAMP_OFFSET_PS = 0.25
+# The block benches run under nice -n 10; a sample runs just below them
+SAMPLE_NICE = 12
 CHUNK = 120
 SCAN_PS = 1.0
 SIGN_POINTS_PS = [300, 400, 500, 700, 1000, 1500, 2000, 2500, 3000, 3300, 3500, 3700, 3800, 3900]
@@ -431,8 +433,9 @@ def main():
     tally = Tally()
     converter = Converter(folder, vdd, tally)
     if sample:
-        # Yield to the corner runs, which convert more inputs, so that the bench's runs end together
-        os.nice(2)
+        # A corner run converts about 200 inputs, one deck after another, so it runs at the loop and model
+        # runs' priority; a sample converts a fifth as many and yields, as the block benches do
+        os.nice(SAMPLE_NICE)
 
     # Predict the thresholds from the line taps
     step, thresholds, collision, scout_readings = scout(converter)

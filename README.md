@@ -28,6 +28,7 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 - D: `signoff run -j 6 signoff/kdc_dco.toml` whole, on revision ea066c9, with the deck's 20 ns switch hold since shortened to 10 ns (14.1 minutes wall, 71.4 CPU-minutes of user time, SIGNOFF OPEN): DRC, LVS and the layout fault pass, and `dco_fmax` is met on the extracted block, but open in `signoff/pending`, because the coil, the bias generator and the clock buffer on its bench are not drawn.
 - K: the `.ci/run` of revision 6d1ad1b on a clean clone with an empty HOME (109.9 minutes, 812 CPU-minutes). The models configuration gave SIGNOFF FAIL for one item that is not pending, `flow_setup` at −0.179 ns: the sequencer's larger netlist moved the placement, and the path from the `preset_mode` input into the filter took a chain of 29 buffers. The preset strap is now a false path in `flow/constraint.sdc`, and the `flow` bench alone then gave setup +0.236 ns and hold +0.135 ns (`doc/flow.md`). Every other failing item was pending, and both configurations' faults were caught. The drawn configuration gave SIGNOFF OPEN. The `dco`, `tdc`, `clkbuf`, `div`, `bias`, `spur` and `loop` figures of run K equal run Z's, since those designs did not change, and the rows below name run Z for them.
 - M: the `.ci/run` of revision a59a318 on a clean clone with an empty HOME (95.3 minutes, 697 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing row is pending, and all four planted faults were caught, `fine_bank_length` among them. Every figure of the rows below equals run K's, or run Z's where a row names run Z, since no design changed; `flow` gave run G's slacks. The revisions after it change only documents, a comment of the configuration, `signoff/pending` rows without a colon and the `tdc-scan` make target with its configuration.
+- AB: the `tdc` bench's ten slow mismatch samples as CI runs them, `signoff sim -j 8 signoff/kudriftclock.toml tdc --corner slow --samples 10` on revision 782ad40 (schematic, the converter of run W), each sample bisecting the sign flip, count 1 and the full scale of each side: 29 to 49 conversions and 310 to 590 CPU-s a sample, 70.7 CPU-minutes for the ten, eight side by side. The slow corner's own run, which bisects every edge as in run W, was stopped unfinished. Each sample's step and zero codes lie within the 1 ps edge tolerance of run W's.
 - G: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 6d1ad1b with the preset strap untimed in `flow/constraint.sdc` (16.6 CPU-minutes, `doc/flow.md`).
 - F: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 94faa1e, one core (13.6 CPU-minutes, 13.8 minutes wall). Its figures come from the routed block of the stock OpenROAD flow, with the wires extracted from the routed layout and a 5 % derate, at the kit's slow and fast corners (`doc/flow.md`).
 
@@ -57,11 +58,11 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 | TDC zero code below / above the sign flip (project rows) | ≥ 0.5 step | 1.04 / 1.22 steps (1.06 / 1.24 slow, 1.12 / 1.22 fast) | typ | `tdc` | W, Z | met |
 | TDC narrowest / widest code inside the range (project rows) | ≥ 0.5 / ≤ 1.5 step | 0.78 / 1.30 steps (0.78 / 1.24 typ, 0.84 / 1.24 slow, 0.82 / 1.30 fast) | every corner | `tdc` | W, Z | met |
 | TDC failed conversions, thermometer and sign (project row) | 0 | 0 | every corner | `tdc` | W, Z | met |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 13.09 ps (sample 10) | slow | `tdc` | W, Z | met |
-| TDC missing codes, 10 mismatch samples | 0 | 2 (sample 7; 1 in sample 3, 0 in the other eight) | slow | `tdc` | W, Z | missed |
-| TDC zero codes, 10 mismatch samples (project rows) | ≥ 0.5 step | 0.54 below (sample 10, met), 0.099 above (sample 6, missed) | slow | `tdc` | W, Z | missed above |
-| TDC narrowest / widest of all 40 codes, 10 mismatch samples (project rows) | ≥ 0.5 / ≤ 1.5 step | 0 (samples 3 and 7) / 2.17 (sample 5) | slow | `tdc` | W, Z | missed |
-| TDC failed conversions, 10 mismatch samples (project row) | 0 | 0 | slow | `tdc` | W, Z | met |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.06 ps (sample 10) | slow | `tdc` | AB | met |
+| TDC missing codes, 10 mismatch samples | 0 | 2 (sample 7; 1 in sample 3, 0 in the other eight), every code measured; CI does not measure them (`make tdc-codes`) | slow | `tdc` | W | missed |
+| TDC zero codes, 10 mismatch samples (project rows) | ≥ 0.5 step | 0.56 below (sample 3, met), 0.098 above (sample 6, missed) | slow | `tdc` | AB | missed above |
+| TDC narrowest / widest of all 40 codes, 10 mismatch samples (project rows) | ≥ 0.5 / ≤ 1.5 step | 0 (samples 3 and 7) / 2.17 (sample 5), every code measured; CI does not measure them (`make tdc-codes`) | slow | `tdc` | W | missed |
+| TDC failed conversions, 10 mismatch samples (project row) | 0 | 0 | slow | `tdc` | W, AB | met |
 | Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | `div` | Z | met |
 | ADC clock duty cycle into 150 fF, buffer on the DCO's tank | 45 to 55 % | 50.66 % (50.05 / 49.34 / 50.66) | fast | `clkbuf` | Z | met |
 | ADC clock duty cycle, 10 mismatch samples (project row) | 45 to 55 % | 46.06 % (sample 5; 46.06 to 52.21) | slow | `clkbuf` | Z | met |
@@ -132,7 +133,7 @@ Run the tests (the Python and logic tests, then `signoff run` on both configurat
 make test
 ```
 
-`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts up to 36 of the configuration's 48 bench runs at once (`signoff run -j 36`) and lets them share the eight cores. Beside it, at the same priority as the `loop` and `model` runs, it runs the drawn DCO's configuration (`signoff run -j 6 signoff/kdc_dco.toml`), whose log it prints when both have ended. Each run starts its simulations one after another. The `loop` and `model` runs are long chains of decks, so every other bench runs under `nice -n 10` and yields the cores to them.
+`.ci/run` installs the Python packages, builds the netlists and the logic from source, runs `make test`, and prints `signoff/pending` last. `make test` starts up to 36 of the configuration's 48 bench runs at once (`signoff run -j 36`) and lets them share the eight cores. Beside it, at the same priority as the `loop` and `model` runs, it runs the drawn DCO's configuration (`signoff run -j 6 signoff/kdc_dco.toml`), whose log it prints when both have ended. Each run starts its simulations one after another. The `loop` and `model` runs and the `tdc` corner runs are long chains of decks, so every other bench runs under `nice -n 10`, and the `tdc` mismatch samples at nice 12, and yields the cores to them.
 
 Run M took 95.3 minutes of wall time on 8 cores and used 697 CPU-minutes (user and system time of the whole `.ci/run`), with the drawn DCO's configuration beside the models one and the planted faults at the end (284 s, three `spur` runs among them). Run K of the same benches took 109.9 minutes and 812 CPU-minutes, so the same decks vary by about a seventh between whole runs on this machine. Each bench run prints its own `cpu_s`:
 
@@ -190,7 +191,7 @@ Such a loop's bandwidth follows the `BANG` steps over the jitter at the detector
 
 ## How the TDC is measured
 
-The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), with count the number of ones among the 20 thermometer bits, as the logic decodes it, so `done` takes no part. Every code edge is then one stage's threshold on one side, and the bench bisects each of the 40 to 1 ps: the sign flip and stages 0 to 3 of both sides in a front-end deck (PFD to stage 4) that it cuts from the product netlist at run time, and stages 4 to 19 of both sides in the whole converter. A scout conversion a side at ±300.25 ps gives the first guesses from START's lead over STOP at each stage's taps, and later guesses come from the taps of the conversion nearest to the edge. Every corner and every mismatch sample measures all 40 codes. The three corners also convert single points out to ±3.9 ns for the sign. The edge decks use `trtol=0.35` (`doc/failure_tdc_sim_accuracy.md`). The design of the bench and its checks against the bench before are in `doc/tdc.md`.
+The `tdc` bench feeds the converter through kit inverters with input time differences and reads each conversion at the falling reference edge, as the capture flip-flops do. The code is sign·(count + ½), with count the number of ones among the 20 thermometer bits, as the logic decodes it, so `done` takes no part. Every code edge is then one stage's threshold on one side, and the bench bisects each of the 40 to 1 ps: the sign flip and stages 0 to 3 of both sides in a front-end deck (PFD to stage 4) that it cuts from the product netlist at run time, and stages 4 to 19 of both sides in the whole converter. A scout conversion a side at ±300.25 ps gives the first guesses from START's lead over STOP at each stage's taps, and later guesses come from the taps of the conversion nearest to the edge. Every corner measures all 40 codes. In CI each mismatch sample bisects only the five edges that its rows met in CI need: the sign flip, count 1 on each side (the zero codes) and each side's full scale (the mean step), and every conversion counts toward failed conversions. `make tdc-codes` bisects every code edge of the ten samples outside CI, for their missing codes and code widths; it is run and recorded here whenever the converter changes, and the converter has not changed since run W measured every code of every sample. The three corners also convert single points out to ±3.9 ns for the sign. The edge decks use `trtol=0.35` (`doc/failure_tdc_sim_accuracy.md`). The design of the bench and its checks against the bench before are in `doc/tdc.md`.
 
 A conversion with a thermometer or sign output between 0.2 and 0.8 vdd at the capture edge is counted as failed (`failed_conversions`). `done_midlevel` counts the same for `done`, which no longer changes the code and is bounded by no row. The zero-code widths (`zero_neg_lsb`, `zero_pos_lsb`) run from the sign flip to each side's count-1 edge, and `narrow_code_lsb` and `wide_code_lsb` are the narrowest and widest of the 40 codes. All four are shares of the step. `make tdc-scan` converts every 1 ps input of the range (at a corner, or in the samples `SEEDS="3 7"`), `make tdc-collision` converts every 5 ps across the inputs where STOP leaves the line at the capture edge, and `make mutex` runs the front end across the sign flip from 30 ps down to 1 fs at slow, −40 °C and 105 °C, all outside CI.
 

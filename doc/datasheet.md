@@ -122,7 +122,7 @@ The supply, temperature, reference, ratio, load and bandwidth are the specificat
 
 ## Electrical characteristics
 
-"Worst" is the worst value over the runs that the row covers. The Run column names the run that made the figure, as listed in README.md. Run Z is the whole sign-off run of revision 94faa1e on a clean clone, and most rows come from it. Runs R and W are earlier whole runs, run X is the `model` bench after the `BANG` steps were retuned, and run H is the `dco` bench and the `model` bench with the supply part. The From column says whether the figure comes from the schematic or the model. None comes from an extracted layout yet.
+"Worst" is the worst value over the runs that the row covers. The Run column names the run that made the figure, as listed in README.md. Run Z is the whole sign-off run of revision 94faa1e on a clean clone, and most rows come from it. Runs R and W are earlier whole runs, run X is the `model` bench after the `BANG` steps were retuned, run H is the `dco` bench and the `model` bench with the supply part, and run AB is the converter's ten slow mismatch samples as CI measures them, from the sign flip, count 1 and the full scale of each side. The From column says whether the figure comes from the schematic or the model. None comes from an extracted layout yet.
 
 | Figure | Specification | Worst | Where | Run | From | Status |
 |---|---|---|---|---|---|---|
@@ -149,11 +149,11 @@ The supply, temperature, reference, ratio, load and bandwidth are the specificat
 | TDC zero code below / above the sign flip | ≥ 0.5 step | 1.04 / 1.22 steps (1.06 / 1.24 slow, 1.12 / 1.22 fast) | typ | W, Z | schematic | met |
 | TDC narrowest / widest code inside the range | ≥ 0.5 / ≤ 1.5 step | 0.78 / 1.30 steps (0.78 / 1.24 typ, 0.84 / 1.24 slow, 0.82 / 1.30 fast) | every corner | W, Z | schematic | met |
 | TDC failed conversions, thermometer and sign | 0 | 0 | every corner | W, Z | schematic | met |
-| TDC step, 10 mismatch samples | ≤ 15 ps | 13.09 ps (sample 10) | slow | W, Z | schematic | met |
-| TDC missing codes, 10 mismatch samples | 0 | 2 (sample 7; 1 in sample 3, 0 in the other eight) | slow | W, Z | schematic | missed |
-| TDC zero codes, 10 mismatch samples | ≥ 0.5 step | 0.54 below (sample 10, met), 0.099 above (sample 6, missed) | slow | W, Z | schematic | missed above |
-| TDC narrowest / widest of all 40 codes, 10 mismatch samples | ≥ 0.5 / ≤ 1.5 step | 0 (samples 3 and 7) / 2.17 (sample 5) | slow | W, Z | schematic | missed |
-| TDC failed conversions, 10 mismatch samples | 0 | 0 | slow | W, Z | schematic | met |
+| TDC step, 10 mismatch samples | ≤ 15 ps | 13.06 ps (sample 10) | slow | AB | schematic | met |
+| TDC missing codes, 10 mismatch samples | 0 | 2 (sample 7; 1 in sample 3, 0 in the other eight), every code measured outside CI | slow | W | schematic | missed |
+| TDC zero codes, 10 mismatch samples | ≥ 0.5 step | 0.56 below (sample 3, met), 0.098 above (sample 6, missed) | slow | AB | schematic | missed above |
+| TDC narrowest / widest of all 40 codes, 10 mismatch samples | ≥ 0.5 / ≤ 1.5 step | 0 (samples 3 and 7) / 2.17 (sample 5), every code measured outside CI | slow | W | schematic | missed |
+| TDC failed conversions, 10 mismatch samples | 0 | 0 | slow | W, AB | schematic | met |
 | Divider maximum input frequency | ≥ 4.5 GHz | 5.2 GHz | slow | Z | schematic | met |
 | ADC clock duty cycle into 150 fF | 45 to 55 % | 50.66 % (50.05 / 49.34 / 50.66) | fast | Z | schematic | met |
 | ADC clock duty cycle, 10 mismatch samples | 45 to 55 % | 46.06 % (sample 5; 46.06 to 52.21) | slow | Z | schematic | met |
@@ -260,8 +260,8 @@ Each limitation below stands as a row in `signoff/pending`.
 |---|---|
 | `pn_fit` | The fitted phase-noise curve N·√W + R/W misses its simulated points by 4.04 dB at typ and 4.23 dB at fast (1.17 dB at slow, within the 1.5 dB limit), because the simulated flicker upconversion does not fall as R/W. |
 | `pn_min_inside` | The fit has no finite optimum width at any corner, so the pair width follows the start-up rule instead. |
-| `tdc_missing_mismatch` | Two of the ten slow mismatch samples of the TDC have missing codes (2 in sample 7 and 1 in sample 3). |
-| `tdc_zero_pos_mismatch` | The zero code above the sign flip is 0.099 steps wide at worst in the slow mismatch samples, against at least 0.5. |
+| `tdc_missing_mismatch` | Two of the ten slow mismatch samples of the TDC have missing codes (2 in sample 7 and 1 in sample 3, run W). CI measures the samples' step and zero codes only, so this row and the two code-width rows below come from every code measured outside CI (`make tdc-codes`). |
+| `tdc_zero_pos_mismatch` | The zero code above the sign flip is 0.098 steps wide at worst in the slow mismatch samples, against at least 0.5. |
 | `tdc_code_narrow_mismatch` | The narrowest code is under 0.5 steps in 8 of the 10 slow mismatch samples. |
 | `tdc_code_wide_mismatch` | The widest code is 1.58 to 2.17 steps in every slow mismatch sample, against at most 1.5. |
 | `kdc_dco:spec:dco_fmax` | The extracted DCO reaches 4.06 to 4.11 GHz with every bank at its lowest capacitance, above the 3.80 GHz limit, but the row counts as met on the extracted block only once the coil, bias generator and clock buffer on its bench are drawn. |

@@ -99,3 +99,11 @@ Where the time goes, from hand-run copies of the bench's deck writer on revision
 What a run needs: each of the 32 line edges takes at least three whole-converter conversions (the guess, then 1 ps around the place that the taps give), and in the runs of the crossings the lines took 105 to 128 conversions with their warm-ups. The front end adds about 30 conversions at a third of the cost, and the scout three. At 8.5 CPU-s a conversion on a quiet machine that is about 15 CPU-minutes a run, or 200 CPU-minutes for the three corners and ten samples before the corners' sign points, and a whole run adds 20 to 30 % for sharing the machine. Locating each line edge in a deck cut after its group of four stages would save at most about a fifth of the lines, less each round's extra warm-ups, and it does not convert as the whole converter does: in slow mismatch sample 4 a deck cut after stage 8 and the whole converter, each a warm-up and six conversions at ±50.25, ±70.25 and ±95.25 ps, gave START's lead over STOP at the same taps up to 0.63 ps apart (already at stage 1) and read 8 against 7 at +70.25 ps, where stage 7 saw a lead of 1.19 against 0.55 ps. That is more than half the 1 ps tolerance, so the cut was not taken.
 
 So the bench cannot come within 100 CPU-minutes while every sample measures every code of both sides to 1 ps with this simulator and this converter: that needs fewer transistor evaluations, or fewer edges measured in CI. `ci_time` stays in `signoff/pending`.
+
+## Eighth pass: the mismatch samples in CI bisect five edges
+
+After run M, three clean-clone `.ci/run`s on this machine took 117.6 to 120.2 minutes and 812 to 888 CPU-minutes, near CI's limit of 120, and two landing CI runs failed after 116.5 and 117.7 minutes. In each, `tdc` runs were stopped at signoff's 110-minute bench limit with their rows empty: the ten slow mismatch samples each bisected all 40 code edges (132 to 208 conversions a sample at 10 to 14 CPU-s each on this machine), niced under the loop and model chains, and in the last of them the corners too ran out of time behind them.
+
+Fix: in CI a mismatch sample bisects only the edges that its rows met in CI need, the sign flip, count 1 on each side (the zero codes) and each side's full scale (the mean step), and every conversion still counts toward failed conversions. The corners keep all 40 edges, and the seeds and the number of samples stay. The every-code measurement of the samples is `make tdc-codes`, outside CI, and the rows that only it measures (`tdc_missing_mismatch`, `tdc_code_narrow_mismatch`, `tdc_code_wide_mismatch`) stay in `signoff/pending` with run W's figures. In run AB (README) the ten samples took 29 to 49 conversions and 70.7 CPU-minutes together, against about 300 in run M, and each sample's step and zero codes lay within the 1 ps edge tolerance of run W's.
+
+The cut alone was not enough on this machine. Run AC, the clean-clone `.ci/run` of 782ad40 with the cut, was stopped after 81 minutes, when it could no longer end in time: the model runs had ended after about 70 minutes (2675 to 2777 CPU-s each) and the loop runs were in their last decks, but the `tdc` corner runs, under `nice -n 10` with some thirty other runs, had had about 4 CPU-minutes each in the last 20 minutes and stood in their first round of the lines, about 40 of some 200 conversions. Such a run is a chain of decks that must run one after another, about 45 CPU-minutes on a busy machine, so it can't wait for the loop runs to end. The corner runs now run at the loop and model runs' priority, and the samples, a fifth of a corner's work each, lower their own priority to nice 12. An estimate that shares the eight cores among the runs by their nice weights, with each run's CPU as in this run (about 880 CPU-minutes in all on this machine; a calculation outside the project, not a simulation of the runs), ends the corner runs after about 78 minutes instead of about 127, and the whole set of runs after about 111 minutes instead of 127: on this machine the runs then fill the eight cores to the end, and the whole run still does not fit signoff's 110 minutes a bench unless the machine is faster than in run AC.

@@ -115,8 +115,8 @@ The two sides pass the same lines, so N_k was first taken as P_k moved by the sh
 | Step | Deck | Located |
 |---|---|---|
 | scout | whole converter, ±300.25 ps, all 42 line taps saved | first guesses of every threshold, the step, the collision inputs |
-| front end | PFD, mutex, steering, pulse, precharge, stages 0 to 4 | sign flip, bits 0 to 3 on both sides |
-| lines | whole converter, all taps saved | bits 4 to 19 on both sides |
+| front end | PFD, mutex, steering, pulse, precharge, stages 0 to 4 | sign flip, bits 0 to 3 on both sides (a sample in CI: sign flip and bit 0 on both sides) |
+| lines | whole converter, all taps saved | bits 4 to 19 on both sides (a sample in CI: bit 19 on both sides) |
 | sign points | whole converter, corners only | saturation and sign from the full scale out to ±3.9 ns |
 
 Each edge is bracketed to 1 ps (`EDGE_TOLERANCE_PS`), with the bracket's middle as the edge. A round converts the next inputs of every open edge of one deck, in ascending order, after a warm-up conversion at −30.25 ps, and every conversion of a deck narrows every edge of that deck. An edge's first input is its guess. After that, START's lead over STOP at the edge's own taps in the conversion nearest to it places the edge (the input minus that lead, plus the samplers' aperture), and the next round converts 1 ps around that place. Where that misses, the bracket is widened in doubling steps and then halved. The edges and the decks use `trtol=0.35` (`failure_tdc_sim_accuracy.md`), and only the sign points and the collision scan use `trtol=1`.
@@ -155,14 +155,14 @@ Each side is a 1 ps bracket, so two brackets around one edge can lie up to 1 ps 
 | `lin_max_lsb` | largest distance of the 41 signed code edges from their straight line, in steps |
 | `zero_neg_lsb`, `zero_pos_lsb` | flip to each side's count-1 edge, in steps |
 | `narrow_code_lsb`, `wide_code_lsb` | narrowest and widest of the 40 codes inside the range, in steps; 0 for the narrowest when a code is missing |
-| `width_codes` | codes measured, 40 in every run |
+| `width_codes` | codes measured, 40 in every run that prints it |
 | `edge_tol_ps` | widest bracket |
 | `conversion_ns` | later edge to `done` at the largest input inside the range |
 | `failed_conversions` | conversions with a thermometer or sign output between 0.2 and 0.8 vdd at the capture edge |
 | `done_midlevel` | the same test on `done`, a status figure that no row bounds |
 | `conversions`, `shunted`, `cpu_s` | conversions simulated, whether `rshunt` was needed, CPU of the run and its simulators |
 
-Every mismatch sample measures every code, as the corners do. The run also writes `edges.csv` with the bracket of each of the 41 signed code edges, and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI. `make tdc-scan CORNER=slow SEEDS="3 7"` of revision 503786c (schematic) scanned the two samples with missing codes, 567 and 531 conversions and 86.6 and 81.3 CPU-minutes. Sample 3 read 39 of the 40 codes (one missing) and sample 7 read 38 (two missing), with no failed conversion, as the edge measurement of run W found. Their steps were 11.32 and 10.47 ps and their zero codes 0.62 / 1.50 and 0.67 / 1.91 steps below and above the flip, at the 1 ps tolerance of the scan. `TDC_SCAN="1 2 4 5 6 8 9 10"` on revision 8893cbf (the converter of run W) scanned sample 8 in 523 conversions and 81.9 CPU-minutes: all 40 codes, no failed conversion, step 10.0 ps, zero codes 1.8 and 1.8 steps, narrowest and widest codes 0.4 and 1.9 steps, as run W's edges give. The bench's time limit stopped the other seven in their last deck (`failure_tdc_scan_time_limit.md`), so samples 1, 2, 4, 5, 6, 9 and 10 have not been scanned.
+Every corner measures every code. In CI a mismatch sample bisects only the five edges that its rows met in CI need: the sign flip, count 1 on each side and each side's full scale. From them `model.tdc_measure.end_figures` gives the step, range, skew and zero codes as `edge_figures` takes them, and the sample prints no `missing_codes`, `lin_max_lsb`, `narrow_code_lsb`, `wide_code_lsb` or `width_codes`, so those sample rows stay in `signoff/pending` with the every-code figures of run W. It takes its offset and aperture for the full-scale guesses from stage 0, where the corners take them from stages 1 to 3. Every conversion of a sample counts toward `failed_conversions`. In run AB (README) the ten slow samples took 29 to 49 conversions and 310 to 590 CPU-s each, 70.7 CPU-minutes in all, and each sample's step and zero codes lay within the 1 ps edge tolerance of run W's. `make tdc-codes` (`TDC_SAMPLE_CODES=every`) bisects every code edge of the ten samples outside CI, under `tests/cases/tdc_scan.toml`, and is run whenever the converter changes. The run also writes `edges.csv` with the bracket of each code edge that it located (41 signed edges, or five), and it prints its CPU by step. `make tdc-scan` still converts every 1 ps input of the range, as a check of the edges outside CI. `make tdc-scan CORNER=slow SEEDS="3 7"` of revision 503786c (schematic) scanned the two samples with missing codes, 567 and 531 conversions and 86.6 and 81.3 CPU-minutes. Sample 3 read 39 of the 40 codes (one missing) and sample 7 read 38 (two missing), with no failed conversion, as the edge measurement of run W found. Their steps were 11.32 and 10.47 ps and their zero codes 0.62 / 1.50 and 0.67 / 1.91 steps below and above the flip, at the 1 ps tolerance of the scan. `TDC_SCAN="1 2 4 5 6 8 9 10"` on revision 8893cbf (the converter of run W) scanned sample 8 in 523 conversions and 81.9 CPU-minutes: all 40 codes, no failed conversion, step 10.0 ps, zero codes 1.8 and 1.8 steps, narrowest and widest codes 0.4 and 1.9 steps, as run W's edges give. The bench's time limit stopped the other seven in their last deck (`failure_tdc_scan_time_limit.md`), so samples 1, 2, 4, 5, 6, 9 and 10 have not been scanned.
 
 ### Runs and results
 
