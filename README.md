@@ -29,6 +29,8 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 - K: the `.ci/run` of revision 6d1ad1b on a clean clone with an empty HOME (109.9 minutes, 812 CPU-minutes). The models configuration gave SIGNOFF FAIL for one item that is not pending, `flow_setup` at −0.179 ns: the sequencer's larger netlist moved the placement, and the path from the `preset_mode` input into the filter took a chain of 29 buffers. The preset strap is now a false path in `flow/constraint.sdc`, and the `flow` bench alone then gave setup +0.236 ns and hold +0.135 ns (`doc/flow.md`). Every other failing item was pending, and both configurations' faults were caught. The drawn configuration gave SIGNOFF OPEN. The `dco`, `tdc`, `clkbuf`, `div`, `bias`, `spur` and `loop` figures of run K equal run Z's, since those designs did not change, and the rows below name run Z for them.
 - M: the `.ci/run` of revision a59a318 on a clean clone with an empty HOME (95.3 minutes, 697 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing row is pending, and all four planted faults were caught, `fine_bank_length` among them. Every figure of the rows below equals run K's, or run Z's where a row names run Z, since no design changed; `flow` gave run G's slacks. The revisions after it change only documents, a comment of the configuration, `signoff/pending` rows without a colon and the `tdc-scan` make target with its configuration.
 - AB: the `tdc` bench's ten slow mismatch samples as CI runs them, `signoff sim -j 8 signoff/kudriftclock.toml tdc --corner slow --samples 10` on revision 782ad40 (schematic, the converter of run W), each sample bisecting the sign flip, count 1 and the full scale of each side: 29 to 49 conversions and 310 to 590 CPU-s a sample, 70.7 CPU-minutes for the ten, eight side by side. The slow corner's own run, which bisects every edge as in run W, was stopped unfinished. Each sample's step and zero codes lie within the 1 ps edge tolerance of run W's.
+- AC: the `.ci/run` of revision 782ad40 (the sample cut, with the `tdc` bench still under `nice -n 10`) on a clean clone with an empty HOME, stopped by hand after 81 minutes, when its `tdc` corner runs stood at about 40 of some 200 conversions and could no longer end within signoff's 110 minutes. The `model` runs had ended (2675 to 2777 CPU-s each). No figure of it is used below.
+- AD: the `.ci/run` of revision 43bb5fa (the `tdc` corner runs at the loop and model runs' priority) on a clean clone with an empty HOME (119.7 minutes, 744.8 CPU-minutes, exit 2). The models configuration gave SIGNOFF FAIL: the six `dco` runs, the `loop` runs at typ and slow, the `flow` run and `tdc` sample 7 passed signoff's 110-minute bench limit and gave no value. Every other failing item is pending, the three planted faults were caught, and the drawn DCO's configuration gave SIGNOFF OPEN. Its nine ended `tdc` samples gave run AB's figures to the last digit, and its `tdc` corners ended after about 80 minutes (2271 / 2642 / 2252 CPU-s at typ / slow / fast).
 - G: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 6d1ad1b with the preset strap untimed in `flow/constraint.sdc` (16.6 CPU-minutes, `doc/flow.md`).
 - F: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 94faa1e, one core (13.6 CPU-minutes, 13.8 minutes wall). Its figures come from the routed block of the stock OpenROAD flow, with the wires extracted from the routed layout and a 5 % derate, at the kit's slow and fast corners (`doc/flow.md`).
 
@@ -151,7 +153,7 @@ Run M took 95.3 minutes of wall time on 8 cores and used 697 CPU-minutes (user a
 | `bias` | 3 | 0.4 | 0.1 |
 | `dco` of `signoff/kdc_dco.toml` (extracted) | 6 | about 37 in run K (its two fast runs took 743 CPU-s alone); its deck prints no `cpu_s` | about 6.2 |
 
-The 60 minutes that a CI run may take are missed by 50 minutes. The `tdc` bench now bisects all 40 code edges of every corner and mismatch sample (132 to 178 conversions a run at 8 to 11 CPU-s each), which costs more than the bench before it measured with four to six codes a sample, and the `tdc` runs, niced under the loop and model runs, ended last. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`). The `flow` bench took 15.5 CPU-minutes in run Z (13.6 alone in run F).
+The 60 minutes that a CI run may take are missed. In CI the `tdc` bench bisects all 40 code edges of each corner, about 200 conversions a run, and only the five edges of the step and the zero codes of each mismatch sample, 29 to 49 conversions (run AB, against 132 to 208 when every sample measured every code), and its corner runs, chains of decks that must run one after another, share the loop and model runs' priority. Run AD still did not fit: it used 744.8 CPU-minutes in 119.7 minutes and stopped nine runs unfinished (the six `dco` runs, two `loop` runs, `flow` and one sample) at signoff's 110 minutes, so on this machine that day the benches need more than eight cores give in that time (`doc/failure_ci_bench_time.md`, eighth pass). The same `model` decks took 2853 to 2965 CPU-s a run in run AD against about 1720 in run M, so the machine and its load change the CPU time of a whole run by more than the cut saved. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`). The `flow` bench took 15.5 CPU-minutes in run Z (13.6 alone in run F).
 
 The `dco` bench now holds the filter switch closed for the first 100 ns of its tuning transient, which nearly doubles its run. Run H's runs took 707 and 467 CPU-s at typ (−40 and 105 °C) and 657 and 462 CPU-s at fast, against 318 CPU-s a run on average in run W, so a whole CI run will spend about 25 CPU-minutes more on it. Run H's `model` run at fast took 1662 CPU-s.
 

@@ -107,3 +107,5 @@ After run M, three clean-clone `.ci/run`s on this machine took 117.6 to 120.2 mi
 Fix: in CI a mismatch sample bisects only the edges that its rows met in CI need, the sign flip, count 1 on each side (the zero codes) and each side's full scale (the mean step), and every conversion still counts toward failed conversions. The corners keep all 40 edges, and the seeds and the number of samples stay. The every-code measurement of the samples is `make tdc-codes`, outside CI, and the rows that only it measures (`tdc_missing_mismatch`, `tdc_code_narrow_mismatch`, `tdc_code_wide_mismatch`) stay in `signoff/pending` with run W's figures. In run AB (README) the ten samples took 29 to 49 conversions and 70.7 CPU-minutes together, against about 300 in run M, and each sample's step and zero codes lay within the 1 ps edge tolerance of run W's.
 
 The cut alone was not enough on this machine. Run AC, the clean-clone `.ci/run` of 782ad40 with the cut, was stopped after 81 minutes, when it could no longer end in time: the model runs had ended after about 70 minutes (2675 to 2777 CPU-s each) and the loop runs were in their last decks, but the `tdc` corner runs, under `nice -n 10` with some thirty other runs, had had about 4 CPU-minutes each in the last 20 minutes and stood in their first round of the lines, about 40 of some 200 conversions. Such a run is a chain of decks that must run one after another, about 45 CPU-minutes on a busy machine, so it can't wait for the loop runs to end. The corner runs now run at the loop and model runs' priority, and the samples, a fifth of a corner's work each, lower their own priority to nice 12. An estimate that shares the eight cores among the runs by their nice weights, with each run's CPU as in this run (about 880 CPU-minutes in all on this machine; a calculation outside the project, not a simulation of the runs), ends the corner runs after about 78 minutes instead of about 127, and the whole set of runs after about 111 minutes instead of 127: on this machine the runs then fill the eight cores to the end, and the whole run still does not fit signoff's 110 minutes a bench unless the machine is faster than in run AC.
+
+Run AD, the clean-clone `.ci/run` of 43bb5fa with both changes, took 119.7 minutes and 744.8 CPU-minutes and failed. The `tdc` corner runs now ended after about 80 minutes (2271 / 2642 / 2252 CPU-s at typ / slow / fast) and nine of the ten samples ended (374 to 593 CPU-s each, with run AB's figures to the last digit), but the six `dco` runs, under `nice -n 10` from the start, were still in their first deck, the `loop` runs at typ and slow in their last deck, and the `flow` run and sample 7 unfinished when signoff stopped them at 110 minutes. The `model` runs took 2853 to 2965 CPU-s each, against about 1720 in run M and 1799 for the typ run alone in run X: the same decks cost this machine, under this load, about 1.7 times run M's CPU. So on this machine that day the benches need more CPU than eight cores give in 110 minutes, and no order of the runs fits them. What is left is a faster machine or a longer limit for CI, or fewer transistor evaluations in CI; `ci_time` stays in `signoff/pending`.
