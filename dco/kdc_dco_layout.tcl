@@ -569,6 +569,17 @@ box_paint m2 -0.5 $y1 $x1 $y2
 via_stack 2 4 -0.4 $y1 0.4 $y2
 lassign [dict get $fast_straps gate] x1 y1 x2 y2
 pin bias_fast m2 $x2 $y1 [expr {$x2 + 3.0}] $y2
+# Substrate tie beside the switch, whose own diffusion otherwise lies over 20 um
+# from the nearest tie (the pair's ring; latch-up rule LU.b); Metal1 out to the vss rail
+lassign [dict get $fastfet bbox] - fy1 fx2 fy2
+set tie_x [expr {10.0 + $fx2 + 0.9}]
+set tie_y1 [expr {$cy + $fy1}]
+set tie_y2 [expr {$cy + $fy2}]
+box_paint psd $tie_x $tie_y1 [expr {$tie_x + 0.9}] $tie_y2
+box_paint psc [expr {$tie_x + 0.2}] [expr {$tie_y1 + 0.2}] [expr {$tie_x + 0.7}] [expr {$tie_y2 - 0.2}]
+box_paint m1 [expr {$tie_x + 0.15}] [expr {$tie_y1 + 0.15}] [expr {$tie_x + 0.75}] [expr {$tie_y2 - 0.15}]
+box_paint m1 [expr {$tie_x + 0.15}] [expr {$tie_y1 + 0.15}] [expr {$vss_rail + 1.0}] [expr {$tie_y1 + 0.55}]
+via_stack 1 4 [expr {$vss_rail + 0.1}] [expr {$tie_y1 + 0.15}] [expr {$vss_rail + 0.9}] [expr {$tie_y1 + 0.55}]
 
 # Resistor, upright left of the filter; its body sits on the substrate (vss)
 # The PCell's ends are Metal1 pads 0.28 um outside the 135 um body.

@@ -34,12 +34,14 @@ Supplies run on Metal4 rails: vss at x = ±34 to ±35 µm from the bottom to the
 | pair NMOS, 176 µm/0.13 µm, 44 fingers | one 44-finger device a side, 4 µm fingers, guard ring |
 | pair PMOS, 352 µm/0.13 µm, 88 fingers | two 44-finger devices a side, in a ring each, ring and source on `tail` |
 | tail PMOS, 400 µm/0.5 µm, 100 fingers | four 25-finger devices, 4 µm fingers |
-| mirror diode, 16 µm/0.5 µm; fast switch, 4 µm/0.13 µm | 4 and 2 fingers |
+| mirror diode, 16 µm/0.5 µm; fast switch, 4 µm/0.13 µm | 4 and 2 fingers; the switch has no ring but a substrate tie 0.9 µm to its right, on Metal1 to the right vss rail |
 | tail resistor `rhigh`, 0.5 µm by 135 µm, no bends | kit PCell, straight |
 | filter MIM 4 × 40 µm, tail MIM 20 µm, fixed MIM 2 × 16.45 µm | `cap_cmim` generator |
 | coarse unit: two 5.9 µm MIM, switch 30 µm/0.13 µm (10 fingers), pull-downs 0.3 µm, pull-ups 0.15 µm/0.5 µm | 31 units; a row's switch is one device of 10 fingers a unit, its pull-downs and pull-ups one device a side with a finger a unit |
 | acquisition unit, 0.8 µm/0.5 µm a side | one finger a side, guard ring |
 | tracking bit k, 2^k fingers of 0.15 µm a side | devices of at most 16 fingers, guard rings |
+
+The fast switch is the one NMOS device in the tail band. Without its own tie, the far end of its diffusion would lie 21 µm from the nearest substrate tie, the NMOS pair's guard ring, past the 20 µm of the kit's latch-up rule LU.b. The kit's KLayout deck judges LU.b by whole diffusion shapes, so a shape of which only a part is in reach passes `make dco-drc`; with the tie every part of it lies within 2.3 µm of one.
 
 Narrow devices get three changes from the generator's defaults, each for a rule that its own layout breaks: the gate contact moves out (`gate_to_polycont` 0.4 µm, 0.3 µm at 0.5 µm length), the guard ring keeps 0.5 µm from the gates, and each diffusion contact's Metal1 and Metal2 grow downwards to the least area (`failure_dco_layout_narrow_devices.md`). Magic extracts every finger as a device; `signoff extract` sets `rfmode=1` again on the MOS capacitors.
 
