@@ -546,8 +546,9 @@ foreach {tag cy} {a -7.5 b -15.0} {
 
 # Mirror diode and the fast-settle switch
 set cy -23.0
-set mirror_straps [mos_place xmirror $mirrorfet -10.0 $cy n ring]
-set fast_straps [mos_place xfast $fastfet 10.0 $cy n bar]
+set fast_x 10.0
+set mirror_straps [mos_place xmirror $mirrorfet -$fast_x $cy n ring]
+set fast_straps [mos_place xfast $fastfet $fast_x $cy n bar]
 lassign [dict get $mirror_straps drain] x1 y1 x2 y2
 lassign [dict get $fast_straps drain] x3 y3 x4 y4
 set ybias1 [expr {max($y1, $y3) + 0.1}]
@@ -571,8 +572,10 @@ lassign [dict get $fast_straps gate] x1 y1 x2 y2
 pin bias_fast m2 $x2 $y1 [expr {$x2 + 3.0}] $y2
 # Substrate tie beside the switch, whose own diffusion otherwise lies over 20 um
 # from the nearest tie (the pair's ring; latch-up rule LU.b); Metal1 out to the vss rail
+# The tie spans the switch cell's height, 0.9 um clear of it (room for the implant edges),
+# 0.9 um wide for two columns of contacts; the strap to the rail is 0.4 um of Metal1
 lassign [dict get $fastfet bbox] - fy1 fx2 fy2
-set tie_x [expr {10.0 + $fx2 + 0.9}]
+set tie_x [expr {$fast_x + $fx2 + 0.9}]
 set tie_y1 [expr {$cy + $fy1}]
 set tie_y2 [expr {$cy + $fy2}]
 box_paint psd $tie_x $tie_y1 [expr {$tie_x + 0.9}] $tie_y2
