@@ -32,6 +32,7 @@ Every figure below comes from transistor-level schematics in ngspice or from the
 - AC: the `.ci/run` of revision 782ad40 (the sample cut, with the `tdc` bench still under `nice -n 10`) on a clean clone with an empty HOME, stopped by hand after 81 minutes, when its `tdc` corner runs stood at about 40 of some 200 conversions and could no longer end within signoff's 110 minutes. The `model` runs had ended (2675 to 2777 CPU-s each). No figure of it is used below.
 - AD: the `.ci/run` of revision 43bb5fa (the `tdc` corner runs at the loop and model runs' priority) on a clean clone with an empty HOME (119.7 minutes, 744.8 CPU-minutes, exit 2). The models configuration gave SIGNOFF FAIL: the six `dco` runs, the `loop` runs at typ and slow, the `flow` run and `tdc` sample 7 passed signoff's 110-minute bench limit and gave no value. Every other failing item is pending, the three planted faults were caught, and the drawn DCO's configuration gave SIGNOFF OPEN. Its nine ended `tdc` samples gave run AB's figures to the last digit, and its `tdc` corners ended after about 80 minutes (2271 / 2642 / 2252 CPU-s at typ / slow / fast).
 - AE: the `.ci/run` of revision ab04585 (the DCO layout with the fast switch's substrate tie) on a clean clone with an empty HOME (108.1 minutes, 778.5 CPU-minutes, exit 0). Both configurations gave SIGNOFF OPEN, every failing item is pending, and the four planted faults were caught. The extracted `kdc_dco` gave `dco_fmax` 4.0596 to 4.1144 GHz over the six corner and temperature ends. The revision after it renames one number of the layout script and draws the same GDS.
+- AF: the `.ci/run` of revision 36582fb (the layout of run AE, drawn by the tidied script to the same GDS) on a clean clone with an empty HOME (76.5 minutes, 548.2 CPU-minutes, exit 0), an hour after run AE on the same machine. Both configurations gave SIGNOFF OPEN with the same failing items as run AE, all pending, and every `dco_fmax` figure of run AE to the last digit; the four planted faults were caught. The same decks took 30 % less CPU time than in run AE.
 - G: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 6d1ad1b with the preset strap untimed in `flow/constraint.sdc` (16.6 CPU-minutes, `doc/flow.md`).
 - F: the `flow` bench alone, `signoff sim signoff/kudriftclock.toml flow --corner typ` on revision 94faa1e, one core (13.6 CPU-minutes, 13.8 minutes wall). Its figures come from the routed block of the stock OpenROAD flow, with the wires extracted from the routed layout and a 5 % derate, at the kit's slow and fast corners (`doc/flow.md`).
 
@@ -154,7 +155,7 @@ Run M took 95.3 minutes of wall time on 8 cores and used 697 CPU-minutes (user a
 | `bias` | 3 | 0.4 | 0.1 |
 | `dco` of `signoff/kdc_dco.toml` (extracted) | 6 | about 37 in run K (its two fast runs took 743 CPU-s alone); its deck prints no `cpu_s` | about 6.2 |
 
-The 60 minutes that a CI run may take are missed. In CI the `tdc` bench bisects all 40 code edges of each corner, about 200 conversions a run, and only the five edges of the step and the zero codes of each mismatch sample, 29 to 49 conversions (run AB, against 132 to 208 when every sample measured every code), and its corner runs, chains of decks that must run one after another, share the loop and model runs' priority. Run AD still did not fit: it used 744.8 CPU-minutes in 119.7 minutes and stopped nine runs unfinished (the six `dco` runs, two `loop` runs, `flow` and one sample) at signoff's 110 minutes, so on this machine that day the benches need more than eight cores give in that time (`doc/failure_ci_bench_time.md`, eighth pass). Run AE, of the same benches, ended every run within the limit but still took 108.1 minutes and 778.5 CPU-minutes. The same `model` decks took 2853 to 2965 CPU-s a run in run AD against about 1720 in run M, so the machine and its load change the CPU time of a whole run by more than the cut saved. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`). The `flow` bench took 15.5 CPU-minutes in run Z (13.6 alone in run F).
+The 60 minutes that a CI run may take are missed. In CI the `tdc` bench bisects all 40 code edges of each corner, about 200 conversions a run, and only the five edges of the step and the zero codes of each mismatch sample, 29 to 49 conversions (run AB, against 132 to 208 when every sample measured every code), and its corner runs, chains of decks that must run one after another, share the loop and model runs' priority. Run AD still did not fit: it used 744.8 CPU-minutes in 119.7 minutes and stopped nine runs unfinished (the six `dco` runs, two `loop` runs, `flow` and one sample) at signoff's 110 minutes, so on this machine that day the benches need more than eight cores give in that time (`doc/failure_ci_bench_time.md`, eighth pass). Run AE, of the same benches, ended every run within the limit but still took 108.1 minutes and 778.5 CPU-minutes, and run AF, an hour later, 76.5 minutes and 548.2 CPU-minutes. The same `model` decks took 2853 to 2965 CPU-s a run in run AD against about 1720 in run M, so the machine and its load change the CPU time of a whole run by more than the cut saved. No loop check stopped in run W (`careful = 0` at every corner). The loop bench's two chains would halve its wall time with two cores, which `signoff` cannot give a bench (pending row `loop_two_cores`). The `flow` bench took 15.5 CPU-minutes in run Z (13.6 alone in run F).
 
 The `dco` bench now holds the filter switch closed for the first 100 ns of its tuning transient, which nearly doubles its run. Run H's runs took 707 and 467 CPU-s at typ (−40 and 105 °C) and 657 and 462 CPU-s at fast, against 318 CPU-s a run on average in run W, so a whole CI run will spend about 25 CPU-minutes more on it. Run H's `model` run at fast took 1662 CPU-s.
 

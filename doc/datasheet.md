@@ -269,4 +269,4 @@ Each limitation below stands as a row in `signoff/pending`.
 | `crossings` | At slow and −40 °C the TDC fails 1 conversion of 167 on a sampler that has not resolved at the capture edge, and at the crossings the `model` bench misses `pn_fit` at fast, as at the corners, and the `loop` bench's transistor check at slow and −40 °C started 542.9 ps from lock. With the slow transistors and the fast passives at −40 °C the loop's bandwidth is 0.95 MHz, under the 1.0 MHz limit. |
 | `tdc_scan` | The full 1 ps scan has run on three of the ten slow mismatch samples of the TDC (3, 7 and 8), with the codes that the bench's edge measurement gives. The other seven have not been scanned. |
 | `loop_two_cores` | The sign-off tool gives every bench one core, so the `loop` bench runs its two chains one after another. |
-| `ci_time` | A whole sign-off run took 95.3 minutes and 697 CPU-minutes on 8 cores (run M), over its 60 minutes. With the converter's mismatch samples measuring only the step and the zero codes in CI, run AD took 119.7 minutes and stopped nine bench runs at signoff's 110-minute limit, on a day when the same decks cost the machine about 1.7 times run M's CPU (`failure_ci_bench_time.md`); run AE ended every run, in 108.1 minutes and 778.5 CPU-minutes. |
+| `ci_time` | A whole sign-off run took 95.3 minutes and 697 CPU-minutes on 8 cores (run M), over its 60 minutes. With the converter's mismatch samples measuring only the step and the zero codes in CI, run AD took 119.7 minutes and stopped nine bench runs at signoff's 110-minute limit, on a day when the same decks cost the machine about 1.7 times run M's CPU (`failure_ci_bench_time.md`); run AE ended every run, in 108.1 minutes and 778.5 CPU-minutes, and run AF in 76.5 minutes and 548.2 CPU-minutes. |
